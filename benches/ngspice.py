@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------------
+# ngspice.py    corner headers, deck runs and waveform reads
+# ----------------------------------------------------------------------------
+"""Runs ngspice decks for the slice's benches.
+
+Inside a signoff run the corner header and the cell netlists come from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it (block design, tests) the
+same header is written from the corner table of signoff/lane.limits.toml and
+the cells are read from spice/.
+"""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+CELLS = ["serialiser", "driver", "zq_replica", "termination", "vref_dac",
+         "ctle", "strobe_rx", "deskew", "slicer", "demux"]
+
+DONE_MARK = "deck_finished_ok"
+LOG_FAULTS = re.compile(
+    r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+    r"singular matrix|no such vector|could not find|unknown subckt|"
+    r"unable to find definition|too few nodes|doAnalyses",
+    re.IGNORECASE)
+# ngspice prints these for the kit's model cards; they are harmless
+LOG_BENIGN = re.compile(r"Model issue on line|model issue|binning|"
+                        r"Note: Simulation executed", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    if not Path(root, "asap7").is_dir():
+        raise SimulationError(f"ASAP7 not found under PDK_ROOT={root}")
+    return Path(root)
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {c["name"]: c for c in table["corner"]}
+
+
+def corner_params(name):
+    """Corner as a flat dict: process, vdd, temp and the deck parameters."""
+    table = corners()
+    if name not in table:
+        raise SimulationError(f"unknown corner {name!r}")
+    entry = table[name]
+    out = {"name": name, "process": entry["process"], "vdd": entry["vdd"],
+           "temp": entry["temp"]}
+    out.update(entry.get("params", {}))
+    return out
+
+
+def header_text(name, overrides=None, seed=1):
+    c = corner_params(name)
+    c.update(overrides or {})
+    model = pdk_root() / "asap7/models/ngspice" / f"7nm_{c['process'].upper()}.pm"
+    lines = [f"* {name}", f".include {model}", f".option seed={seed}",
+             f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    for key in ("rscale", "cscale", "wire"):
+        lines.append(f".param {key}={c[key]}")
+    return "\n".join(lines) + "\n"
+
+
+def cell_text(cells=None, folder=None):
+    folder = Path(folder) if folder else ROOT / "spice"
+    parts = []
+    for cell in CELLS if cells is None else cells:
+        path = folder / f"{cell}.sp"
+        if not path.is_file():
+            raise SimulationError(f"cell netlist missing: {path}")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def environment_inputs(corner=None, overrides=None, cells=None):
+    """Header and netlist text, from signoff when it runs us, else built here."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        text_h = Path(header).read_text()
+        if overrides:
+            text_h += "".join(f".param {k}={v}\n" for k, v in overrides.items())
+        return text_h, Path(netlist).read_text()
+    name = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    return header_text(name, overrides), cell_text(cells)
+
+
+def spiceinit():
+    osdi = pdk_root() / "asap7/models/osdi/bsimcmg.osdi"
+    return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+            f"set numdgt=10\nosdi {osdi}\n")
+
+
+def run(deck, workdir, name="deck"):
+    """Runs one deck in batch mode and returns its log.
+
+    The deck's control block must end with `echo deck_finished_ok`, because
+    an aborted ngspice run can still exit with code 0.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spiceinit())
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
+                          capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    check_log(log, proc.returncode, workdir / f"{name}.log")
+    return log
+
+
+def check_log(log, returncode, where="log"):
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited {returncode}, see {where}")
+    for line in log.splitlines():
+        if LOG_BENIGN.search(line):
+            continue
+        if LOG_FAULTS.search(line):
+            raise SimulationError(f"ngspice: {line.strip()} (see {where})")
+    if DONE_MARK not in log:
+        raise SimulationError(f"ngspice did not finish its analysis, see {where}")
+
+
+def measures(log):
+    """`name = value` lines of .meas and print, as floats."""
+    out = {}
+    for line in log.splitlines():
+        m = re.match(r"^\s*([A-Za-z_][\w.\[\]()#]*)\s*=\s*([-+0-9.eE]+)\b", line)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def read_wrdata(path, names):
+    """Reads a `wrdata` file written with `set wr_singlescale` and
+    `set wr_vecnames`; returns a dict of arrays keyed by `names` (time first).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"waveform file missing: {path}")
+    with open(path) as handle:
+        first = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.size == 0:
+        raise SimulationError(f"waveform file empty: {path}")
+    if data.shape[1] != len(names):
+        raise SimulationError(
+            f"{path}: {data.shape[1]} columns, expected {len(names)} ({first})")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: waveform holds NaN or inf")
+    return {n: data[:, i] for i, n in enumerate(names)}
