@@ -59,9 +59,12 @@ def log(name, value):
 
 # lane timing: clock start, data change into each word, demux reset release,
 # settling before bits count, idle words at the end
-LANE_TIMING = {"clock_start": 100e-12, "data_change": 250e-12,
+LANE_TIMING = {"clock_start": 300e-12, "data_change": 250e-12,
                "reset_release": 3e-9, "settle": 1e-9, "flush_words": 6,
                "deskew_cin": "2f"}
+
+
+RAMP = "pwl(0 0 50p {vdd})"
 
 
 # ----------------------------------------------------------------------------
@@ -78,11 +81,11 @@ def bits_pwl(bits, period, change, vdd, edge=20e-12):
     return " ".join(f"{t:.4e} {v * vdd:.4g}" for t, v in points)
 
 
-def code_sources(prefix, nets, value, vdd):
+def code_sources(prefix, nets, value):
     lines = []
     for k, net in enumerate(nets):
-        level = vdd if (value >> k) & 1 else 0.0
-        lines.append(f"V{prefix}{k} {net} 0 {level:.4g}")
+        level = RAMP if (value >> k) & 1 else "0"
+        lines.append(f"V{prefix}{k} {net} 0 {level}")
     return lines
 
 
@@ -95,10 +98,10 @@ def deck_text(header, netlist, channel, codes, words, vdd, params, stop,
              f".param deskew_cin={params['deskew_cin']}",
              f".include {ROOT / 'benches' / 'lane_top.sp'}"]
 
-    # supplies
-    for net in SUPPLIES:
-        lines.append(f"V{net} {net} 0 {{vdd}}")
-    lines.append("Vbench vdd_bench 0 {vdd}")
+    # supplies, ramped from zero because the run starts without an
+    # operating point (uic): the latches give ngspice no unique one
+    for net in SUPPLIES + ["vdd_bench"]:
+        lines.append(f"V{net} {net} 0 {RAMP}")
 
     # quarter-rate clocks
     for k, phase in enumerate((0, 90, 180, 270)):
@@ -115,22 +118,24 @@ def deck_text(header, netlist, channel, codes, words, vdd, params, stop,
         lines.append(f"Xbd{k} d{k}_src d{k} vdd_bench 0 bench_buf")
 
     # enables, reset and codes
-    lines += ["Ven_tx en_tx 0 {vdd}", "Ven_term en_term 0 {vdd}",
-              "Ven_rx en_rx 0 {vdd}"]
+    lines += [f"Ven_tx en_tx 0 {RAMP}", f"Ven_term en_term 0 {RAMP}",
+              f"Ven_rx en_rx 0 {RAMP}"]
     release = params["reset_release"]
-    lines.append(f"Vreset_src reset_src 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} "
-                 f"{release + 20e-12:.4e} 0)")
+    lines.append(f"Vreset_src reset_src 0 pwl(0 0 50p {{vdd}} {release:.4e} "
+                 f"{{vdd}} {release + 20e-12:.4e} 0)")
     lines.append("Xbreset reset_src reset vdd_bench 0 bench_buf")
-    lines += code_sources("pu", [f"pu{k}" for k in range(6)], codes["pu"], vdd)
-    lines += code_sources("pd", [f"pd{k}" for k in range(6)], codes["pd"], vdd)
-    lines += code_sources("vr", [f"v{k}" for k in range(6)], codes["vref"], vdd)
-    lines += code_sources("dk", [f"k{k}" for k in range(7)], codes["deskew"], vdd)
+    lines += code_sources("pu", [f"pu{k}" for k in range(6)], codes["pu"])
+    lines += code_sources("pd", [f"pd{k}" for k in range(6)], codes["pd"])
+    lines += code_sources("vr", [f"v{k}" for k in range(6)], codes["vref"])
+    lines += code_sources("dk", [f"k{k}" for k in range(7)], codes["deskew"])
+    # the Vref decoupling settles over hundreds of ns, so it starts charged
+    lines.append(f".ic v(vref)={params['vref_level']:.5f}")
 
     probes = ["v(eye_p)", "v(eye_n)", "v(ck_even)", "v(ck_odd)",
               "v(q_even)", "v(q_odd)", "v(q0)", "v(q1)", "v(q2)", "v(q3)",
               "v(rx_clk2)", "v(rx_pad1)", "v(tx_pad1)", "v(vref)"]
     probes += [f"i(v{net})" for net in SUPPLIES]
-    lines += [f".tran 1p {stop:.4e}",
+    lines += [f".tran 1p {stop:.4e} uic",
               ".control",
               "set wr_singlescale", "set wr_vecnames",
               "run",
@@ -214,13 +219,20 @@ def analyse(wave, params):
                                                 min_bits=min(64, decisions.size))
     diff = wave["v_eye_p"] - wave["v_eye_n"]
     inside = (instants - UI > wave["time"][0]) & (instants + UI < wave["time"][-1])
+    # a fold one bit off shows the same eye a UI away, so the lags are
+    # judged on the opening within half a UI of the sampling instant
     best = None
     for lag in (slicer_lag - 1, slicer_lag, slicer_lag + 1):
-        truth = period[(np.arange(decisions.size) + lag) % prbs.PERIOD]
-        figures = eye.measure(wave["time"], diff, instants[inside], truth[inside], UI)
-        if best is None or figures["eye_height_mv"] > best[1]["eye_height_mv"]:
-            best = (truth[inside], figures)
-    return instants[inside], best[0], diff, slicer_errors, best[1]
+        truth = period[(np.arange(decisions.size) + lag) % prbs.PERIOD][inside]
+        phases, lowest_one, highest_zero = eye.opening(
+            wave["time"], diff, instants[inside], truth, UI)
+        near = np.abs(phases) <= UI / 2
+        score = np.max(lowest_one[near] - highest_zero[near])
+        if best is None or score > best[0]:
+            best = (score, truth)
+    truth = best[1]
+    figures = eye.measure(wave["time"], diff, instants[inside], truth, UI)
+    return instants[inside], truth, diff, slicer_errors, figures
 
 
 # ----------------------------------------------------------------------------
@@ -251,14 +263,15 @@ def deskew_delay(header, netlist, code, workdir):
     """Delay of the deskew line from in to ck_even, slicers as its load."""
     bits = " ".join("vdd" if (code >> k) & 1 else "0" for k in range(7))
     lines = [f"deskew delay at code {code}", header, netlist, BENCH_CELLS,
-             "Vdd vdd 0 {vdd}",
-             f"Vin_src in_src 0 pulse(0 {{vdd}} 100p 20p 20p {UI - 20e-12:.4e} {2 * UI:.4e})",
+             f"Vdd vdd 0 {RAMP}",
+             f"Vin_src in_src 0 pulse(0 {{vdd}} 200p 20p 20p {UI - 20e-12:.4e} {2 * UI:.4e})",
              "Xbin in_src in vdd 0 bench_buf",
              f"Xdsk in {bits} ck_even ck_odd vdd 0 deskew",
-             "Vinp inp 0 {vdd*0.6+0.02}", "Vinn inn 0 {vdd*0.6}",
+             "Vinp inp 0 pwl(0 0 50p {vdd*0.6+0.02})",
+             "Vinn inn 0 pwl(0 0 50p {vdd*0.6})",
              "Xse inp inn ck_even qe qbe vdd 0 slicer",
              "Xso inp inn ck_odd qo qbo vdd 0 slicer",
-             ".tran 1p 2.2n",
+             ".tran 1p 2.3n uic",
              ".meas tran delay trig v(in) val={vdd/2} rise=5 targ v(ck_even) val={vdd/2} rise=5",
              ".control", "run", f"echo {ngspice.DONE_MARK}", ".endc", ".end"]
     text = ngspice.run("\n".join(lines) + "\n", workdir, f"deskew_{code}")
@@ -304,7 +317,9 @@ def main():
     parser.add_argument("--words", type=int, default=44)
     parser.add_argument("--pilot-words", type=int, default=24)
     parser.add_argument("--driver-codes", help="pu,pd in place of the zq search")
-    parser.add_argument("--behavioural", action="store_true")
+    parser.add_argument("--behavioural", nargs="*", metavar="CELL",
+                        help="take these cells (all if none named) from the "
+                             "behavioural stand-ins, for bench bring-up")
     parser.add_argument("--plot", help="write the eye at the slicer input here")
     args = parser.parse_args()
     raise SystemExit(lane(args))
@@ -321,9 +336,13 @@ def lane(args):
     corner = ngspice.corner_params(args.corner)
     if os.environ.get("SIGNOFF_VDD"):
         corner["vdd"] = float(os.environ["SIGNOFF_VDD"])
-    if args.behavioural:
+    if args.behavioural is not None:
+        stand_ins = args.behavioural or ngspice.CELLS
         header = ngspice.header_text(args.corner)
-        netlist = ngspice.cell_text(folder=ROOT / "spice" / "behavioural")
+        netlist = "\n".join(
+            ngspice.cell_text([cell], ROOT / "spice" / "behavioural"
+                              if cell in stand_ins else None)
+            for cell in ngspice.CELLS)
     else:
         header, netlist = ngspice.environment_inputs(args.corner)
     channel_dir = Path(os.environ.get("LANE_CHANNEL_DIR",
@@ -343,6 +362,7 @@ def lane(args):
              "vref": int(np.argmin(np.abs(table - corner["vdd"] / 2))),
              "deskew": 64}
     log("driver_codes", f"pu {pu} pd {pd}")
+    params["vref_level"] = table[codes["vref"]]
 
     # pilot run: eye centre in time and in level
     wave, sent, stop = run_lane(header, netlist, channel, codes,
@@ -373,6 +393,7 @@ def lane(args):
     codes["deskew"] = deskew_code_for(
         delay, min(targets, key=lambda d: abs(d - middle)))
     codes["vref"] = int(np.argmin(np.abs(table - vref_target)))
+    params["vref_level"] = table[codes["vref"]]
     log("trained_codes", f"deskew {codes['deskew']} vref {codes['vref']} "
         f"({table[codes['vref']]:.4f} V)")
 
@@ -389,7 +410,7 @@ def lane(args):
     log("slicer_errors", slicer_errors)
     if args.plot:
         plot_eye(wave["time"], diff, instants, truth, figures, args.corner,
-                 "behavioural" if args.behavioural else "transistor",
+                 "transistor" if args.behavioural is None else "part-behavioural",
                  args.plot)
 
     print(f"bit_errors = {errors}")

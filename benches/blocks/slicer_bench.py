@@ -1,0 +1,323 @@
+# ----------------------------------------------------------------------------
+# slicer_bench.py    decision time, sign and input load of the slicer
+# ----------------------------------------------------------------------------
+"""Transient and AC bench of the StrongARM slicer at one corner.
+
+Run from the repository root:
+    PYTHONPATH=. python3 benches/blocks/slicer_bench.py --corner tt
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import ngspice
+
+PERIOD = 250e-12            # 4 GHz sampling clock
+FIRST_EDGE = 250e-12        # first clk rising edge at the source
+CLOCK_EDGE = 20e-12         # source edge, before the bench clock buffers
+INPUT_EDGE = 10e-12         # differential input steps
+SOURCE_OHM = 1000           # output resistance of the CTLE
+SOURCE_CAP = "2f"           # CTLE drain and the other slicer's precharged input
+OUTPUT_CAP = "1f"           # route to the demux, beside its input inverter
+CM_CTLE = 0.55              # CTLE output common mode
+SMALL = 0.002               # overdrives, V
+LARGE = 0.050
+WARM_UP = 2                 # leading cycles left out of every figure
+SETTLE = 2e-12              # q is read this long before the next clk edge
+SUPPLY_RAMP = 50e-12
+TSTEP = "0.5p"
+
+# differential input of each cycle, in units of the small or large overdrive;
+# it covers both toggles at 2 mV, a 2 mV bit after a large one of the other
+# sign, and repeated bits
+PATTERN = [+LARGE, -LARGE,
+           +LARGE, -SMALL, +SMALL, -LARGE, +SMALL, -SMALL, +SMALL, -SMALL,
+           -SMALL, +SMALL, +SMALL, -LARGE, +LARGE, -LARGE, +LARGE, +LARGE,
+           -SMALL, +LARGE, -LARGE, +SMALL]
+
+
+# ----------------------------------------------------------------------------
+# Waveform measurement
+# ----------------------------------------------------------------------------
+
+def check_wave(time, *waves):
+    """Returns time and waves as float arrays after checking their shape."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise ValueError("waveform: time must be a 1-D array of length >= 2")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("waveform: time is not strictly increasing")
+    out = []
+    for wave in waves:
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape:
+            raise ValueError(f"waveform: {wave.shape} samples against {time.shape} times")
+        if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+            raise ValueError("waveform: NaN or inf in the samples")
+        out.append(wave)
+    return time, out
+
+
+def crossings(time, wave, level, rising):
+    """Times where wave crosses level in the given direction, interpolated."""
+    time, (wave,) = check_wave(time, wave)
+    above = wave > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, wave, instants):
+    """Wave at the given instants, which must lie inside the record."""
+    time, (wave,) = check_wave(time, wave)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise ValueError("sample: an instant lies outside the record")
+    return np.interp(instants, time, wave)
+
+
+def split_delays(time, wave_a, wave_b, threshold, starts, longest):
+    """Delay from each start until |wave_a - wave_b| first reaches threshold.
+
+    A pair that stays closer than threshold for `longest` seconds after its
+    start has not decided, and raises.
+    """
+    time, (wave_a, wave_b) = check_wave(time, wave_a, wave_b)
+    if threshold <= 0:
+        raise ValueError("split_delays: threshold must be positive")
+    gap = np.abs(wave_a - wave_b)
+    delays = []
+    for start in np.asarray(starts, dtype=float):
+        inside = (time > start) & (time <= start + longest)
+        index = np.nonzero(inside & (gap >= threshold))[0]
+        if index.size == 0:
+            raise ValueError(f"split_delays: no decision within {longest:.3g} s "
+                             f"of {start:.4g} s")
+        k = index[0]
+        if k > 0 and time[k - 1] >= start and gap[k - 1] < threshold:
+            t = time[k - 1] + (threshold - gap[k - 1]) * (time[k] - time[k - 1]) \
+                / (gap[k] - gap[k - 1])
+        else:
+            t = time[k]
+        delays.append(t - start)
+    return np.array(delays)
+
+
+def response_delays(starts, responses, longest):
+    """Delay from each start to the first response edge within `longest`.
+
+    Starts without a response in that window get NaN, since a held output
+    shows no edge.
+    """
+    responses = np.sort(np.asarray(responses, dtype=float))
+    out = []
+    for start in np.asarray(starts, dtype=float):
+        later = responses[(responses >= start) & (responses <= start + longest)]
+        out.append(later[0] - start if later.size else np.nan)
+    return np.array(out)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def pwl_text(values, level, sign):
+    """PWL points of one input leg: level + sign * value / 2, value a cycle."""
+    points = [(0.0, level + sign * values[0] / 2)]
+    for k in range(1, len(values)):
+        change = FIRST_EDGE + k * PERIOD - PERIOD / 4
+        points.append((change, level + sign * values[k - 1] / 2))
+        points.append((change + INPUT_EDGE, level + sign * values[k] / 2))
+    return " ".join(f"{t:.5e} {v:.6f}" for t, v in points)
+
+
+def copy_text(name, level):
+    """One slicer with its input sources, clock buffers and output load."""
+    return f"""
+* {name}
+vp_{name}   sp_{name}  0  pwl({pwl_text(PATTERN, level, +1)})
+vn_{name}   sn_{name}  0  pwl({pwl_text(PATTERN, level, -1)})
+rp_{name}   sp_{name}  inp_{name}  {SOURCE_OHM}
+rn_{name}   sn_{name}  inn_{name}  {SOURCE_OHM}
+cp_{name}   inp_{name}  0  {SOURCE_CAP}
+cn_{name}   inn_{name}  0  {SOURCE_CAP}
+nc1n_{name}  ckb_{name}  ck_src  0    0    nmos_lvt l=20n nfin=8
+nc1p_{name}  ckb_{name}  ck_src  sup  sup  pmos_lvt l=20n nfin=8
+nc2n_{name}  clk_{name}  ckb_{name}  0    0    nmos_lvt l=20n nfin=16
+nc2p_{name}  clk_{name}  ckb_{name}  sup  sup  pmos_lvt l=20n nfin=16
+vi_{name}   sup  vdd_{name}  0
+x_{name}    inp_{name}  inn_{name}  clk_{name}  q_{name}  qb_{name}  vdd_{name}  0  slicer
+nlqn_{name}  lq_{name}   q_{name}   0    0    nmos_lvt l=20n nfin=2
+nlqp_{name}  lq_{name}   q_{name}   sup  sup  pmos_lvt l=20n nfin=2
+nlbn_{name}  lqb_{name}  qb_{name}  0    0    nmos_lvt l=20n nfin=2
+nlbp_{name}  lqb_{name}  qb_{name}  sup  sup  pmos_lvt l=20n nfin=2
+cq_{name}   q_{name}   0  {OUTPUT_CAP}
+cqb_{name}  qb_{name}  0  {OUTPUT_CAP}
+"""
+
+
+def transient_deck(corner, cases, data_path):
+    header, cells = ngspice.environment_inputs(corner, cells=["slicer"])
+    stop = FIRST_EDGE + len(PATTERN) * PERIOD
+    copies = "".join(copy_text(name, level) for name, level in cases.items())
+    vectors = " ".join(
+        f"v(clk_{n}) v(q_{n}) v(qb_{n}) v(x_{n}.outp_n) v(x_{n}.outn_n)"
+        for n in cases)
+    # the source is inverted twice, so clk rises with ck_src
+    source = (f"pulse(0 {{vdd}} {FIRST_EDGE - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:g} "
+              f"{CLOCK_EDGE:g} {PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:g})")
+    supplies = "\n".join(
+        f"meas tran i_{n} avg i(vi_{n}) from={FIRST_EDGE + WARM_UP * PERIOD:.4e} "
+        f"to={stop:.4e}" for n in cases)
+    return header + cells + f"""
+* ----------------------------------------------------------------------------
+* Bench
+* ----------------------------------------------------------------------------
+
+* The supply ramps up from zero. An operating point of the SR latch, which
+* holds either way, can pass through a singular matrix at the fast corners.
+vsup    sup     0  pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})
+vck     ck_src  0  {source}
+{copies}
+.tran {TSTEP} {stop:.4e}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {data_path} {vectors}
+{supplies}
+echo deck_finished_ok
+.endc
+.end
+"""
+
+
+def capacitance_deck(corner, level):
+    """Capacitance of inp and clk at 4 GHz, with clk held low and held high.
+
+    The evaluating copies sit at their balanced operating point, where the
+    latch has not decided.
+    """
+    header, cells = ngspice.environment_inputs(corner, cells=["slicer"])
+    return header + cells + f"""
+vsup  sup  0  {{vdd}}
+vlo   clk_lo  0  0
+vhi   clk_hi  0  {{vdd}}
+vplo  inp_lo  0  dc {level} ac 1
+vphi  inp_hi  0  dc {level} ac 1
+vref  inn     0  {level}
+xlo   inp_lo  inn  clk_lo  qlo  qblo  sup  0  slicer
+xhi   inp_hi  inn  clk_hi  qhi  qbhi  sup  0  slicer
+vcklo  ck_lo  0  dc 0 ac 1
+vckhi  ck_hi  0  dc {{vdd}} ac 1
+xcklo  inn  inn  ck_lo  qcklo  qbcklo  sup  0  slicer
+xckhi  inn  inn  ck_hi  qckhi  qbckhi  sup  0  slicer
+
+.control
+ac lin 1 4e9 4e9
+let c_lo = -imag(i(vplo)) / (2 * pi * 4e9)
+let c_hi = -imag(i(vphi)) / (2 * pi * 4e9)
+let ck_lo = -imag(i(vcklo)) / (2 * pi * 4e9)
+let ck_hi = -imag(i(vckhi)) / (2 * pi * 4e9)
+print c_lo c_hi ck_lo ck_hi
+echo deck_finished_ok
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def case_figures(wave, name, vdd):
+    """Decision times, clk-to-q and sign errors of one copy."""
+    time = wave["time"]
+    level = vdd / 2
+    edges = crossings(time, wave[f"clk_{name}"], level, rising=True)
+    expected_edges = len(PATTERN)
+    if edges.size != expected_edges:
+        raise ValueError(f"{name}: {edges.size} clk edges, expected {expected_edges}")
+    drive = np.array(PATTERN)
+    edges, drive = edges[WARM_UP:], drive[WARM_UP:]
+
+    decision = split_delays(time, wave[f"outp_n_{name}"], wave[f"outn_n_{name}"],
+                            level, edges, PERIOD / 2)
+    reads = np.append(edges[1:], time[-1] + SETTLE) - SETTLE
+    bits = sample(time, wave[f"q_{name}"], reads) > level
+    complements = sample(time, wave[f"qb_{name}"], reads) > level
+    errors = int(np.sum(bits != (drive > 0)) + np.sum(complements == bits))
+
+    q_edges = np.concatenate([crossings(time, wave[f"q_{name}"], level, True),
+                              crossings(time, wave[f"q_{name}"], level, False)])
+    to_q = response_delays(edges, q_edges, PERIOD)
+    toggled = np.append([False], bits[1:] != bits[:-1])
+    small = np.abs(drive) == SMALL
+    figures = {
+        "decision_2mv_ps": np.max(decision[small]) * 1e12,
+        "decision_50mv_ps": np.max(decision[~small]) * 1e12,
+        "sign_errors": errors,
+    }
+    for key, mask in (("clk_to_q_2mv_ps", small & toggled),
+                      ("clk_to_q_50mv_ps", ~small & toggled)):
+        picked = to_q[mask]
+        if picked.size == 0 or np.any(np.isnan(picked)):
+            raise ValueError(f"{name}: q did not toggle on every {key} cycle")
+        figures[key] = np.max(picked) * 1e12
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--workdir", default="/tmp/work_slicer")
+    args = parser.parse_args(argv)
+    workdir = Path(args.workdir)
+    vdd = ngspice.corner_params(args.corner)["vdd"]
+
+    cases = {"ctle": CM_CTLE, "half": vdd / 2}
+    data = workdir / "slicer_tran.txt"
+    log = ngspice.run(transient_deck(args.corner, cases, data.name), workdir, "slicer_tran")
+    names = ["time"]
+    for n in cases:
+        names += [f"clk_{n}", f"q_{n}", f"qb_{n}", f"outp_n_{n}", f"outn_n_{n}"]
+    wave = ngspice.read_wrdata(data, names)
+    found = ngspice.measures(log)
+
+    figures = {}
+    for n in cases:
+        suffix = "" if n == "ctle" else "_half_vdd"
+        for key, value in case_figures(wave, n, vdd).items():
+            figures[key + suffix] = value
+        if f"i_{n}" not in found:
+            raise ngspice.SimulationError(f"supply measure of {n} missing")
+        figures["supply_ua" + suffix] = found[f"i_{n}"] * 1e6
+
+    log = ngspice.run(capacitance_deck(args.corner, CM_CTLE), workdir, "slicer_cap")
+    found = ngspice.measures(log)
+    for key, name in (("c_lo", "input_cap_precharge_ff"), ("c_hi", "input_cap_evaluate_ff"),
+                      ("ck_lo", "clk_cap_low_ff"), ("ck_hi", "clk_cap_high_ff")):
+        if key not in found:
+            raise ngspice.SimulationError(f"{key} missing from the AC run")
+        figures[name] = found[key] * 1e15
+
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
+    failed = figures["sign_errors"] + figures["sign_errors_half_vdd"]
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"slicer_bench: {error}", file=sys.stderr)
+        sys.exit(2)
