@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------------
+# test_lane_analysis.py    lane bench decisions, streams and energy
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import lane
+from benches.ngspice import SimulationError
+
+UI = lane.UI
+VDD = 0.7
+STEP = 1e-12
+
+
+def square(time, period, first_rise, high=VDD):
+    phase = np.mod(time - first_rise, period)
+    return np.where((time >= first_rise) & (phase < period / 2), high, 0.0)
+
+
+def held(time, edges, values, delay):
+    """Level that takes values[k] at edges[k] + delay and holds it."""
+    out = np.zeros_like(time)
+    for edge, value in zip(edges, values):
+        out[time >= edge + delay] = value * VDD
+    return out
+
+
+def slicer_wave(bits, first_rise=1e-9, clk_to_q=30e-12):
+    time = np.arange(0, first_rise + (len(bits) + 6) * UI, STEP)
+    even_edges = first_rise + 2 * UI * np.arange(len(bits) // 2)
+    odd_edges = even_edges + UI
+    wave = {"time": time,
+            "v_ck_even": square(time, 2 * UI, first_rise),
+            "v_ck_odd": square(time, 2 * UI, first_rise + UI),
+            "v_q_even": held(time, even_edges, bits[0::2], clk_to_q),
+            "v_q_odd": held(time, odd_edges, bits[1::2], clk_to_q)}
+    return wave
+
+
+BITS = np.array([1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0, 0, 1, 1, 0])
+
+
+def test_decisions_in_time_order():
+    wave = slicer_wave(BITS)
+    instants, decisions = lane.slicer_decisions(wave, VDD, start=0.5e-9)
+    assert np.allclose(np.diff(instants), UI, atol=2e-12)
+    assert instants[0] == pytest.approx(1e-9, abs=2e-12)
+    assert decisions.size >= len(BITS)
+    assert np.array_equal(decisions[:len(BITS)], BITS)
+
+
+def test_decisions_follow_the_even_slicer_first():
+    wave = slicer_wave(BITS)
+    wave["v_q_even"], wave["v_q_odd"] = wave["v_q_odd"], wave["v_q_even"]
+    _, decisions = lane.slicer_decisions(wave, VDD, start=0.5e-9)
+    assert not np.array_equal(decisions[:len(BITS)], BITS)
+
+
+def demux_wave(words, first_edge=1e-9, lead=250e-12):
+    time = np.arange(0, first_edge + (len(words) + 1) * 4 * UI, STEP)
+    edges = first_edge + 4 * UI * np.arange(len(words))
+    wave = {"time": time, "v_rx_clk2": square(time, 4 * UI, first_edge)}
+    for k in range(4):
+        wave[f"v_q{k}"] = held(time, edges, [w[k] for w in words], -lead)
+    return wave
+
+
+def test_demux_stream_order():
+    words = [(1, 0, 0, 0), (0, 1, 1, 0), (1, 1, 0, 1)]
+    wave = demux_wave(words)
+    stream = lane.demux_stream(wave, VDD, start=0.5e-9)
+    assert stream.tolist()[:12] == [1, 0, 0, 0, 0, 1, 1, 0, 1, 1, 0, 1]
+
+
+def test_demux_stream_needs_a_clock():
+    wave = demux_wave([(1, 0, 0, 0)])
+    wave["v_rx_clk2"] = np.zeros_like(wave["time"])
+    with pytest.raises(SimulationError, match="never rose"):
+        lane.demux_stream(wave, VDD, start=0.5e-9)
+
+
+def test_energy_shares():
+    time = np.linspace(0, 10e-9, 101)
+    wave = {"time": time}
+    for net in lane.SUPPLIES:
+        wave[f"i_v{net}"] = np.zeros_like(time)
+    wave["i_vvdd_tx"][:] = -1e-3
+    wave["i_vvdd_stx"][:] = -8e-3
+    wave["i_vvdd_nb"][:] = -5e-3
+    energy, parts = lane.energy_pj_per_bit(wave, VDD, 0, 10e-9)
+    # 0.7 mW of the bit's own and 5.6 mW / 8 of the strobe, at 8 Gb/s
+    assert energy == pytest.approx((0.7e-3 + 0.7e-3) / 8e9 * 1e12, rel=1e-6)
+    assert parts["vdd_nb"] == pytest.approx(3.5e-3)
+
+
+def test_deskew_code_search():
+    def delay(code):
+        return 20e-12 + 1.1e-12 * code
+    assert lane.deskew_code_for(delay, 20e-12 + 1.1e-12 * 77.3) == 77
+    assert lane.deskew_code_for(delay, 20e-12 + 1.1e-12 * 77.7) == 78
+    assert lane.deskew_code_for(delay, 0.0) == 0
+    assert lane.deskew_code_for(delay, 1e-9) == 127
+
+
+def test_bits_pwl_changes_inside_each_period():
+    text = lane.bits_pwl([0, 1, 1, 0], 500e-12, 100e-12, VDD)
+    values = [float(x) for x in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert times[1] == pytest.approx(600e-12)
+    assert levels[:3] == [0.0, 0.0, pytest.approx(VDD)]
+    assert levels[-1] == 0.0
