@@ -60,7 +60,7 @@ def log(name, value):
 # lane timing: clock start, data change into each word, demux reset release,
 # settling before bits count, idle words at the end
 LANE_TIMING = {"clock_start": 300e-12, "data_change": 250e-12,
-               "reset_release": 3e-9, "settle": 1e-9, "flush_words": 6,
+               "reset_release": 2.5e-9, "settle": 0.5e-9, "flush_words": 3,
                "deskew_cin": "2f"}
 
 
@@ -135,7 +135,9 @@ def deck_text(header, netlist, channel, codes, words, vdd, params, stop,
               "v(q_even)", "v(q_odd)", "v(q0)", "v(q1)", "v(q2)", "v(q3)",
               "v(rx_clk2)", "v(rx_pad1)", "v(tx_pad1)", "v(vref)"]
     probes += [f"i(v{net})" for net in SUPPLIES]
-    lines += [f".tran 1p {stop:.4e} uic",
+    # a 3 ps ceiling on the step keeps 20 ps edges resolved at under half
+    # the cost of a 1 ps one
+    lines += [f".tran 1p {stop:.4e} 0 3p uic",
               ".control",
               "set wr_singlescale", "set wr_vecnames",
               "run",
@@ -240,19 +242,21 @@ def analyse(wave, params):
 # ----------------------------------------------------------------------------
 
 def vref_table(header, netlist, workdir):
-    """Vref of all 64 codes at DC, one DAC instance a code."""
+    """Vref of all 64 codes at DC, one operating point a code."""
     lines = ["vref_dac table", header, netlist, "Vdd vdd 0 {vdd}"]
+    lines += [f"Vc{k} c{k} 0 0" for k in range(6)]
+    lines += ["Xdac c0 c1 c2 c3 c4 c5 vref vdd 0 vref_dac", ".control"]
     for code in range(64):
-        bits = " ".join("vdd" if (code >> k) & 1 else "0" for k in range(6))
-        lines.append(f"Xdac{code} {bits} vref{code} vdd 0 vref_dac")
-    lines += [".control", "op"]
-    lines += [f"print v(vref{code})" for code in range(64)]
+        for k in range(6):
+            level = "{vdd}" if (code >> k) & 1 else "0"
+            lines.append(f"alter vc{k} dc = {level}")
+        lines += ["op", f"let table{code} = v(vref)", f"print table{code}"]
     lines += [f"echo {ngspice.DONE_MARK}", ".endc", ".end"]
     text = ngspice.run("\n".join(lines) + "\n", workdir, "vref_table")
     values = ngspice.measures(text)
     table = []
     for code in range(64):
-        key = f"v(vref{code})"
+        key = f"table{code}"
         if key not in values:
             raise ngspice.SimulationError(f"vref table: {key} not printed")
         table.append(values[key])
@@ -314,9 +318,11 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR",
                                                             "build/lane"))
-    parser.add_argument("--words", type=int, default=44)
-    parser.add_argument("--pilot-words", type=int, default=24)
+    parser.add_argument("--words", type=int, default=38)
+    parser.add_argument("--pilot-words", type=int, default=10)
     parser.add_argument("--driver-codes", help="pu,pd in place of the zq search")
+    parser.add_argument("--cells", help="read the transistor cells from this "
+                                        "folder in place of spice/")
     parser.add_argument("--behavioural", nargs="*", metavar="CELL",
                         help="take these cells (all if none named) from the "
                              "behavioural stand-ins, for bench bring-up")
@@ -325,10 +331,10 @@ def main():
     raise SystemExit(lane(args))
 
 
-def driver_codes(header, netlist, workdir):
-    """Pull-up and pull-down codes from the transistor zq_replica."""
+def driver_codes(corner, workdir):
+    """Pull-up and pull-down codes from SAR runs of the transistor zq_replica."""
     from benches.blocks import zq_replica_bench
-    found = zq_replica_bench.search_codes(header, netlist, workdir)
+    found = zq_replica_bench.search_codes(corner, str(workdir))
     return found["pu_code"], found["pd_code"]
 
 
@@ -341,7 +347,7 @@ def lane(args):
         header = ngspice.header_text(args.corner)
         netlist = "\n".join(
             ngspice.cell_text([cell], ROOT / "spice" / "behavioural"
-                              if cell in stand_ins else None)
+                              if cell in stand_ins else args.cells)
             for cell in ngspice.CELLS)
     else:
         header, netlist = ngspice.environment_inputs(args.corner)
@@ -356,7 +362,7 @@ def lane(args):
     if args.driver_codes:
         pu, pd = (int(x) for x in args.driver_codes.split(","))
     else:
-        pu, pd = driver_codes(header, netlist, workdir / "zq")
+        pu, pd = driver_codes(args.corner, workdir / "zq")
     table = vref_table(header, netlist, workdir / "vref")
     codes = {"pu": pu, "pd": pd,
              "vref": int(np.argmin(np.abs(table - corner["vdd"] / 2))),
