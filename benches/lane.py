@@ -10,6 +10,7 @@ Diagnostics go to stderr as `name: value`, so that only figures match the
 
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -135,9 +136,9 @@ def deck_text(header, netlist, channel, codes, words, vdd, params, stop,
               "v(q_even)", "v(q_odd)", "v(q0)", "v(q1)", "v(q2)", "v(q3)",
               "v(rx_clk2)", "v(rx_pad1)", "v(tx_pad1)", "v(vref)"]
     probes += [f"i(v{net})" for net in SUPPLIES]
-    # a 3 ps ceiling on the step keeps 20 ps edges resolved at under half
-    # the cost of a 1 ps one
-    lines += [f".tran 1p {stop:.4e} 0 3p uic",
+    # a 2 ps ceiling on the step costs half of a 1 ps one; with 3 ps the
+    # fitted channel stalled the run ("timestep too small")
+    lines += [f".tran 1p {stop:.4e} 0 2p uic",
               ".control",
               "set wr_singlescale", "set wr_vecnames",
               "run",
@@ -404,8 +405,10 @@ def lane(args):
         f"({table[codes['vref']]:.4f} V)")
 
     # the lane at the trained codes
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     wave, sent, stop = run_lane(header, netlist, channel, codes, args.words,
                                 params, workdir, "lane")
+    lane_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     instants, truth, diff, slicer_errors, figures = analyse(wave, params)
     start = params["reset_release"] + params["settle"]
     received = demux_stream(wave, params["vdd"], start)
@@ -414,6 +417,9 @@ def lane(args):
     for net, power in parts.items():
         log(f"power_{net}_mw", f"{1e3 * power:.3f}")
     log("slicer_errors", slicer_errors)
+    simulated_bits = round((stop - params["clock_start"]) / UI)
+    log("lane_cpu_seconds", f"{lane_cpu:.0f} for {simulated_bits} bit times, "
+        f"{lane_cpu / simulated_bits:.2f} a bit")
     if args.plot:
         plot_eye(wave["time"], diff, instants, truth, figures, args.corner,
                  "transistor" if args.behavioural is None else "part-behavioural",

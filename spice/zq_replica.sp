@@ -34,11 +34,11 @@ Nckdn   clk_b     clk_n     vss  vss  nmos_lvt l=20n nfin=8   $ slicer clock edg
 * of the idle phase are disabled.
 
 Xpull_zq  vss vss pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss phase_n zq  vdd vss
-+         driver_slice
++         zq_driver_slice
 Xpull_mid vss vss pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss phase_t mid vdd vss
-+         driver_slice
++         zq_driver_slice
 Xpush_mid vdd vdd vss vss vss vss vss vss pd0 pd1 pd2 pd3 pd4 pd5 phase_t mid vdd vss
-+         driver_slice
++         zq_driver_slice
 
 * ----------------------------------------------------------------------------
 * Reference
@@ -86,7 +86,7 @@ Nchsn_p sense swap_n   inn    vdd  pmos_lvt l=20n nfin=4   $ all four chop gates
 * The slicer's SR latch holds q from the end of one evaluation to the end of
 * the next.
 
-Xcompare inp inn clk_b q qb vdd vss slicer
+Xcompare inp inn clk_b q qb vdd vss zq_slicer
 
 Nunq_n  q     swap_n   unchop vss  nmos_lvt l=20n nfin=2   $ drives one inverter gate
 Nunq_p  q     swap_t   unchop vdd  pmos_lvt l=20n nfin=2   $ drives one inverter gate
@@ -120,3 +120,196 @@ Cw_out_n    out_n    vss  {wire*0.15f}
 Cw_out      out      vss  {wire*0.15f}
 
 .ends zq_replica
+
+* ----------------------------------------------------------------------------
+* Driver slice and slicer
+* ----------------------------------------------------------------------------
+* Exact copies of the driver's slice and of the slicer, so that the replica
+* is the driver's own slice and the comparator the data slicer.
+
+* >>> copies written by python3 -m benches.replica_copies, do not edit
+
+.subckt zq_driver_inv a y vdd vss nn=1 np=1
+Nmn     y       a       vss     vss   nmos_lvt l=20n nfin={nn}        $ set per instance
+Nmp     y       a       vdd     vdd   pmos_lvt l=20n nfin={np}        $ set per instance
+Cw_y    y       vss     {wire*0.15f}
+.ends zq_driver_inv
+
+
+.subckt zq_driver_nand2 a b y vdd vss nn=1 np=1
+Nmna    y       a       stack   vss   nmos_lvt l=20n nfin={nn}        $ set per instance
+Nmnb    stack   b       vss     vss   nmos_lvt l=20n nfin={nn}        $ set per instance
+Nmpa    y       a       vdd     vdd   pmos_lvt l=20n nfin={np}        $ set per instance
+Nmpb    y       b       vdd     vdd   pmos_lvt l=20n nfin={np}        $ set per instance
+Cw_y    y       vss     {wire*0.15f}
+Cw_st   stack   vss     {wire*0.15f}
+.ends zq_driver_nand2
+
+
+.subckt zq_driver_nor2 a b y vdd vss nn=1 np=1
+Nmpa    y       a       stack   vdd   pmos_lvt l=20n nfin={np}        $ set per instance
+Nmpb    stack   b       vdd     vdd   pmos_lvt l=20n nfin={np}        $ set per instance
+Nmna    y       a       vss     vss   nmos_lvt l=20n nfin={nn}        $ set per instance
+Nmnb    y       b       vss     vss   nmos_lvt l=20n nfin={nn}        $ set per instance
+Cw_y    y       vss     {wire*0.15f}
+Cw_st   stack   vss     {wire*0.15f}
+.ends zq_driver_nor2
+
+
+.subckt zq_driver_slice pu_n pd pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 en pad vdd vss n=1
+
+* data inputs, gated by the enable
+Xenb    en              en_b    vdd vss  zq_driver_inv    nn={1*n}   np={1*n}    $ static
+Xup     pu_n    en_b    up      vdd vss  zq_driver_nor2   nn={8*n}   np={16*n}  $ drives 85 fins
+Xdnb    pd      en      dnb     vdd vss  zq_driver_nand2  nn={12*n}  np={12*n}  $ drives 74 fins
+
+* pull-down code complements
+Xpdc0   pd0             pd_b0   vdd vss  zq_driver_inv    nn={1*n}   np={1*n}    $ static
+Xpdc1   pd1             pd_b1   vdd vss  zq_driver_inv    nn={1*n}   np={1*n}    $ static
+Xpdc2   pd2             pd_b2   vdd vss  zq_driver_inv    nn={1*n}   np={1*n}    $ static
+Xpdc3   pd3             pd_b3   vdd vss  zq_driver_inv    nn={1*n}   np={1*n}    $ static
+Xpdc4   pd4             pd_b4   vdd vss  zq_driver_inv    nn={1*n}   np={1*n}    $ static
+Xpdc5   pd5             pd_b5   vdd vss  zq_driver_inv    nn={1*n}   np={1*n}    $ static
+
+* pull-up gate drive
+* The fixed legs keep a two-input gate with one input tied, so that their
+* edges match those of the binary legs.
+Xgpf    up      vdd     gp_fix  vdd vss  zq_driver_nand2  nn={12*n}  np={16*n}  $ drives 112 fins in about 15 ps
+Xgp5    up      pu5     gp5     vdd vss  zq_driver_nand2  nn={12*n}  np={16*n}  $ drives 112 fins in about 15 ps
+Xgp4    up      pu4     gp4     vdd vss  zq_driver_nand2  nn={6*n}   np={8*n}   $ scaled with its leg
+Xgp3    up      pu3     gp3     vdd vss  zq_driver_nand2  nn={3*n}   np={4*n}   $ scaled with its leg
+Xgp2    up      pu2     gp2     vdd vss  zq_driver_nand2  nn={2*n}   np={2*n}   $ scaled with its leg
+Xgp1    up      pu1     gp1     vdd vss  zq_driver_nand2  nn={1*n}   np={1*n}    $ minimum
+Xgp0    up      pu0     gp0     vdd vss  zq_driver_nand2  nn={1*n}   np={1*n}    $ minimum
+
+* pull-down gate drive
+Xgnf    dnb     vss     gn_fix  vdd vss  zq_driver_nor2   nn={12*n}  np={12*n}  $ drives 80 fins in about 15 ps
+Xgn5    dnb     pd_b5   gn5     vdd vss  zq_driver_nor2   nn={12*n}  np={12*n}  $ drives 80 fins in about 15 ps
+Xgn4    dnb     pd_b4   gn4     vdd vss  zq_driver_nor2   nn={6*n}   np={6*n}   $ scaled with its leg
+Xgn3    dnb     pd_b3   gn3     vdd vss  zq_driver_nor2   nn={3*n}   np={3*n}   $ scaled with its leg
+Xgn2    dnb     pd_b2   gn2     vdd vss  zq_driver_nor2   nn={2*n}   np={2*n}   $ scaled with its leg
+Xgn1    dnb     pd_b1   gn1     vdd vss  zq_driver_nor2   nn={1*n}   np={1*n}    $ minimum
+Xgn0    dnb     pd_b0   gn0     vdd vss  zq_driver_nor2   nn={1*n}   np={1*n}    $ minimum
+
+* pull-up legs
+Nmpf    xp_fix  gp_fix  vdd     vdd   pmos_lvt l=20n nfin={112*n}         $ 15 % of 416 ohm
+Nmp5    xp5     gp5     vdd     vdd   pmos_lvt l=20n nfin={112*n}         $ 15 % of 416 ohm
+Nmp4    xp4     gp4     vdd     vdd   pmos_lvt l=20n nfin={56*n}          $ 15 % of 832 ohm
+Nmp3    xp3     gp3     vdd     vdd   pmos_lvt l=20n nfin={28*n}          $ 15 % of 1.66 kohm
+Nmp2    xp2     gp2     vdd     vdd   pmos_lvt l=20n nfin={14*n}          $ 15 % of 3.33 kohm
+Nmp1    xp1     gp1     vdd     vdd   pmos_lvt l=20n nfin={7*n}           $ 15 % of 6.66 kohm
+Nmp0    xp0     gp0     vdd     vdd   pmos_lvt l=20n nfin={4*n}           $ 14 % of 13.3 kohm
+Rpf     xp_fix  pad     {351*rscale/n}                                  $ 416 ohm leg less its transistor
+Rp5     xp5     pad     {351*rscale/n}                                  $ 416 ohm leg less its transistor
+Rp4     xp4     pad     {703*rscale/n}                                  $ 832 ohm leg less its transistor
+Rp3     xp3     pad     {1405*rscale/n}                                 $ 1.66 kohm leg less its transistor
+Rp2     xp2     pad     {2811*rscale/n}                                 $ 3.33 kohm leg less its transistor
+Rp1     xp1     pad     {5622*rscale/n}                                 $ 6.66 kohm leg less its transistor
+Rp0     xp0     pad     {11502*rscale/n}                                $ 13.3 kohm leg less its transistor
+
+* pull-down legs
+Nmnf    xn_fix  gn_fix  vss     vss   nmos_lvt l=20n nfin={80*n}          $ 16 % of 416 ohm
+Nmn5    xn5     gn5     vss     vss   nmos_lvt l=20n nfin={80*n}          $ 16 % of 416 ohm
+Nmn4    xn4     gn4     vss     vss   nmos_lvt l=20n nfin={40*n}          $ 16 % of 832 ohm
+Nmn3    xn3     gn3     vss     vss   nmos_lvt l=20n nfin={20*n}          $ 16 % of 1.66 kohm
+Nmn2    xn2     gn2     vss     vss   nmos_lvt l=20n nfin={10*n}          $ 16 % of 3.33 kohm
+Nmn1    xn1     gn1     vss     vss   nmos_lvt l=20n nfin={5*n}           $ 16 % of 6.66 kohm
+Nmn0    xn0     gn0     vss     vss   nmos_lvt l=20n nfin={3*n}           $ 13 % of 13.3 kohm
+Rnf     xn_fix  pad     {349*rscale/n}                                  $ 416 ohm leg less its transistor
+Rn5     xn5     pad     {349*rscale/n}                                  $ 416 ohm leg less its transistor
+Rn4     xn4     pad     {699*rscale/n}                                  $ 832 ohm leg less its transistor
+Rn3     xn3     pad     {1397*rscale/n}                                 $ 1.66 kohm leg less its transistor
+Rn2     xn2     pad     {2795*rscale/n}                                 $ 3.33 kohm leg less its transistor
+Rn1     xn1     pad     {5589*rscale/n}                                 $ 6.66 kohm leg less its transistor
+Rn0     xn0     pad     {11534*rscale/n}                                $ 13.3 kohm leg less its transistor
+
+* wire load
+Cw_pad      pad      vss  {wire*0.15f*n}
+Cw_xp_fix   xp_fix   vss  {wire*0.15f*n}
+Cw_xp5      xp5      vss  {wire*0.15f*n}
+Cw_xp4      xp4      vss  {wire*0.15f*n}
+Cw_xp3      xp3      vss  {wire*0.15f*n}
+Cw_xp2      xp2      vss  {wire*0.15f*n}
+Cw_xp1      xp1      vss  {wire*0.15f*n}
+Cw_xp0      xp0      vss  {wire*0.15f*n}
+Cw_xn_fix   xn_fix   vss  {wire*0.15f*n}
+Cw_xn5      xn5      vss  {wire*0.15f*n}
+Cw_xn4      xn4      vss  {wire*0.15f*n}
+Cw_xn3      xn3      vss  {wire*0.15f*n}
+Cw_xn2      xn2      vss  {wire*0.15f*n}
+Cw_xn1      xn1      vss  {wire*0.15f*n}
+Cw_xn0      xn0      vss  {wire*0.15f*n}
+
+.ends zq_driver_slice
+
+
+.subckt zq_slicer inp inn clk q qb vdd vss
+
+* ----------------------------------------------------------------------------
+* StrongARM core
+* ----------------------------------------------------------------------------
+* clk high evaluates, clk low precharges every internal node to vdd. The
+* output node on the inp side (outp_n) falls when inp > inn.
+
+* tail and input pair
+Nmtail    tail    clk     vss     vss   nmos_lvt l=20n nfin=48   $ smaller than the pair, sets the integration current
+Nminp     drainp  inp     tail    vss   nmos_lvt l=20n nfin=80   $ offset sigma 3.95 mV for the pair
+Nminn     drainn  inn     tail    vss   nmos_lvt l=20n nfin=80   $ matches Nminp
+
+* cross-coupled latch
+Nmlatp    outp_n  outn_n  drainp  vss   nmos_lvt l=20n nfin=16   $ regeneration gain against its own load
+Nmlatn    outn_n  outp_n  drainn  vss   nmos_lvt l=20n nfin=16   $ matches Nmlatp
+Nplatp    outp_n  outn_n  vdd     vdd   pmos_lvt l=20n nfin=12   $ restores the winning side to vdd
+Nplatn    outn_n  outp_n  vdd     vdd   pmos_lvt l=20n nfin=12   $ matches Nplatp
+
+* precharge
+Nprep     outp_n  clk     vdd     vdd   pmos_lvt l=20n nfin=8    $ resets the output within a quarter of clk low
+Npren     outn_n  clk     vdd     vdd   pmos_lvt l=20n nfin=8    $ matches Nprep
+Nprdp     drainp  clk     vdd     vdd   pmos_lvt l=20n nfin=6    $ clears the pair's drain, no memory of the last bit
+Nprdn     drainn  clk     vdd     vdd   pmos_lvt l=20n nfin=6    $ matches Nprdp
+
+* ----------------------------------------------------------------------------
+* Output buffers and SR latch
+* ----------------------------------------------------------------------------
+* The core outputs see only inverters, whose input load does not depend on
+* the latch state. A latch input straight on the core gives a state-dependent
+* load there and a hysteresis of more than 2 mV.
+
+* set and reset buffers
+Npbufp    setp    outp_n  vdd     vdd   pmos_lvt l=20n nfin=6    $ trips early on the falling core output
+Nnbufp    setp    outp_n  vss     vss   nmos_lvt l=20n nfin=3    $ holds set low through precharge
+Npbufn    setn    outn_n  vdd     vdd   pmos_lvt l=20n nfin=6    $ matches Npbufp
+Nnbufn    setn    outn_n  vss     vss   nmos_lvt l=20n nfin=3    $ matches Nnbufp
+
+* qb = nor(setp, q)
+Npqb1     qbs     setp    vdd     vdd   pmos_lvt l=20n nfin=8    $ stacked pull-up, drives qb and its wire
+Npqb2     qb      q       qbs     vdd   pmos_lvt l=20n nfin=8    $ matches Npqb1
+Nnqb1     qb      setp    vss     vss   nmos_lvt l=20n nfin=4    $ fast set, overrides the held state
+Nnqb2     qb      q       vss     vss   nmos_lvt l=20n nfin=2    $ weak hold
+
+* q = nor(setn, qb)
+Npq1      qs      setn    vdd     vdd   pmos_lvt l=20n nfin=8    $ matches Npqb1
+Npq2      q       qb      qs      vdd   pmos_lvt l=20n nfin=8    $ matches Npqb1
+Nnq1      q       setn    vss     vss   nmos_lvt l=20n nfin=4    $ matches Nnqb1
+Nnq2      q       qb      vss     vss   nmos_lvt l=20n nfin=2    $ matches Nnqb2
+
+* ----------------------------------------------------------------------------
+* Wire load
+* ----------------------------------------------------------------------------
+
+Cw_tail    tail    vss  {wire*0.15f}
+Cw_drainp  drainp  vss  {wire*0.15f}
+Cw_drainn  drainn  vss  {wire*0.15f}
+Cw_outp_n  outp_n  vss  {wire*0.15f}
+Cw_outn_n  outn_n  vss  {wire*0.15f}
+Cw_setp    setp    vss  {wire*0.15f}
+Cw_setn    setn    vss  {wire*0.15f}
+Cw_qs      qs      vss  {wire*0.15f}
+Cw_qbs     qbs     vss  {wire*0.15f}
+Cw_q       q       vss  {wire*0.15f}
+Cw_qb      qb      vss  {wire*0.15f}
+
+.ends zq_slicer
+
+
+* <<< end of copies
