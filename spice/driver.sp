@@ -38,21 +38,23 @@ Cw_st   stack   vss     {wire*0.15f*n}
 * Legs are weighted 32 (fixed), 32, 16, 8, 4, 2, 1 in conductance, with the
 * least significant leg at 13.3 kohm. Each transistor carries 11 to 16 % of
 * its leg at tt, and its resistor the rest.
+* n scales every device and wire load of the slice, so that one instance
+* with n = 4 stands exactly for four slices driven together.
 
 .subckt driver_slice pu_n pd pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 en pad vdd vss n=1
 
 * data inputs, gated by the enable
-Xenb    en              en_b    vdd vss  driver_inv    nn={1*n}   np={1*n} n={n}    $ static
+Xenb    en              en_b    vdd vss  driver_inv    nn={1*n}   np={1*n} n={n}   $ static
 Xup     pu_n    en_b    up      vdd vss  driver_nor2   nn={8*n}   np={16*n} n={n}  $ drives 85 fins
 Xdnb    pd      en      dnb     vdd vss  driver_nand2  nn={12*n}  np={12*n} n={n}  $ drives 74 fins
 
 * pull-down code complements
-Xpdc0   pd0             pd_b0   vdd vss  driver_inv    nn={1*n}   np={1*n} n={n}    $ static
-Xpdc1   pd1             pd_b1   vdd vss  driver_inv    nn={1*n}   np={1*n} n={n}    $ static
-Xpdc2   pd2             pd_b2   vdd vss  driver_inv    nn={1*n}   np={1*n} n={n}    $ static
-Xpdc3   pd3             pd_b3   vdd vss  driver_inv    nn={1*n}   np={1*n} n={n}    $ static
-Xpdc4   pd4             pd_b4   vdd vss  driver_inv    nn={1*n}   np={1*n} n={n}    $ static
-Xpdc5   pd5             pd_b5   vdd vss  driver_inv    nn={1*n}   np={1*n} n={n}    $ static
+Xpdc0   pd0             pd_b0   vdd vss  driver_inv    nn={1*n}   np={1*n} n={n}   $ static
+Xpdc1   pd1             pd_b1   vdd vss  driver_inv    nn={1*n}   np={1*n} n={n}   $ static
+Xpdc2   pd2             pd_b2   vdd vss  driver_inv    nn={1*n}   np={1*n} n={n}   $ static
+Xpdc3   pd3             pd_b3   vdd vss  driver_inv    nn={1*n}   np={1*n} n={n}   $ static
+Xpdc4   pd4             pd_b4   vdd vss  driver_inv    nn={1*n}   np={1*n} n={n}   $ static
+Xpdc5   pd5             pd_b5   vdd vss  driver_inv    nn={1*n}   np={1*n} n={n}   $ static
 
 * pull-up gate drive
 * The fixed legs keep a two-input gate with one input tied, so that their
@@ -62,8 +64,8 @@ Xgp5    up      pu5     gp5     vdd vss  driver_nand2  nn={12*n}  np={16*n} n={n
 Xgp4    up      pu4     gp4     vdd vss  driver_nand2  nn={6*n}   np={8*n} n={n}   $ scaled with its leg
 Xgp3    up      pu3     gp3     vdd vss  driver_nand2  nn={3*n}   np={4*n} n={n}   $ scaled with its leg
 Xgp2    up      pu2     gp2     vdd vss  driver_nand2  nn={2*n}   np={2*n} n={n}   $ scaled with its leg
-Xgp1    up      pu1     gp1     vdd vss  driver_nand2  nn={1*n}   np={1*n} n={n}    $ minimum
-Xgp0    up      pu0     gp0     vdd vss  driver_nand2  nn={1*n}   np={1*n} n={n}    $ minimum
+Xgp1    up      pu1     gp1     vdd vss  driver_nand2  nn={1*n}   np={1*n} n={n}   $ minimum
+Xgp0    up      pu0     gp0     vdd vss  driver_nand2  nn={1*n}   np={1*n} n={n}   $ minimum
 
 * pull-down gate drive
 Xgnf    dnb     vss     gn_fix  vdd vss  driver_nor2   nn={12*n}  np={12*n} n={n}  $ drives 80 fins in about 15 ps
@@ -71,8 +73,8 @@ Xgn5    dnb     pd_b5   gn5     vdd vss  driver_nor2   nn={12*n}  np={12*n} n={n
 Xgn4    dnb     pd_b4   gn4     vdd vss  driver_nor2   nn={6*n}   np={6*n} n={n}   $ scaled with its leg
 Xgn3    dnb     pd_b3   gn3     vdd vss  driver_nor2   nn={3*n}   np={3*n} n={n}   $ scaled with its leg
 Xgn2    dnb     pd_b2   gn2     vdd vss  driver_nor2   nn={2*n}   np={2*n} n={n}   $ scaled with its leg
-Xgn1    dnb     pd_b1   gn1     vdd vss  driver_nor2   nn={1*n}   np={1*n} n={n}    $ minimum
-Xgn0    dnb     pd_b0   gn0     vdd vss  driver_nor2   nn={1*n}   np={1*n} n={n}    $ minimum
+Xgn1    dnb     pd_b1   gn1     vdd vss  driver_nor2   nn={1*n}   np={1*n} n={n}   $ minimum
+Xgn0    dnb     pd_b0   gn0     vdd vss  driver_nor2   nn={1*n}   np={1*n} n={n}   $ minimum
 
 * pull-up legs
 Nmpf    xp_fix  gp_fix  vdd     vdd   pmos_lvt l=20n nfin={128*n}        $ 14 % of 416 ohm

@@ -129,83 +129,83 @@ Cw_out      out      vss  {wire*0.15f}
 
 * >>> copies written by python3 -m benches.replica_copies, do not edit
 
-.subckt zq_driver_inv a y vdd vss nn=1 np=1
+.subckt zq_driver_inv a y vdd vss nn=1 np=1 n=1
 Nmn     y       a       vss     vss   nmos_lvt l=20n nfin={nn}        $ set per instance
 Nmp     y       a       vdd     vdd   pmos_lvt l=20n nfin={np}        $ set per instance
-Cw_y    y       vss     {wire*0.15f}
+Cw_y    y       vss     {wire*0.15f*n}
 .ends zq_driver_inv
 
 
-.subckt zq_driver_nand2 a b y vdd vss nn=1 np=1
+.subckt zq_driver_nand2 a b y vdd vss nn=1 np=1 n=1
 Nmna    y       a       stack   vss   nmos_lvt l=20n nfin={nn}        $ set per instance
 Nmnb    stack   b       vss     vss   nmos_lvt l=20n nfin={nn}        $ set per instance
 Nmpa    y       a       vdd     vdd   pmos_lvt l=20n nfin={np}        $ set per instance
 Nmpb    y       b       vdd     vdd   pmos_lvt l=20n nfin={np}        $ set per instance
-Cw_y    y       vss     {wire*0.15f}
-Cw_st   stack   vss     {wire*0.15f}
+Cw_y    y       vss     {wire*0.15f*n}
+Cw_st   stack   vss     {wire*0.15f*n}
 .ends zq_driver_nand2
 
 
-.subckt zq_driver_nor2 a b y vdd vss nn=1 np=1
+.subckt zq_driver_nor2 a b y vdd vss nn=1 np=1 n=1
 Nmpa    y       a       stack   vdd   pmos_lvt l=20n nfin={np}        $ set per instance
 Nmpb    stack   b       vdd     vdd   pmos_lvt l=20n nfin={np}        $ set per instance
 Nmna    y       a       vss     vss   nmos_lvt l=20n nfin={nn}        $ set per instance
 Nmnb    y       b       vss     vss   nmos_lvt l=20n nfin={nn}        $ set per instance
-Cw_y    y       vss     {wire*0.15f}
-Cw_st   stack   vss     {wire*0.15f}
+Cw_y    y       vss     {wire*0.15f*n}
+Cw_st   stack   vss     {wire*0.15f*n}
 .ends zq_driver_nor2
 
 
 .subckt zq_driver_slice pu_n pd pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 en pad vdd vss n=1
 
 * data inputs, gated by the enable
-Xenb    en              en_b    vdd vss  zq_driver_inv    nn={1*n}   np={1*n}    $ static
-Xup     pu_n    en_b    up      vdd vss  zq_driver_nor2   nn={8*n}   np={16*n}  $ drives 85 fins
-Xdnb    pd      en      dnb     vdd vss  zq_driver_nand2  nn={12*n}  np={12*n}  $ drives 74 fins
+Xenb    en              en_b    vdd vss  zq_driver_inv    nn={1*n}   np={1*n} n={n}   $ static
+Xup     pu_n    en_b    up      vdd vss  zq_driver_nor2   nn={8*n}   np={16*n} n={n}  $ drives 85 fins
+Xdnb    pd      en      dnb     vdd vss  zq_driver_nand2  nn={12*n}  np={12*n} n={n}  $ drives 74 fins
 
 * pull-down code complements
-Xpdc0   pd0             pd_b0   vdd vss  zq_driver_inv    nn={1*n}   np={1*n}    $ static
-Xpdc1   pd1             pd_b1   vdd vss  zq_driver_inv    nn={1*n}   np={1*n}    $ static
-Xpdc2   pd2             pd_b2   vdd vss  zq_driver_inv    nn={1*n}   np={1*n}    $ static
-Xpdc3   pd3             pd_b3   vdd vss  zq_driver_inv    nn={1*n}   np={1*n}    $ static
-Xpdc4   pd4             pd_b4   vdd vss  zq_driver_inv    nn={1*n}   np={1*n}    $ static
-Xpdc5   pd5             pd_b5   vdd vss  zq_driver_inv    nn={1*n}   np={1*n}    $ static
+Xpdc0   pd0             pd_b0   vdd vss  zq_driver_inv    nn={1*n}   np={1*n} n={n}   $ static
+Xpdc1   pd1             pd_b1   vdd vss  zq_driver_inv    nn={1*n}   np={1*n} n={n}   $ static
+Xpdc2   pd2             pd_b2   vdd vss  zq_driver_inv    nn={1*n}   np={1*n} n={n}   $ static
+Xpdc3   pd3             pd_b3   vdd vss  zq_driver_inv    nn={1*n}   np={1*n} n={n}   $ static
+Xpdc4   pd4             pd_b4   vdd vss  zq_driver_inv    nn={1*n}   np={1*n} n={n}   $ static
+Xpdc5   pd5             pd_b5   vdd vss  zq_driver_inv    nn={1*n}   np={1*n} n={n}   $ static
 
 * pull-up gate drive
 * The fixed legs keep a two-input gate with one input tied, so that their
 * edges match those of the binary legs.
-Xgpf    up      vdd     gp_fix  vdd vss  zq_driver_nand2  nn={12*n}  np={16*n}  $ drives 112 fins in about 15 ps
-Xgp5    up      pu5     gp5     vdd vss  zq_driver_nand2  nn={12*n}  np={16*n}  $ drives 112 fins in about 15 ps
-Xgp4    up      pu4     gp4     vdd vss  zq_driver_nand2  nn={6*n}   np={8*n}   $ scaled with its leg
-Xgp3    up      pu3     gp3     vdd vss  zq_driver_nand2  nn={3*n}   np={4*n}   $ scaled with its leg
-Xgp2    up      pu2     gp2     vdd vss  zq_driver_nand2  nn={2*n}   np={2*n}   $ scaled with its leg
-Xgp1    up      pu1     gp1     vdd vss  zq_driver_nand2  nn={1*n}   np={1*n}    $ minimum
-Xgp0    up      pu0     gp0     vdd vss  zq_driver_nand2  nn={1*n}   np={1*n}    $ minimum
+Xgpf    up      vdd     gp_fix  vdd vss  zq_driver_nand2  nn={12*n}  np={16*n} n={n}  $ drives 128 fins in about 15 ps
+Xgp5    up      pu5     gp5     vdd vss  zq_driver_nand2  nn={12*n}  np={16*n} n={n}  $ drives 128 fins in about 15 ps
+Xgp4    up      pu4     gp4     vdd vss  zq_driver_nand2  nn={6*n}   np={8*n} n={n}   $ scaled with its leg
+Xgp3    up      pu3     gp3     vdd vss  zq_driver_nand2  nn={3*n}   np={4*n} n={n}   $ scaled with its leg
+Xgp2    up      pu2     gp2     vdd vss  zq_driver_nand2  nn={2*n}   np={2*n} n={n}   $ scaled with its leg
+Xgp1    up      pu1     gp1     vdd vss  zq_driver_nand2  nn={1*n}   np={1*n} n={n}   $ minimum
+Xgp0    up      pu0     gp0     vdd vss  zq_driver_nand2  nn={1*n}   np={1*n} n={n}   $ minimum
 
 * pull-down gate drive
-Xgnf    dnb     vss     gn_fix  vdd vss  zq_driver_nor2   nn={12*n}  np={12*n}  $ drives 80 fins in about 15 ps
-Xgn5    dnb     pd_b5   gn5     vdd vss  zq_driver_nor2   nn={12*n}  np={12*n}  $ drives 80 fins in about 15 ps
-Xgn4    dnb     pd_b4   gn4     vdd vss  zq_driver_nor2   nn={6*n}   np={6*n}   $ scaled with its leg
-Xgn3    dnb     pd_b3   gn3     vdd vss  zq_driver_nor2   nn={3*n}   np={3*n}   $ scaled with its leg
-Xgn2    dnb     pd_b2   gn2     vdd vss  zq_driver_nor2   nn={2*n}   np={2*n}   $ scaled with its leg
-Xgn1    dnb     pd_b1   gn1     vdd vss  zq_driver_nor2   nn={1*n}   np={1*n}    $ minimum
-Xgn0    dnb     pd_b0   gn0     vdd vss  zq_driver_nor2   nn={1*n}   np={1*n}    $ minimum
+Xgnf    dnb     vss     gn_fix  vdd vss  zq_driver_nor2   nn={12*n}  np={12*n} n={n}  $ drives 80 fins in about 15 ps
+Xgn5    dnb     pd_b5   gn5     vdd vss  zq_driver_nor2   nn={12*n}  np={12*n} n={n}  $ drives 80 fins in about 15 ps
+Xgn4    dnb     pd_b4   gn4     vdd vss  zq_driver_nor2   nn={6*n}   np={6*n} n={n}   $ scaled with its leg
+Xgn3    dnb     pd_b3   gn3     vdd vss  zq_driver_nor2   nn={3*n}   np={3*n} n={n}   $ scaled with its leg
+Xgn2    dnb     pd_b2   gn2     vdd vss  zq_driver_nor2   nn={2*n}   np={2*n} n={n}   $ scaled with its leg
+Xgn1    dnb     pd_b1   gn1     vdd vss  zq_driver_nor2   nn={1*n}   np={1*n} n={n}   $ minimum
+Xgn0    dnb     pd_b0   gn0     vdd vss  zq_driver_nor2   nn={1*n}   np={1*n} n={n}   $ minimum
 
 * pull-up legs
-Nmpf    xp_fix  gp_fix  vdd     vdd   pmos_lvt l=20n nfin={112*n}         $ 15 % of 416 ohm
-Nmp5    xp5     gp5     vdd     vdd   pmos_lvt l=20n nfin={112*n}         $ 15 % of 416 ohm
-Nmp4    xp4     gp4     vdd     vdd   pmos_lvt l=20n nfin={56*n}          $ 15 % of 832 ohm
-Nmp3    xp3     gp3     vdd     vdd   pmos_lvt l=20n nfin={28*n}          $ 15 % of 1.66 kohm
-Nmp2    xp2     gp2     vdd     vdd   pmos_lvt l=20n nfin={14*n}          $ 15 % of 3.33 kohm
-Nmp1    xp1     gp1     vdd     vdd   pmos_lvt l=20n nfin={7*n}           $ 15 % of 6.66 kohm
-Nmp0    xp0     gp0     vdd     vdd   pmos_lvt l=20n nfin={4*n}           $ 14 % of 13.3 kohm
-Rpf     xp_fix  pad     {351*rscale/n}                                  $ 416 ohm leg less its transistor
-Rp5     xp5     pad     {351*rscale/n}                                  $ 416 ohm leg less its transistor
-Rp4     xp4     pad     {703*rscale/n}                                  $ 832 ohm leg less its transistor
-Rp3     xp3     pad     {1405*rscale/n}                                 $ 1.66 kohm leg less its transistor
-Rp2     xp2     pad     {2811*rscale/n}                                 $ 3.33 kohm leg less its transistor
-Rp1     xp1     pad     {5622*rscale/n}                                 $ 6.66 kohm leg less its transistor
-Rp0     xp0     pad     {11502*rscale/n}                                $ 13.3 kohm leg less its transistor
+Nmpf    xp_fix  gp_fix  vdd     vdd   pmos_lvt l=20n nfin={128*n}        $ 14 % of 416 ohm
+Nmp5    xp5     gp5     vdd     vdd   pmos_lvt l=20n nfin={128*n}        $ 14 % of 416 ohm
+Nmp4    xp4     gp4     vdd     vdd   pmos_lvt l=20n nfin={64*n}         $ 14 % of 832 ohm
+Nmp3    xp3     gp3     vdd     vdd   pmos_lvt l=20n nfin={32*n}         $ 14 % of 1.66 kohm
+Nmp2    xp2     gp2     vdd     vdd   pmos_lvt l=20n nfin={16*n}         $ 14 % of 3.33 kohm
+Nmp1    xp1     gp1     vdd     vdd   pmos_lvt l=20n nfin={8*n}          $ 14 % of 6.66 kohm
+Nmp0    xp0     gp0     vdd     vdd   pmos_lvt l=20n nfin={5*n}          $ 11 % of 13.3 kohm
+Rpf     xp_fix  pad     {360*rscale/n}                                  $ 416 ohm leg less its transistor
+Rp5     xp5     pad     {360*rscale/n}                                  $ 416 ohm leg less its transistor
+Rp4     xp4     pad     {719*rscale/n}                                  $ 832 ohm leg less its transistor
+Rp3     xp3     pad     {1438*rscale/n}                                 $ 1.66 kohm leg less its transistor
+Rp2     xp2     pad     {2876*rscale/n}                                 $ 3.33 kohm leg less its transistor
+Rp1     xp1     pad     {5753*rscale/n}                                 $ 6.66 kohm leg less its transistor
+Rp0     xp0     pad     {11867*rscale/n}                                $ 13.3 kohm leg less its transistor
 
 * pull-down legs
 Nmnf    xn_fix  gn_fix  vss     vss   nmos_lvt l=20n nfin={80*n}          $ 16 % of 416 ohm

@@ -2,6 +2,7 @@
 # test_replica_copies.py    zq_replica copies match the driver and slicer
 # ----------------------------------------------------------------------------
 
+import re
 import shutil
 
 import pytest
@@ -18,7 +19,11 @@ def test_changed_driver_is_caught(tmp_path):
     for name in ("driver.sp", "slicer.sp", "zq_replica.sp"):
         shutil.copy(ROOT / "spice" / name, tmp_path / name)
     driver = tmp_path / "driver.sp"
-    driver.write_text(driver.read_text().replace("nfin={112*n}", "nfin={110*n}", 1))
+    text, count = re.subn(r"nfin=\{(\d+)\*n\}",
+                          lambda m: f"nfin={{{int(m.group(1)) + 1}*n}}",
+                          driver.read_text(), count=1)
+    assert count == 1
+    driver.write_text(text)
     assert replica_copies.main(["--check", "--folder", str(tmp_path)]) == 1
 
 

@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------------
+# test_deskew_measure.py    pairing, pulse, sweep and schedule checks
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches.blocks.deskew_bench import (
+    PERIOD, SETTLE, code_delays, edge_count_error, excursion,
+    make_schedule, paired_delays, runt_count, schmitt_edges, shortest_phases,
+    sweep_figures)
+
+VDD = 0.7
+
+
+def trapezoids(pulses, stop=2e-9, step=1e-13, edge=4e-12, peak=VDD):
+    """Sum of pulses (start, width, height) on a fine time grid."""
+    time = np.arange(0, stop, step)
+    wave = np.zeros_like(time)
+    for start, width, height in pulses:
+        up = np.clip((time - start) / edge, 0, 1)
+        down = np.clip((time - start - width) / edge, 0, 1)
+        wave += height * peak * (up - down)
+    return time, wave
+
+
+# ----------------------------------------------------------------------------
+# paired_delays and edge_count_error
+# ----------------------------------------------------------------------------
+
+def test_paired_delays_follow_the_edge_order():
+    launch = np.array([0.0, 250e-12, 500e-12, 750e-12])
+    arrive = np.array([300e-12, 560e-12, 790e-12])
+    assert paired_delays(launch, arrive) == pytest.approx([300e-12, 310e-12, 290e-12])
+
+
+def test_paired_delays_fail_on_an_extra_edge():
+    with pytest.raises(ValueError, match="3 edges arrived for 2"):
+        paired_delays([0.0, 250e-12], [100e-12, 200e-12, 350e-12])
+
+
+def test_paired_delays_fail_on_an_edge_before_its_launch():
+    with pytest.raises(ValueError, match="edge 1 arrives before"):
+        paired_delays([0.0, 250e-12], [100e-12, 240e-12])
+
+
+def test_paired_delays_need_launched_edges():
+    with pytest.raises(ValueError, match="no launched"):
+        paired_delays([], [])
+
+
+def test_edge_count_error_counts_lost_and_added_edges():
+    launch = np.arange(10) * 250e-12
+    assert edge_count_error(launch, launch[:8] + 300e-12, 2.0e-9) == 0
+    assert edge_count_error(launch, launch[:6] + 300e-12, 2.0e-9) == 2
+    assert edge_count_error(launch, np.arange(12) * 200e-12, 2.0e-9) == 2
+
+
+# ----------------------------------------------------------------------------
+# schmitt_edges, runt_count and shortest_phases
+# ----------------------------------------------------------------------------
+
+def test_schmitt_edges_of_full_pulses():
+    time, wave = trapezoids([(100e-12, 125e-12, 1), (350e-12, 125e-12, 1)])
+    rises, falls = schmitt_edges(time, wave, 0.2 * VDD, 0.8 * VDD)
+    assert rises == pytest.approx([102e-12, 352e-12], abs=1e-13)
+    assert falls == pytest.approx([227e-12, 477e-12], abs=1e-13)
+
+
+def test_schmitt_edges_need_ordered_levels():
+    time, wave = trapezoids([(100e-12, 125e-12, 1)])
+    with pytest.raises(ValueError, match="low must be below high"):
+        schmitt_edges(time, wave, 0.8 * VDD, 0.2 * VDD)
+
+
+def test_runt_count_finds_a_partial_pulse():
+    full = [(100e-12, 125e-12, 1), (600e-12, 125e-12, 1)]
+    time, wave = trapezoids(full)
+    assert runt_count(time, wave, VDD) == 0
+    time, wave = trapezoids(full + [(350e-12, 30e-12, 0.6)])
+    assert runt_count(time, wave, VDD) == 2
+
+
+@pytest.mark.parametrize("first, second", [(125e-12, 60e-12), (60e-12, 125e-12)])
+def test_shortest_phases_in_both_orders(first, second):
+    rises = np.array([0.0, 250e-12, 500e-12])
+    falls = np.array([first, 250e-12 + second, 500e-12 + 125e-12])
+    high, low = shortest_phases(rises, falls)
+    assert high == pytest.approx(60e-12)
+    assert low == pytest.approx(250e-12 - 125e-12)
+
+
+def test_shortest_phases_need_a_pulse():
+    with pytest.raises(ValueError, match="no complete pulse"):
+        shortest_phases([0.0], [])
+
+
+# ----------------------------------------------------------------------------
+# code_delays, sweep_figures and excursion
+# ----------------------------------------------------------------------------
+
+def test_code_delays_take_the_last_clean_edge():
+    schedule = [(0, 0.0, 1e-9), (1, 1e-9, 2e-9)]
+    launch = np.array([0.05e-9, 0.3e-9, 0.6e-9, 0.9e-9, 1.3e-9, 1.6e-9])
+    delays = np.array([90e-12, 91e-12, 92e-12, 150e-12, 95e-12, 96e-12])
+    result = code_delays(schedule, launch, delays, 0.1e-9)
+    # 0.05 ns is before the code settled and 0.9 ns is still in flight at 1 ns
+    assert result == {0: pytest.approx(92e-12), 1: pytest.approx(96e-12)}
+
+
+def test_code_delays_fail_without_a_clean_edge():
+    schedule = [(0, 0.0, 0.3e-9)]
+    with pytest.raises(ValueError, match="no clean edge for code 0"):
+        code_delays(schedule, [0.2e-9], [0.2e-9], 0.1e-9)
+
+
+def test_sweep_figures_of_a_known_line():
+    even = {c: 90e-12 + 2e-12 * c for c in range(4)}
+    odd = {c: 91e-12 + 2e-12 * c for c in range(4)}
+    odd[2] = 96.5e-12
+    figures = sweep_figures(even, odd)
+    assert figures["step_max"] == pytest.approx(3.5e-12)
+    assert figures["step_min"] == pytest.approx(0.5e-12)
+    assert figures["range"] == pytest.approx(6e-12)
+    assert figures["skew_max"] == pytest.approx(2.5e-12)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_sweep_figures_catch_a_falling_step_on_either_edge(swap):
+    good = {c: 90e-12 + 2e-12 * c for c in range(4)}
+    bad = dict(good)
+    bad[3] = bad[2] - 1e-12
+    even, odd = (bad, good) if swap else (good, bad)
+    figures = sweep_figures(even, odd)
+    assert figures["step_min"] == pytest.approx(-1e-12)
+    assert figures["range"] == pytest.approx(3e-12)
+
+
+def test_sweep_figures_need_matching_codes():
+    with pytest.raises(ValueError, match="same codes"):
+        sweep_figures({0: 1.0, 1: 2.0}, {0: 1.0, 2: 2.0})
+    with pytest.raises(ValueError, match="same codes"):
+        sweep_figures({0: 1.0}, {0: 1.0})
+
+
+def test_excursion_of_an_edge_caught_by_a_step():
+    schedule = [(15, 0.0, 1e-9), (16, 1e-9, 2e-9)]
+    static = {15: 100e-12, 16: 102e-12}
+    launch = np.array([0.5e-9, 0.95e-9, 1.5e-9])
+    inside = np.array([100e-12, 101e-12, 102e-12])
+    assert excursion(schedule, launch, inside, static) == pytest.approx(0.0)
+    dip = np.array([100e-12, 90e-12, 102e-12])
+    assert excursion(schedule, launch, dip, static) == pytest.approx(10e-12)
+    peak = np.array([100e-12, 107e-12, 102e-12])
+    assert excursion(schedule, launch, peak, static) == pytest.approx(5e-12)
+
+
+# ----------------------------------------------------------------------------
+# make_schedule
+# ----------------------------------------------------------------------------
+
+def test_schedule_windows_fit_a_rise_and_a_fall():
+    codes = [0, 1, 2, 127, 126]
+    schedule = make_schedule(codes, 100e-12, 400e-12, 0.0)
+    starts = [w[1] for w in schedule]
+    ends = [w[2] for w in schedule]
+    assert starts[1:] == pytest.approx(ends[:-1])
+    for code, start, end in schedule:
+        flight = 100e-12 + 300e-12 * code / 127
+        assert end - start >= SETTLE + PERIOD + 1.15 * flight
+    # the code changes must not sit on one clock phase
+    phases = {round((s % PERIOD) * 1e13) for s in starts[1:]}
+    assert len(phases) == len(starts) - 1
+
+
+def test_schedule_window_grows_with_the_flight():
+    short = make_schedule([0], 100e-12, 400e-12, 0.0)[0]
+    long = make_schedule([127], 100e-12, 400e-12, 0.0)[0]
+    grown = (long[2] - long[1]) - (short[2] - short[1])
+    assert grown == pytest.approx(1.15 * 300e-12, abs=10e-12)
+
+
+def test_runt_count_ignores_an_edge_cut_off_by_the_end():
+    time, wave = trapezoids([(100e-12, 125e-12, 1), (1.97e-9, 125e-12, 1)],
+                            edge=40e-12)
+    assert wave[-1] < 0.8 * VDD
+    assert runt_count(time, wave, VDD) == 0
+
+
+def test_excursion_counts_an_edge_that_left_before_the_code_settled():
+    schedule = [(15, 0.0, 1e-9), (16, 1e-9, 2e-9)]
+    static = {15: 100e-12, 16: 102e-12}
+    launch = np.array([0.5e-9, 1.1e-9, 1.5e-9])
+    delays = np.array([100e-12, 110e-12, 102e-12])
+    assert excursion(schedule, launch, delays, static) == pytest.approx(8e-12)

@@ -45,7 +45,48 @@ for its sizes beside its devices.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one run of the lane bench under
+`signoff sim signoff/lane.toml lane --corner tt`, on schematic transistors
+of every block at the typical corner (tt, 0.70 V, 25 C). The codes were
+chosen by the bench at that corner as section 3 describes. No other corner
+has been closed yet, and no figure here comes from a model.
+
+| Figure | Value | Specification | Source |
+|---|---|---|---|
+| PRBS7 bit errors at 8 Gb/s | 0 of 144 bits compared at the demux outputs | 0 in at least 127 bits | transistors, tt |
+| Eye at the slicer input over 0.5 UI | 77.1 mV | at least 70 mV (slow corners) | transistors, tt |
+| Eye height, best phase | 175.6 mV | | transistors, tt |
+| Eye width at the decision level | 0.89 UI | | transistors, tt |
+| Lane energy | 0.963 pJ/bit | at most 2.5 pJ/bit at typical | transistors, tt |
+| Driver codes from the zq_replica SAR | pull-up 32, pull-down 32 | | transistors, tt |
+| Trained Vref and deskew codes | 32 (0.352 V) and 35 | | transistors, tt |
+
+The energy counts the DQ serialiser, driver, termination, CTLE, deskew
+line, slicers and demux, one eighth of vref_dac, and one eighth of the
+strobe serialisers, drivers, terminations and strobe receiver, from the
+supply currents over the compared bits. The data line's driver and
+termination take 5.5 mW of the 7.7 mW counted.
+
+![Eye at the slicer input, tt](doc/plots/eye_tt.png)
+
+The eye above was drawn from the waveform of the same run, folded on the
+slicers' own clock edges (139 bits). The dips at the sampling instant are
+the StrongARM kickback onto the CTLE outputs, and are counted in the
+figures.
+
+The channel is the project's own model of the specified coupled microstrip
+(`model/channel.py`): 170.1 mm, 66.4 ohm for the middle strip, 5.00 dB below
+DC at 4 GHz pad to pad, as printed by `python3 -m model.channel --write
+benches/channel`. The length and impedance differ from the specification's
+"about 150 mm" and "about 62 ohm" because the coupled-microstrip formulas
+give a higher impedance and the coupling adds loss on the middle strip
+(`doc/notes/channel-length.md`).
+
+![Channel loss](doc/plots/channel_loss.png)
+
+As a benchmark, the transistor lane of that run took 1,157 CPU seconds for
+164 bit times of simulation, 7.1 CPU seconds a bit, and the whole bench with
+its code search 33 CPU minutes, on one core of this machine.
 
 ## 3. Use
 
