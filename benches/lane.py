@@ -59,7 +59,10 @@ def log(name, value):
 
 
 # lane timing: clock start, data change into each word, demux reset release,
-# settling before bits count, idle words at the end
+# settling before bits count, idle words at the end. The words change 250 ps
+# after ck0 rises, mid-way in the serialiser's 50 to 450 ps hand-off window.
+# Each of the seven other deskew lines on the strobe tree is taken as 2 fF, a
+# stated load above the 0.31 to 0.43 fF that the deskew bench measures.
 LANE_TIMING = {"clock_start": 300e-12, "data_change": 250e-12,
                "reset_release": 2.5e-9, "settle": 0.5e-9, "flush_words": 3,
                "deskew_cin": "2f"}
@@ -324,9 +327,6 @@ def main():
     parser.add_argument("--driver-codes", help="pu,pd in place of the zq search")
     parser.add_argument("--cells", help="read the transistor cells from this "
                                         "folder in place of spice/")
-    parser.add_argument("--behavioural", nargs="*", metavar="CELL",
-                        help="take these cells (all if none named) from the "
-                             "behavioural stand-ins, for bench bring-up")
     parser.add_argument("--plot", help="write the eye at the slicer input here")
     args = parser.parse_args()
     raise SystemExit(lane(args))
@@ -343,17 +343,12 @@ def lane(args):
     corner = ngspice.corner_params(args.corner)
     if os.environ.get("SIGNOFF_VDD"):
         corner["vdd"] = float(os.environ["SIGNOFF_VDD"])
-    if args.behavioural is not None:
-        stand_ins = args.behavioural or ngspice.CELLS
+    if args.cells:
         header = ngspice.header_text(args.corner)
-        netlist = "\n".join(
-            ngspice.cell_text([cell], ROOT / "spice" / "behavioural"
-                              if cell in stand_ins else args.cells)
-            for cell in ngspice.CELLS)
+        netlist = ngspice.cell_text(folder=args.cells)
     else:
         header, netlist = ngspice.environment_inputs(args.corner)
-    channel_dir = Path(os.environ.get("LANE_CHANNEL_DIR",
-                                      ROOT / "benches" / "channel"))
+    channel_dir = ROOT / "benches" / "channel"
     channel = "\n".join((channel_dir / f).read_text()
                          for f in ("channel_dq.sp", "channel_dqs.sp"))
     workdir = Path(args.workdir)
@@ -422,7 +417,7 @@ def lane(args):
         f"{lane_cpu / simulated_bits:.2f} a bit")
     if args.plot:
         plot_eye(wave["time"], diff, instants, truth, figures, args.corner,
-                 "transistor" if args.behavioural is None else "part-behavioural",
+                 "transistor",
                  args.plot)
 
     print(f"bit_errors = {errors}")

@@ -1,8 +1,11 @@
 # Lane bench bring-up on behavioural stand-ins
 
-The lane bench was first closed on the behavioural stand-ins in
-`spice/behavioural/`, with a lossless stand-in channel, before any transistor
-block was in place. Four faults of the bench itself showed there.
+The lane bench was first closed on behavioural stand-ins of every block
+(XSPICE gates, B sources and ideal delay lines, with the same subcircuit
+names and ports), with a lossless stand-in channel, before any transistor
+block was in place. Four faults of the bench itself showed there. The
+stand-ins were removed once the transistor lane carried PRBS7 at tt, since
+no test used them any more.
 
 1. The first lane run reported about one bit in eight in error at the
    slicers while the pad carried a clean PRBS7. The data words changed at
