@@ -25,8 +25,8 @@ and is listed in ``signoff/pending`` until then.
      - Loss set pad to pad with the stub 5 mm from the RX pad and a stated
        roughness, a CTLE of about 5 dB peaking per bit, eye budget 85 mV.
      - ``tests/test_channel.py`` (fitted pulse response against an FFT of
-       S21 within 2 % of the peak, 5.0 dB at 4 GHz). Row ``eye_slow``
-       pending until the slow corners are closed.
+       S21 within 2 % of the peak, 5.0 dB at 4 GHz) and row ``eye_slow`` of
+       the transistor lane at ss_hot and ss_cold.
    * - 2
      - Five binary legs give 3.8 to 5.2 % steps at ff, and the pull-down
        inherits the replica error, reaching 45.4 ohm.

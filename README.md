@@ -45,21 +45,28 @@ for its sizes beside its devices.
 
 ## 2. Results
 
-The figures below come from one run of the lane bench under
-`signoff sim signoff/lane.toml lane --corner tt`, on schematic transistors
-of every block at the typical corner (tt, 0.70 V, 25 C). The codes were
-chosen by the bench at that corner as section 3 describes. No other corner
-has been closed yet, and no figure here comes from a model.
+The figures below come from one `signoff run signoff/lane.toml`, made by
+`.ci/run` in a fresh clone, on schematic transistors of every block. At each
+corner the lane bench chose its own codes as section 3 describes. No figure
+here comes from a model.
 
-| Figure | Value | Specification | Source |
-|---|---|---|---|
-| PRBS7 bit errors at 8 Gb/s | 0 of 144 bits compared at the demux outputs | 0 in at least 127 bits | transistors, tt |
-| Eye at the slicer input over 0.5 UI | 77.1 mV | at least 70 mV (slow corners) | transistors, tt |
-| Eye height, best phase | 175.6 mV | | transistors, tt |
-| Eye width at the decision level | 0.89 UI | | transistors, tt |
-| Lane energy | 0.963 pJ/bit | at most 2.5 pJ/bit at typical | transistors, tt |
-| Driver codes from the zq_replica SAR | pull-up 32, pull-down 32 | | transistors, tt |
-| Trained Vref and deskew codes | 32 (0.352 V) and 35 | | transistors, tt |
+| Figure | tt | ss_hot | ss_cold | ff_hot | Specification |
+|---|---|---|---|---|---|
+| PRBS7 bit errors at 8 Gb/s | 0 | 0 | 0 | 0 | 0 |
+| Bits compared at the demux outputs | 144 | 140 | 140 | 140 | at least 127 |
+| Eye at the slicer input over 0.5 UI (mV) | 78.4 | 98.7 | 84.9 | 57.9 | at least 70 at the slow corners |
+| Eye height, best phase (mV) | 174.7 | 173.4 | 169.7 | 157.3 | |
+| Eye width at the decision level (UI) | 0.88 | 0.85 | 0.80 | 0.93 | |
+| Lane energy (pJ/bit) | 0.965 | 0.778 | 0.779 | 1.240 | at most 2.5 at typical |
+| Driver codes from the zq_replica SAR, pull-up / pull-down | 32 / 31 | 45 / 44 | 41 / 40 | 22 / 22 | |
+| Vref code and deskew code | 32, 35 | 32, 48 | 33, 64 | 32, 62 | |
+
+At ff_cold the lane deck stopped at 61 ps with "timestep too small" at a
+modal port of the fitted channel, so that corner has no figure yet
+(`doc/notes/lane-ff-cold-timestep.md`). The rows held at every corner stay
+pending until it runs. A short PRBS run proves no low error rate: each
+corner compared 140 or 144 bits, and ngspice's devices carry no noise in a
+transient run.
 
 The energy counts the DQ serialiser, driver, termination, CTLE, deskew
 line, slicers and demux, one eighth of vref_dac, and one eighth of the
@@ -69,8 +76,8 @@ termination take 5.5 mW of the 7.7 mW counted.
 
 ![Eye at the slicer input, tt](doc/plots/eye_tt.png)
 
-The eye above was drawn from the waveform of the same run, folded on the
-slicers' own clock edges (139 bits). The dips at the sampling instant are
+The eye above was drawn from the waveform of the same run at tt, folded on
+the slicers' own clock edges (139 bits). The dips at the sampling instant are
 the StrongARM kickback onto the CTLE outputs, and are counted in the
 figures.
 
@@ -84,9 +91,10 @@ give a higher impedance and the coupling adds loss on the middle strip
 
 ![Channel loss](doc/plots/channel_loss.png)
 
-As a benchmark, the transistor lane of that run took 1,157 CPU seconds for
-164 bit times of simulation, 7.1 CPU seconds a bit, and the whole bench with
-its code search 33 CPU minutes, on one core of this machine.
+As a benchmark, the transistor lane of that run at tt took 1,196 CPU
+seconds for 164 bit times of simulation, 7.3 CPU seconds a bit, on one core
+of this machine. The whole sign-off run took 33 minutes on eight cores (132
+CPU minutes), with the five corners of the lane bench in parallel.
 
 ## 3. Use
 
