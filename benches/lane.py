@@ -70,6 +70,11 @@ LANE_TIMING = {"clock_start": 300e-12, "data_change": 250e-12,
 
 RAMP = "pwl(0 0 50p {vdd})"
 
+# integration step ceiling
+# A 2 ps ceiling stalled the ff_cold start-up in four runs of five ("timestep
+# too small"), so that corner takes 1.5 ps.
+STEP_CEILING = {"default": 2e-12, "ff_cold": 1.5e-12}
+
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -139,9 +144,13 @@ def deck_text(header, netlist, channel, codes, words, vdd, params, stop,
               "v(q_even)", "v(q_odd)", "v(q0)", "v(q1)", "v(q2)", "v(q3)",
               "v(rx_clk2)", "v(rx_pad1)", "v(tx_pad1)", "v(vref)"]
     probes += [f"i(v{net})" for net in SUPPLIES]
-    # a 2 ps ceiling on the step costs half of a 1 ps one; with 3 ps the
-    # fitted channel stalled the run ("timestep too small")
-    lines += [f".tran 1p {stop:.4e} 0 2p uic",
+    ceiling = STEP_CEILING.get(params.get("corner"), STEP_CEILING["default"])
+
+    # solver and saved vectors
+    # Saving only the probes keeps the run near 50 MB in place of 560 MB.
+    lines += [".option klu",
+              ".save " + " ".join(probes),
+              f".tran 1p {stop:.4e} 0 {ceiling:.3g} uic",
               ".control",
               "set wr_singlescale", "set wr_vecnames",
               "run",
@@ -413,8 +422,8 @@ def lane(args):
         log(f"power_{net}_mw", f"{1e3 * power:.3f}")
     log("slicer_errors", slicer_errors)
     simulated_bits = round((stop - params["clock_start"]) / UI)
-    log("lane_cpu_seconds", f"{lane_cpu:.0f} for {simulated_bits} bit times, "
-        f"{lane_cpu / simulated_bits:.2f} a bit")
+    log("lane_cpu_seconds_per_bit", f"{lane_cpu / simulated_bits:.2f} "
+        f"({lane_cpu:.0f} CPU s for {simulated_bits} bit times)")
     if args.plot:
         plot_eye(wave["time"], diff, instants, truth, figures, args.corner,
                  "transistor",
@@ -423,6 +432,7 @@ def lane(args):
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {compared}")
     print(f"energy_pj_per_bit = {energy:.4f}")
+    print(f"lane_cpu_minutes = {lane_cpu / 60:.2f}")
     for key, value in figures.items():
         print(f"{key} = {value:.4f}")
     for key in ("pu", "pd", "vref", "deskew"):

@@ -9,3 +9,5 @@ The DQS even-mode fit kept a pole at 37 GHz with a quality factor near 3900 and 
 In ngspice the first realisation summed the reflected waves in B sources of about 200 terms each and took 11 s for the 20 ns DQ pulse deck of the channel test, about 6 s of it loading the B sources. Complex pole pairs realised as a capacitor with a series RL took 56 s, almost all of it in matrix factoring. Pole pairs are now two RC states turned into each other by G elements, and every term of a reflected wave is its own G element, which brings the same deck to 2 to 3 s.
 
 All the figures above come from exploratory runs of the fit and of the test's pulse deck during development, which were not kept. The current fit's figures are printed by `python3 -m model.channel --write benches/channel`, and the current deck times by `pytest -s tests/test_channel.py`.
+
+In the transistor lane the two channels cost little. The DQ pulse deck of the channel test holds 239 equations and loads in 23 µs a Newton iteration, against about 24 ms for the whole lane at tt, and the lane deck took the same time points with and without the channels (runs of the lane simulation cost note). A stall of the lane at ff_cold was reported at the DQ channel's port `near0`, but it lay in the transistors of the receive side and stayed when ideal lines replaced both channels (the note on the lane at ff_cold), so the realisation was kept.
