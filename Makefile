@@ -11,7 +11,11 @@ export PYTHONPATH := $(CURDIR)
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: setup lane channel test unit signoff clean
+RTL_MODULES := reset_sync tx_gearbox rx_gearbox rx_fifo prbs zq_cal \
+               deskew_search train regs dq_slice
+RTL         := $(RTL_MODULES:%=rtl/%.sv)
+
+.PHONY: setup lane channel lint synth test unit signoff clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -36,6 +40,21 @@ lane: setup
 channel: setup
 	$(PYTHON) -m model.channel --write benches/channel
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png
+
+# ----------------------------------------------------------------------------
+# Logic lint and synthesis
+# ----------------------------------------------------------------------------
+lint:
+	for module in $(RTL_MODULES); do \
+	    verilator --lint-only -Wall --quiet -Irtl --top-module $$module rtl/$$module.sv; \
+	done
+
+# abc can hang when TMPDIR points anywhere but /tmp
+synth:
+	mkdir -p $(BUILD)/synth
+	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log -p "read_slang $(RTL) \
+	    --top dq_slice; synth -top dq_slice; tee -q -o $(BUILD)/synth/stat.txt stat"
+	grep -E "cells$$" $(BUILD)/synth/stat.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

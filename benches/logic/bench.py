@@ -1,0 +1,251 @@
+# ----------------------------------------------------------------------------
+# bench.py    logic bench of dq_slice against the model, Icarus
+# ----------------------------------------------------------------------------
+"""Runs every logic case in Icarus under cocotb and prints `failures`,
+`cases` and `unknown_outputs` as `name = number`.
+
+Run from the repository root:
+    python3 benches/logic/bench.py
+Progress and the figures of each case go to stderr as `name: value`.
+"""
+
+import argparse
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from benches.logic import simulate  # noqa: E402
+from benches.logic.harness import error_code  # noqa: E402
+
+# Cases that fail for a reason recorded here stay in, are printed, and are
+# not counted in failures.
+KNOWN_MISSES = {}
+
+MIN_PRBS_BITS = 8 * 127
+MIN_FIFO_MARGIN_PS = 250
+RETRAININGS = 8
+STROBE_SHIFTS_PS = [-35.0 + 10.0 * k for k in range(RETRAININGS)]
+
+# Skews spread over the whole 40 ps at ff_cold, so that the code-0 sample of
+# some bits falls inside an eye that those bits must pass over. The case
+# fails if no bit does.
+FIRST_EYE_SKEWS_PS = [-20.0, 12.0, -6.0, 0.0, 18.0, -14.0, 6.0, -2.0]
+
+
+def log(name, value):
+    print(f"{name}: {value}", file=sys.stderr)
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+def retraining_specs(params):
+    rng = np.random.default_rng(20)
+    skews = [float(s) for s in rng.uniform(-20.0, 20.0, 8)]
+    skews[3] = 0.0
+    specs = []
+    for k in range(RETRAININGS):
+        specs.append({"params": params, "seed": 100 + k, "skews_ps": skews,
+                      "strobe_shift_ps": STROBE_SHIFTS_PS[k],
+                      "preamble_ui": k % 4,
+                      "start_codes": [int(c) for c in rng.integers(0, 256, 8)]})
+    return specs
+
+
+def case_list(params_dir):
+    def params(corner):
+        return str(params_dir / f"{corner}.json")
+
+    zq_error = error_code("ZQ", "ZQ_AT_END")
+    return [
+        ("train_tt", {"kind": "training", "trainings": [{"params": params("tt"), "seed": 1}]}),
+        ("train_ss_cold", {"kind": "training", "trainings": [{"params": params("ss_cold"), "seed": 2}]}),
+        ("train_ff_cold", {"kind": "training", "trainings": [{"params": params("ff_cold"), "seed": 3}]}),
+        ("train_ff_cold_first_eye", {"kind": "training", "expect_skipped": True,
+                                     "trainings": [{"params": params("ff_cold"), "seed": 4,
+                                                    "skews_ps": FIRST_EYE_SKEWS_PS}]}),
+        ("zq_rzq_open", {"kind": "training", "expect_error": zq_error,
+                         "trainings": [{"params": params("tt"), "seed": 5, "rzq": "open"}]}),
+        ("zq_rzq_short", {"kind": "training", "expect_error": zq_error,
+                          "trainings": [{"params": params("tt"), "seed": 6, "rzq": "short"}]}),
+        ("retrain", {"kind": "training", "track": True,
+                     "trainings": retraining_specs(params("tt"))}),
+        ("reset", {"kind": "reset"}),
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Judging
+# ----------------------------------------------------------------------------
+
+def training_misses(record):
+    """Reasons that a successful training case fails; empty when it passes."""
+    misses = []
+    if record["hung"]:
+        return ["training did not end"]
+    if record["ignored"]:
+        return ["the slice ignored the command"]
+    if not record["done"] or record["failed"]:
+        return [f"training failed with error code 0x{record['error_code']:02x}, "
+                f"pins 0x{record['error_pins']:02x}"]
+    if "measure_error" in record:
+        return [f"measurement: {record['measure_error']}"]
+    if record["prbs_errors"] != 0:
+        misses.append(f"{record['prbs_errors']} PRBS errors")
+    if record["prbs_bits"] < MIN_PRBS_BITS:
+        misses.append(f"only {record['prbs_bits']} PRBS bits checked")
+    if record["latency_word_clocks"] != record["latency_stated"]:
+        misses.append(f"latency {record['latency_word_clocks']} word clocks, "
+                      f"design states {record['latency_stated']}")
+    if record["word_mismatches"] != 0:
+        misses.append(f"{record['word_mismatches']} words wrong on rx_data")
+    if record["fifo_margin_ps"] < MIN_FIFO_MARGIN_PS:
+        misses.append(f"FIFO margin {record['fifo_margin_ps']} ps")
+    return misses
+
+
+def judge(name, case, result, reason="simulation gave no result"):
+    """List of (case name, reasons) for every case inside one simulation."""
+    if result is None:
+        count = len(case.get("trainings", [None]))
+        names = [name] if count == 1 else [f"{name}_{k + 1}" for k in range(count)]
+        if case.get("track"):
+            names.append("track")
+        return [(n, [reason]) for n in names]
+    if case["kind"] == "reset":
+        unknown = result["unknown_outputs"]
+        return [(name, [f"{unknown} unknown output bits"] if unknown else [])]
+
+    verdicts = []
+    trainings = result["trainings"]
+    for k, record in enumerate(trainings):
+        label = name if len(trainings) == 1 else f"{name}_{k + 1}"
+        if "expect_error" in case:
+            misses = []
+            if record["hung"]:
+                misses.append("training did not end")
+            elif record["ignored"]:
+                misses.append("the slice ignored the command")
+            elif not (record["failed"] and record["timed_out"]):
+                misses.append("no failure with time-out was flagged")
+            elif record["error_code"] != case["expect_error"]:
+                misses.append(f"error code 0x{record['error_code']:02x}, "
+                              f"expected 0x{case['expect_error']:02x}")
+        else:
+            misses = training_misses(record)
+            if case.get("expect_skipped") and not misses and record["first_eye_skipped"] == 0:
+                misses.append("no bit passed over a first eye below code 0")
+        verdicts.append((label, misses))
+    if "track" in result and result["track"] is None:
+        verdicts.append(("track", ["not run, the last training before it failed"]))
+    elif "track" in result:
+        record = result["track"]
+        misses = training_misses(record)
+        if not misses and record["slips"] != trainings[-1]["slips"]:
+            misses.append("tracking changed the word alignment")
+        verdicts.append(("track", misses))
+    return verdicts
+
+
+def report(verdicts, results):
+    failures = 0
+    for name, misses in verdicts:
+        if not misses:
+            log(name, "pass")
+        elif name in KNOWN_MISSES:
+            log(name, f"listed miss ({KNOWN_MISSES[name]}): {'; '.join(misses)}")
+        else:
+            failures += 1
+            log(name, f"FAIL: {'; '.join(misses)}")
+    return failures
+
+
+def print_figures(results):
+    for name, result in results.items():
+        if result is None or "trainings" not in result:
+            continue
+        records = list(enumerate(result["trainings"]))
+        if result.get("track"):
+            records.append(("track", result["track"]))
+        for k, record in records:
+            label = (name if len(result["trainings"]) == 1 else f"{name}_{k + 1}"
+                     if k != "track" else "track")
+            fields = ["clocks", "cpu_s", "error_code", "drv_pu", "drv_pd", "vref_code",
+                      "deskew_codes", "slips", "first_eye_skipped", "prbs_errors",
+                      "prbs_bits", "latency_word_clocks", "latency_ns",
+                      "fifo_margin_ps"]
+            text = ", ".join(f"{f} {record[f]}" for f in fields if f in record)
+            log(label, text)
+        log(f"{name} deskew", f"{result['deskew_changes']} changes while DQS ran, "
+            f"{result['deskew_violation_count']} larger than one step")
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--params-dir", default=str(ROOT / "model" / "params"))
+    parser.add_argument("--workdir", default=str(ROOT / "build" / "logic"))
+    parser.add_argument("--case", action="append", help="run only these cases")
+    args = parser.parse_args(argv)
+
+    start = time.time()
+    workdir = Path(args.workdir)
+    cases = case_list(Path(args.params_dir))
+    if args.case:
+        cases = [(n, c) for n, c in cases if n in args.case]
+    runner = simulate.build(workdir)
+
+    results = {}
+    verdicts = []
+    for name, case in cases:
+        missing = sorted({spec["params"] for spec in case.get("trainings", [])
+                          if not Path(spec["params"]).is_file()})
+        if missing:
+            log("case", f"{name} not run, no parameter file {', '.join(missing)}")
+            results[name] = None
+            verdicts += judge(name, case, None, f"no parameter file {', '.join(missing)}")
+            continue
+        log("case", name)
+        results[name] = simulate.run(runner, workdir, name, case)
+        verdicts += judge(name, case, results[name],
+                          f"simulation gave no result, see {workdir / (name + '.log')}")
+
+    deskew_changes = sum(r["deskew_changes"] for r in results.values()
+                         if r is not None and "trainings" in r)
+    deskew_violations = sum(r["deskew_violation_count"] for r in results.values()
+                            if r is not None and "trainings" in r)
+    misses = []
+    if deskew_violations:
+        misses.append(f"{deskew_violations} deskew code changes larger than one step")
+    if deskew_changes == 0:
+        misses.append("no deskew code change was checked")
+    verdicts.append(("deskew_steps", misses))
+
+    print_figures(results)
+    failures = report(verdicts, results)
+    for name, reason in KNOWN_MISSES.items():
+        log("listed miss", f"{name}: {reason}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log("cpu_s", f"{usage.ru_utime + usage.ru_stime:.1f}")
+    log("wall_s", f"{time.time() - start:.1f}")
+
+    print(f"failures = {failures}")
+    print(f"cases = {len(verdicts)}")
+    reset = results.get("reset")
+    if reset is not None:
+        print(f"unknown_outputs = {reset['unknown_outputs']}")
+    return 1 if any(r is None for r in results.values()) or reset is None else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

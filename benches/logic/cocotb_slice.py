@@ -1,0 +1,230 @@
+# ----------------------------------------------------------------------------
+# cocotb_slice.py    cocotb cases of dq_slice against the model
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import time
+
+import cocotb
+from cocotb.triggers import RisingEdge
+
+from benches.logic import harness, measure
+from benches.logic.harness import (BUSY, CONTROL, DESKEW, DONE, DRV_PD, DRV_PU,
+                                   ERROR_CODE, ERROR_PINS, EYE_SKIPPED, FAILED,
+                                   LATENCY_WORDS, PRBS_BITS, PRBS_CLEAR,
+                                   PRBS_ERRORS, PRBS_MODE, SLIP, START, STATUS,
+                                   STEP, TIMED_OUT, TRACK, VREF, Harness)
+from model.prbs import prbs7
+from model.slice import SliceModel, load_params
+
+RESET_CLOCKS = 8
+TRAINING_LIMIT = 40000      # word clocks before a training counts as hung
+SWAP_AFTER = 16             # clocks after START before a new model takes over
+IGNORED_AFTER = 16          # clocks without busy after which a command was ignored
+PRBS_WORDS = 256
+MISSION_WORDS = 192
+RESET_IDLE = 32
+RESET_RUN = 256
+
+
+# ----------------------------------------------------------------------------
+# Steps
+# ----------------------------------------------------------------------------
+
+async def apply_reset(h):
+    h.dut.rst_n.value = 0
+    for _ in range(RESET_CLOCKS):
+        await h.clock()
+    h.dut.rst_n.value = 1
+    for _ in range(4):
+        await h.clock()
+
+
+def make_model(spec):
+    params = load_params(spec["params"])
+    return SliceModel(params, seed=spec.get("seed", 1), skews_ps=spec.get("skews_ps"),
+                      strobe_shift_ps=spec.get("strobe_shift_ps", 0.0),
+                      noise_mv=spec.get("noise_mv", 1.0),
+                      jitter_ps=spec.get("jitter_ps", 1.0),
+                      rzq=spec.get("rzq", "attached"),
+                      preamble_ui=spec.get("preamble_ui", 0))
+
+
+async def set_start_codes(h, start_codes):
+    for pin, code in enumerate(start_codes):
+        await h.write_register(DESKEW + pin, code)
+    for _ in range(300):
+        if tuple(h.applied["deskew"]) == tuple(start_codes):
+            return
+        await h.clock()
+    raise harness.HarnessError("deskew codes did not reach their start values")
+
+
+async def train(h, spec, first):
+    """One training from START to the end of busy. Returns its record."""
+    model = make_model(spec)
+    if first:
+        h.attach(model)
+        await apply_reset(h)
+    if spec.get("start_codes"):
+        await set_start_codes(h, spec["start_codes"])
+    return await run_command(h, START, None if first else model)
+
+
+async def run_command(h, command, model):
+    """START or TRACK, then waits for busy to end. A new model, if any, takes
+    over once DQS has stopped. Returns the record of the run."""
+    cpu = time.process_time()
+    start_clock = h.clocks
+    await h.write_register(CONTROL, command)
+    h.dut.reg_address.value = STATUS
+    seen_busy = False
+    status = 0
+    while h.clocks - start_clock < TRAINING_LIMIT:
+        if model is not None and h.clocks - start_clock >= SWAP_AFTER:
+            h.attach(model)
+            model = None
+        await h.clock()
+        status = h.words()["reg_read_data"]
+        if status & BUSY:
+            seen_busy = True
+        elif seen_busy or h.clocks - start_clock > IGNORED_AFTER:
+            break
+    hung = bool(status & BUSY)
+    record = {"clocks": h.clocks - start_clock,
+              "ignored": not seen_busy,
+              "cpu_s": time.process_time() - cpu,
+              "hung": hung,
+              "done": bool(status & DONE),
+              "failed": bool(status & FAILED),
+              "timed_out": bool(status & TIMED_OUT)}
+    for name, address in (("error_code", ERROR_CODE), ("error_pins", ERROR_PINS),
+                          ("step", STEP), ("first_eye_skipped", EYE_SKIPPED),
+                          ("latency_stated", LATENCY_WORDS), ("vref_code", VREF),
+                          ("drv_pu", DRV_PU), ("drv_pd", DRV_PD)):
+        record[name] = await h.read_register(address)
+    record["deskew_codes"] = [await h.read_register(DESKEW + pin) for pin in range(8)]
+    record["slips"] = [await h.read_register(SLIP + pin) for pin in range(8)]
+    return record
+
+
+async def checks_after(h, record, seed):
+    """PRBS check and mission words after a run that ended in done."""
+    if not record["done"] or record["hung"]:
+        return
+    errors, bits = await prbs_check(h, record["latency_stated"])
+    record["prbs_errors"] = errors
+    record["prbs_bits"] = bits
+    try:
+        record.update(await mission_check(h, record["latency_stated"], seed))
+    except measure.MeasureError as error:
+        record["measure_error"] = str(error)
+
+
+async def prbs_check(h, latency):
+    await h.write_register(CONTROL, PRBS_MODE)
+    for _ in range(latency + 16):
+        await h.clock()
+    await h.write_register(CONTROL, PRBS_MODE | PRBS_CLEAR)
+    for _ in range(PRBS_WORDS):
+        await h.clock()
+    await h.write_register(CONTROL, 0)
+    errors = await h.read_wide(PRBS_ERRORS, 2)
+    bits = await h.read_wide(PRBS_BITS, 4)
+    return errors, bits
+
+
+def mission_words(count, seed):
+    """64-bit words of eight PRBS7 streams, one a pin, each started apart."""
+    length = 8 * count
+    streams = [prbs7(length + 17 * pin + seed)[17 * pin + seed:] for pin in range(8)]
+    words = []
+    for k in range(count):
+        word = 0
+        for pin in range(8):
+            for i in range(8):
+                word |= int(streams[pin][8 * k + i]) << (8 * pin + i)
+        words.append(word)
+    return words
+
+
+async def mission_check(h, latency, seed):
+    """Words from tx_data to rx_data; latency, pad latency and FIFO margin."""
+    words = mission_words(MISSION_WORDS, seed)
+    h.start_recording()
+    for word in words:
+        h.dut.tx_data.value = word
+        await h.clock()
+    for _ in range(latency + 8):
+        await h.clock()
+    h.dut.tx_data.value = 0
+    rec = h.stop_recording()
+
+    clocks, wrong, compared = measure.word_clock_latency(dict(rec["sent"]), rec["received"])
+    pad = []
+    margins = []
+    for pin in range(8):
+        times = rec["pad_time"]
+        pad += measure.pad_latencies(rec["sent"], clocks, rec["captures"][pin],
+                                     lambda t, pin=pin: times[(pin, t)], pin)
+        margins += measure.fifo_margins(rec["sent"], clocks, rec["writes"][pin], pin)
+    return {"latency_word_clocks": clocks, "word_mismatches": wrong,
+            "words_compared": compared, **measure.worst_cases(pad, margins)}
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+async def training_case(dut, case):
+    h = Harness(dut, None)
+    results = []
+    for index, spec in enumerate(case["trainings"]):
+        record = await train(h, spec, index == 0)
+        await checks_after(h, record, index)
+        results.append(record)
+    result = {"trainings": results}
+    if case.get("track"):
+        result["track"] = None
+        if results[-1]["done"]:
+            record = await run_command(h, TRACK, None)
+            await checks_after(h, record, len(results))
+            result["track"] = record
+    violations, changes = measure.deskew_step_violations(h.deskew_samples)
+    result.update({"deskew_violations": violations[:20],
+                   "deskew_violation_count": len(violations),
+                   "deskew_changes": changes, "clocks": h.clocks})
+    return result
+
+
+async def reset_case(dut, case):
+    service = RisingEdge(dut.service)
+    dut.rst_n.value = 0
+    samples = []
+    for clock in range(RESET_CLOCKS + RESET_IDLE + RESET_RUN):
+        if clock == RESET_CLOCKS:
+            dut.rst_n.value = 1
+        if clock == RESET_CLOCKS + RESET_IDLE:
+            dut.reg_address.value = CONTROL
+            dut.reg_write_data.value = START
+            dut.reg_write.value = 1
+        if clock == RESET_CLOCKS + RESET_IDLE + 1:
+            dut.reg_write.value = 0
+        await service
+        samples.append(str(dut.slice_outputs.value))
+    return {"unknown_outputs": measure.count_unknown(samples), "samples": len(samples),
+            "width": len(samples[0])}
+
+
+CASES = {"training": training_case, "reset": reset_case}
+
+
+@cocotb.test()
+async def slice_case(dut):
+    case = json.loads(os.environ["LOGIC_CASE"])
+    cpu = time.process_time()
+    result = await CASES[case["kind"]](dut, case)
+    result["cpu_s"] = time.process_time() - cpu
+    with open(os.environ["LOGIC_RESULT"], "w") as handle:
+        json.dump(result, handle, indent=1)

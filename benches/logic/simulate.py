@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# simulate.py    Icarus build and one cocotb run of the logic
+# ----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+from cocotb_tools.runner import get_runner
+
+ROOT = Path(__file__).resolve().parents[2]
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+WRAPPER = ROOT / "benches" / "logic" / "tb_slice.sv"
+TOP = "tb_slice"
+
+
+def build(workdir):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=[*SOURCES, WRAPPER], hdl_toplevel=TOP,
+                 build_dir=workdir / "sim", timescale=("1ps", "1ps"),
+                 log_file=workdir / "build.log")
+    return runner
+
+
+def run(runner, workdir, name, case):
+    """Runs one case in its own simulation; returns its result or None."""
+    workdir = Path(workdir)
+    result = workdir / f"{name}.json"
+    if result.exists():
+        result.unlink()
+    # the runner hands this process's sys.path to the simulator's Python
+    environment = {"LOGIC_CASE": json.dumps(case), "LOGIC_RESULT": str(result)}
+    runner.test(test_module="benches.logic.cocotb_slice", hdl_toplevel=TOP,
+                build_dir=workdir / "sim", test_dir=workdir / name,
+                extra_env=environment, results_xml=str(workdir / f"{name}.xml"),
+                log_file=workdir / f"{name}.log", seed=1)
+    if not result.exists():
+        return None
+    with open(result) as handle:
+        return json.load(handle)

@@ -1,0 +1,335 @@
+// ----------------------------------------------------------------------------
+// deskew_search.sv    per-bit eye search and one-step code mover
+// ----------------------------------------------------------------------------
+
+module deskew_search #(
+    parameter int PIPELINE = 7,    // clocks from a code step to the search seeing its words
+    parameter int DWELL    = 16,   // words observed at one code near an eye edge
+    parameter int MIN_EYE  = 8     // shortest run of 1100 codes taken as an eye
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+
+    input  logic       seek,
+    input  logic [7:0] target,
+    input  logic       coarse,
+    input  logic       fine,
+    input  logic       limited,
+
+    input  logic [7:0] word,
+    input  logic       word_error,
+
+    output logic [7:0] code,
+    output logic       locked,
+    output logic       busy,
+    output logic       fail,
+    output logic       moved,
+    output logic       first_eye_skipped
+);
+
+    typedef enum logic [3:0] {
+        IDLE, SEEK, SWEEP, TO_ZERO, LOCK,
+        LEFT_FAST, LEFT_BACK, LEFT_DWELL,
+        RIGHT_FAST, RIGHT_BACK, RIGHT_DWELL
+    } state_t;
+
+    localparam int BACKOFF = PIPELINE - 2;
+    localparam logic [5:0] OBSERVE_FROM = 6'(PIPELINE);
+    localparam logic [5:0] RIGHT_FROM   = 6'(PIPELINE + MIN_EYE);
+    localparam logic [5:0] OBSERVE_LAST = 6'(PIPELINE + DWELL - 1);
+    localparam logic [5:0] LOCK_FROM    = 6'(PIPELINE + 2);
+    localparam logic [5:0] LOCK_LAST    = 6'(PIPELINE + 1 + DWELL);
+
+    state_t     state;
+    logic [7:0] destination;
+    logic       then_edges;
+    logic [7:0] observed;
+    logic [3:0] fill;
+    logic [5:0] timer;
+    logic [5:0] limit;
+    logic [7:0] previous_word;
+    logic       seen_bad;
+    logic       in_window;
+    logic [7:0] window_start;
+    logic       prbs;
+    logic       pace;
+    logic [7:0] left;
+    logic [7:0] start_code;
+    logic [5:0] quarter;
+
+    logic       rotation;
+    logic       good;
+    logic [7:0] window_width;
+    logic [7:0] window_centre;
+    logic       step_now;
+    logic [7:0] fine_centre;
+    logic [7:0] shift;
+
+    assign rotation = word == 8'h33 || word == 8'h66 || word == 8'hCC || word == 8'h99;
+    assign good     = prbs ? !word_error : rotation && word == previous_word;
+    assign step_now = !prbs || pace;
+    assign busy     = state != IDLE;
+
+    assign window_width  = observed - window_start;
+    assign window_centre = 8'(({1'b0, window_start} + {1'b0, observed} - 9'd1) >> 1);
+    assign fine_centre   = 8'(({1'b0, left} + {1'b0, code}) >> 1);
+    assign shift         = fine_centre > start_code ? fine_centre - start_code
+                                                    : start_code - fine_centre;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state             <= IDLE;
+            code              <= 8'd0;
+            locked            <= 1'b0;
+            destination       <= 8'd0;
+            then_edges        <= 1'b0;
+            observed          <= 8'd0;
+            fill              <= 4'd0;
+            timer             <= 6'd0;
+            limit             <= 6'd0;
+            previous_word     <= 8'd0;
+            seen_bad          <= 1'b0;
+            in_window         <= 1'b0;
+            window_start      <= 8'd0;
+            prbs              <= 1'b0;
+            pace              <= 1'b0;
+            left              <= 8'd0;
+            start_code        <= 8'd0;
+            quarter           <= 6'd0;
+            fail              <= 1'b0;
+            moved             <= 1'b0;
+            first_eye_skipped <= 1'b0;
+        end else begin
+            previous_word <= word;
+
+            case (state)
+                IDLE: begin
+                    timer <= 6'd0;
+                    limit <= 6'd0;
+                    if (seek) begin
+                        destination <= target;
+                        then_edges  <= 1'b0;
+                        state       <= SEEK;
+                    end else if (coarse) begin
+                        fail              <= 1'b0;
+                        moved             <= 1'b0;
+                        first_eye_skipped <= 1'b0;
+                        prbs              <= 1'b0;
+                        state             <= SWEEP;
+                    end else if (fine) begin
+                        fail       <= 1'b0;
+                        moved      <= 1'b0;
+                        start_code <= code;
+                        prbs       <= 1'b1;
+                        if (limited) begin
+                            state <= LOCK;
+                        end else begin
+                            first_eye_skipped <= 1'b0;
+                            state             <= TO_ZERO;
+                        end
+                    end
+
+                    seen_bad          <= 1'b0;
+                    in_window         <= 1'b0;
+                    observed          <= 8'd0;
+                    fill              <= 4'd0;
+                    pace              <= 1'b0;
+                end
+
+                SEEK: begin
+                    if (seek)                    destination <= target;
+                    if (code < destination)      code <= code + 8'd1;
+                    else if (code > destination) code <= code - 8'd1;
+                    else if (then_edges) begin
+                        then_edges <= 1'b0;
+                        timer      <= 6'd0;
+                        limit      <= 6'd0;
+                        state      <= LOCK;
+                    end else if (!seek) begin
+                        state <= IDLE;
+                    end
+                end
+
+                // --------------------------------------------------------------
+                // Sweeps from code 0
+                // --------------------------------------------------------------
+                // The code climbs from 0, one step a clock with the 1100
+                // pattern and one every two clocks with PRBS, and each word
+                // is credited to the code PIPELINE clocks back. With 1100 a
+                // good word is a rotation of the pattern equal to the word
+                // before it; with PRBS it is a word without checker errors.
+                // An eye counts only if a bad code came before it, so a
+                // window that already holds code 0 is passed over for the
+                // next one. The PRBS sweep decides the eye, because
+                // crosstalk from neighbours with other data can move the
+                // eye from where the 1100 pattern, the same on every pin,
+                // shows it.
+                SWEEP: begin
+                    pace <= ~pace;
+                    if (step_now && code != 8'd255) code <= code + 8'd1;
+                    if (fill != 4'(PIPELINE))        fill <= fill + 4'd1;
+                    else if (step_now)               observed <= observed + 8'd1;
+
+                    if (good) begin
+                        if (seen_bad && !in_window) begin
+                            in_window    <= 1'b1;
+                            window_start <= observed;
+                        end
+                    end else begin
+                        seen_bad <= 1'b1;
+                        if (!seen_bad && observed != 8'd0) first_eye_skipped <= 1'b1;
+                        if (in_window) in_window <= 1'b0;
+                    end
+
+                    if (!good && in_window && window_width >= 8'(MIN_EYE)) begin
+                        destination <= window_centre;
+                        then_edges  <= prbs;
+                        if (!prbs) quarter <= window_width[7:2];
+                        state       <= SEEK;
+                    end else if (fill == 4'(PIPELINE) && observed == 8'd255) begin
+                        fail  <= 1'b1;
+                        state <= IDLE;
+                    end
+                end
+
+                TO_ZERO: begin
+                    if (code != 8'd0) begin
+                        code <= code - 8'd1;
+                    end else begin
+                        timer <= timer + 6'd1;
+                        if (timer == OBSERVE_FROM) state <= SWEEP;
+                    end
+                end
+
+                // --------------------------------------------------------------
+                // PRBS edge search
+                // --------------------------------------------------------------
+                // The checker locks at the starting code and must then stay
+                // clean for a whole dwell; a lock taken on a wrong word is
+                // dropped and taken again, up to four times.
+                LOCK: begin
+                    timer <= timer + 6'd1;
+                    if (timer == OBSERVE_FROM) locked <= 1'b1;
+                    if (timer >= LOCK_FROM && word_error) begin
+                        locked <= 1'b0;
+                        timer  <= 6'd0;
+                        limit  <= limit + 6'd1;
+                        if (limit == 6'd3) begin
+                            fail  <= 1'b1;
+                            state <= IDLE;
+                        end
+                    end else if (timer == LOCK_LAST) begin
+                        timer <= 6'd0;
+                        limit <= 6'd0;
+                        state <= LEFT_FAST;
+                    end
+                end
+
+
+                // Each side is found fast, one step a clock until an error
+                // shows, then the code backs off most of the pipeline
+                // overshoot and walks in with a dwell at every code until a
+                // whole dwell is clean. The fast walk to the right ignores
+                // the words of its first MIN_EYE codes, because the left
+                // edge found by one clean dwell can still fail now and then.
+                LEFT_FAST: begin
+                    timer <= timer == OBSERVE_FROM ? timer : timer + 6'd1;
+                    if (word_error && timer == OBSERVE_FROM) begin
+                        timer <= 6'd0;
+                        state <= BACKOFF > 0 ? LEFT_BACK : LEFT_DWELL;
+                    end else if (code != 8'd0) begin
+                        code <= code - 8'd1;
+                    end else begin
+                        limit <= limit + 6'd1;
+                        if (limit == OBSERVE_LAST) begin
+                            fail  <= 1'b1;
+                            state <= IDLE;
+                        end
+                    end
+                end
+
+                LEFT_BACK: begin
+                    if (code != 8'd255) code <= code + 8'd1;
+                    timer <= timer + 6'd1;
+                    if (timer == 6'(BACKOFF - 1)) begin
+                        timer <= 6'd0;
+                        state <= LEFT_DWELL;
+                    end
+                end
+
+                LEFT_DWELL: begin
+                    timer <= timer + 6'd1;
+                    if (timer >= OBSERVE_FROM && word_error) begin
+                        timer <= 6'd0;
+                        if (code == 8'd255) begin
+                            fail  <= 1'b1;
+                            state <= IDLE;
+                        end else begin
+                            code <= code + 8'd1;
+                        end
+                    end else if (timer == OBSERVE_LAST) begin
+                        left  <= code;
+                        timer <= 6'd0;
+                        limit <= 6'd0;
+                        state <= RIGHT_FAST;
+                    end
+                end
+
+                RIGHT_FAST: begin
+                    timer <= timer == RIGHT_FROM ? timer : timer + 6'd1;
+                    if (word_error && timer == RIGHT_FROM) begin
+                        timer <= 6'd0;
+                        state <= BACKOFF > 0 ? RIGHT_BACK : RIGHT_DWELL;
+                    end else if (code != 8'd255) begin
+                        code <= code + 8'd1;
+                    end else begin
+                        limit <= limit + 6'd1;
+                        if (limit == OBSERVE_LAST) begin
+                            fail  <= 1'b1;
+                            state <= IDLE;
+                        end
+                    end
+                end
+
+                RIGHT_BACK: begin
+                    if (code > left + 8'd1) code <= code - 8'd1;
+                    timer <= timer + 6'd1;
+                    if (timer == 6'(BACKOFF - 1)) begin
+                        timer <= 6'd0;
+                        state <= RIGHT_DWELL;
+                    end
+                end
+
+                RIGHT_DWELL: begin
+                    timer <= timer + 6'd1;
+                    if (timer >= OBSERVE_FROM && word_error) begin
+                        timer <= 6'd0;
+                        if (code <= left + 8'd1) begin
+                            fail  <= 1'b1;
+                            state <= IDLE;
+                        end else begin
+                            code <= code - 8'd1;
+                        end
+                    end else if (timer == OBSERVE_LAST) begin
+                        locked <= 1'b0;
+                        if (limited && shift > {2'b00, quarter}) begin
+                            fail  <= 1'b1;
+                            moved <= 1'b1;
+                            state <= IDLE;
+                        end else begin
+                            destination <= fine_centre;
+                            then_edges  <= 1'b0;
+                            state       <= SEEK;
+                        end
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+
+            // a failed search leaves the checker unlocked
+            if (fail) locked <= 1'b0;
+        end
+    end
+
+endmodule

@@ -1,0 +1,296 @@
+// ----------------------------------------------------------------------------
+// dq_slice.sv    x8 DQ slice logic, top level
+// ----------------------------------------------------------------------------
+
+module dq_slice (
+    input  logic        clk,
+    input  logic        clk2,
+    input  logic        rst_n,
+
+    input  logic [63:0] tx_data,
+    output logic [63:0] rx_data,
+    output logic        rx_valid,
+
+    input  logic [5:0]  reg_address,
+    input  logic        reg_write,
+    input  logic [7:0]  reg_write_data,
+    output logic [7:0]  reg_read_data,
+
+    output logic [31:0] tx_nibble,
+    output logic        dqs_run,
+    output logic [5:0]  drv_pu,
+    output logic [5:0]  drv_pd,
+    output logic        drv_en,
+    output logic        term_en,
+    output logic        rx_en,
+    output logic [5:0]  vref_code,
+    output logic [63:0] deskew_code,
+    output logic        demux_reset,
+    output logic [5:0]  zq_pu,
+    output logic [5:0]  zq_pd,
+    output logic        zq_phase,
+    output logic        zq_swap,
+    output logic        zq_clk,
+
+    input  logic [7:0]  rx_clk2,
+    input  logic [31:0] rx_q,
+    input  logic        zq_out
+);
+
+    // A word taken from tx_data at clk edge T is on rx_data from the clk
+    // edge T + 5 word clocks. The latest FIFO write comes about 4.2 ns after
+    // T: 0.5 ns in tx_gearbox, about 1.2 ns of transmitter and flight, 1 ns
+    // for the eight bits, and up to 1.5 ns through the demux to the next
+    // word edge. A read 5 ns after T leaves at least 250 ps after it.
+    localparam int LATENCY_WORD_CLOCKS = 5;
+
+    // ------------------------------------------------------------------------
+    // Resets
+    // ------------------------------------------------------------------------
+
+    logic       clk_rst_n;
+    logic       clk2_rst_n;
+    logic [7:0] strobe_rst_n;
+
+    reset_sync clk_reset  (.clk(clk),  .async_rst_n(rst_n), .rst_n(clk_rst_n));
+    reset_sync clk2_reset (.clk(clk2), .async_rst_n(rst_n), .rst_n(clk2_rst_n));
+
+    // ------------------------------------------------------------------------
+    // Control
+    // ------------------------------------------------------------------------
+
+    logic        start, track, prbs_mode, prbs_clear;
+    logic        vref_write, drv_pu_write, drv_pd_write;
+    logic [7:0]  deskew_write;
+    logic [7:0]  write_value;
+
+    logic        zq_start, zq_done, zq_fail;
+    logic [1:0]  zq_error;
+    logic [5:0]  zq_pu_code, zq_pd_code;
+
+    logic [63:0] read_word;
+    logic [7:0]  word_error;
+    logic [7:0]  prbs_locked;
+    logic [23:0] fifo_distance;
+    logic [7:0]  fifo_centre, fifo_adjust;
+    logic [23:0] fifo_adjust_amount;
+    logic [23:0] slip;
+
+    logic [7:0]  fixed_word;
+    logic        send_prbs, send_mission, dqs_enable;
+    logic        busy, done, failed, timed_out, margin_low;
+    logic [3:0]  step;
+    logic [7:0]  error_code, error_pins, first_eye_skipped;
+
+    logic [63:0] prbs_word;
+    logic [127:0] pin_errors;
+    logic [15:0] prbs_errors;
+    logic [31:0] prbs_bits;
+    logic        prbs_counting;
+    logic [19:0] error_sum;
+
+    regs #(
+        .LATENCY (LATENCY_WORD_CLOCKS)
+    ) registers (
+        .clk               (clk),
+        .rst_n             (clk_rst_n),
+        .address           (reg_address),
+        .write             (reg_write),
+        .write_data        (reg_write_data),
+        .read_data         (reg_read_data),
+        .start             (start),
+        .track             (track),
+        .prbs_mode         (prbs_mode),
+        .prbs_clear        (prbs_clear),
+        .vref_write        (vref_write),
+        .drv_pu_write      (drv_pu_write),
+        .drv_pd_write      (drv_pd_write),
+        .deskew_write      (deskew_write),
+        .write_value       (write_value),
+        .busy              (busy),
+        .done              (done),
+        .failed            (failed),
+        .timed_out         (timed_out),
+        .margin_low        (margin_low),
+        .step              (step),
+        .error_code        (error_code),
+        .error_pins        (error_pins),
+        .first_eye_skipped (first_eye_skipped),
+        .vref_code         (vref_code),
+        .drv_pu            (drv_pu),
+        .drv_pd            (drv_pd),
+        .deskew_code       (deskew_code),
+        .slip              (slip),
+        .prbs_errors       (prbs_errors),
+        .prbs_bits         (prbs_bits)
+    );
+
+    zq_cal calibration (
+        .clk      (clk),
+        .rst_n    (clk_rst_n),
+        .start    (zq_start),
+        .zq_out   (zq_out),
+        .zq_pu    (zq_pu),
+        .zq_pd    (zq_pd),
+        .zq_phase (zq_phase),
+        .zq_swap  (zq_swap),
+        .zq_clk   (zq_clk),
+        .done     (zq_done),
+        .fail     (zq_fail),
+        .error    (zq_error),
+        .pu_code  (zq_pu_code),
+        .pd_code  (zq_pd_code)
+    );
+
+    train #(
+        .LATENCY (LATENCY_WORD_CLOCKS)
+    ) sequencer (
+        .clk                (clk),
+        .rst_n              (clk_rst_n),
+        .start              (start),
+        .track              (track),
+        .prbs_mode          (prbs_mode),
+        .vref_write         (vref_write),
+        .drv_pu_write       (drv_pu_write),
+        .drv_pd_write       (drv_pd_write),
+        .deskew_write       (deskew_write),
+        .write_value        (write_value),
+        .zq_start           (zq_start),
+        .zq_done            (zq_done),
+        .zq_fail            (zq_fail),
+        .zq_error           (zq_error),
+        .zq_pu_code         (zq_pu_code),
+        .zq_pd_code         (zq_pd_code),
+        .rx_word            (read_word),
+        .word_error         (word_error),
+        .prbs_locked        (prbs_locked),
+        .fifo_distance      (fifo_distance),
+        .fifo_centre        (fifo_centre),
+        .fifo_adjust        (fifo_adjust),
+        .fifo_adjust_amount (fifo_adjust_amount),
+        .slip               (slip),
+        .fixed_word         (fixed_word),
+        .send_prbs          (send_prbs),
+        .send_mission       (send_mission),
+        .dqs_enable         (dqs_enable),
+        .drv_pu             (drv_pu),
+        .drv_pd             (drv_pd),
+        .drv_en             (drv_en),
+        .term_en            (term_en),
+        .rx_en              (rx_en),
+        .demux_reset        (demux_reset),
+        .vref_code          (vref_code),
+        .deskew_code        (deskew_code),
+        .busy               (busy),
+        .done               (done),
+        .failed             (failed),
+        .timed_out          (timed_out),
+        .margin_low         (margin_low),
+        .step               (step),
+        .error_code         (error_code),
+        .error_pins         (error_pins),
+        .first_eye_skipped  (first_eye_skipped)
+    );
+
+    // ------------------------------------------------------------------------
+    // Transmit
+    // ------------------------------------------------------------------------
+
+    logic [63:0] tx_word;
+
+    assign tx_word = send_mission ? tx_data : send_prbs ? prbs_word : {8{fixed_word}};
+
+    tx_gearbox transmit (
+        .clk        (clk),
+        .clk_rst_n  (clk_rst_n),
+        .clk2       (clk2),
+        .clk2_rst_n (clk2_rst_n),
+        .word       (tx_word),
+        .nibble     (tx_nibble)
+    );
+
+    always_ff @(posedge clk2 or negedge clk2_rst_n) begin
+        if (!clk2_rst_n) dqs_run <= 1'b0;
+        else             dqs_run <= dqs_enable;
+    end
+
+    // ------------------------------------------------------------------------
+    // Receive, one strobe domain a pin
+    // ------------------------------------------------------------------------
+
+    assign prbs_counting = done && prbs_mode;
+
+    for (genvar pin = 0; pin < 8; pin++) begin : receive
+        logic       word_valid;
+        logic [7:0] word;
+
+        reset_sync strobe_reset (
+            .clk         (rx_clk2[pin]),
+            .async_rst_n (rst_n),
+            .rst_n       (strobe_rst_n[pin])
+        );
+
+        rx_gearbox gearbox (
+            .rx_clk2    (rx_clk2[pin]),
+            .rst_n      (strobe_rst_n[pin]),
+            .q          (rx_q[4*pin +: 4]),
+            .slip       (slip[3*pin +: 3]),
+            .word_valid (word_valid),
+            .word       (word)
+        );
+
+        rx_fifo fifo (
+            .rx_clk2       (rx_clk2[pin]),
+            .write_rst_n   (strobe_rst_n[pin]),
+            .write_enable  (word_valid),
+            .write_data    (word),
+            .clk           (clk),
+            .clk2          (clk2),
+            .rst_n         (clk_rst_n),
+            .centre        (fifo_centre[pin]),
+            .adjust        (fifo_adjust[pin]),
+            .adjust_amount (fifo_adjust_amount[3*pin +: 3]),
+            .read_data     (read_word[8*pin +: 8]),
+            .distance      (fifo_distance[3*pin +: 3])
+        );
+
+        prbs #(
+            .SEED (7'(8'h11 * (pin + 1)))
+        ) sequence_check (
+            .clk          (clk),
+            .rst_n        (clk_rst_n),
+            .pattern      (prbs_word[8*pin +: 8]),
+            .received     (read_word[8*pin +: 8]),
+            .locked       (prbs_locked[pin]),
+            .count_enable (prbs_counting),
+            .clear        (prbs_clear),
+            .word_error   (word_error[pin]),
+            .error_count  (pin_errors[16*pin +: 16])
+        );
+    end
+
+    // ------------------------------------------------------------------------
+    // Outputs and PRBS totals
+    // ------------------------------------------------------------------------
+
+    assign rx_data = read_word;
+
+    assign error_sum = 20'(pin_errors[15:0])    + 20'(pin_errors[31:16])
+                     + 20'(pin_errors[47:32])   + 20'(pin_errors[63:48])
+                     + 20'(pin_errors[79:64])   + 20'(pin_errors[95:80])
+                     + 20'(pin_errors[111:96])  + 20'(pin_errors[127:112]);
+
+    always_ff @(posedge clk or negedge clk_rst_n) begin
+        if (!clk_rst_n) begin
+            rx_valid    <= 1'b0;
+            prbs_errors <= 16'd0;
+            prbs_bits   <= 32'd0;
+        end else begin
+            rx_valid    <= done && send_mission;
+            prbs_errors <= error_sum > 20'hFFFF ? 16'hFFFF : error_sum[15:0];
+            if (prbs_clear)                               prbs_bits <= 32'd0;
+            else if (prbs_counting && prbs_bits < 32'hFFFF_FFC0) prbs_bits <= prbs_bits + 32'd64;
+        end
+    end
+
+endmodule

@@ -1,0 +1,133 @@
+// ----------------------------------------------------------------------------
+// rx_fifo.sv    strobe-to-word-clock FIFO with trained read offset
+// ----------------------------------------------------------------------------
+
+module rx_fifo (
+    input  logic       rx_clk2,
+    input  logic       write_rst_n,
+    input  logic       write_enable,
+    input  logic [7:0] write_data,
+
+    input  logic       clk,
+    input  logic       clk2,
+    input  logic       rst_n,
+    input  logic       centre,
+    input  logic       adjust,
+    input  logic [2:0] adjust_amount,
+    output logic [7:0] read_data,
+    output logic [2:0] distance
+);
+
+    logic [7:0] memory [8];
+    logic [2:0] write_pointer;
+    logic [2:0] write_gray;
+    logic [2:0] write_next;
+
+    logic [2:0] read_pointer;
+    logic [2:0] gray_meta;
+    logic [2:0] gray_sync;
+    logic [2:0] sample_late;
+    logic [2:0] sample_early;
+    logic [2:0] sample_mid;
+    logic [2:0] stage_whole, stage_early, stage_mid, stage_late, stage_entry;
+    logic [2:0] check_whole, check_early, check_mid, check_late, check_entry;
+    logic [2:0] sync_binary;
+    logic [2:0] ahead_whole, ahead_early, ahead_mid, ahead_late;
+    logic [3:0] seen;
+
+    // ------------------------------------------------------------------------
+    // Write side
+    // ------------------------------------------------------------------------
+
+    assign write_next = write_pointer + 3'd1;
+
+    always_ff @(posedge rx_clk2 or negedge write_rst_n) begin
+        if (!write_rst_n) begin
+            write_pointer <= 3'd0;
+            write_gray    <= 3'd0;
+            for (int entry = 0; entry < 8; entry++) memory[entry] <= 8'd0;
+        end else if (write_enable) begin
+            memory[write_pointer] <= write_data;
+            write_pointer         <= write_next;
+            write_gray            <= write_next ^ (write_next >> 1);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Read side
+    // ------------------------------------------------------------------------
+
+    // centre places the read one to two words behind the write, which
+    // leaves room for the deskew sweeps of training
+    assign sync_binary = {gray_sync[2], gray_sync[2] ^ gray_sync[1], ^gray_sync};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gray_meta    <= 3'd0;
+            gray_sync    <= 3'd0;
+            read_pointer <= 3'd0;
+            read_data    <= 8'd0;
+        end else begin
+            gray_meta <= write_gray;
+            gray_sync <= gray_meta;
+            read_data <= memory[read_pointer];
+            if (centre)      read_pointer <= sync_binary + 3'd1;
+            else if (adjust) read_pointer <= read_pointer + 3'd1 + adjust_amount;
+            else             read_pointer <= read_pointer + 3'd1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Write-to-read distance
+    // ------------------------------------------------------------------------
+    // The write pointer is sampled 1000, 750, 500 and 250 ps before each read
+    // edge. The distance counts the samples that already saw the entry being
+    // read, so 1 or more means at least 250 ps between write and read.
+
+    always_ff @(negedge clk2 or negedge rst_n) begin
+        if (!rst_n) sample_late <= 3'd0;
+        else        sample_late <= write_gray;
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sample_early <= 3'd0;
+            sample_mid   <= 3'd0;
+        end else begin
+            sample_early <= sample_late;
+            sample_mid   <= write_gray;
+        end
+    end
+
+    // the second stage turns the Gray samples into binary distances ahead
+    // of the entry read
+    assign ahead_whole = check_whole - check_entry;
+    assign ahead_early = check_early - check_entry;
+    assign ahead_mid   = check_mid - check_entry;
+    assign ahead_late  = check_late - check_entry;
+    assign seen = {ahead_whole != 3'd0 && ahead_whole <= 3'd4,
+                   ahead_early != 3'd0 && ahead_early <= 3'd4,
+                   ahead_mid != 3'd0 && ahead_mid <= 3'd4,
+                   ahead_late != 3'd0 && ahead_late <= 3'd4};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            {stage_whole, stage_early, stage_mid, stage_late, stage_entry} <= '0;
+            {check_whole, check_early, check_mid, check_late, check_entry} <= '0;
+            distance <= 3'd0;
+        end else begin
+            stage_whole <= gray_meta;
+            stage_early <= sample_early;
+            stage_mid   <= sample_mid;
+            stage_late  <= sample_late;
+            stage_entry <= read_pointer;
+            check_whole <= {stage_whole[2], stage_whole[2] ^ stage_whole[1], ^stage_whole};
+            check_early <= {stage_early[2], stage_early[2] ^ stage_early[1], ^stage_early};
+            check_mid   <= {stage_mid[2], stage_mid[2] ^ stage_mid[1], ^stage_mid};
+            check_late  <= {stage_late[2], stage_late[2] ^ stage_late[1], ^stage_late};
+            check_entry <= stage_entry;
+            distance    <= 3'($countones(seen));
+        end
+    end
+
+endmodule

@@ -1,0 +1,269 @@
+# Logic of the slice
+
+## 1. Design
+
+The logic of the slice is SystemVerilog in `rtl/`, one module a file, under
+the top `dq_slice`. It runs on the 1 GHz word clock `clk`. The transmit
+gearbox also uses the 2 GHz `clk2`, which rises with every `clk` edge and
+half-way between them, and the receive gearbox and the write side of the
+receive FIFO run on each pin's own `rx_clk2` from the demux. The reset
+`rst_n` is asynchronous. Each clock domain releases it through its own
+two-stage synchroniser, so a strobe domain leaves reset at its second
+`rx_clk2` edge.
+
+The modules are listed below.
+
+| Module | File | Function |
+|---|---|---|
+| dq_slice | `rtl/dq_slice.sv` | top: resets, transmit word source, eight receive pins, PRBS totals |
+| tx_gearbox | `rtl/tx_gearbox.sv` | 8:4 for all pins, word clock to `clk2`, bit 0 leaves first |
+| rx_gearbox | `rtl/rx_gearbox.sv` | 4:8 in one pin's `rx_clk2` domain, bit slip of 0 to 7 |
+| rx_fifo | `rtl/rx_fifo.sv` | eight words, written on `rx_clk2`, read on `clk`, write-to-read distance |
+| prbs | `rtl/prbs.sv` | PRBS7 generator and checker of one pin, 8 bits a word clock, error counter |
+| zq_cal | `rtl/zq_cal.sv` | chopped SAR of the pull-up and pull-down codes |
+| train | `rtl/train.sv` | training sequencer with a time-out on every step |
+| deskew_search | `rtl/deskew_search.sv` | eye search and one-step code mover of one pin |
+| regs | `rtl/regs.sv` | register block |
+| reset_sync | `rtl/reset_sync.sv` | reset release synchronised to one clock |
+
+## 2. Ports
+
+The analog-facing ports are those of the interface between the logic and
+the model (`tx_nibble`, `dqs_run`, the driver, termination, receiver, Vref,
+deskew, demux and zq controls, and `rx_clk2`, `rx_q`, `zq_out`). Every
+output is a register. The other ports are below.
+
+| Port | Width | Direction | Function |
+|---|---|---|---|
+| clk | 1 | in | word clock, 1 GHz |
+| clk2 | 1 | in | transmit clock, 2 GHz, rising with every `clk` edge |
+| rst_n | 1 | in | asynchronous reset, active low |
+| tx_data | 64 | in | word to send, pin b on bits 8b+7 to 8b, bit 8b first |
+| rx_data | 64 | out | received word, same order |
+| rx_valid | 1 | out | training done and `rx_data` carries `tx_data` |
+| reg_address | 6 | in | register address |
+| reg_write | 1 | in | writes `reg_write_data` at the next `clk` edge |
+| reg_write_data | 8 | in | register data in |
+| reg_read_data | 8 | out | register at `reg_address`, one word clock later |
+
+## 3. Data path and latency
+
+A word enters the slice at the `clk` edge T that takes `tx_data`. The
+transmit gearbox takes it at the `clk2` edge that coincides with T, hands
+the first nibble of every pin to the serialisers at T + 500 ps and the
+second at T + 1000 ps.
+
+Each pin's receive gearbox keeps the last three nibbles and forms a word at
+every other `rx_clk2` edge from the newest twelve bits and the nibble at its
+input. The slip picks the window, each step one bit earlier, and training
+sets it so that bit 0 of a sent word is bit 0 of the received word. The
+word is written into the pin's FIFO at the same edge.
+
+The FIFO is read on every `clk` edge, and the read register drives
+`rx_data`. Training first places the read one to two words behind the
+write, from a two-stage copy of the Gray write pointer, and at its last step
+sets the read so that a word sent at T is presented at
+T + `LATENCY_WORD_CLOCKS` word clocks. The design states
+`LATENCY_WORD_CLOCKS = 5`. The latest FIFO write comes about 4.2 ns after
+the word enters: 0.5 ns in the transmit gearbox, about 1.2 ns of transmitter
+and flight, 1 ns for the eight bits, up to 1 ns until the demux delivers the
+nibble with bit 7 and up to 0.5 ns until the next word edge. The read at
+5 ns is meant to leave at least 250 ps after it at every corner and
+retraining, and the logic bench measures the margin and the pad-to-word
+latency of every word (section 9).
+
+The write-to-read distance is measured by sampling the Gray write pointer at
+four points before each read: on the `clk` edge 1000 ps before, on the
+`clk2` falling edges 750 ps and 250 ps before, and on the `clk` falling edge
+500 ps before. The distance is the number of samples that already show the
+entry being read as written, so a distance of 1 or more means at least
+250 ps between the word's write and its read. Training fails if any pin
+shows 0 over 32 word clocks, and after training a 0 sets `margin_low`.
+
+The whole-word part of the distance comes from a marker. At the FIFO step
+every pin sends 0x0F, with 0xF0 in place of it whenever the 4-bit word
+counter is 0. Training counts the word clocks from the marker's entry to its
+appearance on the read side, moves each pin's read pointer by the difference
+from `LATENCY_WORD_CLOCKS`, and then checks that every marker arrives exactly
+then.
+
+## 4. Training
+
+A write of `start` runs the steps below in order. Every step has a
+time-out, counted in word clocks from its start, after which training ends
+with the time-out flag and the error code of the step. Training can be
+started again from done or from a failure.
+
+| Step | Code | Action | Time-out |
+|---|---|---|---|
+| INIT | 1 | drivers, termination, receivers and DQS off, dividers in reset, Vref 32, every deskew code to 0 | |
+| ZQ | 2 | impedance calibration, run again after a failure until the time-out | 4095 |
+| TERM | 3 | driver codes from the calibration, drivers, termination and receivers on, 64 word clocks | 255 |
+| PREAMBLE | 4 | dividers released while DQS is static, DQS on with 1100 data, FIFO centred, codes at 0 | 1023 |
+| COARSE | 5 | 1100 sweep of every code from 0, to the centre of the first whole eye | 1023 |
+| RECENTRE | 6 | FIFO centred again | 255 |
+| ALIGN | 7 | slip from the rotation of 0x0F, then 16 aligned words checked | 255 |
+| FINE | 8 | PRBS sweep from code 0, eye edges with a locked checker, centre | 4095 |
+| RECENTRE, ALIGN | 6, 7 | FIFO centred and word alignment repeated | 255 each |
+| VREF | 9 | Vref steps down, then up, until errors, centre between the failing codes | 8191 |
+| FINE_AGAIN | 10 | eye edges again, centre may move at most a quarter of the 1100 eye | 4095 |
+| FIFO | 11 | marker, read offset, 32 word clocks of latency and distance checks | 511 |
+| DONE | 12 | mission data from `tx_data`, or PRBS when `prbs_mode` is set | |
+| TRACK | 13 | from DONE on `track`: eye edges within a quarter UI, as FINE_AGAIN | 4095 |
+| FAIL | 14 | error code and pins held until the next `start` | |
+
+Every deskew code moves at most one step a word clock, at all times,
+including the return to a chosen code and the walk to 0 at INIT, so no code
+jump ever reaches a running strobe.
+
+A bit is centred on the earliest eye whose two edges the deskew line
+reaches. Both sweeps climb from code 0 and take only a window that has a bad
+code below it, so a window that already holds code 0 is passed over for the
+next one, and `first_eye_skipped` records that for each pin. The 1100
+sweep finds the coarse eye and sets the quarter-UI limit. The PRBS sweep
+decides the eye, because crosstalk from neighbours that carry other data
+can move the eye from where the 1100 pattern, the same on every pin, shows
+it, as `doc/notes/logic-prbs-eye-crosstalk.md` records. The word alignment is
+repeated after it, because the PRBS eye can be one bit away from the 1100
+eye.
+
+The edges of the PRBS eye are found with the checker locked to its own copy
+of the sequence, so that a sample that has slipped into the next eye shows
+as errors. A walk of one step a clock stops at the first error, backs off
+most of the pipeline's overshoot and walks in again with a dwell of 16
+words at each code until a whole dwell is clean. The centre is the middle
+of the two clean edge codes.
+
+The tracking step re-centres each bit in the same way within a quarter UI
+of its code, without touching the word alignment or the FIFO read offset.
+It needs PRBS on the link while it runs.
+
+## 5. Impedance calibration
+
+zq_cal runs a 6-bit SAR of the pull-up code against RZQ (phase 0), then of
+the pull-down code against the calibrated pull-up replica (phase 1). Each
+phase runs once with the comparator unswapped and once swapped, and the
+codes of the two runs are averaged with halves rounded up. A decision takes
+two equal comparator answers in a row, each clocked by a pulse of
+`zq_clk`, the first 16 word clocks after the code change. The calibration fails with "code at
+an end" when either run ends at code 0 or 63, and with "no decision" when
+16 answers give no two equal ones in a row.
+
+## 6. Registers
+
+The register block holds the control and the results below. A read returns
+the register at the address of the previous word clock. Codes can be
+written only between trainings.
+
+| Address | Name | Access | Content |
+|---|---|---|---|
+| 0x00 | CONTROL | write | bit 0 start, bit 1 track, bit 2 `prbs_mode` (kept), bit 3 clear PRBS counters |
+| 0x01 | STATUS | read | bit 0 busy, 1 done, 2 failed, 3 timed out, 4 margin low, 5 mission data valid |
+| 0x02 | STEP | read | step code of section 4 |
+| 0x03 | ERROR_CODE | read | step in bits 7 to 4, cause in bits 3 to 0 |
+| 0x04 | ERROR_PINS | read | pins at fault |
+| 0x05 | EYE_SKIPPED | read | pins whose first eye held code 0 |
+| 0x06 | LATENCY_WORDS | read | `LATENCY_WORD_CLOCKS` |
+| 0x07 | VREF | read, write | Vref code |
+| 0x08, 0x09 | DRV_PU, DRV_PD | read, write | driver codes |
+| 0x0A to 0x0D | PRBS_BITS | read | bits checked, low byte first |
+| 0x0E, 0x0F | PRBS_ERRORS | read | checker errors of all pins, low byte first |
+| 0x10 to 0x17 | DESKEW | read, write | deskew code of pins 0 to 7 |
+| 0x18 to 0x1F | SLIP | read | bit slip of pins 0 to 7 |
+
+The PRBS counters run while `prbs_mode` is set after training. The checker
+is then self-synchronising, so one wrong bit counts up to three times.
+
+## 7. Error codes
+
+The cause in the low nibble of ERROR_CODE is one of the following.
+
+| Cause | Meaning |
+|---|---|
+| 1 | the step timed out |
+| 2 | calibration code at an end (with the ZQ step, after retries until the time-out) |
+| 3 | calibration comparator gave no decision |
+| 4 | no whole 1100 eye below code 255 |
+| 5 | no rotation of 0x0F received |
+| 6 | aligned words not 0x0F |
+| 7 | a PRBS eye edge out of the code range, or no clean lock |
+| 8 | the centre moved more than a quarter of the 1100 eye |
+| 9 | no marker seen |
+| 10 | a marker late or early after the read offset was set |
+| 11 | FIFO distance below 250 ps |
+
+## 8. Verification
+
+`make lint` runs `verilator --lint-only -Wall` on every module with its
+submodules and reports no warning. `make synth` reads every file with Yosys
+`read_slang` and synthesises `dq_slice` to 15,803 generic cells.
+
+The logic bench is the command `python3 benches/logic/bench.py`. It builds
+the RTL and `benches/logic/tb_slice.sv` in Icarus and runs each case in its
+own cocotb simulation against `model.slice`, with the parameter files in
+`model/params/`. It prints `failures`, `cases` and `unknown_outputs` on
+stdout and the figures of every case on stderr. The wrapper plays the
+model's `rx_clk2` edges and `rx_q` changes with delays, so Python runs once
+a word clock. `python3 benches/logic/train.py` trains once and writes the
+trained codes, latency, FIFO margin and PRBS result as JSON, for other
+benches.
+
+The cases are below. Every training case also sends 192 words of per-pin
+PRBS7 data through `tx_data` and checks every word on `rx_data` at exactly
+`LATENCY_WORD_CLOCKS`, measures the latency from the first bit at the RX pad
+to the presenting `clk` edge, and measures the FIFO margin from the write
+edge of every word to its read edge. A deskew code change of more than one
+step in one word clock while DQS ran fails the case `deskew_steps`.
+
+| Case | Content | Passes when |
+|---|---|---|
+| train_tt, train_ss_cold, train_ff_cold | one training with skews of up to 20 ps, then PRBS through the slice | done, no PRBS error in at least 1016 bits, latency as stated, every word right, margin of 250 ps or more |
+| train_ff_cold_first_eye | as above at ff_cold with set skews | as above, and a bit passed over a first eye holding code 0 |
+| zq_rzq_open, zq_rzq_short | calibration that cannot succeed | failed, timed out, error code 0x22 |
+| retrain_1 to retrain_8 | eight trainings in one run, with other start codes, preamble, seeds and strobe-path delay from -35 to +35 ps | as train_tt |
+| track | tracking after the last retraining | as train_tt, slips unchanged |
+| reset | reset, idle, then a training with no analog side | no output bit X or Z at any word clock |
+| deskew_steps | every code change of all cases | no change larger than one step |
+
+## 9. Results
+
+The figures below come from one run of `python3 benches/logic/bench.py` on
+this machine, with the logic in Icarus and the bit-by-bit model. They are
+model figures at tt only, from the interim parameter file
+`model/params/tt.json`, in which the driver, zq_replica and vref_dac come
+from schematic transistors and the CTLE, strobe path, deskew line, demux and
+kickback are placeholders. The parameter files for ss_cold and ff_cold do
+not exist yet, so the three cases that need them fail as not run. A short
+run proves no low error rate: each training checked 16,384 PRBS bits (2,048
+a pin) with the slice's own checker, and 192 words a pin through `tx_data`
+and `rx_data`.
+
+| Case | Word clocks | CPU s | Driver pu, pd | Vref | PRBS errors | Latency (word clocks, ns) | Smallest FIFO margin (ps) |
+|---|---|---|---|---|---|---|---|
+| train_tt | 4163 | 14.5 | 32, 32 | 31 | 0 | 5, 3.30 | 1179 |
+| retrain_1 to retrain_8 | 4118 to 5382 | 12.5 to 19.2 | 32, 31 or 32 | 31 | 0 | 5, 3.30 | 918 |
+| track | 427 | 1.8 | 32, 32 | 31 | 0 | 5, 3.30 | 1185 |
+
+The trained deskew codes of train_tt were 76, 78, 77, 72, 61, 58, 54 and 71.
+In the eighth retraining pins 1 and 3 took the eye at code 163, one UI past
+an eye that held code 0. With RZQ open and with RZQ shorted, calibration
+failed with error code 0x22 and the time-out flag after 4100 word clocks.
+Over all cases 70,956 deskew code changes were checked while DQS ran, none
+larger than one step. The reset test sampled all 207 output bits of
+`dq_slice` at 296 word clocks and found none unknown. The whole bench took
+186 CPU seconds.
+
+## 10. Open items
+
+The cases at ss_cold and ff_cold, including the one whose first eye holds
+code 0 at ff_cold, wait for their parameter files. The skews of that case
+are set, and the case fails if no bit passes over a first eye.
+
+The FIFO margin is held at training and monitored afterwards, but a
+tracking step that moves a bit's write phase after training is not
+corrected for it.
+
+The OpenROAD flow of the logic is not run yet. Its SDC must state the
+hand-off from `tx_nibble` to the serialisers and the `rx_q` setup to
+`rx_clk2` as output and input delays, and the FIFO memory read and the
+write-pointer samples as crossings from each `rx_clk2` domain.
