@@ -13,21 +13,32 @@
 * Pad branch
 * ----------------------------------------------------------------------------
 
-Nmpad       outn        inp   source_pad  vss   nmos_lvt l=20n nfin=112  $ offset sigma 3.3 mV for the pair, subthreshold gm
-Rloadpad    vdd         outn  {1050*rscale}                              $ DC gain near 1, output common mode near 0.56 V
-Rdegenpad   source_pad  foot_pad  {500*rscale}                           $ with the footer, 1 + gm*Rs near 3.5
-Cdegenpad   source_pad  vss   {115f*cscale}                              $ zero near 2.8 GHz, 5 dB of peaking at 4 GHz
-Nmfootpad   foot_pad    en    vss         vss   nmos_lvt l=20n nfin=32   $ about 170 ohm on, cuts the bias at en low
+Nmpad       outn        inp   source_pad  vss   nmos_lvt l=20n nfin=312  $ offset sigma 2.0 mV for the pair, subthreshold gm
+Rloadpad    vdd         outn  {375*rscale}                               $ DC gain near 1, output common mode near 0.56 V
+Rdegenpad   source_pad  foot_pad  {179*rscale}                           $ with the footer, 1 + gm*Rs near 3.5
+Cdegenpad   source_pad  vss   {322f*cscale}                              $ zero near 2.8 GHz, 5 dB of peaking at 4 GHz
+Nmfootpad   foot_pad    en    vss         vss   nmos_lvt l=20n nfin=90   $ about 60 ohm on, cuts the bias at en low
 
 * ----------------------------------------------------------------------------
 * Vref branch
 * ----------------------------------------------------------------------------
 
-Nmref       outp        inn   source_ref  vss   nmos_lvt l=20n nfin=112  $ matches Nmpad
-Rloadref    vdd         outp  {1050*rscale}                              $ matches Rloadpad
-Rdegenref   source_ref  foot_ref  {500*rscale}                           $ matches Rdegenpad
-Cdegenref   source_ref  vss   {115f*cscale}                              $ matches Cdegenpad
-Nmfootref   foot_ref    en    vss         vss   nmos_lvt l=20n nfin=32   $ matches Nmfootpad
+Nmref       outp        inn   source_ref  vss   nmos_lvt l=20n nfin=312  $ matches Nmpad
+Rloadref    vdd         outp  {375*rscale}                               $ matches Rloadpad
+Rdegenref   source_ref  foot_ref  {179*rscale}                           $ matches Rdegenpad
+Cdegenref   source_ref  vss   {322f*cscale}                              $ matches Cdegenpad
+Nmfootref   foot_ref    en    vss         vss   nmos_lvt l=20n nfin=90   $ matches Nmfootpad
+
+* ----------------------------------------------------------------------------
+* Output load
+* ----------------------------------------------------------------------------
+* The two slicers sample the outputs on opposite clock phases, and their
+* neutralisation leaves a charge of a few ps at each clock edge. The low
+* load resistors and 4 fF more on each output hold the step that this
+* charge makes below 10 mV, and keep the output pole clear of 4 GHz.
+
+Choldp      outp        vss   {4f*cscale}                                $ residual kickback below 10 mV at every corner
+Choldn      outn        vss   {4f*cscale}                                $ matches Choldp
 
 * ----------------------------------------------------------------------------
 * Wire load

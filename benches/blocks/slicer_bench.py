@@ -19,8 +19,8 @@ PERIOD = 250e-12            # 4 GHz sampling clock
 FIRST_EDGE = 250e-12        # first clk rising edge at the source
 CLOCK_EDGE = 20e-12         # source edge, before the bench clock buffers
 INPUT_EDGE = 10e-12         # differential input steps
-SOURCE_OHM = 1000           # output resistance of the CTLE
-SOURCE_CAP = "2f"           # CTLE drain and the other slicer's precharged input
+SOURCE_OHM = 375            # output resistance of the CTLE
+SOURCE_CAP = "16f"          # CTLE output with its hold capacitor, the other slicer's input
 OUTPUT_CAP = "1f"           # route to the demux, beside its input inverter
 CM_CTLE = 0.55              # CTLE output common mode
 SMALL = 0.002               # overdrives, V
@@ -168,7 +168,7 @@ def transient_deck(corner, cases, data_path):
     stop = FIRST_EDGE + len(PATTERN) * PERIOD
     copies = "".join(copy_text(name, level) for name, level in cases.items())
     vectors = " ".join(
-        f"v(clk_{n}) v(q_{n}) v(qb_{n}) v(x_{n}.outp_n) v(x_{n}.outn_n)"
+        f"v(clk_{n}) v(q_{n}) v(qb_{n}) v(x_{n}.outp_n) v(x_{n}.outn_n) v(x_{n}.clki)"
         for n in cases)
     # the source is inverted twice, so clk rises with ck_src
     source = (f"pulse(0 {{vdd}} {FIRST_EDGE - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:g} "
@@ -261,7 +261,14 @@ def case_figures(wave, name, vdd):
     to_q = response_delays(edges, q_edges, PERIOD)
     toggled = np.append([False], bits[1:] != bits[:-1])
     small = np.abs(drive) == SMALL
+
+    # the core evaluates on the slicer's own buffered clock
+    inner = response_delays(edges, crossings(time, wave[f"clki_{name}"], level, True),
+                            PERIOD / 2)
+    if np.any(np.isnan(inner)):
+        raise ValueError(f"{name}: the inner clock missed a clk edge")
     figures = {
+        "clock_buffer_delay_ps": np.max(inner) * 1e12,
         "decision_2mv_ps": np.max(decision[small]) * 1e12,
         "decision_50mv_ps": np.max(decision[~small]) * 1e12,
         "sign_errors": errors,
@@ -288,7 +295,7 @@ def main(argv=None):
     log = ngspice.run(transient_deck(args.corner, cases, data.name), workdir, "slicer_tran")
     names = ["time"]
     for n in cases:
-        names += [f"clk_{n}", f"q_{n}", f"qb_{n}", f"outp_n_{n}", f"outn_n_{n}"]
+        names += [f"clk_{n}", f"q_{n}", f"qb_{n}", f"outp_n_{n}", f"outn_n_{n}", f"clki_{n}"]
     wave = ngspice.read_wrdata(data, names)
     found = ngspice.measures(log)
 
