@@ -1,0 +1,206 @@
+# ----------------------------------------------------------------------------
+# margin.py    model eye and timing margin of one pin
+# ----------------------------------------------------------------------------
+"""The model's eye of one pin at given codes, measured as the transistor
+lane bench measures its own, and its timing margin at an estimated error
+rate from the model's noise and jitter.
+"""
+
+import numpy as np
+from scipy.special import log_ndtr
+
+from model import eye, prbs
+from model.slice import (LANE_BIT, UI, Kickback, Responses, check_params,
+                         strobe_table)
+
+TARGET_BER = 1e-12
+WARM_UI = 64                    # bits sent before the measured ones
+JITTER_SPAN = 8.0               # jitter integrated over +-8 sigma
+
+
+class MarginError(ValueError):
+    pass
+
+
+def pin_waveform(params, pu, pd, vref, deskew, periods=2, skew_ps=0.0,
+                 strobe_shift_ps=0.0, step_ps=1.0):
+    """Slicer input of one pin sending PRBS7 with quiet neighbours.
+
+    Returns the time grid (ps), the differential slicer input with the
+    CTLE's curve and offset and the kickback, the slicer clock crossings of
+    the measured bits, the noise-free decisions there, and the decision
+    threshold. Times are data-relative, so the static skew moves the clocks.
+    """
+    check_params(params)
+    for name, value, top in (("pu", pu, 63), ("pd", pd, 63), ("vref", vref, 63)):
+        if not 0 <= int(value) <= top:
+            raise MarginError(f"{name} = {value} outside 0..{top}")
+    responses = Responses(params)
+    kick = Kickback(params)
+    even_table = np.asarray(params["deskew"]["even_ps"], dtype=float)
+    odd_table = np.asarray(params["deskew"]["odd_ps"], dtype=float)
+    if not 0 <= int(deskew) < even_table.size:
+        raise MarginError(f"deskew = {deskew} outside 0..{even_table.size - 1}")
+    steady = strobe_table(params)[-1]
+    tx_delay = float(params["timing"]["tx_delay_ps"])
+    aperture = float(params["slicer"]["aperture_ps"])
+    threshold = 1e-3 * float(params["slicer"]["offset_mv"])
+    offset = 1e-3 * float(params["ctle"]["offset_mv"])
+    vref_level = float(params["vref"]["volts"][int(vref)])
+
+    # data and its launch times
+    count = WARM_UI + periods * prbs.PERIOD + 8
+    bits = prbs.prbs7(count)
+    high, low = responses.swing(int(pu), int(pd))
+    swing = np.where(bits == 1, high, low)
+    launch = tx_delay + UI * np.arange(count)
+
+    # linear response on the grid, then the CTLE's curve
+    time = np.arange(launch[WARM_UI - 8], launch[-1], step_ps)
+    x = time - tx_delay - responses.start
+    newest = np.floor(x / UI).astype(np.int64)
+    slots = newest[:, None] - np.arange(responses.cursors)[None, :]
+    valid = (slots >= 0) & (slots < count)
+    cursors = responses.folded_at(responses.folded_through, x - newest * UI)
+    signal = np.einsum("ij,ij->i", np.where(valid, swing[np.clip(slots, 0, count - 1)],
+                                            0.0), cursors)
+    signal += responses.rest - vref_level
+    level = np.polynomial.polynomial.polyval(signal, responses.curve) + offset
+
+    # slicer clocks: the strobe leaves with the data, rising on even slots;
+    # a static skew moves them against the data
+    shift = steady + strobe_shift_ps + skew_ps
+    even = launch[0::2] + shift[0] + even_table[int(deskew)] - even_table[0]
+    odd = launch[1::2] + shift[1] + odd_table[int(deskew)] - odd_table[0]
+    clocks = np.sort(np.concatenate([even, odd]))
+    is_even = np.isin(clocks, even)
+
+    # kickback from the clocks and the decisions
+    last_even = np.searchsorted(even, time, side="right") - 1
+    phase = np.where(last_even >= 0, time - even[np.maximum(last_even, 0)], np.nan)
+    decided = np.interp(clocks + aperture, time, level,
+                        left=np.nan, right=np.nan) > threshold
+    signs = np.where(decided, 1.0, -1.0)
+    inside = ~np.isnan(phase)
+    kick_level = np.zeros(time.shape)
+    kick_level[inside] += kick.table_at(kick.common, phase[inside])
+    kick_level[inside] += kick.table_at(kick.signal, phase[inside]) * signal[inside]
+    for table, mine in ((kick.even, is_even), (kick.odd, ~is_even)):
+        edges = clocks[mine] + kick.switch
+        index = np.searchsorted(edges, time, side="right") - 1
+        sign = np.where(index >= 0, signs[mine][np.maximum(index, 0)], 0.0)
+        kick_level[inside] += kick.table_at(table, phase[inside]) * sign[inside]
+    level = level + kick_level
+
+    # measured bits: a UI of waveform either side, after the warm-up
+    keep = (clocks - UI > time[0]) & (clocks + UI < time[-1]) \
+        & (clocks > launch[WARM_UI])
+    clocks = clocks[keep]
+    decided = np.interp(clocks + aperture, time, level) > threshold
+    return time, level, clocks, decided.astype(np.uint8), threshold, aperture
+
+
+def truth_bits(time, level, clocks, decided):
+    """True bits of the sampling instants, as the lane bench finds them:
+    the PRBS lock of the decisions, with the neighbouring lags tried and
+    the one with the widest opening near the instant kept."""
+    period = prbs.prbs7(prbs.PERIOD)
+    _, _, lag = prbs.compare(decided, period, min_bits=min(64, decided.size))
+    best = None
+    for trial in (lag - 1, lag, lag + 1):
+        truth = period[(np.arange(decided.size) + trial) % prbs.PERIOD]
+        phases, lowest_one, highest_zero = eye.opening(time, level, clocks, truth, UI)
+        near = np.abs(phases) <= UI / 2
+        score = np.max(lowest_one[near] - highest_zero[near])
+        if best is None or score > best[0]:
+            best = (score, truth)
+    return best[1]
+
+
+def bathtub(time, level, instants, truth, threshold, noise_mv, jitter_ps,
+            span_ps=None, step_ps=0.25):
+    """Estimated error rate against phase from the sampling instants.
+
+    Each bit's margin at phase tau is its distance from the threshold on
+    its own side. The noise is Gaussian in volts, so a bit errs at tau with
+    the noise's tail beyond its margin, and the jitter, Gaussian in time,
+    spreads that over neighbouring phases. The rate is the mean over the
+    bits. Returns the phases (ps) and the log10 of the rate.
+    """
+    if noise_mv <= 0 or jitter_ps < 0:
+        raise MarginError("the bathtub needs positive noise and non-negative "
+                          "jitter")
+    span_ps = UI if span_ps is None else span_ps
+    reach = int(np.ceil(JITTER_SPAN * jitter_ps / step_ps))
+    grid = np.arange(-span_ps - reach * step_ps,
+                     span_ps + (reach + 0.5) * step_ps, step_ps)
+    sign = np.where(np.asarray(truth) == 1, 1.0, -1.0)
+    at = np.asarray(instants, dtype=float)[:, None] + grid[None, :]
+    margins = (np.interp(at, time, level) - threshold) * sign[:, None]
+    tails = np.exp(log_ndtr(-margins / (noise_mv * 1e-3)))
+    rate = tails.mean(axis=0)
+    if reach:
+        offsets = np.arange(-reach, reach + 1) * step_ps / jitter_ps
+        kernel = np.exp(-0.5 * offsets ** 2)
+        rate = np.convolve(rate, kernel / kernel.sum(), mode="valid")
+    phases = grid[reach:grid.size - reach]
+    return phases, np.log10(np.maximum(rate, 1e-300))
+
+
+def margin_at(phases, log_rate, target=TARGET_BER):
+    """Distances (ps) from phase 0 to the bathtub's walls at the target
+    rate, left and right. A closed bathtub at phase 0 gives zeros."""
+    limit = np.log10(target)
+    centre = int(np.argmin(np.abs(phases)))
+    if log_rate[centre] > limit:
+        return 0.0, 0.0
+    walls = []
+    for direction in (-1, 1):
+        k = centre
+        while 0 <= k + direction < phases.size and log_rate[k + direction] <= limit:
+            k += direction
+        if not 0 <= k + direction < phases.size:
+            raise MarginError("the bathtub stays open over the whole span")
+        a, b = k, k + direction
+        x = phases[a] + (limit - log_rate[a]) * (phases[b] - phases[a]) \
+            / (log_rate[b] - log_rate[a])
+        walls.append(abs(x))
+    return walls[0], walls[1]
+
+
+def lane_eye(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
+             strobe_shift_ps=0.0, noise_mv=1.0, jitter_ps=1.0, periods=2):
+    """The model's eye of one pin at these codes, as the lane bench
+    measures the transistor eye, and its timing margin.
+
+    eye_height_mv, eye_mv_over_half_ui and eye_width_ui come from the
+    slicer input folded on the slicer clock crossings, with the decision
+    level at zero as the lane bench takes it. The eye centre is given
+    against the clock crossing and against the sampling instant (the
+    crossing plus the slicer aperture). The timing margin is the nearer
+    wall of the bathtub at an estimated 1e-12 from the sampling instant,
+    with the stated noise and jitter.
+    """
+    if pin == LANE_BIT and skew_ps:
+        raise MarginError(f"pin {LANE_BIT} carries no static skew in the model")
+    time, level, clocks, decided, threshold, aperture = pin_waveform(
+        params, pu, pd, vref, deskew, periods, skew_ps, strobe_shift_ps)
+    truth = truth_bits(time, level, clocks, decided)
+    figures = eye.measure(time, level, clocks, truth, UI)
+    try:
+        centre = eye.centre_phase(time, level, clocks, truth, UI)
+    except eye.EyeError:
+        centre = float("nan")
+    phases, log_rate = bathtub(time, level, clocks + aperture, truth, threshold,
+                               noise_mv, jitter_ps)
+    left, right = margin_at(phases, log_rate)
+    figures.update({
+        "eye_centre_from_clock_ps": float(centre),
+        "eye_centre_from_sampling_ps": float(centre - aperture),
+        "timing_margin_ui": min(left, right) / UI,
+        "bathtub_width_ui": (left + right) / UI,
+        "bits": int(clocks.size),
+        "bit_errors_noise_free": int(np.sum(decided != truth)),
+        "noise_mv": float(noise_mv), "jitter_ps": float(jitter_ps),
+    })
+    return figures
