@@ -9,6 +9,8 @@ same header is written from the corner table of signoff/lane.limits.toml and
 the cells are read from spice/.
 """
 
+import argparse
+import math
 import os
 import re
 import subprocess
@@ -59,6 +61,7 @@ def corner_params(name):
     out = {"name": name, "process": entry["process"], "vdd": entry["vdd"],
            "temp": entry["temp"]}
     out.update(entry.get("params", {}))
+    out.update(crossing)
     return out
 
 
@@ -88,6 +91,8 @@ def environment_inputs(corner=None, overrides=None, cells=None):
     """Header and netlist text, from signoff when it runs us, else built here."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist and crossing:
+        raise SimulationError("--at builds its own header and cannot run under signoff")
     if header and netlist:
         text_h = Path(header).read_text()
         if overrides:
@@ -95,6 +100,66 @@ def environment_inputs(corner=None, overrides=None, cells=None):
         return text_h, Path(netlist).read_text()
     name = corner or os.environ.get("SIGNOFF_CORNER", "tt")
     return header_text(name, overrides), cell_text(cells)
+
+
+# ----------------------------------------------------------------------------
+# Crossed corners
+# ----------------------------------------------------------------------------
+# A bench given --at runs its named corner with some of these replaced, for
+# example ss transistors at the high supply. The named corners are untouched
+# while the option is absent.
+
+CROSSING_KEYS = ("process", "vdd", "temp", "rscale", "cscale")
+PROCESSES = ("tt", "ss", "ff")
+crossing = {}
+
+
+def parse_crossing(text):
+    """`key=value,...` into corner overrides; an empty text gives none."""
+    out = {}
+    for item in filter(None, (part.strip() for part in text.split(","))):
+        key, equals, value = (s.strip() for s in item.partition("="))
+        if not equals or not value:
+            raise ValueError(f"{item!r} is not key=value")
+        if key not in CROSSING_KEYS:
+            raise ValueError(f"{key!r} is not one of {', '.join(CROSSING_KEYS)}")
+        if key in out:
+            raise ValueError(f"{key} given twice")
+        if key == "process":
+            if value.lower() not in PROCESSES:
+                raise ValueError(f"process {value!r} is not one of "
+                                 f"{', '.join(PROCESSES)}")
+            out[key] = value.lower()
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise ValueError(f"{key}={value!r} is not a number") from None
+        if not math.isfinite(number):
+            raise ValueError(f"{key}={value!r} is not finite")
+        if key != "temp" and number <= 0:
+            raise ValueError(f"{key}={value!r} must be positive")
+        out[key] = number
+    return out
+
+
+def add_crossing_option(parser):
+    def crossing_type(text):
+        try:
+            return parse_crossing(text)
+        except ValueError as error:
+            raise argparse.ArgumentTypeError(str(error)) from None
+
+    parser.add_argument("--at", type=crossing_type, default={},
+                        metavar="KEY=VALUE,...",
+                        help="replace the corner's " + ", ".join(CROSSING_KEYS)
+                        + " for a crossed-corner run outside signoff")
+
+
+def use_crossing(overrides):
+    """Applies overrides to every later corner of this process."""
+    crossing.clear()
+    crossing.update(overrides or {})
 
 
 def spiceinit():

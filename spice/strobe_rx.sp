@@ -17,6 +17,17 @@ Ntail1    tail1   en      vss     vss   nmos_lvt l=20n nfin=192  $ 50 mV drop at
 R1p       vdd     a1p     {300*rscale}                            $ small-signal gain of 5 with the pair
 R1n       vdd     a1n     {300*rscale}                            $ matches R1p
 
+* Common-mode clamp of stage one
+* At ff with resistors at 1.15 of nominal and vdd at 0.665 V, the pair current
+* pulled the stage-one outputs down to about 0.25 V, which put the pair in
+* triode and starved stage two. The PMOS pair is gated from the sensed common
+* mode, so it is a current source to the signal and a diode to the common
+* mode, and it conducts only once the common mode falls well below vdd.
+Rcm1p     a1p     cm1     {4k*rscale}                             $ common-mode sense, light against R1p
+Rcm1n     a1n     cm1     {4k*rscale}                             $ matches Rcm1p
+Ncl1p     a1p     cm1     vdd     vdd   pmos_lvt l=20n nfin=32   $ lifts that common mode to about 0.31 V
+Ncl1n     a1n     cm1     vdd     vdd   pmos_lvt l=20n nfin=32   $ matches Ncl1p
+
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
@@ -80,6 +91,7 @@ Ndmn      dummy   b2p     vss     vss   nmos_lvt l=20n nfin=72   $ copy of the d
 Cw_tail1  tail1   vss  {wire*0.15f}
 Cw_a1p    a1p     vss  {wire*0.15f}
 Cw_a1n    a1n     vss  {wire*0.15f}
+Cw_cm1    cm1     vss  {wire*0.15f}
 Cw_tail2  tail2   vss  {wire*0.15f}
 Cw_a2p    a2p     vss  {wire*0.15f}
 Cw_a2n    a2n     vss  {wire*0.15f}

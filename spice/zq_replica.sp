@@ -160,8 +160,8 @@ Cw_st   stack   vss     {wire*0.15f*n}
 
 * data inputs, gated by the enable
 Xenb    en              en_b    vdd vss  zq_driver_inv    nn={1*n}   np={1*n} n={n}   $ static
-Xup     pu_n    en_b    up      vdd vss  zq_driver_nor2   nn={8*n}   np={16*n} n={n}  $ drives 85 fins
-Xdnb    pd      en      dnb     vdd vss  zq_driver_nand2  nn={12*n}  np={12*n} n={n}  $ drives 74 fins
+Xup     pu_n    en_b    up      vdd vss  zq_driver_nor2   nn={8*n}   np={20*n} n={n}  $ drives 115 fins, PMOS sets the rising pad crossing
+Xdnb    pd      en      dnb     vdd vss  zq_driver_nand2  nn={12*n}  np={12*n} n={n}  $ drives 102 fins
 
 * pull-down code complements
 Xpdc0   pd0             pd_b0   vdd vss  zq_driver_inv    nn={1*n}   np={1*n} n={n}   $ static
@@ -174,54 +174,58 @@ Xpdc5   pd5             pd_b5   vdd vss  zq_driver_inv    nn={1*n}   np={1*n} n=
 * pull-up gate drive
 * The fixed legs keep a two-input gate with one input tied, so that their
 * edges match those of the binary legs.
-Xgpf    up      vdd     gp_fix  vdd vss  zq_driver_nand2  nn={12*n}  np={16*n} n={n}  $ drives 128 fins in about 15 ps
-Xgp5    up      pu5     gp5     vdd vss  zq_driver_nand2  nn={12*n}  np={16*n} n={n}  $ drives 128 fins in about 15 ps
-Xgp4    up      pu4     gp4     vdd vss  zq_driver_nand2  nn={6*n}   np={8*n} n={n}   $ scaled with its leg
-Xgp3    up      pu3     gp3     vdd vss  zq_driver_nand2  nn={3*n}   np={4*n} n={n}   $ scaled with its leg
-Xgp2    up      pu2     gp2     vdd vss  zq_driver_nand2  nn={2*n}   np={2*n} n={n}   $ scaled with its leg
+Xgpf    up      vdd     gp_fix  vdd vss  zq_driver_nand2  nn={16*n}  np={22*n} n={n}  $ drives 176 fins in about 15 ps
+Xgp5    up      pu5     gp5     vdd vss  zq_driver_nand2  nn={16*n}  np={22*n} n={n}  $ drives 176 fins in about 15 ps
+Xgp4    up      pu4     gp4     vdd vss  zq_driver_nand2  nn={8*n}   np={11*n} n={n}  $ scaled with its leg
+Xgp3    up      pu3     gp3     vdd vss  zq_driver_nand2  nn={4*n}   np={6*n} n={n}   $ scaled with its leg
+Xgp2    up      pu2     gp2     vdd vss  zq_driver_nand2  nn={3*n}   np={3*n} n={n}   $ scaled with its leg
 Xgp1    up      pu1     gp1     vdd vss  zq_driver_nand2  nn={1*n}   np={1*n} n={n}   $ minimum
 Xgp0    up      pu0     gp0     vdd vss  zq_driver_nand2  nn={1*n}   np={1*n} n={n}   $ minimum
 
 * pull-down gate drive
-Xgnf    dnb     vss     gn_fix  vdd vss  zq_driver_nor2   nn={12*n}  np={12*n} n={n}  $ drives 80 fins in about 15 ps
-Xgn5    dnb     pd_b5   gn5     vdd vss  zq_driver_nor2   nn={12*n}  np={12*n} n={n}  $ drives 80 fins in about 15 ps
-Xgn4    dnb     pd_b4   gn4     vdd vss  zq_driver_nor2   nn={6*n}   np={6*n} n={n}   $ scaled with its leg
-Xgn3    dnb     pd_b3   gn3     vdd vss  zq_driver_nor2   nn={3*n}   np={3*n} n={n}   $ scaled with its leg
-Xgn2    dnb     pd_b2   gn2     vdd vss  zq_driver_nor2   nn={2*n}   np={2*n} n={n}   $ scaled with its leg
+Xgnf    dnb     vss     gn_fix  vdd vss  zq_driver_nor2   nn={17*n}  np={17*n} n={n}  $ drives 112 fins in about 15 ps
+Xgn5    dnb     pd_b5   gn5     vdd vss  zq_driver_nor2   nn={17*n}  np={17*n} n={n}  $ drives 112 fins in about 15 ps
+Xgn4    dnb     pd_b4   gn4     vdd vss  zq_driver_nor2   nn={8*n}   np={8*n} n={n}   $ scaled with its leg
+Xgn3    dnb     pd_b3   gn3     vdd vss  zq_driver_nor2   nn={4*n}   np={4*n} n={n}   $ scaled with its leg
+Xgn2    dnb     pd_b2   gn2     vdd vss  zq_driver_nor2   nn={3*n}   np={3*n} n={n}   $ scaled with its leg
 Xgn1    dnb     pd_b1   gn1     vdd vss  zq_driver_nor2   nn={1*n}   np={1*n} n={n}   $ minimum
 Xgn0    dnb     pd_b0   gn0     vdd vss  zq_driver_nor2   nn={1*n}   np={1*n} n={n}   $ minimum
 
 * pull-up legs
-Nmpf    xp_fix  gp_fix  vdd     vdd   pmos_lvt l=20n nfin={128*n}        $ 14 % of 416 ohm
-Nmp5    xp5     gp5     vdd     vdd   pmos_lvt l=20n nfin={128*n}        $ 14 % of 416 ohm
-Nmp4    xp4     gp4     vdd     vdd   pmos_lvt l=20n nfin={64*n}         $ 14 % of 832 ohm
-Nmp3    xp3     gp3     vdd     vdd   pmos_lvt l=20n nfin={32*n}         $ 14 % of 1.66 kohm
-Nmp2    xp2     gp2     vdd     vdd   pmos_lvt l=20n nfin={16*n}         $ 14 % of 3.33 kohm
-Nmp1    xp1     gp1     vdd     vdd   pmos_lvt l=20n nfin={8*n}          $ 14 % of 6.66 kohm
-Nmp0    xp0     gp0     vdd     vdd   pmos_lvt l=20n nfin={5*n}          $ 11 % of 13.3 kohm
-Rpf     xp_fix  pad     {360*rscale/n}                                  $ 416 ohm leg less its transistor
-Rp5     xp5     pad     {360*rscale/n}                                  $ 416 ohm leg less its transistor
-Rp4     xp4     pad     {719*rscale/n}                                  $ 832 ohm leg less its transistor
-Rp3     xp3     pad     {1438*rscale/n}                                 $ 1.66 kohm leg less its transistor
-Rp2     xp2     pad     {2876*rscale/n}                                 $ 3.33 kohm leg less its transistor
-Rp1     xp1     pad     {5753*rscale/n}                                 $ 6.66 kohm leg less its transistor
-Rp0     xp0     pad     {11867*rscale/n}                                $ 13.3 kohm leg less its transistor
+* The weakest transistor meets the smallest resistor at ss, 0.665 V and 125 C
+* with resistors at 0.85 of nominal. The fins are sized so that every
+* resistor keeps at least 80 % of its leg there.
+Nmpf    xp_fix  gp_fix  vdd     vdd   pmos_lvt l=20n nfin={176*n}        $ 10 % of 416 ohm
+Nmp5    xp5     gp5     vdd     vdd   pmos_lvt l=20n nfin={176*n}        $ 10 % of 416 ohm
+Nmp4    xp4     gp4     vdd     vdd   pmos_lvt l=20n nfin={88*n}         $ 10 % of 832 ohm
+Nmp3    xp3     gp3     vdd     vdd   pmos_lvt l=20n nfin={44*n}         $ 10 % of 1.66 kohm
+Nmp2    xp2     gp2     vdd     vdd   pmos_lvt l=20n nfin={22*n}         $ 10 % of 3.33 kohm
+Nmp1    xp1     gp1     vdd     vdd   pmos_lvt l=20n nfin={11*n}         $ 10 % of 6.66 kohm
+Nmp0    xp0     gp0     vdd     vdd   pmos_lvt l=20n nfin={7*n}          $ 8 % of 13.3 kohm
+Rpf     xp_fix  pad     {375*rscale/n}                                  $ 416 ohm leg less its transistor
+Rp5     xp5     pad     {375*rscale/n}                                  $ 416 ohm leg less its transistor
+Rp4     xp4     pad     {750*rscale/n}                                  $ 832 ohm leg less its transistor
+Rp3     xp3     pad     {1499*rscale/n}                                 $ 1.66 kohm leg less its transistor
+Rp2     xp2     pad     {2999*rscale/n}                                 $ 3.33 kohm leg less its transistor
+Rp1     xp1     pad     {5999*rscale/n}                                 $ 6.66 kohm leg less its transistor
+Rp0     xp0     pad     {12278*rscale/n}                                $ 13.3 kohm leg less its transistor
 
 * pull-down legs
-Nmnf    xn_fix  gn_fix  vss     vss   nmos_lvt l=20n nfin={80*n}          $ 16 % of 416 ohm
-Nmn5    xn5     gn5     vss     vss   nmos_lvt l=20n nfin={80*n}          $ 16 % of 416 ohm
-Nmn4    xn4     gn4     vss     vss   nmos_lvt l=20n nfin={40*n}          $ 16 % of 832 ohm
-Nmn3    xn3     gn3     vss     vss   nmos_lvt l=20n nfin={20*n}          $ 16 % of 1.66 kohm
-Nmn2    xn2     gn2     vss     vss   nmos_lvt l=20n nfin={10*n}          $ 16 % of 3.33 kohm
-Nmn1    xn1     gn1     vss     vss   nmos_lvt l=20n nfin={5*n}           $ 16 % of 6.66 kohm
-Nmn0    xn0     gn0     vss     vss   nmos_lvt l=20n nfin={3*n}           $ 13 % of 13.3 kohm
-Rnf     xn_fix  pad     {349*rscale/n}                                  $ 416 ohm leg less its transistor
-Rn5     xn5     pad     {349*rscale/n}                                  $ 416 ohm leg less its transistor
-Rn4     xn4     pad     {699*rscale/n}                                  $ 832 ohm leg less its transistor
-Rn3     xn3     pad     {1397*rscale/n}                                 $ 1.66 kohm leg less its transistor
-Rn2     xn2     pad     {2795*rscale/n}                                 $ 3.33 kohm leg less its transistor
-Rn1     xn1     pad     {5589*rscale/n}                                 $ 6.66 kohm leg less its transistor
-Rn0     xn0     pad     {11534*rscale/n}                                $ 13.3 kohm leg less its transistor
+* Sized for the same 80 % share as the pull-up legs.
+Nmnf    xn_fix  gn_fix  vss     vss   nmos_lvt l=20n nfin={112*n}         $ 11 % of 416 ohm
+Nmn5    xn5     gn5     vss     vss   nmos_lvt l=20n nfin={112*n}         $ 11 % of 416 ohm
+Nmn4    xn4     gn4     vss     vss   nmos_lvt l=20n nfin={56*n}          $ 11 % of 832 ohm
+Nmn3    xn3     gn3     vss     vss   nmos_lvt l=20n nfin={28*n}          $ 11 % of 1.66 kohm
+Nmn2    xn2     gn2     vss     vss   nmos_lvt l=20n nfin={14*n}          $ 11 % of 3.33 kohm
+Nmn1    xn1     gn1     vss     vss   nmos_lvt l=20n nfin={7*n}           $ 11 % of 6.66 kohm
+Nmn0    xn0     gn0     vss     vss   nmos_lvt l=20n nfin={4*n}           $ 10 % of 13.3 kohm
+Rnf     xn_fix  pad     {368*rscale/n}                                  $ 416 ohm leg less its transistor
+Rn5     xn5     pad     {368*rscale/n}                                  $ 416 ohm leg less its transistor
+Rn4     xn4     pad     {737*rscale/n}                                  $ 832 ohm leg less its transistor
+Rn3     xn3     pad     {1473*rscale/n}                                 $ 1.66 kohm leg less its transistor
+Rn2     xn2     pad     {2947*rscale/n}                                 $ 3.33 kohm leg less its transistor
+Rn1     xn1     pad     {5894*rscale/n}                                 $ 6.66 kohm leg less its transistor
+Rn0     xn0     pad     {11977*rscale/n}                                $ 13.3 kohm leg less its transistor
 
 * wire load
 Cw_pad      pad      vss  {wire*0.15f*n}
@@ -246,15 +250,46 @@ Cw_xn0      xn0      vss  {wire*0.15f*n}
 .subckt zq_slicer inp inn clk q qb vdd vss
 
 * ----------------------------------------------------------------------------
+* Clock buffer
+* ----------------------------------------------------------------------------
+* The dummy pair below is charged from the clock, so the zq_slicer buffers its
+* own clock and its clk pin keeps the load of one small inverter.
+
+Ncb1p     clkb    clk     vdd     vdd   pmos_lvt l=20n nfin=10   $ under 1 fF on the clk pin
+Ncb1n     clkb    clk     vss     vss   nmos_lvt l=20n nfin=8    $ rise and fall balanced
+Ncb2p     clki    clkb    vdd     vdd   pmos_lvt l=20n nfin=24   $ drives about 15 fF of gates and dummy channels
+Ncb2n     clki    clkb    vss     vss   nmos_lvt l=20n nfin=20   $ rise and fall balanced
+
+* ----------------------------------------------------------------------------
 * StrongARM core
 * ----------------------------------------------------------------------------
-* clk high evaluates, clk low precharges every internal node to vdd. The
+* clki high evaluates, clki low precharges every internal node to vdd. The
 * output node on the inp side (outp_n) falls when inp > inn.
 
 * tail and input pair
-Nmtail    tail    clk     vss     vss   nmos_lvt l=20n nfin=48   $ smaller than the pair, sets the integration current
+Nmtail    tail    clki    vss     vss   nmos_lvt l=20n nfin=48   $ smaller than the pair, sets the integration current
 Nminp     drainp  inp     tail    vss   nmos_lvt l=20n nfin=80   $ offset sigma 3.95 mV for the pair
 Nminn     drainn  inn     tail    vss   nmos_lvt l=20n nfin=80   $ matches Nminp
+
+* kickback neutralisation
+* The pair's channel forms at each evaluation and draws a charge from the
+* CTLE output in proportion to its input level, about 3 fF times the input.
+* Each dummy has the pair's size with its channel on clki, so it is on in
+* precharge and off in evaluation, and returns the same charge as the pair
+* takes. The cross capacitors cancel the charge that the drains' split
+* couples through the pair's gate to drain capacitance.
+Ndmp      dmpd    inp     dmps    vss   nmos_lvt l=20n nfin=80   $ matches Nminp, channel on in precharge
+Ndmn      dmnd    inn     dmns    vss   nmos_lvt l=20n nfin=80   $ matches Nminn
+Cnp       inp     drainn  {1.1f*cscale}                          $ set between the ss_cold and ff_cold optima
+Cnn       inn     drainp  {1.1f*cscale}                          $ matches Cnp
+
+* Each dummy terminal reaches clki through its own contact. With drain and
+* source on one node, operating points of the zq_slicer met a singular matrix
+* inside the dummy.
+Rdmpd     dmpd    clki    {20*rscale}                            $ contact, 0.1 ps with the dummy
+Rdmps     dmps    clki    {20*rscale}                            $ matches Rdmpd
+Rdmnd     dmnd    clki    {20*rscale}                            $ matches Rdmpd
+Rdmns     dmns    clki    {20*rscale}                            $ matches Rdmpd
 
 * cross-coupled latch
 Nmlatp    outp_n  outn_n  drainp  vss   nmos_lvt l=20n nfin=16   $ regeneration gain against its own load
@@ -263,10 +298,11 @@ Nplatp    outp_n  outn_n  vdd     vdd   pmos_lvt l=20n nfin=12   $ restores the 
 Nplatn    outn_n  outp_n  vdd     vdd   pmos_lvt l=20n nfin=12   $ matches Nplatp
 
 * precharge
-Nprep     outp_n  clk     vdd     vdd   pmos_lvt l=20n nfin=8    $ resets the output within a quarter of clk low
-Npren     outn_n  clk     vdd     vdd   pmos_lvt l=20n nfin=8    $ matches Nprep
-Nprdp     drainp  clk     vdd     vdd   pmos_lvt l=20n nfin=6    $ clears the pair's drain, no memory of the last bit
-Nprdn     drainn  clk     vdd     vdd   pmos_lvt l=20n nfin=6    $ matches Nprdp
+Nprep     outp_n  clki    vdd     vdd   pmos_lvt l=20n nfin=8    $ resets the output within a quarter of clk low
+Npren     outn_n  clki    vdd     vdd   pmos_lvt l=20n nfin=8    $ matches Nprep
+Nprdp     drainp  clki    vdd     vdd   pmos_lvt l=20n nfin=6    $ clears the pair's drain, no memory of the last bit
+Nprdn     drainn  clki    vdd     vdd   pmos_lvt l=20n nfin=6    $ matches Nprdp
+Nprt      tail    clki    vdd     vdd   pmos_lvt l=20n nfin=8    $ turns the pair off as fast as the dummies turn on
 
 * ----------------------------------------------------------------------------
 * Output buffers and SR latch
@@ -297,7 +333,13 @@ Nnq2      q       qb      vss     vss   nmos_lvt l=20n nfin=2    $ matches Nnqb2
 * Wire load
 * ----------------------------------------------------------------------------
 
+Cw_clkb    clkb    vss  {wire*0.15f}
+Cw_clki    clki    vss  {wire*0.15f}
 Cw_tail    tail    vss  {wire*0.15f}
+Cw_dmpd    dmpd    vss  {wire*0.15f}
+Cw_dmps    dmps    vss  {wire*0.15f}
+Cw_dmnd    dmnd    vss  {wire*0.15f}
+Cw_dmns    dmns    vss  {wire*0.15f}
 Cw_drainp  drainp  vss  {wire*0.15f}
 Cw_drainn  drainn  vss  {wire*0.15f}
 Cw_outp_n  outp_n  vss  {wire*0.15f}

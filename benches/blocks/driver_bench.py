@@ -314,7 +314,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--workdir", default="/tmp/work_driver")
+    ngspice.add_crossing_option(parser)
     args = parser.parse_args(argv)
+    ngspice.use_crossing(args.at)
     try:
         results = run(args.corner, args.workdir)
     except (ngspice.SimulationError, MeasureError) as error:

@@ -31,6 +31,7 @@ SWEEP_OFFSETS = 1e-12 * np.array([0, 10, 20, 30, 40, 50, 75, 100, 150, 200,
                                    480, 490])
 EDGE = 20e-12
 CODE = 32
+SOURCE_OHM = 200
 MAX_LAG = 8
 
 
@@ -237,11 +238,19 @@ def data_source(bits, offsets):
 
 
 def bench_pair(name, source, pin):
-    """Bench-only inverter pair between an ideal source and a block pin."""
-    return [f"N{name}1n {name}_m {source} 0 0 nmos_lvt l=20n nfin=2",
-            f"N{name}1p {name}_m {source} vb vb pmos_lvt l=20n nfin=3",
+    """Bench-only inverter pair between a source and a block pin.
+
+    The pair sits behind 200 ohm and carries wire loads, as the lane's bench
+    buffers do. Driven straight from the ideal sources, the sweep deck
+    stopped with a time step too small at a bench gate at two crossed corners.
+    """
+    return [f"R{name}s {source} {name}_g {SOURCE_OHM}",
+            f"N{name}1n {name}_m {name}_g 0 0 nmos_lvt l=20n nfin=2",
+            f"N{name}1p {name}_m {name}_g vb vb pmos_lvt l=20n nfin=3",
             f"N{name}2n {pin} {name}_m 0 0 nmos_lvt l=20n nfin=4",
-            f"N{name}2p {pin} {name}_m vb vb pmos_lvt l=20n nfin=5"]
+            f"N{name}2p {pin} {name}_m vb vb pmos_lvt l=20n nfin=5",
+            f"C{name}m {name}_m 0 {{wire*0.15f}}",
+            f"C{name}o {pin} 0 {{wire*0.15f}}"]
 
 
 def deck(header, cells, words, offsets, load, wave_path, stop, max_step):
@@ -437,7 +446,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--workdir", default="/tmp/work_serialiser")
+    ngspice.add_crossing_option(parser)
     args = parser.parse_args(argv)
+    ngspice.use_crossing(args.at)
     try:
         results = run(args.corner, args.workdir)
     except (ngspice.SimulationError, MeasureError) as error:

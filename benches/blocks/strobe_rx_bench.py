@@ -214,7 +214,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--workdir", default="/tmp/work_strobe_rx")
+    ngspice.add_crossing_option(parser)
     args = parser.parse_args(argv)
+    ngspice.use_crossing(args.at)
 
     workdir = Path(args.workdir) / args.corner
     data = workdir / "strobe_rx.dat"

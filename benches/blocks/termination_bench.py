@@ -123,7 +123,11 @@ Xen1 pad_e1 en_hi sup 0 termination
 
 * Nodesets on the enable chains and on the floating legs of the disabled
 * copies, because without them gmin stepping met a singular matrix at ss.
+* Newton from the nodesets needs more than the default 100 iterations at
+* ss_cold with the wider switches, and its gmin-stepping fallback meets the
+* same singular matrix.
 {nodesets()}
+.options itl1=300
 
 .control
 op
@@ -190,7 +194,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--workdir", default="/tmp/work_termination")
+    ngspice.add_crossing_option(parser)
     args = parser.parse_args(argv)
+    ngspice.use_crossing(args.at)
     try:
         figures = measure(args.corner, Path(args.workdir))
     except (ngspice.SimulationError, ValueError) as error:

@@ -182,7 +182,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--workdir", default="/tmp/work_vref_dac")
+    ngspice.add_crossing_option(parser)
     args = parser.parse_args(argv)
+    ngspice.use_crossing(args.at)
     try:
         figures = measure(args.corner, Path(args.workdir))
     except (ngspice.SimulationError, ValueError) as error:

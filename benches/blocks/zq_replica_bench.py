@@ -331,9 +331,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--workdir", default="/tmp/work_zq_replica")
+    ngspice.add_crossing_option(parser)
     parser.add_argument("--offset-mv", type=float, default=0.0,
                         help="threshold shift on one slicer input transistor")
     args = parser.parse_args(argv)
+    ngspice.use_crossing(args.at)
     workdir = Path(args.workdir)
     try:
         found = search_codes(args.corner, workdir, offset_mv=args.offset_mv)
