@@ -1,14 +1,14 @@
 # ----------------------------------------------------------------------------
-# lane.py    transistor lane with PRBS7 at one corner
+# lane.py    model bench and transistor lane bench
 # ----------------------------------------------------------------------------
-"""Chooses the codes at the corner, runs the whole lane with PRBS7 and
-prints the lane figures as `name = number`.
+"""Model bench and transistor lane bench at one corner.
 
-Diagnostics go to stderr as `name: value`, so that only figures match the
-`name = number` form that the sign-off reads.
+Figures go to stdout as `name = number`. Diagnostics go to stderr as
+`name: value`, so that only figures match the form that the sign-off reads.
 """
 
 import argparse
+import math
 import os
 import resource
 import sys
@@ -19,13 +19,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import ngspice  # noqa: E402
-from model import eye, prbs  # noqa: E402
+from benches.logic import simulate  # noqa: E402
+from model import channel, characterise, eye, margin, prbs  # noqa: E402
+from model.slice import LANE_BIT, PINS, draw_skews, load_params  # noqa: E402
 
 ROOT = ngspice.ROOT
 UI = 125e-12
 WORD = 4 * UI
 SUPPLIES = ["vdd_tx", "vdd_nb", "vdd_term", "vdd_nbt", "vdd_rx", "vdd_ref",
             "vdd_stx", "vdd_stt", "vdd_srx"]
+DESKEW_BITS = 8
 
 # share of each supply group in the lane energy: the DQ bit's own blocks,
 # one eighth of the shared vref_dac and of the strobe pair
@@ -58,15 +61,18 @@ def log(name, value):
     print(f"{name}: {value}", file=sys.stderr)
 
 
+class BenchError(RuntimeError):
+    pass
+
+
 # lane timing: clock start, data change into each word, demux reset release,
-# settling before bits count, idle words at the end. The words change 250 ps
+# rx_clk2 edges skipped after it, PRBS words sent. The words change 250 ps
 # after ck0 rises, mid-way in the serialiser's 50 to 450 ps hand-off window.
 # Each of the seven other deskew lines on the strobe tree is taken as 2 fF, a
 # stated load above the 0.31 to 0.43 fF that the deskew bench measures.
 LANE_TIMING = {"clock_start": 300e-12, "data_change": 250e-12,
-               "reset_release": 2.5e-9, "settle": 0.5e-9, "flush_words": 3,
+               "reset_release": 1.0e-9, "skipped_edges": 2, "words": 40,
                "deskew_cin": "2f"}
-
 
 RAMP = "pwl(0 0 50p {vdd})"
 
@@ -74,6 +80,225 @@ RAMP = "pwl(0 0 50p {vdd})"
 # A 2 ps ceiling stalled the ff_cold start-up in four runs of five ("timestep
 # too small"), so that corner takes 1.5 ps.
 STEP_CEILING = {"default": 2e-12, "ff_cold": 1.5e-12}
+
+# first training and retrainings
+FIRST_SEED = 1
+RETRAININGS = 8
+RETRAINING_SEED = 20
+STROBE_SHIFTS_PS = [-35.0 + 10.0 * k for k in range(RETRAININGS)]
+TRAINING_FIELDS = ("drv_pu", "drv_pd", "vref_code", "deskew_codes",
+                   "latency_word_clocks", "latency_ns", "fifo_margin_ps",
+                   "prbs_errors", "prbs_bits", "word_mismatches")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# ----------------------------------------------------------------------------
+# Characterisation and training
+# ----------------------------------------------------------------------------
+
+def characterise_corner(corner, workdir, command):
+    """Writes the corner's parameter file in the run folder; returns its
+    path, the parameters and the characterisation's CPU minutes."""
+    path = Path(workdir) / "params.json"
+    seconds = characterise.write_params(corner, path, command,
+                                        Path(workdir) / "characterise")
+    return path, load_params(path), seconds / 60
+
+
+def first_spec(params_path):
+    return {"params": str(params_path), "seed": FIRST_SEED}
+
+
+def retraining_specs(params_path):
+    """Eight retrainings of the first training's slice.
+
+    The static skews stay those of the first training, because a retraining
+    is the same slice. Each differs in its start codes, preamble phase,
+    noise and jitter seed and strobe-path shift.
+    """
+    skews = [float(s) for s in draw_skews(FIRST_SEED)]
+    rng = np.random.default_rng(RETRAINING_SEED)
+    specs = []
+    for k in range(RETRAININGS):
+        specs.append({"params": str(params_path), "seed": 101 + k,
+                      "skews_ps": skews,
+                      "strobe_shift_ps": STROBE_SHIFTS_PS[k],
+                      "preamble_ui": k % 4,
+                      "start_codes": [int(c) for c in rng.integers(0, 256, PINS)]})
+    return specs
+
+
+def run_trainings(specs, workdir):
+    """Trainings in one Icarus simulation, the first from reset and each
+    later one a retraining of the same logic. Returns their records."""
+    workdir = Path(workdir)
+    runner = simulate.build(workdir)
+    result = simulate.run(runner, workdir, "trainings",
+                          {"kind": "training", "trainings": specs})
+    if result is None:
+        raise BenchError(f"the training simulation gave no result, see "
+                         f"{workdir / 'trainings.log'}")
+    log("deskew_steps", f"{result.get('deskew_changes')} code changes while "
+        f"DQS ran, {result.get('deskew_violation_count')} larger than one step")
+    records = result.get("trainings")
+    if not isinstance(records, list) or len(records) != len(specs):
+        raise BenchError("the training simulation returned "
+                         f"{0 if not isinstance(records, list) else len(records)} "
+                         f"records for {len(specs)} trainings")
+    return records
+
+
+def training_failure(record):
+    """Reason that a training record cannot be used, or None."""
+    if not isinstance(record, dict):
+        return "the record is not a table"
+    if record.get("hung"):
+        return "training did not end"
+    if record.get("ignored"):
+        return "the slice ignored the command"
+    if not record.get("done") or record.get("failed"):
+        return f"training failed with error code 0x{int(record.get('error_code', 0)):02x}"
+    if "measure_error" in record:
+        return f"measurement: {record['measure_error']}"
+    missing = [f for f in TRAINING_FIELDS if f not in record]
+    if missing:
+        return "no " + ", ".join(missing)
+    for field in TRAINING_FIELDS:
+        values = record[field] if field == "deskew_codes" else [record[field]]
+        if field == "deskew_codes" and len(values) != PINS:
+            return f"deskew_codes holds {len(values)} codes"
+        for value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                return f"{field} = {value!r} is not a number"
+    return None
+
+
+def trained_codes(record):
+    """pu, pd, vref and the lane bit's deskew code of a training."""
+    reason = training_failure(record)
+    if reason:
+        raise BenchError(f"first training: {reason}")
+    return {"pu": int(record["drv_pu"]), "pd": int(record["drv_pd"]),
+            "vref": int(record["vref_code"]),
+            "deskew": int(record["deskew_codes"][LANE_BIT]),
+            "deskew_codes": [int(c) for c in record["deskew_codes"]]}
+
+
+def training_figures(first, retrainings):
+    """Latency, slips, FIFO margin and PRBS totals over the trainings.
+
+    The latency is the largest and the FIFO margin the smallest over the
+    first training and every retraining. A slip is a retraining whose
+    word-clock latency differs from the first training's.
+    """
+    if not retrainings:
+        raise BenchError("no retraining to compare with the first training")
+    records = [first] + list(retrainings)
+    for index, record in enumerate(records):
+        reason = training_failure(record)
+        if reason:
+            name = "first training" if index == 0 else f"retraining {index}"
+            raise BenchError(f"{name}: {reason}")
+    stated = int(first["latency_word_clocks"])
+    return {
+        "latency_ns": max(float(r["latency_ns"]) for r in records),
+        "latency_slips": sum(int(r["latency_word_clocks"]) != stated
+                             for r in retrainings),
+        "fifo_margin_ps": min(float(r["fifo_margin_ps"]) for r in records),
+        "latency_word_clocks": stated,
+        "prbs_errors": sum(int(r["prbs_errors"]) for r in records),
+        "prbs_bits": sum(int(r["prbs_bits"]) for r in records),
+        "word_mismatches": sum(int(r["word_mismatches"]) for r in records),
+    }
+
+
+def print_codes(codes):
+    for key in ("pu", "pd", "vref", "deskew"):
+        print(f"code_{key} = {codes[key]}")
+    log("deskew_codes", " ".join(str(c) for c in codes["deskew_codes"]))
+
+
+def log_training(name, record):
+    fields = ("clocks", "cpu_s", "error_code", "drv_pu", "drv_pd", "vref_code",
+              "deskew_codes", "prbs_errors", "prbs_bits", "latency_word_clocks",
+              "latency_ns", "fifo_margin_ps", "word_mismatches")
+    log(name, ", ".join(f"{f} {record[f]}" for f in fields if f in record))
+
+
+# ----------------------------------------------------------------------------
+# Driver at the trained codes
+# ----------------------------------------------------------------------------
+
+def driver_deck(header, netlist, pu, pd):
+    """Whole driver held at each output level at the trained codes."""
+    for name, code in (("pu", pu), ("pd", pd)):
+        if not 0 <= code < 64:
+            raise BenchError(f"{name} code {code} outside 0..63")
+    up = " ".join("vdd" if (pu >> k) & 1 else "0" for k in range(6))
+    down = " ".join("vdd" if (pd >> k) & 1 else "0" for k in range(6))
+    zeros = " ".join(["0"] * 6)
+    lines = [f"driver at pu {pu} pd {pd}", header, netlist,
+             characterise.STATIC_OPTIONS,
+             "Vdd vdd 0 {vdd}",
+             f"Vhigh high 0 {{{characterise.HIGH_FRACTION:.6f}*vdd}}",
+             f"Vlow low 0 {{{characterise.LOW_FRACTION:.6f}*vdd}}",
+             f"Xup 0 0 {up} {zeros} vdd pad_up vdd 0 driver",
+             "Vpad_up pad_up high 0",
+             f"Xdown vdd vdd {zeros} {down} vdd pad_down vdd 0 driver",
+             "Vpad_down pad_down low 0",
+             ".control", "op",
+             "let pullup = (v(vdd) - v(pad_up)) / i(vpad_up)",
+             "let pulldown = -v(pad_down) / i(vpad_down)",
+             "print pullup pulldown",
+             f"echo {ngspice.DONE_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def driver_ohms(log_text):
+    """Pull-up and pull-down ohms from the driver deck's log."""
+    try:
+        up, down = characterise.printed_values(log_text, ["pullup", "pulldown"])
+    except characterise.CharacterisationError as error:
+        raise BenchError(f"driver deck: {error}") from None
+    if up <= 0 or down <= 0:
+        raise BenchError(f"driver deck: {up:.4g} and {down:.4g} ohm, a side "
+                         "drew no current or the wrong sign")
+    return up, down
+
+
+def driver_at_codes(header, netlist, pu, pd, workdir):
+    text = ngspice.run(driver_deck(header, netlist, pu, pd), workdir, "driver")
+    return driver_ohms(text)
+
+
+# ----------------------------------------------------------------------------
+# Model margins
+# ----------------------------------------------------------------------------
+
+def worst_pin(values):
+    """Pin and value of the smallest figure of the eight pins."""
+    values = [float(v) for v in values]
+    if len(values) != PINS or not all(math.isfinite(v) for v in values):
+        raise BenchError(f"expected {PINS} finite figures, got {values}")
+    pin = int(np.argmin(values))
+    return pin, values[pin]
+
+
+def model_margins(params, codes, skews, noise_mv, jitter_ps):
+    """The model's eye of every pin at the trained codes, with its skew."""
+    figures = []
+    for pin in range(PINS):
+        figures.append(margin.lane_eye(
+            params, codes["pu"], codes["pd"], codes["vref"],
+            codes["deskew_codes"][pin], pin=pin, skew_ps=float(skews[pin]),
+            noise_mv=noise_mv, jitter_ps=jitter_ps))
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -98,13 +323,17 @@ def code_sources(prefix, nets, value):
     return lines
 
 
-def deck_text(header, netlist, channel, codes, words, vdd, params, stop,
-              data_change):
-    # the pattern runs on through the idle words so the last bits are real
-    sent = prbs.prbs7(4 * (words + params["flush_words"]))
-    lines = [f"lane PRBS7 at {params.get('corner', '')}", header, netlist,
-             channel, BENCH_CELLS,
-             f".param deskew_cin={params['deskew_cin']}",
+def lane_stop(timing):
+    return timing["clock_start"] + timing["words"] * WORD
+
+
+def deck_text(header, netlist, channel_text, codes, vdd, timing, corner,
+              vref_level):
+    stop = lane_stop(timing)
+    sent = prbs.prbs7(4 * timing["words"])
+    lines = [f"lane PRBS7 at {corner}", header, netlist, channel_text,
+             BENCH_CELLS,
+             f".param deskew_cin={timing['deskew_cin']}",
              f".include {ROOT / 'benches' / 'lane_top.sp'}"]
 
     # supplies, ramped from zero because the run starts without an
@@ -114,41 +343,42 @@ def deck_text(header, netlist, channel, codes, words, vdd, params, stop,
 
     # quarter-rate clocks
     for k, phase in enumerate((0, 90, 180, 270)):
-        delay = params["clock_start"] + k * UI
+        delay = timing["clock_start"] + k * UI
         lines.append(f"Vck{phase}_src ck{phase}_src 0 pulse(0 {{vdd}} "
                      f"{delay:.4e} 20p 20p {WORD / 2 - 20e-12:.4e} {WORD:.4e})")
         lines.append(f"Xbck{phase} ck{phase}_src ck{phase} vdd_bench 0 bench_buf")
 
     # data words from the RTL 8:4 stage, bit 0 first
     for k in range(4):
-        stream = sent[k::4]
-        pwl = bits_pwl(stream, WORD, params["clock_start"] + data_change, vdd)
+        pwl = bits_pwl(sent[k::4], WORD,
+                       timing["clock_start"] + timing["data_change"], vdd)
         lines.append(f"Vd{k}_src d{k}_src 0 pwl({pwl})")
         lines.append(f"Xbd{k} d{k}_src d{k} vdd_bench 0 bench_buf")
 
     # enables, reset and codes
     lines += [f"Ven_tx en_tx 0 {RAMP}", f"Ven_term en_term 0 {RAMP}",
               f"Ven_rx en_rx 0 {RAMP}"]
-    release = params["reset_release"]
+    release = timing["reset_release"]
     lines.append(f"Vreset_src reset_src 0 pwl(0 0 50p {{vdd}} {release:.4e} "
                  f"{{vdd}} {release + 20e-12:.4e} 0)")
     lines.append("Xbreset reset_src reset vdd_bench 0 bench_buf")
     lines += code_sources("pu", [f"pu{k}" for k in range(6)], codes["pu"])
     lines += code_sources("pd", [f"pd{k}" for k in range(6)], codes["pd"])
     lines += code_sources("vr", [f"v{k}" for k in range(6)], codes["vref"])
-    lines += code_sources("dk", [f"k{k}" for k in range(7)], codes["deskew"])
+    lines += code_sources("dk", [f"k{k}" for k in range(DESKEW_BITS)],
+                          codes["deskew"])
     # the Vref decoupling settles over hundreds of ns, so it starts charged
-    lines.append(f".ic v(vref)={params['vref_level']:.5f}")
+    lines.append(f".ic v(vref)={vref_level:.5f}")
 
     probes = ["v(eye_p)", "v(eye_n)", "v(ck_even)", "v(ck_odd)",
               "v(q_even)", "v(q_odd)", "v(q0)", "v(q1)", "v(q2)", "v(q3)",
               "v(rx_clk2)", "v(rx_pad1)", "v(tx_pad1)", "v(vref)"]
     probes += [f"i(v{net})" for net in SUPPLIES]
-    ceiling = STEP_CEILING.get(params.get("corner"), STEP_CEILING["default"])
+    ceiling = STEP_CEILING.get(corner, STEP_CEILING["default"])
 
     # solver and saved vectors
     # Saving only the probes keeps the run near 50 MB in place of 560 MB.
-    lines += [".option klu",
+    lines += [".option klu rshunt=1e9",
               ".save " + " ".join(probes),
               f".tran 1p {stop:.4e} 0 {ceiling:.3g} uic",
               ".control",
@@ -161,12 +391,22 @@ def deck_text(header, netlist, channel, codes, words, vdd, params, stop,
     return "\n".join(lines) + "\n", names, sent
 
 
+def run_lane(header, netlist, channel_text, codes, vdd, timing, corner,
+             vref_level, workdir, name="lane"):
+    deck, names, sent = deck_text(header, netlist, channel_text, codes, vdd,
+                                  timing, corner, vref_level)
+    ngspice.run(deck, workdir, name)
+    wave = ngspice.read_wrdata(Path(workdir) / "lane.txt", names)
+    os.replace(Path(workdir) / "lane.txt", Path(workdir) / f"{name}.txt")
+    return wave, sent
+
+
 # ----------------------------------------------------------------------------
 # Analysis
 # ----------------------------------------------------------------------------
 
 def slicer_decisions(wave, vdd, start, settle=2 * UI - 15e-12):
-    """Sampling instants of both slicers in time order, and their decisions."""
+    """Clock crossings of both slicers in time order, and their decisions."""
     t = wave["time"]
     even = eye.crossings(t, wave["v_ck_even"], vdd / 2, rising=True)
     odd = eye.crossings(t, wave["v_ck_odd"], vdd / 2, rising=True)
@@ -178,6 +418,23 @@ def slicer_decisions(wave, vdd, start, settle=2 * UI - 15e-12):
                  np.interp(instants_kept + settle, t, wave["v_q_even"]),
                  np.interp(instants_kept + settle, t, wave["v_q_odd"]))
     return instants_kept, (q > vdd / 2).astype(np.uint8)
+
+
+def counting_start(wave, vdd, timing):
+    """Time from which bits count: the rx_clk2 rising edge that follows the
+    skipped ones after reset release, less a UI.
+
+    The first two rx_clk2 edges after the strobe arrives present nibbles
+    taken before the first slicer decisions had reached the demux, so they
+    are skipped by count, whatever the corner and deskew code.
+    """
+    edges = eye.crossings(wave["time"], wave["v_rx_clk2"], vdd / 2, rising=True)
+    edges = edges[edges > timing["reset_release"]]
+    skipped = timing["skipped_edges"]
+    if edges.size <= skipped:
+        raise ngspice.SimulationError(f"rx_clk2 rose {edges.size} times after "
+                                      f"reset, more than {skipped} are needed")
+    return edges[skipped] - UI
 
 
 def demux_stream(wave, vdd, start, setup=20e-12):
@@ -207,32 +464,29 @@ def energy_pj_per_bit(wave, vdd, start, stop):
     return 1e12 * total / 8e9, parts
 
 
-def run_lane(header, netlist, channel, codes, words, params, workdir, name):
-    vdd = params["vdd"]
-    stop = params["clock_start"] + (words + params["flush_words"]) * WORD
-    deck, names, sent = deck_text(header, netlist, channel, codes, words, vdd,
-                                  params, stop, params["data_change"])
-    ngspice.run(deck, workdir, name)
-    wave = ngspice.read_wrdata(Path(workdir) / "lane.txt", names)
-    os.replace(Path(workdir) / "lane.txt", Path(workdir) / f"{name}.txt")
-    return wave, sent, stop
+def sampled_eye(time, volts, instants, truth):
+    """Eye figures folded on the sampling instants, and the eye centre
+    against them (ps, positive when the centre lies after the instant)."""
+    figures = eye.measure(time, volts, instants, truth, UI)
+    figures["eye_centre_ps"] = 1e12 * eye.centre_phase(time, volts, instants,
+                                                       truth, UI)
+    return figures
 
 
-def analyse(wave, params):
-    """Eye at the slicer input, folded on the slicers' own sampling instants.
+def analyse(wave, vdd, start, aperture):
+    """Eye at the slicer input, folded on the trained sampling instants.
 
-    The true bit of each instant comes from the PRBS lock of the slicer
+    A sampling instant is the slicer's clock crossing plus its aperture. The
+    true bit of each instant comes from the PRBS lock of the slicer
     decisions. Near a crossing that lock can land one bit off, so the
     neighbouring lags are tried too and the one with the widest eye kept.
     """
-    vdd = params["vdd"]
     period = prbs.prbs7(prbs.PERIOD)
-    start = params["reset_release"] + params["settle"]
-
-    instants, decisions = slicer_decisions(wave, vdd, start)
+    crossings, decisions = slicer_decisions(wave, vdd, start)
     slicer_errors, _, slicer_lag = prbs.compare(decisions, period,
                                                 min_bits=min(64, decisions.size))
     diff = wave["v_eye_p"] - wave["v_eye_n"]
+    instants = crossings + aperture
     inside = (instants - UI > wave["time"][0]) & (instants + UI < wave["time"][-1])
     # a fold one bit off shows the same eye a UI away, so the lags are
     # judged on the opening within half a UI of the sampling instant
@@ -246,201 +500,174 @@ def analyse(wave, params):
         if best is None or score > best[0]:
             best = (score, truth)
     truth = best[1]
-    figures = eye.measure(wave["time"], diff, instants[inside], truth, UI)
-    return instants[inside], truth, diff, slicer_errors, figures
+    return instants[inside], truth, diff, slicer_errors
+
+
+def model_eye(params, codes):
+    """The model's eye of the lane bit at the trained codes, folded as the
+    transistor eye is, on the clock crossings plus the slicer aperture."""
+    time, level, clocks, decided, _, aperture = margin.pin_waveform(
+        params, codes["pu"], codes["pd"], codes["vref"], codes["deskew"])
+    truth = margin.truth_bits(time, level, clocks, decided)
+    figures = sampled_eye(1e-12 * time, level, 1e-12 * (clocks + aperture), truth)
+    figures["bits"] = int(clocks.size)
+    figures["bit_errors_noise_free"] = int(np.sum(decided != truth))
+    return figures
+
+
+def agreement(transistor, model):
+    """Model against transistors, in % of the transistor figure.
+
+    The height compared is the eye height at the best phase
+    (eye_height_mv), and the width is the width at the decision level.
+    Returns the magnitudes and the signed errors.
+    """
+    out = {}
+    for key, name in (("eye_height_mv", "eye_height_error_pct"),
+                      ("eye_width_ui", "eye_width_error_pct")):
+        if key not in transistor or key not in model:
+            raise BenchError(f"{key} is missing from an eye to compare")
+        ours, theirs = float(transistor[key]), float(model[key])
+        if not (math.isfinite(ours) and math.isfinite(theirs)):
+            raise BenchError(f"{key}: {ours} and {theirs} are not both finite")
+        if ours <= 0:
+            raise BenchError(f"{key} of the transistor eye is {ours:.4g}, so the "
+                             "model cannot be compared with it")
+        signed = 100.0 * (theirs - ours) / ours
+        out[name] = abs(signed)
+        out[name + "_signed"] = signed
+    return out
 
 
 # ----------------------------------------------------------------------------
-# Code search at the corner
+# Benches
 # ----------------------------------------------------------------------------
 
-def vref_table(header, netlist, workdir):
-    """Vref of all 64 codes at DC, one operating point a code."""
-    lines = ["vref_dac table", header, netlist, "Vdd vdd 0 {vdd}"]
-    lines += [f"Vc{k} c{k} 0 0" for k in range(6)]
-    lines += ["Xdac c0 c1 c2 c3 c4 c5 vref vdd 0 vref_dac", ".control"]
-    for code in range(64):
-        for k in range(6):
-            level = "{vdd}" if (code >> k) & 1 else "0"
-            lines.append(f"alter vc{k} dc = {level}")
-        lines += ["op", f"let table{code} = v(vref)", f"print table{code}"]
-    lines += [f"echo {ngspice.DONE_MARK}", ".endc", ".end"]
-    text = ngspice.run("\n".join(lines) + "\n", workdir, "vref_table")
-    values = ngspice.measures(text)
-    table = []
-    for code in range(64):
-        key = f"table{code}"
-        if key not in values:
-            raise ngspice.SimulationError(f"vref table: {key} not printed")
-        table.append(values[key])
-    return np.array(table)
+def bench_model(args, header, netlist, params_path, params, workdir):
+    """Retrainings, the driver at the trained codes and the model margin.
+
+    The figures of the first training's codes are printed before those
+    over the retrainings, so that a failed retraining leaves them in place
+    and still ends the bench with an error.
+    """
+    specs = [first_spec(params_path)] + retraining_specs(params_path)
+    records = run_trainings(specs, workdir / "logic")
+    for k, record in enumerate(records):
+        log_training("training" if k == 0 else f"retraining_{k}", record)
+    codes = trained_codes(records[0])
+    print_codes(codes)
+
+    # driver at the trained codes
+    up, down = driver_at_codes(header, netlist, codes["pu"], codes["pd"],
+                               workdir / "driver")
+    table_up = params["driver"]["pullup_ohm"][codes["pu"]]
+    table_down = params["driver"]["pulldown_ohm"][codes["pd"]]
+    log("driver_against_characterisation_ohm",
+        f"pull-up {up - table_up:+.4f}, pull-down {down - table_down:+.4f}")
+    print(f"driver_pullup_ohm = {up:.4f}")
+    print(f"driver_pulldown_ohm = {down:.4f}")
+
+    # model eye and margin of every pin
+    noise_mv = float(params["slicer"]["noise_mv"])
+    jitter_ps = float(params["jitter_ps"])
+    skews = draw_skews(FIRST_SEED)
+    pins = model_margins(params, codes, skews, noise_mv, jitter_ps)
+    for pin, f in enumerate(pins):
+        log(f"model_pin_{pin}", f"deskew {codes['deskew_codes'][pin]}, skew "
+            f"{skews[pin]:+.2f} ps, timing margin {f['timing_margin_ui']:.4f} UI, "
+            f"height {f['eye_height_mv']:.2f} mV, width {f['eye_width_ui']:.4f} UI, "
+            f"centre {f['eye_centre_from_sampling_ps']:+.2f} ps after the "
+            f"sampling instant, {f['bits']} bits")
+    margin_pin, timing_margin = worst_pin([f["timing_margin_ui"] for f in pins])
+    height_pin, height = worst_pin([f["eye_height_mv"] for f in pins])
+    log("timing_margin_assumes", f"slicer noise {noise_mv} mV rms, jitter "
+        f"{jitter_ps} ps rms between strobe and data, estimated at 1e-12; "
+        f"smallest at pin {margin_pin}")
+    log("eye_height_smallest_pin", height_pin)
+    print(f"timing_margin_ui = {timing_margin:.4f}")
+    print(f"eye_height_mv = {height:.3f}")
+
+    # over the first training and the retrainings
+    figures = training_figures(records[0], records[1:])
+    print(f"latency_ns = {figures['latency_ns']:.4f}")
+    print(f"latency_slips = {figures['latency_slips']}")
+    print(f"fifo_margin_ps = {figures['fifo_margin_ps']:.1f}")
+    print(f"latency_word_clocks = {figures['latency_word_clocks']}")
+    print(f"prbs_errors = {figures['prbs_errors']}")
+    print(f"prbs_bits = {figures['prbs_bits']}")
+    print(f"word_mismatches = {figures['word_mismatches']}")
 
 
-def deskew_delay(header, netlist, code, workdir):
-    """Delay of the deskew line from in to ck_even, slicers as its load."""
-    bits = " ".join("vdd" if (code >> k) & 1 else "0" for k in range(7))
-    lines = [f"deskew delay at code {code}", header, netlist, BENCH_CELLS,
-             f"Vdd vdd 0 {RAMP}",
-             f"Vin_src in_src 0 pulse(0 {{vdd}} 200p 20p 20p {UI - 20e-12:.4e} {2 * UI:.4e})",
-             "Xbin in_src in vdd 0 bench_buf",
-             f"Xdsk in {bits} ck_even ck_odd vdd 0 deskew",
-             "Vinp inp 0 pwl(0 0 50p {vdd*0.6+0.02})",
-             "Vinn inn 0 pwl(0 0 50p {vdd*0.6})",
-             "Xse inp inn ck_even qe qbe vdd 0 slicer",
-             "Xso inp inn ck_odd qo qbo vdd 0 slicer",
-             ".tran 1p 2.3n uic",
-             ".meas tran delay trig v(in) val={vdd/2} rise=5 targ v(ck_even) val={vdd/2} rise=5",
-             ".control", "run", f"echo {ngspice.DONE_MARK}", ".endc", ".end"]
-    text = ngspice.run("\n".join(lines) + "\n", workdir, f"deskew_{code}")
-    values = ngspice.measures(text)
-    if "delay" not in values:
-        raise ngspice.SimulationError(f"deskew delay at code {code} not measured")
-    return values["delay"]
+def bench_lane(args, header, netlist, params_path, params, workdir):
+    """The corner's whole transistor lane at the first training's codes."""
+    records = run_trainings([first_spec(params_path)], workdir / "logic")
+    log_training("training", records[0])
+    codes = trained_codes(records[0])
+    print_codes(codes)
 
-
-def deskew_code_for(delay, target):
-    """Code whose delay is nearest the target, by bisection (the line is
-    monotonic). `delay` maps a code to its delay."""
-    low, high = 0, 127
-    d_low, d_high = delay(low), delay(high)
-    if target <= d_low:
-        return low
-    if target >= d_high:
-        return high
-    while high - low > 1:
-        middle = (low + high) // 2
-        d_mid = delay(middle)
-        if d_mid < target:
-            low, d_low = middle, d_mid
-        else:
-            high, d_high = middle, d_mid
-    return low if target - d_low <= d_high - target else high
-
-
-def pad_eye(wave, instants, truth):
-    """Mid level and height of the eye at the RX pad, at its best phase."""
-    phases, lowest_one, highest_zero = eye.opening(
-        wave["time"], wave["v_rx_pad1"], instants, truth, UI)
-    best = int(np.argmax(lowest_one - highest_zero))
-    return (0.5 * (lowest_one[best] + highest_zero[best]),
-            lowest_one[best] - highest_zero[best])
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR",
-                                                            "build/lane"))
-    parser.add_argument("--words", type=int, default=38)
-    parser.add_argument("--pilot-words", type=int, default=10)
-    parser.add_argument("--driver-codes", help="pu,pd in place of the zq search")
-    parser.add_argument("--cells", help="read the transistor cells from this "
-                                        "folder in place of spice/")
-    parser.add_argument("--plot", help="write the eye at the slicer input here")
-    args = parser.parse_args()
-    raise SystemExit(lane(args))
-
-
-def driver_codes(corner, workdir):
-    """Pull-up and pull-down codes from SAR runs of the transistor zq_replica."""
-    from benches.blocks import zq_replica_bench
-    found = zq_replica_bench.search_codes(corner, str(workdir))
-    return found["pu_code"], found["pd_code"]
-
-
-def lane(args):
-    corner = ngspice.corner_params(args.corner)
-    if os.environ.get("SIGNOFF_VDD"):
-        corner["vdd"] = float(os.environ["SIGNOFF_VDD"])
-    if args.cells:
-        header = ngspice.header_text(args.corner)
-        netlist = ngspice.cell_text(folder=args.cells)
-    else:
-        header, netlist = ngspice.environment_inputs(args.corner)
+    conditions = characterise.header_conditions(header)
+    vdd = conditions["vdd"]
+    timing = dict(LANE_TIMING)
+    vref_level = float(params["vref"]["volts"][codes["vref"]])
+    aperture = 1e-12 * float(params["slicer"]["aperture_ps"])
     channel_dir = ROOT / "benches" / "channel"
-    channel = "\n".join((channel_dir / f).read_text()
-                         for f in ("channel_dq.sp", "channel_dqs.sp"))
-    workdir = Path(args.workdir)
-    params = dict(LANE_TIMING, corner=args.corner, vdd=corner["vdd"])
-
-    # driver codes and the Vref table
-    if args.driver_codes:
-        pu, pd = (int(x) for x in args.driver_codes.split(","))
-    else:
-        pu, pd = driver_codes(args.corner, workdir / "zq")
-    table = vref_table(header, netlist, workdir / "vref")
-    codes = {"pu": pu, "pd": pd,
-             "vref": int(np.argmin(np.abs(table - corner["vdd"] / 2))),
-             "deskew": 64}
-    log("driver_codes", f"pu {pu} pd {pd}")
-    params["vref_level"] = table[codes["vref"]]
-
-    # pilot run: eye centre in time and in level
-    wave, sent, stop = run_lane(header, netlist, channel, codes,
-                                args.pilot_words, params, workdir, "pilot")
-    instants, truth, diff, _, pilot = analyse(wave, params)
-    shift = eye.centre_phase(wave["time"], diff, instants, truth, UI)
-    phases, lowest_one, highest_zero = eye.opening(
-        wave["time"], diff, instants, truth, UI)
-    best = int(np.argmax(lowest_one - highest_zero))
-    offset = 0.5 * (lowest_one[best] + highest_zero[best])
-    pad_mid, pad_height = pad_eye(wave, instants, truth)
-    gain = (lowest_one[best] - highest_zero[best]) / pad_height
-    vref_target = table[codes["vref"]] + offset / gain
-    log("pilot_eye", f"shift {shift * 1e12:.1f} ps, offset {offset * 1e3:.1f} mV, "
-        f"gain {gain:.2f}, pad mid {pad_mid:.4f} V")
-
-    # codes at the eye centre
-    # any eye of the stream will do, so take the one nearest mid-range
-    delays = {}
-
-    def delay(code):
-        if code not in delays:
-            delays[code] = deskew_delay(header, netlist, code, workdir / "deskew")
-        return delays[code]
-
-    middle = 0.5 * (delay(0) + delay(127))
-    targets = [delay(codes["deskew"]) + shift + n * UI for n in (-1, 0, 1)]
-    codes["deskew"] = deskew_code_for(
-        delay, min(targets, key=lambda d: abs(d - middle)))
-    codes["vref"] = int(np.argmin(np.abs(table - vref_target)))
-    params["vref_level"] = table[codes["vref"]]
-    log("trained_codes", f"deskew {codes['deskew']} vref {codes['vref']} "
-        f"({table[codes['vref']]:.4f} V)")
+    channel_text = "\n".join((channel_dir / f).read_text()
+                             for f in ("channel_dq.sp", "channel_dqs.sp"))
 
     # the lane at the trained codes
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    wave, sent, stop = run_lane(header, netlist, channel, codes, args.words,
-                                params, workdir, "lane")
+    wave, _ = run_lane(header, netlist, channel_text, codes, vdd, timing,
+                       args.corner, vref_level, workdir / "lane")
     lane_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    instants, truth, diff, slicer_errors, figures = analyse(wave, params)
-    start = params["reset_release"] + params["settle"]
-    received = demux_stream(wave, params["vdd"], start)
+    start = counting_start(wave, vdd, timing)
+    stop = lane_stop(timing)
+    log("bits_count_from_ns", f"{1e9 * (start + UI):.3f}")
+    instants, truth, diff, slicer_errors = analyse(wave, vdd, start, aperture)
+    received = demux_stream(wave, vdd, start)
     errors, compared, _ = prbs.compare(received, prbs.prbs7(prbs.PERIOD))
-    energy, parts = energy_pj_per_bit(wave, params["vdd"], start, stop)
+    energy, parts = energy_pj_per_bit(wave, vdd, start, stop)
     for net, power in parts.items():
         log(f"power_{net}_mw", f"{1e3 * power:.3f}")
     log("slicer_errors", slicer_errors)
-    simulated_bits = round((stop - params["clock_start"]) / UI)
+    simulated_bits = round((stop - timing["clock_start"]) / UI)
     log("lane_cpu_seconds_per_bit", f"{lane_cpu / simulated_bits:.2f} "
         f"({lane_cpu:.0f} CPU s for {simulated_bits} bit times)")
-    if args.plot:
-        plot_eye(wave["time"], diff, instants, truth, figures, args.corner,
-                 "transistor",
-                 args.plot)
 
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {compared}")
     print(f"energy_pj_per_bit = {energy:.4f}")
     print(f"lane_cpu_minutes = {lane_cpu / 60:.2f}")
-    for key, value in figures.items():
-        print(f"{key} = {value:.4f}")
-    for key in ("pu", "pd", "vref", "deskew"):
-        print(f"code_{key} = {codes[key]}")
-    return 0
+
+    # eye and the model against it
+    transistor = sampled_eye(wave["time"], diff, instants, truth)
+    for key in ("eye_mv_over_half_ui", "eye_height_mv", "eye_width_ui"):
+        print(f"{key} = {transistor[key]:.4f}")
+    print(f"eye_centre_error_ps = {transistor['eye_centre_ps']:.2f}")
+    log("eye_centre_error_ps", "transistor eye centre less the trained sampling "
+        f"instant, which is the clock crossing plus the {1e12 * aperture:.2f} ps "
+        "aperture of the characterisation; positive when the centre is later")
+    if args.plot:
+        plot_eye(wave["time"], diff, instants, truth, transistor, args.corner,
+                 args.plot)
+
+    model = model_eye(params, codes)
+    log("model_eye", f"height {model['eye_height_mv']:.2f} mV, width "
+        f"{model['eye_width_ui']:.4f} UI, {model['eye_mv_over_half_ui']:.2f} mV "
+        f"over 0.5 UI, centre {model['eye_centre_ps']:+.2f} ps after the "
+        f"sampling instant, {model['bits']} bits, "
+        f"{model['bit_errors_noise_free']} noise-free errors")
+    # The agreement compares the eye height at the best phase, not the
+    # opening held over 0.5 UI.
+    errors_pct = agreement(transistor, model)
+    log("agreement", "eye height at the best phase and eye width at the "
+        "decision level, model less transistor: "
+        f"{errors_pct['eye_height_error_pct_signed']:+.2f} % and "
+        f"{errors_pct['eye_width_error_pct_signed']:+.2f} %")
+    print(f"eye_height_error_pct = {errors_pct['eye_height_error_pct']:.2f}")
+    print(f"eye_width_error_pct = {errors_pct['eye_width_error_pct']:.2f}")
 
 
-def plot_eye(time, diff, instants, truth, figures, corner, kind, path):
+def plot_eye(time, diff, instants, truth, figures, corner, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -454,7 +681,7 @@ def plot_eye(time, diff, instants, truth, figures, corner, kind, path):
     axes.set_xlim(-UI * 1e12, UI * 1e12)
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("slicer input (mV, differential)")
-    axes.set_title(f"eye at the slicer input, {corner}, {kind} lane, "
+    axes.set_title(f"eye at the slicer input, {corner}, transistor lane, "
                    f"{len(instants)} bits", fontsize=9)
     axes.text(0.02, 0.03, f"{figures['eye_mv_over_half_ui']:.0f} mV over 0.5 UI, "
               f"width {figures['eye_width_ui']:.2f} UI", transform=axes.transAxes,
@@ -465,5 +692,36 @@ def plot_eye(time, diff, instants, truth, figures, corner, kind, path):
     plt.close(figure)
 
 
+BENCHES = {"model": bench_model, "lane": bench_lane}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--bench", choices=sorted(BENCHES), default="lane")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR",
+                                                            "build/lane"))
+    parser.add_argument("--plot", help="write the transistor eye here "
+                                       "(--bench lane)")
+    args = parser.parse_args(argv)
+    workdir = Path(args.workdir)
+    command = f"python3 benches/lane.py --bench {args.bench} --corner {args.corner}"
+    try:
+        header, netlist = ngspice.environment_inputs(args.corner)
+        params_path, params, minutes = characterise_corner(args.corner, workdir,
+                                                           command)
+        print(f"characterisation_cpu_minutes = {minutes:.2f}")
+        BENCHES[args.bench](args, header, netlist, params_path, params, workdir)
+    except (BenchError, ngspice.SimulationError, characterise.CharacterisationError,
+            channel.ChannelError, margin.MarginError, eye.EyeError,
+            prbs.CompareError) as error:
+        print(f"{args.bench} bench at {args.corner} failed: {error}", file=sys.stderr)
+        status = 1
+    else:
+        status = 0
+    print(f"bench_cpu_minutes = {cpu_seconds() / 60:.2f}")
+    return status
+
+
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -9,7 +9,7 @@
 *   vdd_stx   strobe serialisers and drivers    vdd_stt   strobe terminations
 *   vdd_srx   strobe_rx and strobe tree
 * Bench nets driven by the deck: ck0 ck90 ck180 ck270, d0..d3, the codes
-* pu0..pu5 pd0..pd5 v0..v5 k0..k6, and en_tx en_term en_rx reset.
+* pu0..pu5 pd0..pd5 v0..v5 k0..k7, and en_tx en_term en_rx reset.
 
 * ----------------------------------------------------------------------------
 * DQ transmitter
@@ -77,7 +77,7 @@ Xvref     v0 v1 v2 v3 v4 v5 vref vdd_ref 0 vref_dac
 Cw_vref   vref 0 {wire*10f}
 Xctle     rx_pad1 vref eye_p eye_n en_rx vdd_rx 0 ctle
 
-Xdsk      strobe_tree k0 k1 k2 k3 k4 k5 k6 ck_even ck_odd vdd_rx 0 deskew
+Xdsk      strobe_tree k0 k1 k2 k3 k4 k5 k6 k7 ck_even ck_odd vdd_rx 0 deskew
 Xsl_even  eye_p eye_n ck_even q_even qb_even vdd_rx 0 slicer
 Xsl_odd   eye_p eye_n ck_odd q_odd qb_odd vdd_rx 0 slicer
 Xdmx      q_even q_odd ck_even reset q0 q1 q2 q3 rx_clk2 vdd_rx 0 demux

@@ -80,6 +80,28 @@ def test_demux_stream_needs_a_clock():
         lane.demux_stream(wave, VDD, start=0.5e-9)
 
 
+def test_counting_starts_after_the_skipped_edges():
+    # a glitch edge during the supply ramp comes before reset release
+    wave = demux_wave([(0, 0, 0, 0)] * 6, first_edge=2.1e-9)
+    wave["v_rx_clk2"] = np.maximum(wave["v_rx_clk2"],
+                                   square(wave["time"], 1e-9, 40e-12) *
+                                   (wave["time"] < 0.3e-9))
+    timing = dict(lane.LANE_TIMING, reset_release=1e-9, skipped_edges=2)
+    start = lane.counting_start(wave, VDD, timing)
+    assert start + UI == pytest.approx(2.1e-9 + 2 * 4 * UI, abs=2e-12)
+    timing["skipped_edges"] = 0
+    assert lane.counting_start(wave, VDD, timing) + UI == \
+        pytest.approx(2.1e-9, abs=2e-12)
+
+
+def test_counting_needs_enough_edges():
+    wave = demux_wave([(0, 0, 0, 0)] * 4, first_edge=2.1e-9)
+    wave["v_rx_clk2"][wave["time"] > 2.1e-9 + 6 * UI] = 0.0
+    timing = dict(lane.LANE_TIMING, reset_release=1e-9, skipped_edges=2)
+    with pytest.raises(SimulationError, match="rose 2 times"):
+        lane.counting_start(wave, VDD, timing)
+
+
 def test_energy_shares():
     time = np.linspace(0, 10e-9, 101)
     wave = {"time": time}
@@ -92,15 +114,6 @@ def test_energy_shares():
     # 0.7 mW of the bit's own and 5.6 mW / 8 of the strobe, at 8 Gb/s
     assert energy == pytest.approx((0.7e-3 + 0.7e-3) / 8e9 * 1e12, rel=1e-6)
     assert parts["vdd_nb"] == pytest.approx(3.5e-3)
-
-
-def test_deskew_code_search():
-    def delay(code):
-        return 20e-12 + 1.1e-12 * code
-    assert lane.deskew_code_for(delay, 20e-12 + 1.1e-12 * 77.3) == 77
-    assert lane.deskew_code_for(delay, 20e-12 + 1.1e-12 * 77.7) == 78
-    assert lane.deskew_code_for(delay, 0.0) == 0
-    assert lane.deskew_code_for(delay, 1e-9) == 127
 
 
 def test_bits_pwl_changes_inside_each_period():
