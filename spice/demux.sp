@@ -11,7 +11,8 @@
 * output low and the slave output high. Whatever level ck has during reset,
 * the master output (phase m) then rises on the first falling edge of ck
 * after reset falls and toggles on every falling edge after that, while the
-* slave output (phase s) toggles on every rising edge.
+* slave output (phase s) toggles on every rising edge. The divider keeps its
+* keepers, because it must hold its state while DQS is static.
 
 * clock and reset buffers
 Npckb       ckb          ck          vdd          vdd  pmos_lvt l=20n nfin=2   $ small load on the sampling clock
@@ -53,187 +54,103 @@ Nnsfb1      sholdn       sout        vss          vss  nmos_lvt l=20n nfin=1   $
 * after q0 to q3 change.
 
 * phase m
-Npmclk      m_clk        mbar        vdd          vdd  pmos_lvt l=20n nfin=6   $ five flops' clocks
-Nnmclk      m_clk        mbar        vss          vss  nmos_lvt l=20n nfin=6   $ five flops' clocks
-Npmclkb     m_clkb       m_clk       vdd          vdd  pmos_lvt l=20n nfin=6   $ five flops' clocks
-Nnmclkb     m_clkb       m_clk       vss          vss  nmos_lvt l=20n nfin=6   $ five flops' clocks
+Npmclk      m_clk        mbar         vdd          vdd  pmos_lvt l=20n nfin=6   $ eleven latches' gates
+Nnmclk      m_clk        mbar         vss          vss  nmos_lvt l=20n nfin=6   $ eleven latches' gates
+Npmclkb     m_clkb       m_clk        vdd          vdd  pmos_lvt l=20n nfin=6   $ eleven latches' gates
+Nnmclkb     m_clkb       m_clk        vss          vss  nmos_lvt l=20n nfin=6   $ eleven latches' gates
 
 * phase s
-Npsclkb     s_clkb       sout        vdd          vdd  pmos_lvt l=20n nfin=3   $ two flops' clocks
-Nnsclkb     s_clkb       sout        vss          vss  nmos_lvt l=20n nfin=3   $ two flops' clocks
-Npsclk      s_clk        s_clkb      vdd          vdd  pmos_lvt l=20n nfin=3   $ two flops' clocks
-Nnsclk      s_clk        s_clkb      vss          vss  nmos_lvt l=20n nfin=3   $ two flops' clocks
+Npsclkb     s_clkb       sout         vdd          vdd  pmos_lvt l=20n nfin=3   $ three latches' gates
+Nnsclkb     s_clkb       sout         vss          vss  nmos_lvt l=20n nfin=3   $ three latches' gates
+Npsclk      s_clk        s_clkb       vdd          vdd  pmos_lvt l=20n nfin=3   $ three latches' gates
+Nnsclk      s_clk        s_clkb       vss          vss  nmos_lvt l=20n nfin=3   $ three latches' gates
 
 * rx_clk2 driver
-Nprxpre     rx_pre       m_clkb      vdd          vdd  pmos_lvt l=20n nfin=3   $ taper into the driver
-Nnrxpre     rx_pre       m_clkb      vss          vss  nmos_lvt l=20n nfin=3   $ taper into the driver
-Nprxclk     rx_clk2      rx_pre      vdd          vdd  pmos_lvt l=20n nfin=10  $ rises as fast as it falls
-Nnrxclk     rx_clk2      rx_pre      vss          vss  nmos_lvt l=20n nfin=8   $ drives the gearbox clock tree input
+Nprxpre     rx_pre       m_clkb       vdd          vdd  pmos_lvt l=20n nfin=3   $ taper into the driver
+Nnrxpre     rx_pre       m_clkb       vss          vss  nmos_lvt l=20n nfin=3   $ taper into the driver
+Nprxclk     rx_clk2      rx_pre       vdd          vdd  pmos_lvt l=20n nfin=10  $ rises as fast as it falls
+Nnrxclk     rx_clk2      rx_pre       vss          vss  nmos_lvt l=20n nfin=8   $ drives the gearbox clock tree input
 
 * ----------------------------------------------------------------------------
-* First rank
+* Bit chains
 * ----------------------------------------------------------------------------
-* Each slicer output is split onto two flops that capture on alternate
-* phase edges, half a ck period after the slicer's own clock edge, where
-* its bit is near the middle of its window.
+* Every latch is a transmission gate into an inverter, with no keeper. The
+* longest hold is half an m period, 250 ps, in which the leakage at ff_hot
+* moves a held node by a few tens of mV. While DQS is static the nodes drift,
+* and the first nibble after the clocks restart is not valid.
+*
+* Each chain takes its bit from a slicer half a ck period after the slicer's
+* own clock edge, near the middle of the bit, and shifts it to a last latch
+* that opens on the rising edge of m, so all four outputs change together.
+* q0 and q1 need two latches more than one m period, q2 and q3 one.
 
-* flop p0
-Nnp0mtg     p0_master    m_clkb      even         vss  nmos_lvt l=20n nfin=2   $ input gate, passes d while the clock is low
-Npp0mtg     p0_master    m_clk       even         vdd  pmos_lvt l=20n nfin=2   $ pairs with the n gate for a full swing
-Npp0minv    p0_masterb   p0_master   vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the slave gate
-Nnp0minv    p0_masterb   p0_master   vss          vss  nmos_lvt l=20n nfin=2   $ drives the slave gate
-Npp0mfb1    p0_mholdp    p0_masterb  vdd          vdd  pmos_lvt l=20n nfin=1   $ keeper, one fin is enough to hold
-Npp0mfb2    p0_master    m_clkb      p0_mholdp    vdd  pmos_lvt l=20n nfin=1   $ keeper clock gate
-Nnp0mfb2    p0_master    m_clk       p0_mholdn    vss  nmos_lvt l=20n nfin=1   $ keeper clock gate
-Nnp0mfb1    p0_mholdn    p0_masterb  vss          vss  nmos_lvt l=20n nfin=1   $ keeper, one fin is enough to hold
-Nnp0stg     p0_slave     m_clk       p0_masterb   vss  nmos_lvt l=20n nfin=2   $ slave gate, passes while the clock is high
-Npp0stg     p0_slave     m_clkb      p0_masterb   vdd  pmos_lvt l=20n nfin=2   $ pairs with the n gate for a full swing
-Npp0sinv    p0_slaveb    p0_slave    vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the keeper and the next stage
-Nnp0sinv    p0_slaveb    p0_slave    vss          vss  nmos_lvt l=20n nfin=2   $ drives the keeper and the next stage
-Npp0sfb1    p0_sholdp    p0_slaveb   vdd          vdd  pmos_lvt l=20n nfin=1   $ keeper, one fin is enough to hold
-Npp0sfb2    p0_slave     m_clk       p0_sholdp    vdd  pmos_lvt l=20n nfin=1   $ keeper clock gate
-Nnp0sfb2    p0_slave     m_clkb      p0_sholdn    vss  nmos_lvt l=20n nfin=1   $ keeper clock gate
-Nnp0sfb1    p0_sholdn    p0_slaveb   vss          vss  nmos_lvt l=20n nfin=1   $ keeper, one fin is enough to hold
+* q0, even bit, taken on m rising
+Nna0        a0_in        m_clkb       even         vss  nmos_lvt l=20n nfin=2   $ input gate, open while m is low
+Npa0        a0_in        m_clk        even         vdd  pmos_lvt l=20n nfin=2   $ pairs with Nna0 for a full swing
+Npa0i       a0_out       a0_in        vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the next gate
+Nna0i       a0_out       a0_in        vss          vss  nmos_lvt l=20n nfin=2   $ drives the next gate
+Nnb0        b0_in        m_clk        a0_out       vss  nmos_lvt l=20n nfin=2   $ open while m is high
+Npb0        b0_in        m_clkb       a0_out       vdd  pmos_lvt l=20n nfin=2   $ pairs with Nnb0
+Npb0i       b0_out       b0_in        vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the next gate
+Nnb0i       b0_out       b0_in        vss          vss  nmos_lvt l=20n nfin=2   $ drives the next gate
+Nnc0        c0_in        m_clkb       b0_out       vss  nmos_lvt l=20n nfin=2   $ open while m is low
+Npc0        c0_in        m_clk        b0_out       vdd  pmos_lvt l=20n nfin=2   $ pairs with Nnc0
+Npc0i       c0_out       c0_in        vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the next gate
+Nnc0i       c0_out       c0_in        vss          vss  nmos_lvt l=20n nfin=2   $ drives the next gate
+Nnd0        d0_in        m_clk        c0_out       vss  nmos_lvt l=20n nfin=2   $ last latch, open while m is high
+Npd0        d0_in        m_clkb       c0_out       vdd  pmos_lvt l=20n nfin=2   $ pairs with Nnd0
+Npq0        q0           d0_in        vdd          vdd  pmos_lvt l=20n nfin=4   $ drives the gearbox input and its wire
+Nnq0        q0           d0_in        vss          vss  nmos_lvt l=20n nfin=4   $ drives the gearbox input and its wire
 
-* flop p1
-Nnp1mtg     p1_master    s_clkb      odd          vss  nmos_lvt l=20n nfin=2   $ matches Nnp0mtg
-Npp1mtg     p1_master    s_clk       odd          vdd  pmos_lvt l=20n nfin=2   $ matches Npp0mtg
-Npp1minv    p1_masterb   p1_master   vdd          vdd  pmos_lvt l=20n nfin=2   $ matches Npp0minv
-Nnp1minv    p1_masterb   p1_master   vss          vss  nmos_lvt l=20n nfin=2   $ matches Nnp0minv
-Npp1mfb1    p1_mholdp    p1_masterb  vdd          vdd  pmos_lvt l=20n nfin=1   $ matches Npp0mfb1
-Npp1mfb2    p1_master    s_clkb      p1_mholdp    vdd  pmos_lvt l=20n nfin=1   $ matches Npp0mfb2
-Nnp1mfb2    p1_master    s_clk       p1_mholdn    vss  nmos_lvt l=20n nfin=1   $ matches Nnp0mfb2
-Nnp1mfb1    p1_mholdn    p1_masterb  vss          vss  nmos_lvt l=20n nfin=1   $ matches Nnp0mfb1
-Nnp1stg     p1_slave     s_clk       p1_masterb   vss  nmos_lvt l=20n nfin=2   $ matches Nnp0stg
-Npp1stg     p1_slave     s_clkb      p1_masterb   vdd  pmos_lvt l=20n nfin=2   $ matches Npp0stg
-Npp1sinv    p1_slaveb    p1_slave    vdd          vdd  pmos_lvt l=20n nfin=2   $ matches Npp0sinv
-Nnp1sinv    p1_slaveb    p1_slave    vss          vss  nmos_lvt l=20n nfin=2   $ matches Nnp0sinv
-Npp1sfb1    p1_sholdp    p1_slaveb   vdd          vdd  pmos_lvt l=20n nfin=1   $ matches Npp0sfb1
-Npp1sfb2    p1_slave     s_clk       p1_sholdp    vdd  pmos_lvt l=20n nfin=1   $ matches Npp0sfb2
-Nnp1sfb2    p1_slave     s_clkb      p1_sholdn    vss  nmos_lvt l=20n nfin=1   $ matches Nnp0sfb2
-Nnp1sfb1    p1_sholdn    p1_slaveb   vss          vss  nmos_lvt l=20n nfin=1   $ matches Nnp0sfb1
+* q1, odd bit, taken on s rising
+Nna1        a1_in        s_clkb       odd          vss  nmos_lvt l=20n nfin=2   $ input gate, open while s is low
+Npa1        a1_in        s_clk        odd          vdd  pmos_lvt l=20n nfin=2   $ pairs with Nna1 for a full swing
+Npa1i       a1_out       a1_in        vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the next gate
+Nna1i       a1_out       a1_in        vss          vss  nmos_lvt l=20n nfin=2   $ drives the next gate
+Nnb1        b1_in        s_clk        a1_out       vss  nmos_lvt l=20n nfin=2   $ open while s is high
+Npb1        b1_in        s_clkb       a1_out       vdd  pmos_lvt l=20n nfin=2   $ pairs with Nnb1
+Npb1i       b1_out       b1_in        vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the next gate
+Nnb1i       b1_out       b1_in        vss          vss  nmos_lvt l=20n nfin=2   $ drives the next gate
+Nnc1        c1_in        m_clkb       b1_out       vss  nmos_lvt l=20n nfin=2   $ open while m is low
+Npc1        c1_in        m_clk        b1_out       vdd  pmos_lvt l=20n nfin=2   $ pairs with Nnc1
+Npc1i       c1_out       c1_in        vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the next gate
+Nnc1i       c1_out       c1_in        vss          vss  nmos_lvt l=20n nfin=2   $ drives the next gate
+Nnd1        d1_in        m_clk        c1_out       vss  nmos_lvt l=20n nfin=2   $ last latch, open while m is high
+Npd1        d1_in        m_clkb       c1_out       vdd  pmos_lvt l=20n nfin=2   $ pairs with Nnd1
+Npq1        q1           d1_in        vdd          vdd  pmos_lvt l=20n nfin=4   $ drives the gearbox input and its wire
+Nnq1        q1           d1_in        vss          vss  nmos_lvt l=20n nfin=4   $ drives the gearbox input and its wire
 
-* flop p2
-Nnp2mtg     p2_master    m_clk       even         vss  nmos_lvt l=20n nfin=2   $ matches Nnp0mtg
-Npp2mtg     p2_master    m_clkb      even         vdd  pmos_lvt l=20n nfin=2   $ matches Npp0mtg
-Npp2minv    p2_masterb   p2_master   vdd          vdd  pmos_lvt l=20n nfin=2   $ matches Npp0minv
-Nnp2minv    p2_masterb   p2_master   vss          vss  nmos_lvt l=20n nfin=2   $ matches Nnp0minv
-Npp2mfb1    p2_mholdp    p2_masterb  vdd          vdd  pmos_lvt l=20n nfin=1   $ matches Npp0mfb1
-Npp2mfb2    p2_master    m_clk       p2_mholdp    vdd  pmos_lvt l=20n nfin=1   $ matches Npp0mfb2
-Nnp2mfb2    p2_master    m_clkb      p2_mholdn    vss  nmos_lvt l=20n nfin=1   $ matches Nnp0mfb2
-Nnp2mfb1    p2_mholdn    p2_masterb  vss          vss  nmos_lvt l=20n nfin=1   $ matches Nnp0mfb1
-Nnp2stg     p2_slave     m_clkb      p2_masterb   vss  nmos_lvt l=20n nfin=2   $ matches Nnp0stg
-Npp2stg     p2_slave     m_clk       p2_masterb   vdd  pmos_lvt l=20n nfin=2   $ matches Npp0stg
-Npp2sinv    p2_slaveb    p2_slave    vdd          vdd  pmos_lvt l=20n nfin=2   $ matches Npp0sinv
-Nnp2sinv    p2_slaveb    p2_slave    vss          vss  nmos_lvt l=20n nfin=2   $ matches Nnp0sinv
-Npp2sfb1    p2_sholdp    p2_slaveb   vdd          vdd  pmos_lvt l=20n nfin=1   $ matches Npp0sfb1
-Npp2sfb2    p2_slave     m_clkb      p2_sholdp    vdd  pmos_lvt l=20n nfin=1   $ matches Npp0sfb2
-Nnp2sfb2    p2_slave     m_clk       p2_sholdn    vss  nmos_lvt l=20n nfin=1   $ matches Nnp0sfb2
-Nnp2sfb1    p2_sholdn    p2_slaveb   vss          vss  nmos_lvt l=20n nfin=1   $ matches Nnp0sfb1
+* q2, even bit, taken on m falling
+Nna2        a2_in        m_clk        even         vss  nmos_lvt l=20n nfin=2   $ input gate, open while m is high
+Npa2        a2_in        m_clkb       even         vdd  pmos_lvt l=20n nfin=2   $ pairs with Nna2 for a full swing
+Npa2i       a2_out       a2_in        vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the next gate
+Nna2i       a2_out       a2_in        vss          vss  nmos_lvt l=20n nfin=2   $ drives the next gate
+Nnc2        c2_in        m_clkb       a2_out       vss  nmos_lvt l=20n nfin=2   $ open while m is low
+Npc2        c2_in        m_clk        a2_out       vdd  pmos_lvt l=20n nfin=2   $ pairs with Nnc2
+Npc2i       c2_out       c2_in        vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the next gate
+Nnc2i       c2_out       c2_in        vss          vss  nmos_lvt l=20n nfin=2   $ drives the next gate
+Nnd2        d2_in        m_clk        c2_out       vss  nmos_lvt l=20n nfin=2   $ last latch, open while m is high
+Npd2        d2_in        m_clkb       c2_out       vdd  pmos_lvt l=20n nfin=2   $ pairs with Nnd2
+Npd2i       d2_out       d2_in        vdd          vdd  pmos_lvt l=20n nfin=2   $ restores the bit's polarity
+Nnd2i       d2_out       d2_in        vss          vss  nmos_lvt l=20n nfin=2   $ restores the bit's polarity
+Npq2        q2           d2_out       vdd          vdd  pmos_lvt l=20n nfin=4   $ drives the gearbox input and its wire
+Nnq2        q2           d2_out       vss          vss  nmos_lvt l=20n nfin=4   $ drives the gearbox input and its wire
 
-* flop p3
-Nnp3mtg     p3_master    s_clk       odd          vss  nmos_lvt l=20n nfin=2   $ matches Nnp0mtg
-Npp3mtg     p3_master    s_clkb      odd          vdd  pmos_lvt l=20n nfin=2   $ matches Npp0mtg
-Npp3minv    p3_masterb   p3_master   vdd          vdd  pmos_lvt l=20n nfin=2   $ matches Npp0minv
-Nnp3minv    p3_masterb   p3_master   vss          vss  nmos_lvt l=20n nfin=2   $ matches Nnp0minv
-Npp3mfb1    p3_mholdp    p3_masterb  vdd          vdd  pmos_lvt l=20n nfin=1   $ matches Npp0mfb1
-Npp3mfb2    p3_master    s_clk       p3_mholdp    vdd  pmos_lvt l=20n nfin=1   $ matches Npp0mfb2
-Nnp3mfb2    p3_master    s_clkb      p3_mholdn    vss  nmos_lvt l=20n nfin=1   $ matches Nnp0mfb2
-Nnp3mfb1    p3_mholdn    p3_masterb  vss          vss  nmos_lvt l=20n nfin=1   $ matches Nnp0mfb1
-Nnp3stg     p3_slave     s_clkb      p3_masterb   vss  nmos_lvt l=20n nfin=2   $ matches Nnp0stg
-Npp3stg     p3_slave     s_clk       p3_masterb   vdd  pmos_lvt l=20n nfin=2   $ matches Npp0stg
-Npp3sinv    p3_slaveb    p3_slave    vdd          vdd  pmos_lvt l=20n nfin=2   $ matches Npp0sinv
-Nnp3sinv    p3_slaveb    p3_slave    vss          vss  nmos_lvt l=20n nfin=2   $ matches Nnp0sinv
-Npp3sfb1    p3_sholdp    p3_slaveb   vdd          vdd  pmos_lvt l=20n nfin=1   $ matches Npp0sfb1
-Npp3sfb2    p3_slave     s_clkb      p3_sholdp    vdd  pmos_lvt l=20n nfin=1   $ matches Npp0sfb2
-Nnp3sfb2    p3_slave     s_clk       p3_sholdn    vss  nmos_lvt l=20n nfin=1   $ matches Nnp0sfb2
-Nnp3sfb1    p3_sholdn    p3_slaveb   vss          vss  nmos_lvt l=20n nfin=1   $ matches Nnp0sfb1
-
-* ----------------------------------------------------------------------------
-* Output rank
-* ----------------------------------------------------------------------------
-* All four outputs change together on the rising edge of m. p0 and f0 share
-* that edge as a plain shift.
-
-* flop f0
-Nnf0mtg     f0_master    m_clkb      p0_slaveb    vss  nmos_lvt l=20n nfin=2   $ input gate, passes d while the clock is low
-Npf0mtg     f0_master    m_clk       p0_slaveb    vdd  pmos_lvt l=20n nfin=2   $ pairs with the n gate for a full swing
-Npf0minv    f0_masterb   f0_master   vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the slave gate
-Nnf0minv    f0_masterb   f0_master   vss          vss  nmos_lvt l=20n nfin=2   $ drives the slave gate
-Npf0mfb1    f0_mholdp    f0_masterb  vdd          vdd  pmos_lvt l=20n nfin=1   $ keeper, one fin is enough to hold
-Npf0mfb2    f0_master    m_clkb      f0_mholdp    vdd  pmos_lvt l=20n nfin=1   $ keeper clock gate
-Nnf0mfb2    f0_master    m_clk       f0_mholdn    vss  nmos_lvt l=20n nfin=1   $ keeper clock gate
-Nnf0mfb1    f0_mholdn    f0_masterb  vss          vss  nmos_lvt l=20n nfin=1   $ keeper, one fin is enough to hold
-Nnf0stg     f0_slave     m_clk       f0_masterb   vss  nmos_lvt l=20n nfin=2   $ slave gate, passes while the clock is high
-Npf0stg     f0_slave     m_clkb      f0_masterb   vdd  pmos_lvt l=20n nfin=2   $ pairs with the n gate for a full swing
-Npf0sinv    f0_slaveb    f0_slave    vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the keeper and the next stage
-Nnf0sinv    f0_slaveb    f0_slave    vss          vss  nmos_lvt l=20n nfin=2   $ drives the keeper and the next stage
-Npf0sfb1    f0_sholdp    f0_slaveb   vdd          vdd  pmos_lvt l=20n nfin=1   $ keeper, one fin is enough to hold
-Npf0sfb2    f0_slave     m_clk       f0_sholdp    vdd  pmos_lvt l=20n nfin=1   $ keeper clock gate
-Nnf0sfb2    f0_slave     m_clkb      f0_sholdn    vss  nmos_lvt l=20n nfin=1   $ keeper clock gate
-Nnf0sfb1    f0_sholdn    f0_slaveb   vss          vss  nmos_lvt l=20n nfin=1   $ keeper, one fin is enough to hold
-Npf0out     q0           f0_slave    vdd          vdd  pmos_lvt l=20n nfin=4   $ drives the gearbox input and its wire
-Nnf0out     q0           f0_slave    vss          vss  nmos_lvt l=20n nfin=4   $ drives the gearbox input and its wire
-
-* flop f1
-Nnf1mtg     f1_master    m_clkb      p1_slaveb    vss  nmos_lvt l=20n nfin=2   $ matches Nnf0mtg
-Npf1mtg     f1_master    m_clk       p1_slaveb    vdd  pmos_lvt l=20n nfin=2   $ matches Npf0mtg
-Npf1minv    f1_masterb   f1_master   vdd          vdd  pmos_lvt l=20n nfin=2   $ matches Npf0minv
-Nnf1minv    f1_masterb   f1_master   vss          vss  nmos_lvt l=20n nfin=2   $ matches Nnf0minv
-Npf1mfb1    f1_mholdp    f1_masterb  vdd          vdd  pmos_lvt l=20n nfin=1   $ matches Npf0mfb1
-Npf1mfb2    f1_master    m_clkb      f1_mholdp    vdd  pmos_lvt l=20n nfin=1   $ matches Npf0mfb2
-Nnf1mfb2    f1_master    m_clk       f1_mholdn    vss  nmos_lvt l=20n nfin=1   $ matches Nnf0mfb2
-Nnf1mfb1    f1_mholdn    f1_masterb  vss          vss  nmos_lvt l=20n nfin=1   $ matches Nnf0mfb1
-Nnf1stg     f1_slave     m_clk       f1_masterb   vss  nmos_lvt l=20n nfin=2   $ matches Nnf0stg
-Npf1stg     f1_slave     m_clkb      f1_masterb   vdd  pmos_lvt l=20n nfin=2   $ matches Npf0stg
-Npf1sinv    f1_slaveb    f1_slave    vdd          vdd  pmos_lvt l=20n nfin=2   $ matches Npf0sinv
-Nnf1sinv    f1_slaveb    f1_slave    vss          vss  nmos_lvt l=20n nfin=2   $ matches Nnf0sinv
-Npf1sfb1    f1_sholdp    f1_slaveb   vdd          vdd  pmos_lvt l=20n nfin=1   $ matches Npf0sfb1
-Npf1sfb2    f1_slave     m_clk       f1_sholdp    vdd  pmos_lvt l=20n nfin=1   $ matches Npf0sfb2
-Nnf1sfb2    f1_slave     m_clkb      f1_sholdn    vss  nmos_lvt l=20n nfin=1   $ matches Nnf0sfb2
-Nnf1sfb1    f1_sholdn    f1_slaveb   vss          vss  nmos_lvt l=20n nfin=1   $ matches Nnf0sfb1
-Npf1out     q1           f1_slave    vdd          vdd  pmos_lvt l=20n nfin=4   $ matches Npf0out
-Nnf1out     q1           f1_slave    vss          vss  nmos_lvt l=20n nfin=4   $ matches Nnf0out
-
-* flop f2
-Nnf2mtg     f2_master    m_clkb      p2_slaveb    vss  nmos_lvt l=20n nfin=2   $ matches Nnf0mtg
-Npf2mtg     f2_master    m_clk       p2_slaveb    vdd  pmos_lvt l=20n nfin=2   $ matches Npf0mtg
-Npf2minv    f2_masterb   f2_master   vdd          vdd  pmos_lvt l=20n nfin=2   $ matches Npf0minv
-Nnf2minv    f2_masterb   f2_master   vss          vss  nmos_lvt l=20n nfin=2   $ matches Nnf0minv
-Npf2mfb1    f2_mholdp    f2_masterb  vdd          vdd  pmos_lvt l=20n nfin=1   $ matches Npf0mfb1
-Npf2mfb2    f2_master    m_clkb      f2_mholdp    vdd  pmos_lvt l=20n nfin=1   $ matches Npf0mfb2
-Nnf2mfb2    f2_master    m_clk       f2_mholdn    vss  nmos_lvt l=20n nfin=1   $ matches Nnf0mfb2
-Nnf2mfb1    f2_mholdn    f2_masterb  vss          vss  nmos_lvt l=20n nfin=1   $ matches Nnf0mfb1
-Nnf2stg     f2_slave     m_clk       f2_masterb   vss  nmos_lvt l=20n nfin=2   $ matches Nnf0stg
-Npf2stg     f2_slave     m_clkb      f2_masterb   vdd  pmos_lvt l=20n nfin=2   $ matches Npf0stg
-Npf2sinv    f2_slaveb    f2_slave    vdd          vdd  pmos_lvt l=20n nfin=2   $ matches Npf0sinv
-Nnf2sinv    f2_slaveb    f2_slave    vss          vss  nmos_lvt l=20n nfin=2   $ matches Nnf0sinv
-Npf2sfb1    f2_sholdp    f2_slaveb   vdd          vdd  pmos_lvt l=20n nfin=1   $ matches Npf0sfb1
-Npf2sfb2    f2_slave     m_clk       f2_sholdp    vdd  pmos_lvt l=20n nfin=1   $ matches Npf0sfb2
-Nnf2sfb2    f2_slave     m_clkb      f2_sholdn    vss  nmos_lvt l=20n nfin=1   $ matches Nnf0sfb2
-Nnf2sfb1    f2_sholdn    f2_slaveb   vss          vss  nmos_lvt l=20n nfin=1   $ matches Nnf0sfb1
-Npf2out     q2           f2_slave    vdd          vdd  pmos_lvt l=20n nfin=4   $ matches Npf0out
-Nnf2out     q2           f2_slave    vss          vss  nmos_lvt l=20n nfin=4   $ matches Nnf0out
-
-* flop f3
-Nnf3mtg     f3_master    m_clkb      p3_slaveb    vss  nmos_lvt l=20n nfin=2   $ matches Nnf0mtg
-Npf3mtg     f3_master    m_clk       p3_slaveb    vdd  pmos_lvt l=20n nfin=2   $ matches Npf0mtg
-Npf3minv    f3_masterb   f3_master   vdd          vdd  pmos_lvt l=20n nfin=2   $ matches Npf0minv
-Nnf3minv    f3_masterb   f3_master   vss          vss  nmos_lvt l=20n nfin=2   $ matches Nnf0minv
-Npf3mfb1    f3_mholdp    f3_masterb  vdd          vdd  pmos_lvt l=20n nfin=1   $ matches Npf0mfb1
-Npf3mfb2    f3_master    m_clkb      f3_mholdp    vdd  pmos_lvt l=20n nfin=1   $ matches Npf0mfb2
-Nnf3mfb2    f3_master    m_clk       f3_mholdn    vss  nmos_lvt l=20n nfin=1   $ matches Nnf0mfb2
-Nnf3mfb1    f3_mholdn    f3_masterb  vss          vss  nmos_lvt l=20n nfin=1   $ matches Nnf0mfb1
-Nnf3stg     f3_slave     m_clk       f3_masterb   vss  nmos_lvt l=20n nfin=2   $ matches Nnf0stg
-Npf3stg     f3_slave     m_clkb      f3_masterb   vdd  pmos_lvt l=20n nfin=2   $ matches Npf0stg
-Npf3sinv    f3_slaveb    f3_slave    vdd          vdd  pmos_lvt l=20n nfin=2   $ matches Npf0sinv
-Nnf3sinv    f3_slaveb    f3_slave    vss          vss  nmos_lvt l=20n nfin=2   $ matches Nnf0sinv
-Npf3sfb1    f3_sholdp    f3_slaveb   vdd          vdd  pmos_lvt l=20n nfin=1   $ matches Npf0sfb1
-Npf3sfb2    f3_slave     m_clk       f3_sholdp    vdd  pmos_lvt l=20n nfin=1   $ matches Npf0sfb2
-Nnf3sfb2    f3_slave     m_clkb      f3_sholdn    vss  nmos_lvt l=20n nfin=1   $ matches Nnf0sfb2
-Nnf3sfb1    f3_sholdn    f3_slaveb   vss          vss  nmos_lvt l=20n nfin=1   $ matches Nnf0sfb1
-Npf3out     q3           f3_slave    vdd          vdd  pmos_lvt l=20n nfin=4   $ matches Npf0out
-Nnf3out     q3           f3_slave    vss          vss  nmos_lvt l=20n nfin=4   $ matches Nnf0out
+* q3, odd bit, taken on s falling
+Nna3        a3_in        s_clk        odd          vss  nmos_lvt l=20n nfin=2   $ input gate, open while s is high
+Npa3        a3_in        s_clkb       odd          vdd  pmos_lvt l=20n nfin=2   $ pairs with Nna3 for a full swing
+Npa3i       a3_out       a3_in        vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the next gate
+Nna3i       a3_out       a3_in        vss          vss  nmos_lvt l=20n nfin=2   $ drives the next gate
+Nnc3        c3_in        m_clkb       a3_out       vss  nmos_lvt l=20n nfin=2   $ open while m is low
+Npc3        c3_in        m_clk        a3_out       vdd  pmos_lvt l=20n nfin=2   $ pairs with Nnc3
+Npc3i       c3_out       c3_in        vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the next gate
+Nnc3i       c3_out       c3_in        vss          vss  nmos_lvt l=20n nfin=2   $ drives the next gate
+Nnd3        d3_in        m_clk        c3_out       vss  nmos_lvt l=20n nfin=2   $ last latch, open while m is high
+Npd3        d3_in        m_clkb       c3_out       vdd  pmos_lvt l=20n nfin=2   $ pairs with Nnd3
+Npd3i       d3_out       d3_in        vdd          vdd  pmos_lvt l=20n nfin=2   $ restores the bit's polarity
+Nnd3i       d3_out       d3_in        vss          vss  nmos_lvt l=20n nfin=2   $ restores the bit's polarity
+Npq3        q3           d3_out       vdd          vdd  pmos_lvt l=20n nfin=4   $ drives the gearbox input and its wire
+Nnq3        q3           d3_out       vss          vss  nmos_lvt l=20n nfin=4   $ drives the gearbox input and its wire
 
 * ----------------------------------------------------------------------------
 * Wire load
@@ -258,73 +175,35 @@ Cw_s_clkb      s_clkb      vss  {wire*0.15f}
 Cw_s_clk       s_clk       vss  {wire*0.15f}
 Cw_rx_pre      rx_pre      vss  {wire*0.15f}
 Cw_rx_clk2     rx_clk2     vss  {wire*0.15f}
-Cw_p0_master   p0_master   vss  {wire*0.15f}
-Cw_p0_masterb  p0_masterb  vss  {wire*0.15f}
-Cw_p0_mholdp   p0_mholdp   vss  {wire*0.15f}
-Cw_p0_mholdn   p0_mholdn   vss  {wire*0.15f}
-Cw_p0_slave    p0_slave    vss  {wire*0.15f}
-Cw_p0_slaveb   p0_slaveb   vss  {wire*0.15f}
-Cw_p0_sholdp   p0_sholdp   vss  {wire*0.15f}
-Cw_p0_sholdn   p0_sholdn   vss  {wire*0.15f}
-Cw_p1_master   p1_master   vss  {wire*0.15f}
-Cw_p1_masterb  p1_masterb  vss  {wire*0.15f}
-Cw_p1_mholdp   p1_mholdp   vss  {wire*0.15f}
-Cw_p1_mholdn   p1_mholdn   vss  {wire*0.15f}
-Cw_p1_slave    p1_slave    vss  {wire*0.15f}
-Cw_p1_slaveb   p1_slaveb   vss  {wire*0.15f}
-Cw_p1_sholdp   p1_sholdp   vss  {wire*0.15f}
-Cw_p1_sholdn   p1_sholdn   vss  {wire*0.15f}
-Cw_p2_master   p2_master   vss  {wire*0.15f}
-Cw_p2_masterb  p2_masterb  vss  {wire*0.15f}
-Cw_p2_mholdp   p2_mholdp   vss  {wire*0.15f}
-Cw_p2_mholdn   p2_mholdn   vss  {wire*0.15f}
-Cw_p2_slave    p2_slave    vss  {wire*0.15f}
-Cw_p2_slaveb   p2_slaveb   vss  {wire*0.15f}
-Cw_p2_sholdp   p2_sholdp   vss  {wire*0.15f}
-Cw_p2_sholdn   p2_sholdn   vss  {wire*0.15f}
-Cw_p3_master   p3_master   vss  {wire*0.15f}
-Cw_p3_masterb  p3_masterb  vss  {wire*0.15f}
-Cw_p3_mholdp   p3_mholdp   vss  {wire*0.15f}
-Cw_p3_mholdn   p3_mholdn   vss  {wire*0.15f}
-Cw_p3_slave    p3_slave    vss  {wire*0.15f}
-Cw_p3_slaveb   p3_slaveb   vss  {wire*0.15f}
-Cw_p3_sholdp   p3_sholdp   vss  {wire*0.15f}
-Cw_p3_sholdn   p3_sholdn   vss  {wire*0.15f}
-Cw_f0_master   f0_master   vss  {wire*0.15f}
-Cw_f0_masterb  f0_masterb  vss  {wire*0.15f}
-Cw_f0_mholdp   f0_mholdp   vss  {wire*0.15f}
-Cw_f0_mholdn   f0_mholdn   vss  {wire*0.15f}
-Cw_f0_slave    f0_slave    vss  {wire*0.15f}
-Cw_f0_slaveb   f0_slaveb   vss  {wire*0.15f}
-Cw_f0_sholdp   f0_sholdp   vss  {wire*0.15f}
-Cw_f0_sholdn   f0_sholdn   vss  {wire*0.15f}
+Cw_a0_in       a0_in       vss  {wire*0.15f}
+Cw_a0_out      a0_out      vss  {wire*0.15f}
+Cw_b0_in       b0_in       vss  {wire*0.15f}
+Cw_b0_out      b0_out      vss  {wire*0.15f}
+Cw_c0_in       c0_in       vss  {wire*0.15f}
+Cw_c0_out      c0_out      vss  {wire*0.15f}
+Cw_d0_in       d0_in       vss  {wire*0.15f}
 Cw_q0          q0          vss  {wire*0.15f}
-Cw_f1_master   f1_master   vss  {wire*0.15f}
-Cw_f1_masterb  f1_masterb  vss  {wire*0.15f}
-Cw_f1_mholdp   f1_mholdp   vss  {wire*0.15f}
-Cw_f1_mholdn   f1_mholdn   vss  {wire*0.15f}
-Cw_f1_slave    f1_slave    vss  {wire*0.15f}
-Cw_f1_slaveb   f1_slaveb   vss  {wire*0.15f}
-Cw_f1_sholdp   f1_sholdp   vss  {wire*0.15f}
-Cw_f1_sholdn   f1_sholdn   vss  {wire*0.15f}
+Cw_a1_in       a1_in       vss  {wire*0.15f}
+Cw_a1_out      a1_out      vss  {wire*0.15f}
+Cw_b1_in       b1_in       vss  {wire*0.15f}
+Cw_b1_out      b1_out      vss  {wire*0.15f}
+Cw_c1_in       c1_in       vss  {wire*0.15f}
+Cw_c1_out      c1_out      vss  {wire*0.15f}
+Cw_d1_in       d1_in       vss  {wire*0.15f}
 Cw_q1          q1          vss  {wire*0.15f}
-Cw_f2_master   f2_master   vss  {wire*0.15f}
-Cw_f2_masterb  f2_masterb  vss  {wire*0.15f}
-Cw_f2_mholdp   f2_mholdp   vss  {wire*0.15f}
-Cw_f2_mholdn   f2_mholdn   vss  {wire*0.15f}
-Cw_f2_slave    f2_slave    vss  {wire*0.15f}
-Cw_f2_slaveb   f2_slaveb   vss  {wire*0.15f}
-Cw_f2_sholdp   f2_sholdp   vss  {wire*0.15f}
-Cw_f2_sholdn   f2_sholdn   vss  {wire*0.15f}
+Cw_a2_in       a2_in       vss  {wire*0.15f}
+Cw_a2_out      a2_out      vss  {wire*0.15f}
+Cw_c2_in       c2_in       vss  {wire*0.15f}
+Cw_c2_out      c2_out      vss  {wire*0.15f}
+Cw_d2_in       d2_in       vss  {wire*0.15f}
+Cw_d2_out      d2_out      vss  {wire*0.15f}
 Cw_q2          q2          vss  {wire*0.15f}
-Cw_f3_master   f3_master   vss  {wire*0.15f}
-Cw_f3_masterb  f3_masterb  vss  {wire*0.15f}
-Cw_f3_mholdp   f3_mholdp   vss  {wire*0.15f}
-Cw_f3_mholdn   f3_mholdn   vss  {wire*0.15f}
-Cw_f3_slave    f3_slave    vss  {wire*0.15f}
-Cw_f3_slaveb   f3_slaveb   vss  {wire*0.15f}
-Cw_f3_sholdp   f3_sholdp   vss  {wire*0.15f}
-Cw_f3_sholdn   f3_sholdn   vss  {wire*0.15f}
+Cw_a3_in       a3_in       vss  {wire*0.15f}
+Cw_a3_out      a3_out      vss  {wire*0.15f}
+Cw_c3_in       c3_in       vss  {wire*0.15f}
+Cw_c3_out      c3_out      vss  {wire*0.15f}
+Cw_d3_in       d3_in       vss  {wire*0.15f}
+Cw_d3_out      d3_out      vss  {wire*0.15f}
 Cw_q3          q3          vss  {wire*0.15f}
 
 .ends demux

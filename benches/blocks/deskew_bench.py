@@ -19,25 +19,26 @@ from benches import ngspice
 from benches.blocks.strobe_rx_bench import crossings
 
 PERIOD = 250e-12            # 4 GHz DQS
-FIRST_RISE = 200e-12        # first rising input edge
+FIRST_RISE = 1.0e-9         # first rising input edge
 SETTLE = 300e-12            # settling after a code step before an edge counts
 GUARD = 30e-12              # margin after the last measured edge leaves
 FLIGHT_MARGIN = 1.15        # on the interpolated flight time
 PHASE_STEP = 13e-12         # keeps code changes off a fixed clock phase
-BITS = 7
+BITS = 8
 CODES = 2 ** BITS
-DOWN_TO = 111               # the down sweep crosses one segment boundary
+DOWN_FROM = 131             # the down run crosses the boundary of the top bit
+DOWN_TO = 124
 CODE_EDGE = 20e-12          # code bit edges
 CODE_SOURCE_OHM = 1000      # code bits come from static CMOS
 CLOCK_SOURCE_OHM = 200
 SLICER_CLK_NFIN = (48, 28)  # nmos, pmos fins on a slicer's clock pin
 TAIL = 50e-12               # end of a record where an edge may be cut off
-PROBE_SWITCH = 1.6e-9       # the probe run moves from code 127 to code 0 here
-PROBE_STOP = 2.4e-9
-PROBE_SETTLED = 0.25e-9     # edges launched later may still be in flight
-RAMP = 50e-12              # supply and code levels rise from zero
-POWER_UP = 150e-12          # edges before this belong to the supply ramp
+PROBE_STOP = FIRST_RISE + 1.6e-9
+PROBE_SETTLED = 0.9e-9      # probe edges launched later may still be in flight
+RAMP = 50e-12               # supply and code levels rise from zero
+POWER_UP = 0.8e-9           # edges before this belong to the supply ramp
 OPTIONS = ".option rshunt=1e9"
+OUTPUTS = ("even_rise", "even_fall", "odd_rise", "odd_fall")
 
 
 # ----------------------------------------------------------------------------
@@ -160,23 +161,28 @@ def code_delays(schedule, launch, delays, flight):
     return result
 
 
-def sweep_figures(even, odd):
-    """Step, range and even/odd skew from the delays of codes 0..N-1.
+def sweep_figures(delays):
+    """Steps, range and even/odd skew from the delays of codes 0..N-1.
 
-    even and odd map code to delay. Steps are taken between adjacent codes
-    of each edge, and the worst of the two edges is kept.
+    delays maps each output edge of OUTPUTS to {code: delay}. Steps are
+    taken between adjacent codes of every output edge and the worst is
+    kept. The range is the smallest of the four, and the skew compares the
+    two rising edges, on which the slicers sample.
     """
-    codes = sorted(even)
-    if codes != sorted(odd) or codes != list(range(len(codes))) or len(codes) < 2:
-        raise ValueError("sweep_figures: even and odd must hold the same codes 0..N-1")
-    d_even = np.array([even[c] for c in codes])
-    d_odd = np.array([odd[c] for c in codes])
-    steps = np.concatenate([np.diff(d_even), np.diff(d_odd)])
+    if sorted(delays) != sorted(OUTPUTS):
+        raise ValueError(f"sweep_figures: need the output edges {OUTPUTS}")
+    codes = sorted(delays[OUTPUTS[0]])
+    if len(codes) < 2 or codes != list(range(len(codes))):
+        raise ValueError("sweep_figures: every output edge must hold codes 0..N-1")
+    if any(sorted(delays[name]) != codes for name in OUTPUTS):
+        raise ValueError("sweep_figures: every output edge must hold codes 0..N-1")
+    table = {name: np.array([delays[name][c] for c in codes]) for name in OUTPUTS}
+    steps = np.concatenate([np.diff(table[name]) for name in OUTPUTS])
     return {
         "step_max": float(np.max(steps)),
         "step_min": float(np.min(steps)),
-        "range": float(min(d_even[-1] - d_even[0], d_odd[-1] - d_odd[0])),
-        "skew_max": float(np.max(np.abs(d_even - d_odd))),
+        "range": float(min(table[name][-1] - table[name][0] for name in OUTPUTS)),
+        "skew_max": float(np.max(np.abs(table["even_rise"] - table["odd_rise"]))),
     }
 
 
@@ -200,7 +206,7 @@ def excursion(schedule, launch, delays, static):
 # Deck
 # ----------------------------------------------------------------------------
 
-def code_sources(schedule):
+def code_sources(schedule, prefix="", ramp=True):
     """PWL source for every code bit, through a static CMOS-like impedance."""
     lines = []
     for bit in range(BITS):
@@ -212,15 +218,39 @@ def code_sources(schedule):
                 points += [(start, level), (start + CODE_EDGE, new)]
                 level = new
         text = " ".join(f"{t:.6g} {{{'vdd' if v else 0}}}" for t, v in points)
-        lines.append(f"vc{bit}  cs{bit}  0  pwl({text})")
-        lines.append(f"rc{bit}  cs{bit}  c{bit}  {CODE_SOURCE_OHM}")
+        lines.append(f"vc{prefix}{bit}  cs{prefix}{bit}  0  pwl({text})")
+        lines.append(f"rc{prefix}{bit}  cs{prefix}{bit}  c{prefix}{bit}  {CODE_SOURCE_OHM}")
     return "\n".join(lines)
 
 
-def deck_text(corner, schedule, stop, data_path, overrides=None):
-    header, cells = ngspice.environment_inputs(corner, overrides, cells=["deskew"])
+def line_and_load(name, schedule):
+    """One deskew line on its own supply probe, with both slicer clock pins."""
     n_fins, p_fins = SLICER_CLK_NFIN
+    bits = " ".join(f"c{name}{bit}" for bit in range(BITS))
+    return f"""
+{code_sources(schedule, name)}
+vi{name}    sup   vdd_{name}  0
+x{name}     in {bits} ck_even_{name} ck_odd_{name} vdd_{name} 0 deskew
+nle{name}n  le{name}  ck_even_{name}  0    0    nmos_lvt l=20n nfin={n_fins}
+nle{name}p  le{name}  ck_even_{name}  sup  sup  pmos_lvt l=20n nfin={p_fins}
+cle{name}   le{name}  0  {{wire*0.15f}}
+nlo{name}n  lo{name}  ck_odd_{name}   0    0    nmos_lvt l=20n nfin={n_fins}
+nlo{name}p  lo{name}  ck_odd_{name}   sup  sup  pmos_lvt l=20n nfin={p_fins}
+clo{name}   lo{name}  0  {{wire*0.15f}}
+cwe{name}   ck_even_{name}  0  {{wire*0.5f}}
+cwo{name}   ck_odd_{name}   0  {{wire*0.5f}}
+"""
+
+
+def deck_text(corner, lines, stop, data_path, overrides=None):
+    """Bench deck for one or more lines, each given as (name, schedule)."""
+    header, cells = ngspice.environment_inputs(corner, overrides, cells=["deskew"])
     high = PERIOD / 2 - 20e-12
+    vectors = ["v(in)"]
+    for name, _ in lines:
+        vectors += [f"v(ck_even_{name})", f"v(ck_odd_{name})", f"i(vi{name})"]
+    vectors = " ".join(vectors)
+    instances = "".join(line_and_load(name, schedule) for name, schedule in lines)
     return header + cells + f"""
 * ----------------------------------------------------------------------------
 * Bench
@@ -229,7 +259,6 @@ def deck_text(corner, schedule, stop, data_path, overrides=None):
 
 * supply ramp, so that the operating point is the unpowered state
 vsup   sup   0  pwl(0 0 {RAMP:.6g} {{vdd}})
-vi     sup   vdd_line  0
 
 * 4 GHz clock through a bench inverter pair
 vck    ck_src  0  pulse(0 {{vdd}} {FIRST_RISE - 30e-12:.6g} 20p 20p {high:.6g} {PERIOD:.6g})
@@ -241,27 +270,13 @@ nck2p  in    ck_b  sup  sup  pmos_lvt l=20n nfin=8
 cckg   ck_g  0  {{wire*0.15f}}
 cckb   ck_b  0  {{wire*0.15f}}
 cin    in    0  {{wire*0.15f}}
-
-{code_sources(schedule)}
-
-xline  in c0 c1 c2 c3 c4 c5 c6 ck_even ck_odd vdd_line 0 deskew
-
-* slicer clock pins, even and odd
-nlen   le  ck_even  0    0    nmos_lvt l=20n nfin={n_fins}
-nlep   le  ck_even  sup  sup  pmos_lvt l=20n nfin={p_fins}
-cle    le  0  {{wire*0.15f}}
-nlon   lo  ck_odd   0    0    nmos_lvt l=20n nfin={n_fins}
-nlop   lo  ck_odd   sup  sup  pmos_lvt l=20n nfin={p_fins}
-clo    lo  0  {{wire*0.15f}}
-cwe    ck_even  0  {{wire*0.5f}}
-cwo    ck_odd   0  {{wire*0.5f}}
-
-.save v(in) v(ck_even) v(ck_odd) i(vi)
+{instances}
+.save {vectors}
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1p {stop:.6g} 0 1p
-wrdata {data_path} v(in) v(ck_even) v(ck_odd) i(vi)
+wrdata {data_path} {vectors}
 echo deck_finished_ok
 .endc
 .end
@@ -278,7 +293,7 @@ def input_cap_deck(corner, overrides=None):
 
 vsup  sup  0  {{vdd}}
 vin   in   0  dc 0 ac 1
-xline in 0 0 0 0 0 0 0 ck_even ck_odd sup 0 deskew
+xline in {" ".join(["0"] * BITS)} ck_even ck_odd sup 0 deskew
 
 .control
 ac lin 1 4g 4g
@@ -296,8 +311,8 @@ echo deck_finished_ok
 
 def make_schedule(codes, flight_low, flight_high, start):
     """Windows (code, start, end), each long enough for one clean rise and
-    one clean fall, with the flight time interpolated between codes 0 and
-    127.
+    one clean fall, with the flight time interpolated between the first and
+    the last code.
 
     An edge that leaves within about 250 ps of a code step is up to 3 ps
     slower than either code, while the plates that the step switched settle,
@@ -322,13 +337,79 @@ def edges(time, wave, vdd):
     return rises, falls
 
 
-def run_sweep(corner, workdir, name, schedule, stop, overrides):
-    data = Path(workdir) / f"{name}.dat"
+def run_lines(corner, workdir, deck_name, lines, stop, overrides):
+    """Runs a deck of lines; returns time, in and each line's waveforms."""
+    data = Path(workdir) / f"{deck_name}.dat"
     if data.exists():
         data.unlink()
-    deck = deck_text(corner, schedule, stop, data.name, overrides)
-    ngspice.run(deck, workdir, name)
-    return ngspice.read_wrdata(data, ["time", "in", "even", "odd", "supply"])
+    deck = deck_text(corner, lines, stop, data.name, overrides)
+    ngspice.run(deck, workdir, deck_name)
+    names = ["time", "in"]
+    for name, _ in lines:
+        names += [f"even_{name}", f"odd_{name}", f"supply_{name}"]
+    return distinct_times(ngspice.read_wrdata(data, names))
+
+
+def distinct_times(wave):
+    """Drops samples that repeat the time of the sample before.
+
+    After some breakpoints ngspice takes steps of about 1e-18 s, which
+    wrdata prints with one time stamp. Time that runs backwards fails.
+    """
+    step = np.diff(wave["time"])
+    if np.any(step < 0):
+        raise ngspice.SimulationError("waveform time runs backwards")
+    keep = np.concatenate([[True], step > 0])
+    return {key: values[keep] for key, values in wave.items()}
+
+
+def line_edges(wave, name, vdd):
+    """Input edges and the four output edges of one line."""
+    t = wave["time"]
+    in_rise, in_fall = edges(t, wave["in"], vdd)
+    even_rise, even_fall = edges(t, wave[f"even_{name}"], vdd)
+    odd_rise, odd_fall = edges(t, wave[f"odd_{name}"], vdd)
+    return {
+        "even_rise": (in_rise, even_rise),
+        "even_fall": (in_fall, even_fall),
+        "odd_rise": (in_fall, odd_rise),
+        "odd_fall": (in_rise, odd_fall),
+    }
+
+
+def check_counts(pairs, settled, label):
+    error = sum(edge_count_error(launch, arrive, settled)
+                for launch, arrive in pairs.values())
+    if error:
+        print(f"{label}_edge_count_error = {error}")
+        raise ngspice.SimulationError(f"the {label} run lost or added clock edges, "
+                                      "so no code delay can be paired")
+
+
+def pulse_checks(wave, names, vdd):
+    """Runts and the shortest phase over the outputs of the named lines."""
+    t = wave["time"]
+    awake = t > POWER_UP
+    runts = 0
+    phase = math.inf
+    for name in names:
+        for side in ("even", "odd"):
+            trace = wave[f"{side}_{name}"]
+            runts += runt_count(t[awake], trace[awake], vdd)
+            rises, falls = edges(t, trace, vdd)
+            phase = min(phase, *shortest_phases(rises, falls))
+    return runts, phase
+
+
+def mean_supply(wave, name, flight):
+    """Mean supply current of a line over whole periods after its first
+    edge has crossed it."""
+    t = wave["time"]
+    periods = math.floor((t[-1] - FIRST_RISE - flight) / PERIOD)
+    if periods < 1:
+        raise ValueError(f"mean_supply: no whole period after the flight of {name}")
+    window = t >= t[-1] - periods * PERIOD
+    return float(np.mean(wave[f"supply_{name}"][window]))
 
 
 def main(argv=None):
@@ -345,86 +426,68 @@ def main(argv=None):
     vdd = ngspice.corner_params(args.corner)["vdd"]
     figures = {}
 
-    # probe: flight time at the two ends of the code range, the longest
-    # first, so that its first pulse also crosses a line at rest
-    probe_schedule = [(CODES - 1, 0.0, PROBE_SWITCH), (0, PROBE_SWITCH, PROBE_STOP)]
-    wave = run_sweep(args.corner, workdir, "deskew_probe", probe_schedule,
-                     PROBE_STOP, overrides)
-    t = wave["time"]
-    in_rise, in_fall = edges(t, wave["in"], vdd)
-    even_rise, _ = edges(t, wave["even"], vdd)
-    odd_rise, _ = edges(t, wave["odd"], vdd)
-    lost = (edge_count_error(in_rise, even_rise, PROBE_STOP - PROBE_SETTLED)
-            + edge_count_error(in_fall, odd_rise, PROBE_STOP - PROBE_SETTLED))
-    if lost:
-        print(f"probe_edge_count_error = {lost}")
-        raise ngspice.SimulationError("the probe run lost or added edges at code 127")
-    ends = {}
-    for label, launch, arrive in (("even", in_rise, even_rise), ("odd", in_fall, odd_rise)):
-        delays = paired_delays(launch, arrive)
-        ends[label] = code_delays(probe_schedule, launch, delays, SETTLE)
-    flight_low = max(ends["even"][0], ends["odd"][0])
-    flight_high = max(ends["even"][CODES - 1], ends["odd"][CODES - 1])
-    high_window = (t > 0.4e-9) & (t < PROBE_SWITCH)
-    low_window = (t > PROBE_SWITCH + 0.4e-9) & (t < PROBE_STOP)
-    figures["supply_code0_ua"] = float(np.mean(wave["supply"][low_window])) * 1e6
-    figures["supply_code127_ua"] = float(np.mean(wave["supply"][high_window])) * 1e6
+    # Probe: a line at the last code and one at code 0, both from rest, so
+    # that the first pulse of a burst crosses the longest line after a
+    # static strobe. Their flight times size the sweep windows.
+    probe = [("long", [(CODES - 1, 0.0, PROBE_STOP)]), ("short", [(0, 0.0, PROBE_STOP)])]
+    wave = run_lines(args.corner, workdir, "deskew_probe", probe, PROBE_STOP, overrides)
+    flights = {}
+    for name, schedule in probe:
+        pairs = line_edges(wave, name, vdd)
+        check_counts(pairs, PROBE_STOP - PROBE_SETTLED, f"probe_{name}")
+        flights[name] = max(code_delays(schedule, launch, paired_delays(launch, arrive), 0.0)
+                            [schedule[0][0]] for launch, arrive in pairs.values())
+    probe_runts, probe_phase = pulse_checks(wave, ["long", "short"], vdd)
+    figures["probe_runt_pulses"] = probe_runts
+    figures["probe_phase_min_ps"] = probe_phase * 1e12
+    for name, code in (("short", 0), ("long", CODES - 1)):
+        figures[f"supply_code{code}_ua"] = mean_supply(wave, name, flights[name]) * 1e6
 
-    # Sweep up through every code under the running clock, then down across
-    # one segment boundary. The last edges of each code give its delay, and
-    # every edge checks that no step adds, drops or cuts a pulse.
-    codes = list(range(CODES)) + list(range(CODES - 2, DOWN_TO - 1, -1))
-    schedule = make_schedule(codes, flight_low, flight_high, FIRST_RISE - PERIOD / 2)
-    schedule[0] = (0, 0.0, schedule[0][2])
-    stop = schedule[-1][2]
-    wave = run_sweep(args.corner, workdir, "deskew_sweep", schedule, stop, overrides)
-    t = wave["time"]
-    in_rise, in_fall = edges(t, wave["in"], vdd)
-    even_rise, even_fall = edges(t, wave["even"], vdd)
-    odd_rise, odd_fall = edges(t, wave["odd"], vdd)
-
-    settled = stop - FLIGHT_MARGIN * flight_high - GUARD
-    count_error = (edge_count_error(in_rise, even_rise, settled)
-                   + edge_count_error(in_fall, even_fall, settled)
-                   + edge_count_error(in_fall, odd_rise, settled)
-                   + edge_count_error(in_rise, odd_fall, settled))
-    if count_error:
-        print(f"edge_count_error = {count_error}")
-        raise ngspice.SimulationError("the line added or dropped clock edges, "
-                                      "so no code delay can be paired")
-    figures["edge_count_error"] = count_error
-
-    up = schedule[:CODES]
-    pairs = {
-        "even": (in_rise, paired_delays(in_rise, even_rise)),
-        "odd": (in_fall, paired_delays(in_fall, odd_rise)),
-    }
-    static = {label: code_delays(up, launch, delays, SETTLE)
-              for label, (launch, delays) in pairs.items()}
-    sweep = sweep_figures(static["even"], static["odd"])
-    figures["delay_code0_ps"] = max(static["even"][0], static["odd"][0]) * 1e12
-    figures["delay_code127_ps"] = max(static["even"][CODES - 1],
-                                      static["odd"][CODES - 1]) * 1e12
+    # Sweep up through every code under the running clock. The last edges of
+    # each code give its delay, and every edge checks that no step adds,
+    # drops or cuts a pulse.
+    up = make_schedule(range(CODES), flights["short"], flights["long"],
+                       FIRST_RISE - PERIOD / 2)
+    up[0] = (0, 0.0, up[0][2])
+    stop = up[-1][2]
+    wave = run_lines(args.corner, workdir, "deskew_sweep", [("sweep", up)], stop, overrides)
+    pairs = line_edges(wave, "sweep", vdd)
+    check_counts(pairs, stop - FLIGHT_MARGIN * flights["long"] - GUARD, "sweep")
+    figures["edge_count_error"] = 0
+    paired = {key: (launch, paired_delays(launch, arrive))
+              for key, (launch, arrive) in pairs.items()}
+    static = {key: code_delays(up, launch, delays, SETTLE)
+              for key, (launch, delays) in paired.items()}
+    sweep = sweep_figures(static)
+    figures["delay_code0_ps"] = max(static[key][0] for key in OUTPUTS) * 1e12
+    figures["delay_code255_ps"] = max(static[key][CODES - 1] for key in OUTPUTS) * 1e12
     figures["step_max_ps"] = sweep["step_max"] * 1e12
     figures["step_min_ps"] = sweep["step_min"] * 1e12
     figures["range_ps"] = sweep["range"] * 1e12
     figures["skew_max_ps"] = sweep["skew_max"] * 1e12
-
-    # stepping under the running clock
+    runts, phase = pulse_checks(wave, ["sweep"], vdd)
+    worst = max(excursion(up, launch, delays, static[key])
+                for key, (launch, delays) in paired.items())
     figures["simulated_ns"] = stop * 1e9
-    figures["input_edges"] = int(in_rise.size + in_fall.size)
-    awake = t > POWER_UP
-    figures["runt_pulses"] = (runt_count(t[awake], wave["even"][awake], vdd)
-                              + runt_count(t[awake], wave["odd"][awake], vdd))
-    high_even, low_even = shortest_phases(even_rise, even_fall)
-    high_odd, low_odd = shortest_phases(odd_rise, odd_fall)
-    figures["phase_min_ps"] = min(high_even, low_even, high_odd, low_odd) * 1e12
-    down = schedule[CODES - 1:]
-    worst = 0.0
-    for label, (launch, delays) in pairs.items():
-        worst = max(worst, excursion(up, launch, delays, static[label]))
+    figures["input_edges"] = int(pairs["even_rise"][0].size + pairs["even_fall"][0].size)
+
+    # Step down across the boundary of the top bit, where every bit changes,
+    # from a line that starts at rest.
+    codes = range(DOWN_FROM, DOWN_TO - 1, -1)
+    down = make_schedule(codes, flights["short"], flights["long"], FIRST_RISE - PERIOD / 2)
+    down[0] = (DOWN_FROM, 0.0, down[0][2])
+    stop = down[-1][2]
+    wave = run_lines(args.corner, workdir, "deskew_down", [("down", down)], stop, overrides)
+    pairs = line_edges(wave, "down", vdd)
+    check_counts(pairs, stop - FLIGHT_MARGIN * flights["long"] - GUARD, "down")
+    for key, (launch, arrive) in pairs.items():
+        delays = paired_delays(launch, arrive)
         down_static = code_delays(down, launch, delays, SETTLE)
         worst = max(worst, excursion(down, launch, delays, down_static))
+    down_runts, down_phase = pulse_checks(wave, ["down"], vdd)
+    figures["simulated_ns"] += stop * 1e9
+    figures["runt_pulses"] = runts + down_runts
+    figures["phase_min_ps"] = min(phase, down_phase) * 1e12
     figures["step_excursion_ps"] = worst * 1e12
 
     log = ngspice.run(input_cap_deck(args.corner, overrides), workdir, "deskew_cin")
@@ -433,9 +496,13 @@ def main(argv=None):
         raise ngspice.SimulationError(f"input capacitance not measured ({cin})")
     figures["cin_in_ff"] = cin * 1e15
 
+    print("code  " + "  ".join(f"{key}_ps" for key in OUTPUTS))
+    for code in range(CODES):
+        print(f"{code:4d}  " + "  ".join(f"{static[key][code] * 1e12:12.2f}"
+                                        for key in OUTPUTS))
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
-    if figures["runt_pulses"]:
+    if figures["runt_pulses"] or figures["probe_runt_pulses"]:
         print("deskew_bench: the line passed a partial pulse", file=sys.stderr)
         return 2
     return 0

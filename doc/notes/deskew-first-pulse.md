@@ -4,4 +4,4 @@ A twelve-node prototype of the deskew line, run at ss_hot with code 127 (schemat
 
 Each node carried about eleven units at code 127, and its edges took about 80 ps from 10 % to 90 %. In a running clock every edge starts from a node that has not quite reached the rail, but the first pulse after a quiet line starts from the rail, so its leading edge is slower than its trailing edge and the pulse shrinks at every stage.
 
-The line now has fourteen loaded nodes with about nine units each at code 127. The deskew bench starts its probe run at code 127 with the line at rest and fails if any edge of that run is lost, so the first pulse of a DQS burst after a static strobe is checked at the longest delay at every corner the bench runs.
+The 128-code line had fourteen loaded nodes with about nine units each at code 127. The 256-code line has thirty-two loaded nodes with eight units each at code 255, for the reason in `deskew-line-memory.md`. The deskew bench runs a line at code 255 from rest beside a line at code 0, and fails if either loses or adds an edge or passes a partial pulse, so the first pulse of a DQS burst after a static strobe is checked at the longest delay at every corner the bench runs.

@@ -7,3 +7,5 @@ Two causes were found. Loads grouped on a few neighbouring nodes slow one anothe
 Every segment is now spread evenly over all fourteen line nodes, and each switch has eight fins, which brings its RC to about 1 ps. In the same prototype runs the steps from code 0 to 2 and from 14 to 17 then lay between 1.8 ps and 2.1 ps at tt.
 
 The finished line, with a unit of 1.32 fF, gave steps from 1.45 ps to 2.15 ps over all 128 codes at tt in `benches/blocks/deskew_bench.py`, and the largest steps sit at the segment boundaries, about 9 % above the mean.
+
+The 256-code line has no segments. Its bits are binary, and the same two lessons set its layout: a carry must replace its loads by loads with the same neighbours (`deskew-low-bit-context.md`), and every switch keeps an RC of about 1.8 ps at ss_cold with its plate.
