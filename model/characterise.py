@@ -656,7 +656,7 @@ def strobe_deck(header, cells, code_bits, sources, vref_level, stop_ps, source_o
         f"{release + 20e-12:.4e} 0)",
         "Xbrs rs_src reset vdd 0 model_buffer",
         f".ic v(vref)={vref_level:.6f}",
-        f".tran 1p {stop_ps * 1e-12:.5e} 0 2p uic",
+        f".tran 1p {stop_ps * 1e-12:.5e} 0 2p uic", f".save {probes}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata {data_path} {probes}",
         f"echo {ngspice.DONE_MARK}", ".endc", ".end"]) + "\n"
@@ -836,7 +836,7 @@ def ctle_deck(header, cells, source, vref_level, stop_ps, source_ohm, data_path)
         "Xse outp outn ck_even q_even qb_even vdd 0 slicer",
         "Xso outp outn ck_odd q_odd qb_odd vdd 0 slicer",
         f".ic v(vref)={vref_level:.6f}",
-        f".tran 1p {stop_ps * 1e-12:.5e} 0 2p uic",
+        f".tran 1p {stop_ps * 1e-12:.5e} 0 2p uic", f".save {probes}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata {data_path} {probes}",
         f"echo {ngspice.DONE_MARK}", ".endc", ".end"]) + "\n"
@@ -1151,8 +1151,8 @@ def zq_threshold_deck(header, cells, pu_code, steps_v, stop_ps):
                   f".ic v(xzq{swap}.sense)={{vdd/2}} v(xzq{swap}.ref_s)={{vdd/2}} "
                   f"v(xzq{swap}.ref)={{vdd/2}}"]
     probes = " ".join(f"v(xzq{s}.sense) v(xzq{s}.ref_s) v(out{s})" for s in (0, 1))
-    lines += [f".tran 1p {stop_ps * 1e-12:.5e} 0 3p uic", ".control",
-              "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran 1p {stop_ps * 1e-12:.5e} 0 3p uic", f".save {probes} v(sup)",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata zq_threshold.txt {probes} v(sup)",
               f"echo {ngspice.DONE_MARK}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -1225,14 +1225,20 @@ def zq_staircase(header, cells, pu_code, sense_at_code, workdir, widen):
 # ----------------------------------------------------------------------------
 # The line is driven as the strobe tree drives it, through 200 ohm into the
 # tree's wire and the other lines' inputs, and loaded by the slicers' clock
-# pins and the demux clock input. Codes step under a running 4 GHz clock,
-# 220 ps before a rising input edge, and the delay of a code is read from
-# the last rise and fall that left at least that long after the step and
-# arrived before the next one. Edges that left 120 ps after a step ran up
-# to 5 ps off in a trial sweep at tt, and those after 200 ps within 0.1 ps.
+# pins and the demux clock input. A short probe runs code 0 from rest and
+# then the last code, and the sweep steps through the other codes in rising
+# order under a running 4 GHz clock. A code is set once the last measured
+# edge of the code before has arrived, and its delay is read from the first
+# input edge, rising or falling, that leaves at least 220 ps after the step,
+# and from the edge after it. Edges that left 120 ps after a step ran up to
+# 5 ps off in a trial sweep at tt, and those after 200 ps within 0.1 ps.
+# Each window closes 5 % and 25 ps after the arrival expected from a straight
+# line between the probe's two codes, a line that every simulated code has
+# stayed under at the five corners.
 
-DESKEW_RUN = {"first_rise_ps": 250.0, "settle_ps": 220.0, "guard_ps": 30.0,
-              "margin": 1.15, "probe_ps": 1300.0, "code_edge_ps": 20.0}
+DESKEW_RUN = {"first_rise_ps": 250.0, "settle_ps": 220.0, "guard_ps": 25.0,
+              "margin": 1.05, "probe_ps": 1300.0, "code_edge_ps": 20.0}
+DESKEW_CHECK_PS = 5.0           # table against its check code, far below a period
 
 
 def deskew_codes(bits):
@@ -1283,6 +1289,7 @@ def deskew_deck(header, cells, bits, schedule, stop_ps, data_path):
               "Cw_even ck_even 0 {wire*0.5f}", "Cw_odd ck_odd 0 {wire*0.5f}",
               "Xdm ck_even dm vdd 0 model_gate",
               f".tran 1p {stop_ps * 1e-12:.5e} 0 1.5p uic",
+              ".save v(in) v(ck_even) v(ck_odd)",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data_path} v(in) v(ck_even) v(ck_odd)",
               f"echo {ngspice.DONE_MARK}", ".endc", ".end"]
@@ -1320,7 +1327,8 @@ def window_delays(schedule, launch, delays):
 
 
 def deskew_probe(header, cells, bits, vdd, workdir):
-    """Flights of code 0 and of the last code, both edges.
+    """Delays of code 0 and of the last code for the rising and the falling
+    input edge, and the run's length.
 
     The line starts at code 0, because at ss_cold its output toggles once
     about 300 ps into the supply ramp at the last code, after the first
@@ -1341,30 +1349,36 @@ def deskew_probe(header, cells, bits, vdd, workdir):
                                                    run["first_rise_ps"] - 30)
     even_delay = paired_from_rest(rises, even, rises[0] + 1.0)
     odd_delay = paired_from_rest(falls, odd, falls[0] + 1.0)
-    low = max(window_delays(schedule[:1], rises, even_delay)[0],
-              window_delays(schedule[:1], falls, odd_delay)[0])
-    high = max(window_delays(schedule[1:], rises, even_delay)[top],
-               window_delays(schedule[1:], falls, odd_delay)[top])
-    return low, high
+    return (window_delays(schedule, rises, even_delay),
+            window_delays(schedule, falls, odd_delay), stop)
+
+
+def deskew_schedule(codes, flight_low, flight_high, top):
+    """Windows (code, opens, closes) of a sweep that holds codes[0] from
+    rest. Each window closes once the edge after its first clean edge is
+    due to arrive, with the flight taken on a line through the two probed
+    codes, and the next code is set there."""
+    run = DESKEW_RUN
+    first = run["first_rise_ps"]
+    opens = first - run["settle_ps"]
+    schedule = []
+    for code in codes:
+        flight = flight_low + (flight_high - flight_low) * code / top
+        edges = max(0, math.ceil((opens + run["settle_ps"] - first) / UI_PS - 1e-9))
+        closes = first + UI_PS * (edges + 1) + run["margin"] * flight + run["guard_ps"]
+        schedule.append((code, opens, closes))
+        opens = closes
+    return schedule
 
 
 def deskew_sweep(header, cells, bits, vdd, flight_low, flight_high, workdir):
-    """Delays of the simulated codes for both edges, paired from rest."""
+    """Delays of the simulated codes between the probed ones, both edges,
+    paired from rest."""
     grid, singles, scaled, checks = deskew_codes(bits)
-    order = [0] + singles + grid[1:] + scaled + checks
     top = (1 << bits) - 1
+    order = sorted(set(grid + singles + scaled + checks) - {0, top})
     run = DESKEW_RUN
-    # each window opens settle_ps before an input rise and closes once the
-    # fall after it has arrived; the first code holds from rest
-    schedule = []
-    rise = run["first_rise_ps"]
-    for code in order:
-        flight = flight_low + (flight_high - flight_low) * code / top
-        end = rise + UI_PS + run["margin"] * flight + run["guard_ps"]
-        following = rise + PERIOD_PS * math.ceil((end + run["settle_ps"] - rise)
-                                                 / PERIOD_PS)
-        schedule.append((code, rise - run["settle_ps"], following - run["settle_ps"]))
-        rise = following
+    schedule = deskew_schedule(order, flight_low, flight_high, top)
     t = schedule[-1][2]
     path = Path(workdir) / "deskew_sweep.txt"
     run_transient(deskew_deck(header, cells, bits, schedule, t, path.name), workdir,
@@ -1376,7 +1390,7 @@ def deskew_sweep(header, cells, bits, vdd, flight_low, flight_high, workdir):
     even_delay = paired_from_rest(rises, even, due)
     odd_delay = paired_from_rest(falls, odd, due)
     return (window_delays(schedule, rises, even_delay),
-            window_delays(schedule, falls, odd_delay), order, t)
+            window_delays(schedule, falls, odd_delay), t)
 
 
 def deskew_table(measured, bits):
@@ -1416,6 +1430,20 @@ def deskew_table(measured, bits):
             top = measured[low + stride] - jump(low + stride)
         table[code] = measured[low] + (top - measured[low]) * part / full
     return table
+
+
+def deskew_check_error(even, odd, even_table, odd_table, checks):
+    """Largest miss of the tables at the check codes, either edge.
+
+    A pulse lost or added at a code step shifts every later pairing by a
+    strobe period, which shows here as a miss of a period or more.
+    """
+    error = np.max([[abs(even_table[c] - even[c]), abs(odd_table[c] - odd[c])]
+                    for c in checks])
+    if not error <= DESKEW_CHECK_PS:
+        raise CharacterisationError(f"the deskew table misses its check code by "
+                                    f"{error:.1f} ps")
+    return float(error)
 
 
 # ----------------------------------------------------------------------------
@@ -1503,15 +1531,20 @@ def characterise(corner, workdir, log=print):
         raise CharacterisationError("the slicer samples after the kickback "
                                     "tables' decision switch")
     step("ctle")
-    low, top = deskew_probe(header, cells, bits, vdd, workdir)
-    even, odd, order, sweep_ps = deskew_sweep(header, cells, bits, vdd, low, top,
-                                              workdir)
+    even, odd, probe_ps = deskew_probe(header, cells, bits, vdd, workdir)
+    last_code = (1 << bits) - 1
+    low = max(even[0], odd[0])
+    high = max(even[last_code], odd[last_code])
+    even_sweep, odd_sweep, sweep_ps = deskew_sweep(header, cells, bits, vdd, low, high,
+                                                   workdir)
+    even.update(even_sweep)
+    odd.update(odd_sweep)
+    order = sorted(even)
     step("deskew")
     even_table = deskew_table(even, bits)
     odd_table = deskew_table(odd, bits)
     _, _, _, checks = deskew_codes(bits)
-    check_error = max(max(abs(even_table[c] - even[c]), abs(odd_table[c] - odd[c]))
-                      for c in checks)
+    check_error = deskew_check_error(even, odd, even_table, odd_table, checks)
 
     start, through, neighbour = slicer_responses(steps, fit["response"],
                                                  CTLE_RUN["grid_ps"])
@@ -1579,6 +1612,7 @@ def characterise(corner, workdir, log=print):
                    "simulated_even_ps": rounded([even[c] for c in order], 3),
                    "simulated_odd_ps": rounded([odd[c] for c in order], 3),
                    "check_error_ps": round(float(check_error), 3),
+                   "probe_ps": round(float(probe_ps), 1),
                    "sweep_ps": round(float(sweep_ps), 1)},
         "demux": {"clk2_delay_ps": round(timing["clk2_delay_ps"], 3),
                   "q_delay_ps": round(timing["q_delay_ps"], 3)},

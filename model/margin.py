@@ -65,7 +65,7 @@ def pin_waveform(params, pu, pd, vref, deskew, periods=2, skew_ps=0.0,
     signal = np.einsum("ij,ij->i", np.where(valid, swing[np.clip(slots, 0, count - 1)],
                                             0.0), cursors)
     signal += responses.rest - vref_level
-    level = np.polynomial.polynomial.polyval(signal, responses.curve) + offset
+    level = responses.static(signal) + offset
 
     # slicer clocks: the strobe leaves with the data, rising on even slots;
     # a static skew moves them against the data
@@ -103,11 +103,13 @@ def pin_waveform(params, pu, pd, vref, deskew, periods=2, skew_ps=0.0,
 def truth_bits(time, level, clocks, decided):
     """True bits of the sampling instants, as the lane bench finds them:
     the PRBS lock of the decisions, with the neighbouring lags tried and
-    the one with the widest opening near the instant kept."""
+    the one with the widest opening near the instant kept. The lock wins a
+    tie, which a flat-topped eye gives when the next eye's top reaches the
+    end of the window."""
     period = prbs.prbs7(prbs.PERIOD)
     _, _, lag = prbs.compare(decided, period, min_bits=min(64, decided.size))
     best = None
-    for trial in (lag - 1, lag, lag + 1):
+    for trial in (lag, lag - 1, lag + 1):
         truth = period[(np.arange(decided.size) + trial) % prbs.PERIOD]
         phases, lowest_one, highest_zero = eye.opening(time, level, clocks, truth, UI)
         near = np.abs(phases) <= UI / 2

@@ -16,6 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.characterise import CURVE_MV
+
 LANE_BIT = 3
 PINS = 8
 UI = 125.0
@@ -25,6 +27,7 @@ SLOTS = 4                       # bits a pin at each clk2 edge
 SKEW_LIMIT = 20.0               # ps, uniform spread of the static skews
 NEIGHBOUR_FLOOR = 1e-3          # of the through peak, where crosstalk ends
 BURST_GAP = 8                   # UI of static strobe that start a new burst
+CURVE_SPAN = 1e-3 * max(abs(mv) for mv in CURVE_MV)     # V, fitted static curve
 RZQ_STATES = ("attached", "open", "short")
 CONTROL_KEYS = ("pu", "pd", "drv_en", "term_en", "rx_en", "vref", "deskew",
                 "demux_reset")
@@ -125,6 +128,13 @@ def check_params(params, where="parameters"):
         if values.shape != (size,) or not np.all(np.isfinite(values)):
             raise ParameterError(f"{where}: {group}.{key} must hold {size} "
                                  "finite numbers")
+    try:
+        curve = np.asarray(params["ctle"]["curve"], dtype=float)
+    except (TypeError, ValueError):
+        curve = np.array([np.nan])
+    if curve.ndim != 1 or curve.size < 2 or not np.all(np.isfinite(curve)):
+        raise ParameterError(f"{where}: ctle.curve must hold at least two finite "
+                             "coefficients")
     even = np.asarray(params["deskew"]["even_ps"], dtype=float)
     odd = np.asarray(params["deskew"]["odd_ps"], dtype=float)
     if even.ndim != 1 or even.shape != odd.shape or even.size < 2 \
@@ -152,6 +162,12 @@ class Responses:
     V) to one UI of unit pad swing on the pin itself and on one neighbour,
     sampled on a 1 ps grid from start_ps after the bit's launch. The
     CTLE's static curve then maps the sum to the slicer input.
+
+    The curve is a cubic fitted to operating points within CURVE_SPAN of
+    Vref, and the peaking carries the linear sum past that span. Beyond it
+    the curve goes on along its tangent at the end of the span, never
+    falling, because the cubic itself turns back there at the slow corners
+    and would read a strong zero as a weak one.
     """
 
     def __init__(self, params):
@@ -162,6 +178,10 @@ class Responses:
         if self.through.shape != self.neighbour.shape or self.through.size < 2:
             raise ParameterError("through and neighbour responses differ in length")
         self.curve = np.asarray(params["ctle"]["curve"], dtype=float)
+        slope = np.polynomial.polynomial.polyder(self.curve)
+        self.curve_ends = [(edge, float(np.polynomial.polynomial.polyval(edge, self.curve)),
+                            max(0.0, float(np.polynomial.polynomial.polyval(edge, slope))))
+                           for edge in (-CURVE_SPAN, CURVE_SPAN)]
         self.pad_crossing = float(response["pad_crossing_ps"])
         self.span = self.through.size - 1
         self.cursors = int(np.ceil(self.span / UI)) + 1
@@ -183,6 +203,14 @@ class Responses:
         self.stub = float(levels["stub_ohm"])
         self.pullup = np.asarray(params["driver"]["pullup_ohm"], dtype=float)
         self.pulldown = np.asarray(params["driver"]["pulldown_ohm"], dtype=float)
+
+    def static(self, signal):
+        """The CTLE's static curve at the linear sum (V)."""
+        signal = np.asarray(signal, dtype=float)
+        out = np.polynomial.polynomial.polyval(signal, self.curve)
+        (low, low_value, low_slope), (high, high_value, high_slope) = self.curve_ends
+        out = np.where(signal < low, low_value + low_slope * (signal - low), out)
+        return np.where(signal > high, high_value + high_slope * (signal - high), out)
 
     def swing(self, pu, pd):
         """Pad level above rest for a one and for a zero at these codes."""
@@ -525,7 +553,7 @@ class SliceModel:
             raise ValueError("receive needs bits that have not been transmitted")
         self.update_amplitudes(newest)
         signal = self.slicer_input(pins, instant)
-        level = np.polynomial.polynomial.polyval(signal, self.responses.curve)
+        level = self.responses.static(signal)
         level += self.noise * self.rng_sample.standard_normal(times.size)
 
         # The kickback follows the slicers' previous decisions, so the

@@ -160,10 +160,9 @@ module deskew_search #(
                 // before it; with PRBS it is a word without checker errors.
                 // An eye counts only if a bad code came before it, so a
                 // window that already holds code 0 is passed over for the
-                // next one. The PRBS sweep decides the eye, because
-                // crosstalk from neighbours with other data can move the
-                // eye from where the 1100 pattern, the same on every pin,
-                // shows it.
+                // next one. The PRBS sweep, run with the neighbours quiet,
+                // decides the eye, because the 1100 pattern is the same on
+                // every pin and its crosstalk moves the eye.
                 SWEEP: begin
                     pace <= ~pace;
                     if (step_now && code != 8'd255) code <= code + 8'd1;

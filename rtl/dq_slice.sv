@@ -78,6 +78,7 @@ module dq_slice (
 
     logic [7:0]  fixed_word;
     logic        send_prbs, send_mission, dqs_enable;
+    logic [7:0]  quiet_pins;
     logic        busy, done, failed, timed_out, margin_low;
     logic [3:0]  step;
     logic [7:0]  error_code, error_pins, first_eye_skipped;
@@ -171,6 +172,7 @@ module dq_slice (
         .slip               (slip),
         .fixed_word         (fixed_word),
         .send_prbs          (send_prbs),
+        .quiet_pins         (quiet_pins),
         .send_mission       (send_mission),
         .dqs_enable         (dqs_enable),
         .drv_pu             (drv_pu),
@@ -198,7 +200,14 @@ module dq_slice (
 
     logic [63:0] tx_word;
 
-    assign tx_word = send_mission ? tx_data : send_prbs ? prbs_word : {8{fixed_word}};
+    // a quiet pin holds its output low, so that its neighbours' eye edges
+    // are found without crosstalk
+    for (genvar pin = 0; pin < 8; pin++) begin : transmit_word
+        assign tx_word[8*pin +: 8] = send_mission     ? tx_data[8*pin +: 8]
+                                   : quiet_pins[pin] ? 8'h00
+                                   : send_prbs       ? prbs_word[8*pin +: 8]
+                                   : fixed_word;
+    end
 
     tx_gearbox transmit (
         .clk        (clk),

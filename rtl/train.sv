@@ -35,6 +35,7 @@ module train #(
 
     output logic [7:0]  fixed_word,
     output logic        send_prbs,
+    output logic [7:0]  quiet_pins,
     output logic        send_mission,
     output logic        dqs_enable,
 
@@ -148,8 +149,9 @@ module train #(
     logic [7:0]  search_seek;
     logic [63:0] seek_target;
     logic        search_coarse;
-    logic        search_fine;
+    logic [7:0]  search_fine;
     logic        search_limited;
+    logic        odd_pins;
     logic [7:0]  search_busy;
     logic [7:0]  search_fail;
     logic [7:0]  search_moved;
@@ -173,6 +175,8 @@ module train #(
     logic        idle_state;
     logic        timed_step;
     logic [13:0] step_limit;
+    logic        edge_step;
+    logic [7:0]  search_pins;
 
     assign step         = state;
     assign marker_phase = tx_count - 4'd2 - 4'(LATENCY);
@@ -181,6 +185,8 @@ module train #(
     assign idle_state   = state == IDLE || state == DONE || state == FAIL;
     assign timed_step   = !idle_state && state != INIT;
     assign vref_centre  = 6'(({1'b0, vref_low} + {1'b0, vref_code}) >> 1);
+    assign edge_step    = state == FINE || state == FINE_AGAIN || state == TRACK;
+    assign search_pins  = odd_pins ? 8'hAA : 8'h55;
 
     always_comb begin
         case (send_fixed)
@@ -244,7 +250,7 @@ module train #(
             .seek              (search_seek[pin]),
             .target            (seek_target[8*pin +: 8]),
             .coarse            (search_coarse),
-            .fine              (search_fine),
+            .fine              (search_fine[pin]),
             .limited           (search_limited),
             .word              (received[8*pin +: 8]),
             .word_error        (word_error[pin]),
@@ -274,8 +280,10 @@ module train #(
             search_seek        <= 8'd0;
             seek_target        <= 64'd0;
             search_coarse      <= 1'b0;
-            search_fine        <= 1'b0;
+            search_fine        <= 8'd0;
             search_limited     <= 1'b0;
+            odd_pins           <= 1'b0;
+            quiet_pins         <= 8'd0;
             vref_start_code    <= VREF_START;
             vref_low           <= 6'd0;
             vref_phase         <= VREF_DOWN;
@@ -309,9 +317,10 @@ module train #(
             fifo_adjust   <= 8'd0;
             search_seek   <= 8'd0;
             search_coarse <= 1'b0;
-            search_fine   <= 1'b0;
+            search_fine   <= 8'd0;
             tx_count      <= tx_count + 4'd1;
             received      <= rx_word;
+            quiet_pins    <= edge_step ? ~search_pins : 8'd0;
             timer         <= timer + 10'd1;
             if (step_timer != 14'h3FFF) step_timer <= step_timer + 14'd1;
 
@@ -379,6 +388,7 @@ module train #(
                         vref_code      <= VREF_START;
                         slip           <= 24'd0;
                         aligned_before <= 1'b0;
+                        odd_pins       <= 1'b0;
                         search_seek    <= 8'hFF;
                         seek_target    <= 64'd0;
                         zq_start       <= 1'b1;
@@ -496,25 +506,36 @@ module train #(
                     // --------------------------------------------------------
                     // PRBS deskew, Vref, deskew within a quarter UI
                     // --------------------------------------------------------
+                    // Even pins are searched first, then odd pins, each
+                    // group with its neighbours quiet. The timer stops once
+                    // the searches have started, because a long pass can
+                    // outlast the 10-bit timer, whose wrap would start them
+                    // again.
                     FINE, FINE_AGAIN, TRACK: begin
                         if (timer == SETTLED) begin
-                            search_fine    <= 1'b1;
+                            search_fine    <= search_pins;
                             search_limited <= state != FINE;
                         end
+                        if (timer == SETTLED + 10'd2) timer <= timer;
                         if (timer >= SETTLED + 10'd2 && search_busy == 8'd0) begin
-                            if (search_fail != 8'd0) begin
+                            if ((search_fail & search_pins) != 8'd0) begin
                                 state      <= FAIL;
                                 busy       <= 1'b0;
                                 failed     <= 1'b1;
-                                error_code <= {state, search_moved != 8'd0 ? CAUSE_MOVED
-                                                                           : CAUSE_EDGE_RANGE};
-                                error_pins <= search_fail;
+                                error_code <= {state, (search_moved & search_pins) != 8'd0
+                                                      ? CAUSE_MOVED : CAUSE_EDGE_RANGE};
+                                error_pins <= search_fail & search_pins;
+                            end else if (!odd_pins) begin
+                                odd_pins <= 1'b1;
+                                timer    <= 10'd0;
                             end else if (state == FINE) begin
+                                odd_pins    <= 1'b0;
                                 fifo_centre <= 8'hFF;
                                 timer       <= 10'd0;
                                 step_timer  <= 14'd0;
                                 state       <= RECENTRE;
                             end else if (state == FINE_AGAIN) begin
+                                odd_pins    <= 1'b0;
                                 send_prbs   <= 1'b0;
                                 send_fixed  <= SEND_MARKER;
                                 fifo_centre <= 8'hFF;
@@ -522,9 +543,10 @@ module train #(
                                 step_timer  <= 14'd0;
                                 state       <= FIFO;
                             end else begin
-                                busy  <= 1'b0;
-                                done  <= 1'b1;
-                                state <= DONE;
+                                odd_pins <= 1'b0;
+                                busy     <= 1'b0;
+                                done     <= 1'b1;
+                                state    <= DONE;
                             end
                         end
                     end

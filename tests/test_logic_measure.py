@@ -1,15 +1,17 @@
 # ----------------------------------------------------------------------------
-# test_logic_measure.py    latency, FIFO margin, deskew steps, unknown outputs
+# test_logic_measure.py    latency, FIFO margin, deskew steps, eye centres
 # ----------------------------------------------------------------------------
 
 import random
 
+import numpy as np
 import pytest
 
 from benches.logic.measure import (MeasureError, best_lag, count_unknown,
-                                   deskew_step_violations, fifo_margins,
-                                   pad_latencies, word_bits, word_clock_latency,
-                                   worst_cases)
+                                   deskew_step_violations, eye_centres,
+                                   fifo_margins, pad_latencies, word_bits,
+                                   word_clock_latency, worst_cases)
+from tests.test_model_slice import synthetic_params
 
 WORDS = 96
 
@@ -238,3 +240,30 @@ def test_unknown_without_samples_fails():
 def test_unknown_garbled_value_fails():
     with pytest.raises(MeasureError):
         count_unknown(["0121"])
+
+
+# ----------------------------------------------------------------------------
+# Model eye centres
+# ----------------------------------------------------------------------------
+
+def test_eye_centres_follow_code_and_skew_with_their_signs():
+    # a bit of 125 ps with 20 ps edges, centred 10 ps after its launch on
+    # the square bit; one code is 1 ps, and a later clock sees the eye earlier
+    through = np.convolve(np.ones(125), np.ones(20) / 20)
+    codes = [0, 0, 30, 0, 0, 0, 0, 0]
+    skews = [10.0, 0.0, 0.0, 0.0, 0.0, 0.0, -10.0, 0.0]
+    centres = eye_centres(synthetic_params(through), 32, 32, 32, codes, skews)
+    base = centres[3]
+    assert base == pytest.approx(9.5, abs=1.0)
+    offsets = [c - base for c in centres]
+    assert offsets == pytest.approx([-10.0, 0.0, -30.0, 0.0, 0.0, 0.0, 10.0, 0.0], abs=1.0)
+
+
+def test_eye_centres_need_eight_pins():
+    with pytest.raises(MeasureError, match="eight codes"):
+        eye_centres(synthetic_params(), 32, 32, 32, [0] * 7, [0.0] * 8)
+
+
+def test_eye_centres_reject_a_skew_on_the_lane_bit():
+    with pytest.raises(MeasureError, match="pin 3"):
+        eye_centres(synthetic_params(), 32, 32, 32, [0] * 8, [0.0, 0.0, 0.0, 4.0] + [0.0] * 4)

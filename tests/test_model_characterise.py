@@ -291,6 +291,61 @@ def test_window_delays_take_the_last_clean_edge():
         ch.window_delays(schedule, launch[:4], delays[:4])
 
 
+def test_deskew_schedule_sets_each_code_once_the_last_one_has_arrived():
+    run = ch.DESKEW_RUN
+    first, settle = run["first_rise_ps"], run["settle_ps"]
+    schedule = ch.deskew_schedule([1, 128, 200], 100.0, 355.0, 255)
+    assert [code for code, _, _ in schedule] == [1, 128, 200]
+    assert schedule[0][1] == first - settle
+    for (_, _, closes), (_, opens, _) in zip(schedule, schedule[1:]):
+        assert opens == closes
+    for code, opens, closes in schedule:
+        flight = 100.0 + code
+        launch = first + ch.UI_PS * np.ceil((opens + settle - first) / ch.UI_PS)
+        # the first clean edge, rising or falling, and the edge after it
+        assert opens + settle <= launch < opens + settle + ch.UI_PS
+        assert closes == pytest.approx(launch + ch.UI_PS + run["margin"] * flight
+                                       + run["guard_ps"])
+    # a slower line gets longer windows, the first one held from rest alike
+    slower = ch.deskew_schedule([1, 128, 200], 100.0, 600.0, 255)
+    assert slower[0][1] == schedule[0][1]
+    assert slower[-1][2] > schedule[-1][2] + 200.0
+
+
+def test_deskew_schedule_windows_hold_a_clean_pair_of_edges():
+    schedule = ch.deskew_schedule([3, 40, 90], 150.0, 590.0, 255)
+    rises = ch.DESKEW_RUN["first_rise_ps"] + ch.PERIOD_PS * np.arange(60)
+    falls = rises + ch.UI_PS
+    flight = {code: 150.0 + 440.0 * code / 255 for code, _, _ in schedule}
+
+    def delays(launch):
+        code = [c for c, opens, _ in schedule if opens <= launch] or [3]
+        return flight[code[-1]]
+
+    rise_delay = np.array([delays(t) for t in rises])
+    fall_delay = np.array([delays(t) for t in falls]) + 0.5
+    assert ch.window_delays(schedule, rises, rise_delay) == pytest.approx(flight)
+    assert ch.window_delays(schedule, falls, fall_delay) == pytest.approx(
+        {c: f + 0.5 for c, f in flight.items()})
+
+
+def test_deskew_check_error_takes_the_worse_edge_and_fails_on_a_period():
+    measured = {143: 380.0}
+    table_a = np.zeros(256)
+    table_b = np.zeros(256)
+    table_a[143], table_b[143] = 380.4, 379.1
+    assert ch.deskew_check_error(measured, measured, table_a, table_b, [143]) \
+        == pytest.approx(0.9)
+    assert ch.deskew_check_error(measured, measured, table_b, table_a, [143]) \
+        == pytest.approx(0.9)
+    table_b[143] = 380.0 + ch.PERIOD_PS
+    with pytest.raises(CharacterisationError, match="misses its check code"):
+        ch.deskew_check_error(measured, measured, table_a, table_b, [143])
+    table_b[143] = np.nan
+    with pytest.raises(CharacterisationError, match="misses its check code"):
+        ch.deskew_check_error(measured, measured, table_a, table_b, [143])
+
+
 def test_aperture_of_a_known_sampler():
     # the decisions follow the ramps 6 ps after each clock, with 2 mV offset
     time = np.arange(0.0, 5000.0, 0.5)

@@ -112,3 +112,16 @@ def test_jitter_moves_a_vertical_wall_by_its_tail():
 def test_lane_eye_rejects_a_skew_on_the_lane_bit():
     with pytest.raises(margin.MarginError, match="no static skew"):
         margin.lane_eye(synthetic_params(), 32, 32, 32, 0, skew_ps=5.0)
+
+
+@pytest.mark.parametrize("skew", [-10.0, 10.0])
+def test_flat_topped_eye_keeps_its_own_lock_under_a_skew(skew):
+    # with an early clock the next eye's flat top reaches the end of the
+    # window and opens as wide as the bit's own eye
+    through = np.convolve(np.ones(int(UI)), np.ones(20) / 20)
+    plain = margin.lane_eye(synthetic_params(through), 32, 32, 32, 0, jitter_ps=0.0)
+    skewed = margin.lane_eye(synthetic_params(through), 32, 32, 32, 0, pin=6,
+                             skew_ps=skew, jitter_ps=0.0)
+    assert skewed["bit_errors_noise_free"] == 0
+    assert skewed["eye_centre_from_sampling_ps"] - plain["eye_centre_from_sampling_ps"] \
+        == pytest.approx(-skew, abs=1.0)

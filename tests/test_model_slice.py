@@ -7,8 +7,8 @@ import copy
 import numpy as np
 import pytest
 
-from model.slice import (LANE_BIT, PINS, UI, ParameterError, SliceModel,
-                         check_params, draw_skews)
+from model.slice import (CURVE_SPAN, LANE_BIT, PINS, UI, ParameterError,
+                         Responses, SliceModel, check_params, draw_skews)
 
 START = 900.0                   # response start after the launch, ps
 MID = 62.5                      # clocks fall mid-UI at deskew code 0
@@ -267,3 +267,44 @@ def test_missing_or_garbled_parameters_fail():
     broken["kick"]["common"] = [0.0] * 100
     with pytest.raises(ParameterError, match="kick.common"):
         SliceModel(broken)
+
+
+# ----------------------------------------------------------------------------
+# CTLE static curve
+# ----------------------------------------------------------------------------
+
+def test_static_curve_is_the_cubic_within_its_span():
+    params = synthetic_params()
+    params["ctle"]["curve"] = [0.0, 1.0, 0.0, -10.0]
+    responses = Responses(params)
+    x = np.array([-CURVE_SPAN, -0.05, 0.0, 0.1, CURVE_SPAN])
+    assert responses.static(x) == pytest.approx(x - 10.0 * x ** 3)
+
+
+def test_static_curve_goes_on_along_its_tangent():
+    # the cubic turns back at 0.183 V; at -0.25 V it would read -0.094 V
+    params = synthetic_params()
+    params["ctle"]["curve"] = [0.0, 1.0, 0.0, -10.0]
+    responses = Responses(params)
+    value = -CURVE_SPAN + 10.0 * CURVE_SPAN ** 3
+    slope = 1.0 - 30.0 * CURVE_SPAN ** 2
+    below, above = responses.static(np.array([-0.25, 0.25]))
+    assert below == pytest.approx(value + slope * (CURVE_SPAN - 0.25))
+    assert above == pytest.approx(-below)
+
+
+def test_static_curve_never_falls_beyond_its_span():
+    params = synthetic_params()
+    params["ctle"]["curve"] = [0.0, 1.0, 0.0, -20.0]
+    responses = Responses(params)
+    end = CURVE_SPAN - 20.0 * CURVE_SPAN ** 3
+    assert responses.static(np.array([0.3, 1.0])) == pytest.approx([end, end])
+    assert responses.static(np.array([-0.3])) == pytest.approx([-end])
+
+
+@pytest.mark.parametrize("curve", [[1.0], "cubic", [0.0, 1.0, None]])
+def test_garbled_curve_fails(curve):
+    params = synthetic_params()
+    params["ctle"]["curve"] = curve
+    with pytest.raises(ParameterError, match="ctle.curve"):
+        check_params(params)

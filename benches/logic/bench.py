@@ -20,12 +20,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches.logic import simulate  # noqa: E402
+from benches.logic import measure, simulate  # noqa: E402
 from benches.logic.harness import error_code  # noqa: E402
+from model.slice import LANE_BIT, draw_skews, load_params  # noqa: E402
 
 # Cases that fail for a reason recorded here stay in, are printed, and are
 # not counted in failures.
-KNOWN_MISSES = {}
+KNOWN_MISSES = {
+    "train_ss_cold": "at ss_cold the model's worst-case crosstalk from both neighbours "
+                     "at the trained instants, 102 to 108 mV, exceeds the bit's own "
+                     "half-eye of 72 mV, so with every pin running some neighbour "
+                     "patterns flip bits (doc/notes/logic-ss-cold-crosstalk.md)",
+}
 
 MIN_PRBS_BITS = 8 * 127
 MIN_FIFO_MARGIN_PS = 250
@@ -95,17 +101,17 @@ def training_misses(record):
     if not record["done"] or record["failed"]:
         return [f"training failed with error code 0x{record['error_code']:02x}, "
                 f"pins 0x{record['error_pins']:02x}"]
-    if "measure_error" in record:
-        return [f"measurement: {record['measure_error']}"]
     if record["prbs_errors"] != 0:
         misses.append(f"{record['prbs_errors']} PRBS errors")
     if record["prbs_bits"] < MIN_PRBS_BITS:
         misses.append(f"only {record['prbs_bits']} PRBS bits checked")
+    if record.get("word_mismatches"):
+        misses.append(f"{record['word_mismatches']} words wrong on rx_data")
+    if "measure_error" in record:
+        return misses + [f"measurement: {record['measure_error']}"]
     if record["latency_word_clocks"] != record["latency_stated"]:
         misses.append(f"latency {record['latency_word_clocks']} word clocks, "
                       f"design states {record['latency_stated']}")
-    if record["word_mismatches"] != 0:
-        misses.append(f"{record['word_mismatches']} words wrong on rx_data")
     if record["fifo_margin_ps"] < MIN_FIFO_MARGIN_PS:
         misses.append(f"FIFO margin {record['fifo_margin_ps']} ps")
     return misses
@@ -152,6 +158,32 @@ def judge(name, case, result, reason="simulation gave no result"):
             misses.append("tracking changed the word alignment")
         verdicts.append(("track", misses))
     return verdicts
+
+
+def print_eye_centres(cases, results):
+    """The model's eye centre against the sampling instant of every pin
+    after each single training that ended in done."""
+    for name, case in cases:
+        result = results.get(name)
+        if result is None or case["kind"] != "training" or len(case["trainings"]) != 1:
+            continue
+        spec, record = case["trainings"][0], result["trainings"][0]
+        if not record["done"] or "expect_error" in case:
+            continue
+        skews = spec.get("skews_ps")
+        if skews is None:
+            skews = draw_skews(spec["seed"])
+        try:
+            centres = measure.eye_centres(load_params(spec["params"]), record["drv_pu"],
+                                          record["drv_pd"], record["vref_code"],
+                                          record["deskew_codes"], skews)
+        except measure.MeasureError as error:
+            log(f"{name} eye centres", f"not measured: {error}")
+            continue
+        log(f"{name} eye centres", "ps after the sampling instant, pins 0 to 7: "
+            + ", ".join(f"{c:+.2f}" for c in centres))
+        log(f"{name} lane bit", f"pin {LANE_BIT} eye centre {centres[LANE_BIT]:+.2f} ps "
+            "after the sampling instant (model, quiet neighbours)")
 
 
 def report(verdicts, results):
@@ -232,11 +264,13 @@ def main(argv=None):
     verdicts.append(("deskew_steps", misses))
 
     print_figures(results)
+    print_eye_centres(cases, results)
     failures = report(verdicts, results)
     for name, reason in KNOWN_MISSES.items():
         log("listed miss", f"{name}: {reason}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log("cpu_s", f"{usage.ru_utime + usage.ru_stime:.1f}")
+    cpu = sum(u.ru_utime + u.ru_stime for u in (resource.getrusage(resource.RUSAGE_SELF),
+                                                   resource.getrusage(resource.RUSAGE_CHILDREN)))
+    log("cpu_s", f"{cpu:.1f}")
     log("wall_s", f"{time.time() - start:.1f}")
 
     print(f"failures = {failures}")

@@ -150,7 +150,11 @@ def mission_words(count, seed):
 
 
 async def mission_check(h, latency, seed):
-    """Words from tx_data to rx_data; latency, pad latency and FIFO margin."""
+    """Words from tx_data to rx_data; latency, pad latency and FIFO margin.
+
+    The word count and its mismatches are kept when a later measurement
+    fails, so that wrong data is reported as wrong data.
+    """
     words = mission_words(MISSION_WORDS, seed)
     h.start_recording()
     for word in words:
@@ -162,15 +166,21 @@ async def mission_check(h, latency, seed):
     rec = h.stop_recording()
 
     clocks, wrong, compared = measure.word_clock_latency(dict(rec["sent"]), rec["received"])
+    result = {"latency_word_clocks": clocks, "word_mismatches": wrong,
+              "words_compared": compared}
     pad = []
     margins = []
-    for pin in range(8):
-        times = rec["pad_time"]
-        pad += measure.pad_latencies(rec["sent"], clocks, rec["captures"][pin],
-                                     lambda t, pin=pin: times[(pin, t)], pin)
-        margins += measure.fifo_margins(rec["sent"], clocks, rec["writes"][pin], pin)
-    return {"latency_word_clocks": clocks, "word_mismatches": wrong,
-            "words_compared": compared, **measure.worst_cases(pad, margins)}
+    try:
+        for pin in range(8):
+            times = rec["pad_time"]
+            pad += measure.pad_latencies(rec["sent"], clocks, rec["captures"][pin],
+                                         lambda t, pin=pin: times[(pin, t)], pin)
+            margins += measure.fifo_margins(rec["sent"], clocks, rec["writes"][pin], pin)
+    except measure.MeasureError as error:
+        result["measure_error"] = str(error)
+        return result
+    result.update(measure.worst_cases(pad, margins))
+    return result
 
 
 # ----------------------------------------------------------------------------

@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
-# measure.py    latency, FIFO margin, deskew steps and unknown outputs
+# measure.py    latency, FIFO margin, deskew steps, unknown outputs, eye centres
 # ----------------------------------------------------------------------------
 
 import numpy as np
+
+from model import eye, margin
 
 WORD_PS = 1000
 UI_PS = 125
@@ -221,3 +223,27 @@ def worst_cases(latencies_ps, margins_ps):
             "latency_ns_lowest": min(latencies_ps) / 1000.0,
             "fifo_margin_ps": min(margins_ps),
             "fifo_margin_highest_ps": max(margins_ps)}
+
+
+# ----------------------------------------------------------------------------
+# Model eye centre at the trained codes
+# ----------------------------------------------------------------------------
+
+def eye_centres(params, pu, pd, vref, codes, skews_ps):
+    """The model's eye centre after the sampling instant (ps) of every pin
+    at its trained deskew code and static skew, with quiet neighbours, as
+    the lane bench measures the lane bit's eye."""
+    if len(codes) != 8 or len(skews_ps) != 8:
+        raise MeasureError("eye_centres: eight codes and eight skews are needed")
+    centres = []
+    for pin, (code, skew) in enumerate(zip(codes, skews_ps)):
+        try:
+            figures = margin.lane_eye(params, pu, pd, vref, int(code), pin=pin,
+                                      skew_ps=float(skew))
+        except (margin.MarginError, eye.EyeError) as error:
+            raise MeasureError(f"eye_centres: pin {pin}: {error}") from None
+        centre = figures["eye_centre_from_sampling_ps"]
+        if not np.isfinite(centre):
+            raise MeasureError(f"eye_centres: pin {pin} has no open eye at code {code}")
+        centres.append(float(centre))
+    return centres

@@ -23,6 +23,7 @@ OUTPUT = {"drv_pu": "drv_pu", "drv_pd": "drv_pd", "vref_code": "vref_code",
           "deskew_codes": "deskew_codes", "latency_word_clocks": "latency_word_clocks",
           "latency_ns": "latency_ns", "fifo_margin_ps": "fifo_margin_ps",
           "prbs_errors": "prbs_errors", "prbs_bits": "prbs_bits",
+          "word_mismatches": "word_mismatches",
           "training_word_clocks": "clocks", "training_cpu_s": "cpu_s"}
 
 
@@ -72,6 +73,8 @@ def main(argv=None):
     output = {"params": str(params), "seed": args.seed, "trained": record["done"],
               "error_code": record["error_code"]}
     output.update({key: record[field] for key, field in OUTPUT.items() if field in record})
+    if "measure_error" in record:
+        output["measure_error"] = record["measure_error"]
     Path(args.json).parent.mkdir(parents=True, exist_ok=True)
     with open(args.json, "w") as handle:
         json.dump(output, handle, indent=1)
@@ -79,6 +82,8 @@ def main(argv=None):
     if not record["done"] or missing:
         print(f"train: training did not complete (error code 0x{record['error_code']:02x}, "
               f"missing {', '.join(missing)})", file=sys.stderr)
+        if "measure_error" in record:
+            print(f"train: measurement: {record['measure_error']}", file=sys.stderr)
         return 1
     return 0
 

@@ -22,3 +22,7 @@ sequence, so a slip into the next eye shows as errors, and the word
 alignment is repeated after it because the chosen eye can be one bit away
 from the 1100 eye. All eight retrainings then trained, pins 1 and 3 at
 codes 163 and 163 in the one that had failed.
+
+The edge searches now run with each bit's neighbours quiet, because the
+window found with them running lies later than the bit's own eye
+(`logic-edge-search-crosstalk.md`).

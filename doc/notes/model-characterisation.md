@@ -34,7 +34,7 @@ completeness before a figure is taken from it.
 | CTLE response, offset and kickback | `ctle` with both `slicer`s clocked from bench drivers sized as the deskew output, pad-shaped random data, 7 ns | least-squares response (2 ps grid, 500 ps), kickback tables over one strobe period |
 | Slicer threshold and aperture | the same run | delay after the clock crossing and threshold that explain every decision |
 | Strobe-to-data timing | pad-shaped DQS pair and data through `termination`, `strobe_rx`, the tree load, `deskew` at code 0, both `slicer`s, `ctle` and `demux`, 2.4 ns | launch-to-clock delay of each edge indexed from rest; demux delays; nibble order checked against the slicers |
-| Deskew delay, every code and edge | `deskew` stepped through 17 codes under a 4 GHz clock, one transient, after a short probe of codes 0 and 255 | delays paired by edge index from rest, table from the simulated codes |
+| Deskew delay, every code and edge | `deskew` under a 4 GHz clock, a probe of codes 0 and 255 and a sweep through the 15 other simulated codes in rising order | delays paired by edge index from rest, table from the 17 simulated codes |
 
 Kickback enters the model as four tables over one strobe period: a common
 part, one that follows the signal, and one each for the last decisions of
@@ -49,7 +49,18 @@ Between the simulated deskew codes the low five bits share the rise of
 each eighth of the range in proportion to their weights from the
 single-bit codes, and the step into the next eighth comes from the two
 simulated boundary steps (codes 63 to 64 and 223 to 224). Code 143 is
-simulated as a check and is not used by the table.
+simulated as a check and is not used by the table. A table that misses it
+by more than 5 ps fails the characterisation, because a pulse lost or
+added at a code step shifts every later pairing by a strobe period.
+
+In the deskew sweep a code is set as soon as the second measured edge of
+the code before is due to have arrived, and it is measured on the first input edge
+that leaves 220 ps after the step, whether rising or falling, and on the
+edge after it. Each window closes 5 % and 25 ps after the arrival expected
+from a straight line between the probe's codes 0 and 255. Every simulated
+code lay on or under that line at all five corners in the runs of section
+2, and a code that arrives later fails the run rather than giving a
+delay.
 
 Three quantities are stated rather than simulated: the slicer noise
 (1.0 mV rms), the jitter between strobe and data (1.0 ps rms) and the
@@ -59,28 +70,110 @@ the strobe is sent by the same serialiser fed 1010.
 
 ## 2. CPU time
 
-The CPU time counts the Python process and every ngspice run. It was
-measured on this machine while other jobs shared its eight cores, and the
-same decks took up to half as long again when the load rose.
+The CPU time counts the Python process and every ngspice run, and the
+architecture allows 3 CPU minutes a corner. All runs in this section are
+of schematic transistors with the committed cells of the 256-code deskew
+line, on this machine while other jobs shared its eight cores. The load is
+the one-minute load average during the run. The same decks took up to
+three fifths longer when the load rose, so runs are compared side by side
+where it matters.
 
-| Run of `python3 -m model.characterise --params` | tt | ss_cold | ff_cold |
-|---|---|---|---|
-| The run that wrote `model/params/` (load 6 to 7) | 3.26 min | 3.53 min | 4.81 min |
-| The run before it (load 3 to 6) | 2.13 min | 3.30 min | 5.55 min |
+| Run | Load | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Previous characterisation, profile | 0.6 to 7.4 | 2.02 min | | | 3.38 min | |
+| Previous characterisation, beside the ff_cold run below | 3.6 to 4.4 | | | | 3.37 min | |
+| `--params`, the run that wrote `model/params/` | 3.1 to 5.0 | 2.27 min | | 3.27 min | 2.93 min | |
+| `--corner ss_hot` and `--corner ff_hot` beside it | 3.4 to 5.0 | | 2.27 min | | | 2.96 min |
+| Earlier runs of the same decks | 3.6 to 4.9 | 2.20 min | 1.83 min | 2.36 min | 3.31 min | 2.52 min |
 
-The two runs used the same decks, except that in the first the ff_cold
-strobe and deskew runs went straight to a 1 ps step ceiling, while in the
-second they stopped with "timestep too small" at 2 ps and 1.5 ps and were
-run again at 1 ps. The largest parts are the two deskew runs (53 to
-99 CPU s) and the 128 zq_replica operating points (22 to 106 CPU s,
-slowest at ff_cold). The architecture's limit of 3 CPU minutes a corner is
-met only at tt on the lighter load, and missed at ss_cold by up to a fifth
-and at ff_cold by up to three fifths.
+The limit of 3 CPU minutes was met in the run that wrote the parameter
+files at tt and ff_cold and missed at ss_cold by 16.5 CPU s, and the aim
+of 2.5 minutes was met only at tt. The two ff_cold runs side by side split
+as below, in CPU s.
+
+| Step | Previous | Now |
+|---|---|---|
+| driver, 64 operating points | 11.6 | 9.7 |
+| vref, 64 operating points | 6.6 | 5.7 |
+| zq_levels, 128 operating points | 67.0 | 65.1 |
+| channel | 2.9 | 1.0 |
+| zq_threshold | 9.4 | 8.8 |
+| strobe | 22.2 | 22.9 |
+| ctle | 8.2 | 7.5 |
+| deskew | 74.1 | 54.8 |
+| Total | 202.0 | 175.6 |
+
+### What changed
+
+The deskew probe's codes 0 and 255 now enter the table, so the sweep
+holds the other 15 codes. The sweep runs them in rising order, sets each
+code as soon as the code before has been measured, takes the first clean
+edge of either direction and closes each window 5 % and 25 ps after the
+expected arrival, where it took 15 % and 30 ps and whole strobe periods
+before. The simulated time of the probe and the sweep fell from 17.1 to
+13.9 ns at tt and from 15.8 to 11.9 ns at ff_cold. Every transient now
+saves only the vectors it writes, which changed neither the time points
+nor the CPU time measurably (strobe run at ff_cold, 22.2 and 22.9 CPU s
+side by side).
+
+Against the previous characterisation at tt and ff_cold, no parameter of
+the driver, zq, Vref, CTLE, kickback, slicer, strobe or demux moved, and
+the deskew table moved by at most 0.08 ps at tt and 0.04 ps at ff_cold,
+on either edge and relative to code 0 alike. The check code reads 0.48 ps
+at tt and 0.15 ps at ff_cold.
+
+### Why zq_levels is slow at the cold corners
+
+Each of the 128 zq_replica operating points starts from zero and reaches
+its answer by source stepping. At tt that takes 18 steps and 69 Newton
+iterations. At ff_cold it takes 24 steps and 202 iterations, because every
+step needs about 8 iterations at -40 C, and the step to 11.4 % of the
+supply returns NaN at node `zq` and is taken again in smaller steps. The
+comparator is not the cause. With it removed from a diagnostic deck, codes
+21, 32 and 63 still took 196 and 197 iterations.
+
+### Attempts that failed
+
+The zq rows below are runs of phase 0 at eight codes from 0 to 63 unless
+stated, against source stepping at about 202 iterations an operating point
+at ff_cold and 70 at tt.
+
+| Attempt | Corner | Result |
+|---|---|---|
+| Newton first, then gmin and source stepping, all 64 codes | tt | 49,682 iterations against 4,477, singular matrix warnings |
+| The same with KLU | tt | 54,472 iterations, singular matrix warnings |
+| KLU with source stepping | ff_cold | 106 to 591 iterations, singular matrix warnings |
+| `dc` sweep of a code source in quarter codes, bits interpolated | tt | Newton failed from every previous point, 45,518 iterations for codes 0 to 15, then the sweep stopped |
+| `.nodeset` of all 208 nodes from the solution at code 32, Newton first | ff_cold | 4 iterations at code 32, about 303 at every other code (Newton fails, then source stepping) |
+| `.nodeset` of the 20 comparator and latch nodes only | ff_cold | about 303 iterations at every code |
+| gmin stepping before source stepping | ff_cold | 738 iterations |
+| Fixed source steps, 30, 40, 100 or 150 | ff_cold | about 122, 138, 271 and 392 iterations, while 20 or 60 steps did not finish the 8 codes in 40 s |
+| Fixed source steps, 60, 100 or 150 | tt | about 168, 267 and 375 iterations |
+| `itl2` of 10, 20 or 100 | ff_cold | about 505, 211 and 201 iterations |
+| `gmin` of 1e-10 or 1e-9, `reltol` of 3e-3 or 1e-2, `vntol` of 1e-5 | ff_cold | 188 to 318 iterations |
+| `rshunt` of 1e8 or 1e7 | ff_cold | about 212 and 448 iterations, levels moved by 13 and 133 uV |
+| Node damping | ff_cold | 302 iterations |
+| Clock high, so that the latch is driven | ff_cold | 73 iterations and the same levels within 0.001 uV, but all 64 codes did not finish in 11 CPU min, because the comparator evaluates near balance |
+| One transient through the 64 codes in Gray order, 1 ns a code | tt | 3,704 iterations against 4,477, levels up to 35 uV off at code 48 |
+| The same | ff_cold | stopped with "timestep too small" at `zq` at the fourth code step, and both corners stopped at the first step with the code sources behind 1 kohm |
+| KLU for the deskew probe | tt | same 1,650 time points and delays, 10.2 against 8.5 CPU s |
+| Deskew probe at a 2 ps ceiling | tt | ran (1,265 time points against 1,650), code 0 read 1.3 ps slower |
+| Deskew probe at a 1.5 ps ceiling | ff_cold | stopped at 58 ps, node `in` |
+| Deskew probe with both slicers in place of the clock-pin loads | ff_cold | ran at 1.5 ps (1,650 time points against 2,422 at 1 ps) but read code 0 1.3 ps slower than at 1 ps, and stopped at 2 ps |
+
+The last row also shows that the deck's clock-pin loads are heavier than
+the slicers' clock buffers. At 1 ps every delay read 1.25 to 1.29 ps
+shorter with the slicers at codes 0 and 255, so the table relative to
+code 0, which the model uses, changed by under 0.01 ps. In runs on an
+earlier draft of the cells, the strobe run at ff_cold read every edge
+delay 1.2 to 1.3 ps later at a 1.5 ps ceiling than at 1 ps, and stopped at
+2 ps. A coarser ceiling thus moves the timing parameters by more than a
+picosecond, and the ff corners keep 1 ps.
 
 ## 3. Figures at tt
 
 The figures below are from `model/params/tt.json`, made from schematic
-transistors by the run above.
+transistors by the `--params` run of section 2.
 
 | Figure | Value |
 |---|---|
@@ -88,19 +181,19 @@ transistors by the run above.
 | Driver at those codes, pull-up / pull-down | 51.97 / 52.77 ohm |
 | Driver range, code 0 to 63 | 103.9 to 35.0 ohm |
 | zq threshold, swap 0 / swap 1 | -0.96 / -0.96 mV |
-| Vref, codes 0 / 32 / 63 | 209.9 / 352.0 / 489.9 mV |
+| Vref, codes 0 / 32 / 63 | 210.0 / 352.1 / 489.9 mV |
 | RX pad levels | 448.0 / 252.7 mV |
 | CTLE slope and curvature at zero | 1.064, 1.00 /V |
 | CTLE offset at the slicer input | -0.89 mV |
 | CTLE fit residual | 4.9 mV rms |
 | Kickback, largest common / signal / decision part | 4.4 mV / 36 mV/V / 2.9 mV |
 | Slicer threshold, aperture after the clock crossing | -1.13 mV, 16.5 ps (spread 2.25 ps) |
-| Launch to clock at deskew code 0, first rise / steady | 1173.1 / 1167.0 ps |
-| RX pad to clock at deskew code 0, even / odd | 170.8 / 172.5 ps |
+| Launch to clock at deskew code 0, first rise / steady | 1173.4 / 1167.2 ps |
+| RX pad to clock at deskew code 0, even / odd | 171.1 / 172.7 ps |
 | Model against run, data crossing at the slicer input | -0.89 ps mean, -4.70 ps worst, 6 crossings |
-| Deskew code 0 / code 255, even edge | 145.6 / 589.0 ps |
-| Deskew table against the check code 143 | 0.57 ps |
-| Demux, rx_clk2 after the even clock's fall / q change | 43.2 / 49.9 ps |
+| Deskew code 0 / code 255, even edge | 145.8 / 590.9 ps |
+| Deskew table against the check code 143 | 0.48 ps |
+| Demux, rx_clk2 after the even clock's fall / q change | 40.6 / 49.5 ps |
 
 The model's eye of pin 3 at tt is given below for pull-up code 32,
 pull-down 31 and Vref 32, from `model.margin.lane_eye` on 260 bits of
@@ -110,14 +203,14 @@ slicer clock crossings with the decision level at zero.
 
 | Deskew code | Height (mV) | Over 0.5 UI (mV) | Width (UI) | Centre after the sampling instant (ps) | Timing margin at 1e-12 (UI) |
 |---|---|---|---|---|---|
-| 0 | 162.5 | 29.2 | 0.875 | 4.0 | 0.357 |
-| 2 | 162.3 | 54.4 | 0.875 | 1.1 | 0.372 |
-| 13 | 163.7 | 68.8 | 0.875 | -15.5 | 0.242 |
-| 80 | 162.5 | 60.2 | 0.875 | 0.1 | 0.365 |
+| 0 | 162.4 | 30.9 | 0.875 | 4.0 | 0.359 |
+| 2 | 162.8 | 55.0 | 0.867 | 0.6 | 0.368 |
+| 13 | 163.4 | 67.2 | 0.875 | -15.5 | 0.242 |
+| 80 | 162.1 | 65.1 | 0.875 | 0.1 | 0.363 |
 
 The eye over 0.5 UI is centred on the clock crossing, which lies 16.5 ps
-before the sampling instant, so it is largest near code 6 (104 mV), where
-the eye centre lies 12 ps after the clock crossing. Code 13 puts the eye
+before the sampling instant, so it is largest at code 7 (107 mV), where
+the eye centre lies 10 ps after the clock crossing. Code 13 puts the eye
 centre on the clock crossing.
 
 ## 4. Not modelled
@@ -164,3 +257,11 @@ unless stated.
 7. Numpy's threaded BLAS made one 7 ns CTLE fit cost 183 CPU s on the
    loaded machine against 0.5 s on one thread. The characterisation holds
    the BLAS to one thread.
+8. In a run at ss_hot with an earlier draft of the 256-code line, when
+   the sweep still ran codes 0, 1 to 16, the grid, 255, 63, 223 and 143 in
+   that order, codes 63, 223 and 143 read one strobe period long after the
+   step from 255 down to 63. The pairing from rest had slipped by one
+   edge, and the table missed its check code by 248 ps without failing the
+   run. The sweep now runs in rising order, and a table that misses its
+   check code by more than 5 ps fails the characterisation. The run at
+   ss_hot in section 2 reads 0.33 ps there.
