@@ -10,6 +10,7 @@ Figures go to stdout as `name = number`. Diagnostics go to stderr as
 import argparse
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -78,8 +79,10 @@ RAMP = "pwl(0 0 50p {vdd})"
 
 # integration step ceiling
 # A 2 ps ceiling stalled the ff_cold start-up in four runs of five ("timestep
-# too small"), so that corner takes 1.5 ps.
-STEP_CEILING = {"default": 2e-12, "ff_cold": 1.5e-12}
+# too small"), so that corner takes 1.5 ps. tt takes 2.25 ps, which moved its
+# eye by at most 1.6 % against 2 ps, and the other corners keep 2 ps because
+# no coarser ceiling was tried there.
+STEP_CEILING = {"default": 2e-12, "tt": 2.25e-12, "ff_cold": 1.5e-12}
 
 # first training and retrainings
 FIRST_SEED = 1
@@ -315,6 +318,27 @@ def bits_pwl(bits, period, change, vdd, edge=20e-12):
     return " ".join(f"{t:.4e} {v * vdd:.4g}" for t, v in points)
 
 
+def clock_pwl(delay, stop, vdd, edge=20e-12):
+    """PWL text for a quarter-rate clock, high for half a word."""
+    points = [(0.0, 0)]
+    start = delay
+    while start < stop:
+        points += [(start, 0), (start + edge, 1), (start + WORD / 2, 1),
+                   (start + WORD / 2 + edge, 0)]
+        start += WORD
+    return " ".join(f"{t:.4e} {v * vdd:.4g}" for t, v in points)
+
+
+def generator(name, node, pwl):
+    """Bench generator as a B source of time.
+
+    A pulse or pwl source sets a breakpoint at each corner, and ngspice
+    then cuts the step tenfold and the integration order to one. The B
+    source gives the same trapezoids without breakpoints.
+    """
+    return f"B{name} {node} 0 v=pwl(time, {', '.join(pwl.split())})"
+
+
 def code_sources(prefix, nets, value):
     lines = []
     for k, net in enumerate(nets):
@@ -344,15 +368,15 @@ def deck_text(header, netlist, channel_text, codes, vdd, timing, corner,
     # quarter-rate clocks
     for k, phase in enumerate((0, 90, 180, 270)):
         delay = timing["clock_start"] + k * UI
-        lines.append(f"Vck{phase}_src ck{phase}_src 0 pulse(0 {{vdd}} "
-                     f"{delay:.4e} 20p 20p {WORD / 2 - 20e-12:.4e} {WORD:.4e})")
+        lines.append(generator(f"ck{phase}_src", f"ck{phase}_src",
+                               clock_pwl(delay, stop, vdd)))
         lines.append(f"Xbck{phase} ck{phase}_src ck{phase} vdd_bench 0 bench_buf")
 
     # data words from the RTL 8:4 stage, bit 0 first
     for k in range(4):
         pwl = bits_pwl(sent[k::4], WORD,
                        timing["clock_start"] + timing["data_change"], vdd)
-        lines.append(f"Vd{k}_src d{k}_src 0 pwl({pwl})")
+        lines.append(generator(f"d{k}_src", f"d{k}_src", pwl))
         lines.append(f"Xbd{k} d{k}_src d{k} vdd_bench 0 bench_buf")
 
     # enables, reset and codes
@@ -378,12 +402,14 @@ def deck_text(header, netlist, channel_text, codes, vdd, timing, corner,
 
     # solver and saved vectors
     # Saving only the probes keeps the run near 50 MB in place of 560 MB.
-    lines += [".option klu rshunt=1e9",
+    # vntol of 10 uV and abstol of 100 pA save about 2 % of the Newton
+    # iterations and moved no eye figure by more than 0.01 mV.
+    lines += [".option klu rshunt=1e9 vntol=1e-5 abstol=1e-10",
               ".save " + " ".join(probes),
               f".tran 1p {stop:.4e} 0 {ceiling:.3g} uic",
               ".control",
               "set wr_singlescale", "set wr_vecnames",
-              "run",
+              "run", "rusage all",
               "wrdata lane.txt " + " ".join(probes),
               f"echo {ngspice.DONE_MARK}",
               ".endc", ".end"]
@@ -391,11 +417,35 @@ def deck_text(header, netlist, channel_text, codes, vdd, timing, corner,
     return "\n".join(lines) + "\n", names, sent
 
 
+SOLVER_COUNTS = {"time_points": "Transient timepoints",
+                 "rejected_points": "Rejected timepoints",
+                 "newton_iterations": "Transient iterations",
+                 "device_load_seconds": "Transient load time"}
+
+
+def solver_counts(log_text):
+    """Time points, Newton iterations and device load time of the transient
+    from ngspice's `rusage all` report."""
+    counts = {}
+    for key, label in SOLVER_COUNTS.items():
+        found = re.findall(rf"^{label}\s*=\s*([-+0-9.eE]+)\s*$", log_text, re.M)
+        if len(found) != 1:
+            raise ngspice.SimulationError(f"the lane log holds {len(found)} "
+                                          f"lines of {label!r}, one is needed")
+        counts[key] = float(found[0])
+    return counts
+
+
 def run_lane(header, netlist, channel_text, codes, vdd, timing, corner,
              vref_level, workdir, name="lane"):
     deck, names, sent = deck_text(header, netlist, channel_text, codes, vdd,
                                   timing, corner, vref_level)
-    ngspice.run(deck, workdir, name)
+    text = ngspice.run(deck, workdir, name)
+    counts = solver_counts(text)
+    log("lane_solver", f"{counts['time_points']:.0f} time points "
+        f"({counts['rejected_points']:.0f} rejected), "
+        f"{counts['newton_iterations']:.0f} Newton iterations, "
+        f"{counts['device_load_seconds']:.0f} s of device load")
     wave = ngspice.read_wrdata(Path(workdir) / "lane.txt", names)
     os.replace(Path(workdir) / "lane.txt", Path(workdir) / f"{name}.txt")
     return wave, sent

@@ -123,3 +123,48 @@ def test_bits_pwl_changes_inside_each_period():
     assert times[1] == pytest.approx(600e-12)
     assert levels[:3] == [0.0, 0.0, pytest.approx(VDD)]
     assert levels[-1] == 0.0
+
+
+def pwl_levels(text, times):
+    values = [float(x) for x in text.replace(",", " ").split()]
+    return np.interp(times, values[0::2], values[1::2])
+
+
+def test_clock_pwl_is_high_for_half_a_word():
+    delay = 300e-12
+    text = lane.clock_pwl(delay, 2e-9, VDD)
+    word = 4 * UI
+    probes = delay + np.array([-5e-12, 10e-12, 100e-12, 240e-12, 260e-12,
+                               400e-12, word + 10e-12, word + 100e-12])
+    levels = pwl_levels(text, probes)
+    assert levels == pytest.approx([0, VDD / 2, VDD, VDD, VDD / 2, 0,
+                                    VDD / 2, VDD], abs=1e-6)
+
+
+def test_generator_is_a_b_source_of_time():
+    line = lane.generator("ck0_src", "ck0_src", "0 0 3.0e-10 0.7")
+    assert line == "Bck0_src ck0_src 0 v=pwl(time, 0, 0, 3.0e-10, 0.7)"
+
+
+RUSAGE = """Total iterations = 14873
+Transient iterations = 14873
+Transient timepoints = 3708
+Accepted timepoints = 3708
+Rejected timepoints = 2
+Transient load time = 187.016
+Transient iterations for the last time point = 0
+"""
+
+
+def test_solver_counts_from_rusage():
+    counts = lane.solver_counts(RUSAGE)
+    assert counts == {"time_points": 3708, "rejected_points": 2,
+                      "newton_iterations": 14873,
+                      "device_load_seconds": pytest.approx(187.016)}
+
+
+def test_solver_counts_need_the_report():
+    with pytest.raises(SimulationError, match="Transient timepoints"):
+        lane.solver_counts(RUSAGE.replace("Transient timepoints = 3708\n", ""))
+    with pytest.raises(SimulationError, match="2 lines"):
+        lane.solver_counts(RUSAGE + "Transient load time = 1.0\n")

@@ -287,3 +287,28 @@ def test_deck_drives_all_eight_deskew_code_nets():
     assert "Vdk6 k6 0 0" in deck
     top = (lane.ROOT / "benches" / "lane_top.sp").read_text()
     assert "k0 k1 k2 k3 k4 k5 k6 k7 ck_even ck_odd vdd_rx 0 deskew" in top
+
+
+def test_deck_step_ceiling_by_corner():
+    codes = {"pu": 0, "pd": 0, "vref": 0, "deskew": 0}
+    timing = dict(lane.LANE_TIMING, words=4)
+    ceilings = {}
+    for corner in ("tt", "ss_cold", "ff_cold"):
+        deck, _, _ = lane.deck_text("* header", "* cells", "* channel", codes,
+                                    VDD, timing, corner, 0.35)
+        tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+        assert len(tran) == 1
+        ceilings[corner] = float(tran[0].split()[4])
+    assert ceilings == {"tt": 2.25e-12, "ss_cold": 2e-12, "ff_cold": 1.5e-12}
+
+
+def test_deck_generators_set_no_breakpoints():
+    codes = {"pu": 0, "pd": 0, "vref": 0, "deskew": 0}
+    timing = dict(lane.LANE_TIMING, words=4)
+    deck, _, _ = lane.deck_text("* header", "* cells", "* channel", codes, VDD,
+                                timing, "tt", 0.35)
+    lines = deck.splitlines()
+    for name in ("ck0_src", "ck270_src", "d0_src", "d3_src"):
+        assert sum(line.startswith(f"B{name} {name} 0 v=pwl(time, ")
+                   for line in lines) == 1
+        assert not any(line.startswith(f"V{name} ") for line in lines)

@@ -1,6 +1,6 @@
 # Lane at ff_cold stalls at start-up
 
-With a 2 ps step ceiling the transistor lane at ff_cold stopped 61 ps into its pilot run with "timestep too small", and ngspice named the modal port `near0` of the fitted DQ channel. The channel is not the cause. The lane now takes a 1.5 ps ceiling at ff_cold and keeps 2 ps at the other corners (`STEP_CEILING` in `benches/lane.py`).
+With a 2 ps step ceiling the transistor lane at ff_cold stopped 61 ps into its pilot run with "timestep too small", and ngspice named the modal port `near0` of the fitted DQ channel. The channel is not the cause. The lane now takes a 1.5 ps ceiling at ff_cold (`STEP_CEILING` in `benches/lane.py`). The other corners keep 2 ps, except tt, which later took 2.25 ps after the third attempt of the lane simulation cost note.
 
 ## Where the stall is
 
