@@ -65,7 +65,7 @@ unit: setup
 signoff: setup
 	signoff run signoff/lane.toml
 
-test: unit signoff
+test: unit lint synth signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -3,7 +3,10 @@ Design review of the plan
 =========================
 
 The plan of the slice was reviewed against the specification before any
-design work, and a second review of the plan added two cases. The table
+design work, and a second review of the plan added two cases (rows 1 to
+11). The first transistor lane was reviewed after it landed (rows 12 to
+15), and the plan for the logic, the model and the remaining benches
+before they were built (rows 16 to 20). The table
 below holds each finding with its failing case, its severity, the fix that
 the design carries or the reason for none, and the test or run that covers
 it. A covering test marked pending is built with the part that it guards,
@@ -51,25 +54,31 @@ and is listed in ``signoff/pending`` until then.
      - fatal
      - Coarse per-bit eye search with a 1100 pattern comes first, then
        alignment, PRBS deskew, Vref, fine deskew and the FIFO offset.
-     - Pending: logic bench cases on tt, ss and ff model parameters with
-       20 ps skews, rows ``prbs_errors`` and ``latency_retrain``.
+     - Logic bench (``benches/logic/bench.py``) cases ``train_tt``,
+       ``train_ss_cold`` and ``train_ff_cold``, which train the RTL on the
+       model at each corner's parameters with skews of up to 20 ps, and
+       rows ``prbs_errors`` and ``latency_retrain`` of the model and lane
+       benches.
    * - 5
      - A deskew jump from code 63 to 20 under a running strobe leaves a runt
        phase in the slicers and a missed divider edge.
      - serious
      - Every code moves one step per word clock while DQS runs.
      - ``benches/blocks/deskew_bench.py`` steps the code under a running
-       clock and counts the output edges. The logic bench assertion on
-       every code change is pending with the logic.
+       clock and counts the output edges. The logic bench's cocotb monitor
+       fails any training case in which a deskew code moves by more than one
+       step in one word clock while DQS runs.
    * - 6
      - Eight retrainings of a deterministic model give identical results,
        so the latency check cannot fail.
      - serious
      - Each retraining differs in starting codes, preamble phase, noise and
        jitter seeds and strobe-path delay. The FIFO offset keeps 250 ps.
-     - Pending with the model and logic: rows ``latency_retrain``,
-       ``fifo_margin``, goal ``latency_spread_cycles`` and the planted
-       FIFO-offset fault.
+     - Logic bench case ``retrain`` (eight retrainings with different
+       starting codes, preamble phase, seeds and strobe delay over 35 ps),
+       the model bench's eight retrainings with rows ``latency_retrain`` and
+       ``fifo_margin``. Goal ``latency_spread_cycles`` and the planted
+       FIFO-offset fault pending with the faults.
    * - 7
      - With d0 retimed on ck270 and d3 on ck180 the gearbox may switch only
        in a 95 ps slot, while flip-flop clock-to-Q moves 80 to 90 ps.
@@ -106,8 +115,12 @@ and is listed in ``signoff/pending`` until then.
        driver codes from SAR runs of the transistor zq_replica.
      - ``benches/blocks/zq_replica_bench.py`` (SAR on transistor runs for
        both phases and both chop settings, then the driver at its output
-       levels). Rows ``driver_pullup`` and ``driver_pulldown`` pending with
-       the model bench.
+       levels). The model takes every zq answer from transistor runs of
+       zq_replica with RZQ attached, the RTL calibrates on them, and the
+       model bench measures the transistor driver at the trained codes
+       (rows ``driver_pullup`` and ``driver_pulldown``). Logic bench cases
+       ``zq_rzq_open`` and ``zq_rzq_short`` hold the fail flag and error
+       code.
    * - 11
      - Codes trained at 0.665 V and then run at 0.735 V move the sampling
        clock by about 20 ps through the strobe path and the deskew line,
@@ -117,3 +130,105 @@ and is listed in ``signoff/pending`` until then.
      - Pending: a run that trains at one supply and temperature, holds the
        codes, and checks errors and margin at the other extremes of the
        same process, with the drift that needs retraining stated.
+   * - 12
+     - The deskew delay at code 64 moves by about 36 ps between 0.665 V
+       and 0.735 V at ss_cold, a quarter of a UI that the data path does
+       not share, and the first lane centred each bit near the middle of
+       the line.
+     - serious
+     - Training centres each bit on the earliest eye whose two edges the
+       line reaches, and a tracking step re-centres each bit within a
+       quarter UI without touching the word alignment or the FIFO offset.
+     - Logic bench cases ``train_ff_cold_first_eye`` (the earliest eye
+       starts below code 0) and ``track`` (re-centring after the eighth
+       retraining, latency unchanged). Pending in full: the drift run,
+       which states the drift in ps per 10 mV and per 10 degrees and the
+       change at which the slice must retrain.
+   * - 13
+     - The eye over 0.5 UI is smallest at ff_hot (57.9 mV), and each
+       StrongARM kicks the 1.05 kohm CTLE outputs by 29 to 43 mV
+       differential within 20 ps of every sampling edge at tt.
+     - serious
+     - A clocked dummy pair neutralises each slicer's kick, the slicer
+       buffers its own clock, and the CTLE output falls to 375 ohm. The
+       ff_hot eye was small because training centred on the middle of an
+       eye that the weaker CTLE peaking at ff leaves asymmetric (note on
+       the eye at the fast corner).
+     - ``benches/blocks/ctle_load_bench.py`` (CTLE loaded by both clocked
+       slicers, differential kick at either sampling instant at the five
+       corners) and the lane bench's eye at the five corners (row
+       ``eye_slow`` at the slow corners).
+   * - 14
+     - The transistor lane costs 4.9 CPU s a bit alone and 7.3 in CI, and
+       CI took 35 minutes with the lane bench alone.
+     - serious
+     - KLU, probe-only saves and a 2 ps step ceiling (1.5 ps at ff_cold),
+       serialiser, demux and vref_dac redrawn with fewer transistors, and
+       training moved to the model, so the lane bench runs the lane once
+       with no pilot run.
+     - The lane bench prints its CPU s a simulated bit and every bench its
+       CPU minutes, listed a corner in the README. The target of 3 CPU s a
+       bit is a benchmark figure, listed in ``signoff/pending`` while it is
+       missed.
+   * - 15
+     - The first lane bench paired the fifth input rise with the fifth
+       output rise, and at ss_cold every deskew code read one strobe period
+       short.
+     - minor
+     - The characterisation pairs edges by index from rest, as the deskew
+       block bench does.
+     - ``tests/test_model_characterise.py``
+       (``test_pairing_from_rest_holds_a_delay_longer_than_a_period`` and
+       the lost, extra and early edge cases).
+   * - 16
+     - At ss_cold the 70 mV row tolerates about 3.3 ps of centring error,
+       and a strobe-to-data delay built from separate block runs lands
+       several ps off. No row checks where the lane samples.
+     - serious
+     - The lane's bit carries no skew in the model, the strobe-to-data
+       timing comes from one run with pad-shaped waveforms, and the lane
+       bench prints the transistor eye centre against the trained sampling
+       instant (design target 2 ps at ss_cold).
+     - The lane bench's ``eye_centre_error_ps`` at the five corners, and the
+       logic bench's model eye centre for every pin of each training case.
+   * - 17
+     - A line of 1.2 UI at ff_cold holds both edges of one eye for only a
+       quarter of all skews, and centring on the visible part of an eye
+       lands up to 25 ps late.
+     - serious
+     - 256 binary codes, step at most 3.5 ps at ss and range at least 250
+       ps at ff_cold, and training on the earliest eye whose two edges the
+       line reaches.
+     - ``benches/blocks/deskew_bench.py`` at ss_cold and ff_cold (note on the
+       deskew carry step) and logic bench case ``train_ff_cold_first_eye``.
+       Rows ``deskew_step``, ``deskew_range`` and ``deskew_monotonic`` and
+       their wire 2 rows pending with the deskew sign-off bench.
+   * - 18
+     - A model without kickback reads the eye 17 to 55 % high against the
+       transistor lane at tt.
+     - serious
+     - Kickback held to at most 10 mV differential at either sampling
+       instant (finding 13), and the CTLE characterised with both slicers
+       clocked as its load, so that what remains enters the model.
+     - ``benches/blocks/ctle_load_bench.py`` and rows ``model_eye_height``
+       and ``model_eye_width`` of the lane bench, which names the eye
+       height it compares.
+   * - 19
+     - A characterisation at the first lane's pace, repeated by every bench
+       that trains, would not fit in CI.
+     - serious
+     - Operating points under ``alter`` for the static quantities, a few
+       transient runs for the comparator, one stepped transient for the
+       deskew codes, at most 3 CPU minutes a corner.
+     - The model and lane benches print ``characterisation_cpu_minutes`` at
+       every corner, listed in the README.
+   * - 20
+     - Reading the FIFO one word late keeps the latency spread at zero and
+       passes the checks wherever the latency is below 4 ns.
+     - minor
+     - The logic bench holds the absolute word-clock count against the
+       latency that the design states (5 word clocks).
+     - Logic bench training and retraining cases (each fails on a latency
+       other than 5 word clocks) and the model bench's
+       ``latency_word_clocks``. The planted FIFO-offset fault is pending
+       with the faults.
