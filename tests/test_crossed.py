@@ -123,3 +123,58 @@ def test_every_block_has_budgets_and_crossings():
         for name in crossed.CROSSINGS:
             corner, overrides = crossed.case(block, name)
             assert overrides
+
+
+def test_ctle_runs_its_loaded_bench():
+    argv = crossed.command("ctle", "ss_cold", {"vdd": 0.735}, "/tmp/run")
+    assert argv[1].endswith("benches/blocks/ctle_load_bench.py")
+    assert crossed.command("slicer", "tt", {}, "/tmp/run")[1].endswith("slicer_bench.py")
+
+
+def test_deskew_passive_crossings():
+    assert crossed.case("deskew", "ss_fast_rc") == (
+        "ss_hot", {"rscale": 0.85, "cscale": 0.90})
+    assert crossed.case("deskew", "ff_slow_rc") == (
+        "ff_cold", {"rscale": 1.15, "cscale": 1.10})
+
+
+TABLE_OUTPUT = """code  even_rise_ps  even_fall_ps
+   0        162.88        163.94
+   1        164.63        165.97
+ 255        800.00        799.10
+step_max_ps = 3.251
+range_ps = 636.1
+"""
+
+
+def test_parse_figures_skips_a_leading_table():
+    assert crossed.parse_figures(TABLE_OUTPUT, table=True) == {
+        "step_max_ps": 3.251, "range_ps": 636.1}
+
+
+@pytest.mark.parametrize("text", [
+    TABLE_OUTPUT.replace("   1        164.63        165.97", "   1        164.63"),
+    TABLE_OUTPUT.replace("164.63", "fast"),
+    TABLE_OUTPUT.replace("code  even_rise_ps  even_fall_ps\n", ""),
+    "code  even_rise_ps  even_fall_ps\nstep_max_ps = 3.251\n",
+    TABLE_OUTPUT + "   2        166.00        167.00\n",
+])
+def test_parse_figures_rejects_a_garbled_table(text):
+    with pytest.raises(ValueError):
+        crossed.parse_figures(text, table=True)
+
+
+def test_table_needs_the_table_option():
+    with pytest.raises(ValueError, match="not a figure line"):
+        crossed.parse_figures(TABLE_OUTPUT)
+
+
+def test_deskew_step_budget():
+    figures = {"step_max_ps": 3.251, "step_min_ps": 1.7, "range_ps": 636.1,
+               "skew_max_ps": 0.74, "edge_count_error": 0, "runt_pulses": 0,
+               "probe_runt_pulses": 0}
+    rows, deciding = crossed.judge(figures, crossed.BUDGETS["deskew"])
+    assert deciding["held"] and deciding["figure"] == "step_max_ps"
+    figures["step_min_ps"] = -0.2
+    rows, deciding = crossed.judge(figures, crossed.BUDGETS["deskew"])
+    assert deciding["figure"] == "step_min_ps" and not deciding["held"]

@@ -22,7 +22,7 @@ from benches import ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 BLOCKS = ["serialiser", "driver", "zq_replica", "termination", "vref_dac",
-          "strobe_rx", "demux"]
+          "strobe_rx", "demux", "ctle", "slicer", "deskew"]
 CROSSINGS = ["ss_cold_high", "ff_hot_low", "ss_fast_rc", "ff_slow_rc"]
 
 # Passive crossings, chosen per block
@@ -36,7 +36,16 @@ PASSIVE_CROSSINGS = {
     "vref_dac":    {"ss_fast_rc": ("ss_cold", "low"),  "ff_slow_rc": ("ff_cold", "low")},
     "strobe_rx":   {"ss_fast_rc": ("ss_hot", "low"),   "ff_slow_rc": ("ff_hot", "low")},
     "demux":       {"ss_fast_rc": ("ss_cold", "low"),  "ff_slow_rc": ("ff_cold", "high")},
+    "ctle":        {"ss_fast_rc": ("ss_cold", "low"),  "ff_slow_rc": ("ff_hot", "high")},
+    "slicer":      {"ss_fast_rc": ("ss_cold", "low"),  "ff_slow_rc": ("ff_hot", "low")},
+    "deskew":      {"ss_fast_rc": ("ss_hot", "low"),   "ff_slow_rc": ("ff_cold", "high")},
 }
+
+# The CTLE is crossed in its loaded bench, where both slicers kick it
+BENCHES = {"ctle": "ctle_load"}
+
+# Benches that print a table of rows ahead of their figures
+TABLES = {"deskew"}
 
 # Block budgets
 # Each entry is (figure, lowest, highest), and None leaves a side open.
@@ -87,6 +96,26 @@ BUDGETS = {
         ("first_rx_clk2_launch_ck_low",    2,     2),
         ("first_rx_clk2_launch_ck_high",   2,     2),
     ],
+    "ctle": [
+        ("kickback_even_mv",               None,  10.0),
+        ("kickback_odd_mv",                None,  10.0),
+        ("decision_errors",                None,  0),
+    ],
+    "slicer": [
+        ("decision_2mv_ps",                None,  60.0),
+        ("decision_2mv_ps_half_vdd",       None,  60.0),
+        ("sign_errors",                    None,  0),
+        ("sign_errors_half_vdd",           None,  0),
+    ],
+    "deskew": [
+        ("step_max_ps",                    None,  3.5),
+        ("step_min_ps",                    0.0,   None),
+        ("range_ps",                       250.0, None),
+        ("skew_max_ps",                    None,  3.0),
+        ("edge_count_error",               None,  0),
+        ("runt_pulses",                    None,  0),
+        ("probe_runt_pulses",              None,  0),
+    ],
 }
 
 
@@ -128,7 +157,8 @@ def at_text(overrides):
 
 
 def command(block, corner, overrides, workdir):
-    argv = [sys.executable, str(ROOT / "benches" / "blocks" / f"{block}_bench.py"),
+    bench = BENCHES.get(block, block)
+    argv = [sys.executable, str(ROOT / "benches" / "blocks" / f"{bench}_bench.py"),
             "--corner", corner, "--workdir", str(workdir)]
     if overrides:
         argv += ["--at", at_text(overrides)]
@@ -140,16 +170,23 @@ def command(block, corner, overrides, workdir):
 # ----------------------------------------------------------------------------
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+TABLE_HEAD = re.compile(r"^\s*code(\s+[A-Za-z_]\w*)+\s*$")
+TABLE_ROW = re.compile(r"^\s*\d+(\s+[-+]?[0-9.]+(e[-+]?\d+)?)+\s*$", re.IGNORECASE)
 
 
-def parse_figures(text):
+def parse_figures(text, table=False):
     """`name = value` lines of a bench's output as floats.
 
     Every non-blank line must be a figure, because a bench prints nothing
-    else on its standard output.
+    else on its standard output. With table set, one table of rows under a
+    `code ...` heading may come ahead of the figures, and is skipped once
+    each of its rows has been checked against the heading.
     """
     figures = {}
-    for line in text.splitlines():
+    lines = text.splitlines()
+    if table:
+        lines = skip_table(lines)
+    for line in lines:
         if not line.strip():
             continue
         match = FIGURE_LINE.match(line)
@@ -166,6 +203,28 @@ def parse_figures(text):
             raise ValueError(f"{name} printed twice")
         figures[name] = number
     return figures
+
+
+def skip_table(lines):
+    """Lines after a leading table; a row that does not fit its heading fails."""
+    index = 0
+    while index < len(lines) and not lines[index].strip():
+        index += 1
+    if index == len(lines) or not TABLE_HEAD.match(lines[index]):
+        raise ValueError("no table heading ahead of the figures")
+    columns = len(lines[index].split())
+    index += 1
+    rows = 0
+    while index < len(lines) and not FIGURE_LINE.match(lines[index]):
+        line = lines[index]
+        if line.strip():
+            if not TABLE_ROW.match(line) or len(line.split()) != columns:
+                raise ValueError(f"not a table row: {line.strip()!r}")
+            rows += 1
+        index += 1
+    if not rows:
+        raise ValueError("the table has no rows")
+    return lines[index:]
 
 
 def relative_margin(value, low, high):
@@ -237,7 +296,7 @@ def run_bench(block, name, workdir):
               "stderr": (folder / "bench.err").read_text().strip(), "figures": {},
               "output": output}
     try:
-        result["figures"] = parse_figures(output)
+        result["figures"] = parse_figures(output, table=block in TABLES)
     except ValueError as error:
         result["stderr"] += f"\noutput not read: {error}"
         result["exit"] = result["exit"] or 1
@@ -255,7 +314,7 @@ def report(result, lock):
         print(f"\n{result['block']} at {result['case']} ({result['corner']}{at}): "
               f"{verdict}, exit {result['exit']}, {result['cpu_s']:.1f} CPU s")
         for line in result["output"].splitlines():
-            if line.strip():
+            if FIGURE_LINE.match(line):
                 print(f"    {line.strip()}")
         for row in result["rows"]:
             value = "missing" if row["value"] is None else f"{row['value']:.6g}"

@@ -430,7 +430,9 @@ def main(argv=None):
     parser.add_argument("--workdir", default="/tmp/work_ctle_load")
     parser.add_argument("--pad-wave", help="replay the RX pad of this lane waveform "
                                            "in place of the one-pole PRBS7")
+    ngspice.add_crossing_option(parser)
     args = parser.parse_args(argv)
+    ngspice.use_crossing(args.at)
     workdir = Path(args.workdir)
     vdd = ngspice.corner_params(args.corner)["vdd"]
 

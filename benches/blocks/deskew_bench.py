@@ -418,7 +418,9 @@ def main(argv=None):
     parser.add_argument("--workdir", default="/tmp/work_deskew")
     parser.add_argument("--wire", type=float, default=None,
                         help="wire load factor, when not set by signoff")
+    ngspice.add_crossing_option(parser)
     args = parser.parse_args(argv)
+    ngspice.use_crossing(args.at)
 
     overrides = {"wire": args.wire} if args.wire is not None else None
     run_name = args.corner if args.wire is None else f"{args.corner}_wire{args.wire:g}"

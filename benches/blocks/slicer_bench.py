@@ -286,7 +286,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--workdir", default="/tmp/work_slicer")
+    ngspice.add_crossing_option(parser)
     args = parser.parse_args(argv)
+    ngspice.use_crossing(args.at)
     workdir = Path(args.workdir)
     vdd = ngspice.corner_params(args.corner)["vdd"]
 

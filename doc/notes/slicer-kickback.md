@@ -61,6 +61,8 @@ The block benches were rerun at tt and ss_cold on schematic transistors. The sli
 | CTLE supply (uA) | 268 / 179 | 750 / 499 |
 | CTLE input capacitance at the pad (fF) | 4.7 / 4.8 | 13.0 / 13.3 |
 
+The CTLE was later mended for a crossed corner (the note on the CTLE at a crossed corner), which moved its pad capacitance at tt from 13.0 fF to 11.5 fF and no other figure above by more than 0.15 mV of kickback or 0.02 dB of peaking.
+
 The slicer's input pair keeps its 80 fins, so its offset sigma by design stays 3.95 mV for the pair at 25 mV/sqrt(nfin) a transistor. The dummies add an offset through the charge they return. Their threshold spread of 2.8 mV on about 4 fF of channel, on a CTLE output of about 30 fF, gives some 0.6 mV by hand. The CTLE pair of 312 fins gives 2.0 mV. Neither offset has been simulated, because the mismatch bench is not built.
 
 ## Operating point of the dummies
