@@ -754,7 +754,9 @@ def main(argv=None):
     parser.add_argument("--plot", help="write the transistor eye here "
                                        "(--bench lane)")
     args = parser.parse_args(argv)
-    workdir = Path(args.workdir)
+    # Icarus runs in a folder of its own, so the parameter file's path must
+    # not be relative.
+    workdir = Path(args.workdir).resolve()
     command = f"python3 benches/lane.py --bench {args.bench} --corner {args.corner}"
     try:
         header, netlist = ngspice.environment_inputs(args.corner)

@@ -221,7 +221,8 @@ and is listed in ``signoff/pending`` until then.
        transient runs for the comparator, one stepped transient for the
        deskew codes, at most 3 CPU minutes a corner.
      - The model and lane benches print ``characterisation_cpu_minutes`` at
-       every corner, listed in the README.
+       every corner, listed in the README, and ``signoff/pending`` lists the
+       corners where it is missed.
    * - 20
      - Reading the FIFO one word late keeps the latency spread at zero and
        passes the checks wherever the latency is below 4 ns.

@@ -163,6 +163,14 @@ module deskew_search #(
                 // next one. The PRBS sweep, run with the neighbours quiet,
                 // decides the eye, because the 1100 pattern is the same on
                 // every pin and its crosstalk moves the eye.
+                //
+                // The PRBS sweep also passes over an eye whose left edge lies
+                // less than an eighth of the 1100 eye above code 0. Such an
+                // edge can fail only now and then at code 0, and a later edge
+                // search could then walk to code 0 without finding it. The
+                // guard is kept small because the next eye must still end
+                // below code 255 at ff_cold, where one UI spans the most
+                // codes.
                 SWEEP: begin
                     pace <= ~pace;
                     if (step_now && code != 8'd255) code <= code + 8'd1;
@@ -181,10 +189,14 @@ module deskew_search #(
                     end
 
                     if (!good && in_window && window_width >= 8'(MIN_EYE)) begin
-                        destination <= window_centre;
-                        then_edges  <= prbs;
-                        if (!prbs) quarter <= window_width[7:2];
-                        state       <= SEEK;
+                        if (prbs && window_start < {3'b000, quarter[5:1]}) begin
+                            first_eye_skipped <= 1'b1;
+                        end else begin
+                            destination <= window_centre;
+                            then_edges  <= prbs;
+                            if (!prbs) quarter <= window_width[7:2];
+                            state       <= SEEK;
+                        end
                     end else if (fill == 4'(PIPELINE) && observed == 8'd255) begin
                         fail  <= 1'b1;
                         state <= IDLE;

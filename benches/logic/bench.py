@@ -26,12 +26,7 @@ from model.slice import LANE_BIT, draw_skews, load_params  # noqa: E402
 
 # Cases that fail for a reason recorded here stay in, are printed, and are
 # not counted in failures.
-KNOWN_MISSES = {
-    "train_ss_cold": "at ss_cold the model's worst-case crosstalk from both neighbours "
-                     "at the trained instants, 102 to 108 mV, exceeds the bit's own "
-                     "half-eye of 72 mV, so with every pin running some neighbour "
-                     "patterns flip bits (doc/notes/logic-ss-cold-crosstalk.md)",
-}
+KNOWN_MISSES = {}
 
 MIN_PRBS_BITS = 8 * 127
 MIN_FIFO_MARGIN_PS = 250

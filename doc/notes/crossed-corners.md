@@ -204,5 +204,4 @@ Every miss of both passes came at a passive crossing and was mended, the
 serialiser's in its bench's sources, the driver and the
 termination with larger transistors, strobe_rx with a common-mode clamp and
 the CTLE by splitting its degeneration capacitance across its two sources.
-The lane's figures in the README came from the blocks before these mends
-and do not include them.
+The lane's figures in the README come from the mended blocks.

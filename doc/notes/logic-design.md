@@ -119,7 +119,11 @@ jump ever reaches a running strobe.
 A bit is centred on the earliest eye whose two edges the deskew line
 reaches. Both sweeps climb from code 0 and take only a window that has a bad
 code below it, so a window that already holds code 0 is passed over for the
-next one, and `first_eye_skipped` records that for each pin. The 1100
+next one, and `first_eye_skipped` records that for each pin. The PRBS sweep
+also passes over a window whose left edge lies less than an eighth of the
+1100 eye above code 0, because such an edge fails only now and then at
+code 0 and a later edge search can find code 0 clean
+(`doc/notes/logic-eye-edge-at-code-0.md`). The 1100
 sweep finds the coarse eye and sets the quarter-UI limit. The PRBS sweep
 decides the eye, because the 1100 pattern is the same on every pin and its
 crosstalk moves the eye, as `doc/notes/logic-prbs-eye-crosstalk.md` records.
@@ -172,7 +176,7 @@ written only between trainings.
 | 0x02 | STEP | read | step code of section 4 |
 | 0x03 | ERROR_CODE | read | step in bits 7 to 4, cause in bits 3 to 0 |
 | 0x04 | ERROR_PINS | read | pins at fault |
-| 0x05 | EYE_SKIPPED | read | pins whose first eye held code 0 |
+| 0x05 | EYE_SKIPPED | read | pins whose first eye held code 0 or began within an eighth of the 1100 eye of it |
 | 0x06 | LATENCY_WORDS | read | `LATENCY_WORD_CLOCKS` |
 | 0x07 | VREF | read, write | Vref code |
 | 0x08, 0x09 | DRV_PU, DRV_PD | read, write | driver codes |
@@ -206,7 +210,7 @@ The cause in the low nibble of ERROR_CODE is one of the following.
 
 `make lint` runs `verilator --lint-only -Wall` on every module with its
 submodules and reports no warning. `make synth` reads every file with Yosys
-`read_slang` and synthesises `dq_slice` to 15,925 generic cells.
+`read_slang` and synthesises `dq_slice` to 16,082 generic cells.
 
 The logic bench is the command `python3 benches/logic/bench.py`. It builds
 the RTL and `benches/logic/tb_slice.sv` in Icarus and runs each case in its
@@ -228,7 +232,7 @@ step in one word clock while DQS ran fails the case `deskew_steps`.
 | Case | Content | Passes when |
 |---|---|---|
 | train_tt, train_ss_cold, train_ff_cold | one training with skews of up to 20 ps, then PRBS through the slice | done, no PRBS error in at least 1016 bits, latency as stated, every word right, margin of 250 ps or more |
-| train_ff_cold_first_eye | as above at ff_cold with set skews | as above, and a bit passed over a first eye holding code 0 |
+| train_ff_cold_first_eye | as above at ff_cold with set skews | as above, and a bit passed over a first eye at or near code 0 |
 | zq_rzq_open, zq_rzq_short | calibration that cannot succeed | failed, timed out, error code 0x22 |
 | retrain_1 to retrain_8 | eight trainings in one run, with other start codes, preamble, seeds and strobe-path delay from -35 to +35 ps | as train_tt |
 | track | tracking after the last retraining | as train_tt, slips unchanged |
@@ -247,53 +251,53 @@ that reason and is not counted in `failures`.
 
 The figures below come from one run of `python3 benches/logic/bench.py` on
 this machine, with the logic in Icarus and the bit-by-bit model, on the
-parameter files in `model/params/` as generated from the present cells.
-They are model figures. A short run proves no low error rate: each training
-checked 16,384 PRBS bits (2,048 a pin) with the slice's own checker, and 192
-words a pin through `tx_data` and `rx_data`.
+parameter files in `model/params/` as regenerated after the CTLE change of
+the crossed corners. They are model figures. A short run proves no low
+error rate: each training checked 16,384 PRBS bits (2,048 a pin) with the
+slice's own checker, and 192 words a pin through `tx_data` and `rx_data`.
 
 | Case | Word clocks | CPU s | Driver pu, pd | Vref | PRBS errors | Latency (word clocks, ns) | Smallest FIFO margin (ps) |
 |---|---|---|---|---|---|---|---|
-| train_tt | 4175 | 14.8 | 32, 32 | 31 | 0 | 5, 3.338 | 1123 |
-| train_ss_cold | 3339 | 10.7 | 41, 41 | 32 | 54 | 5, 3.334 | 1105 |
-| train_ff_cold | 5201 | 19.8 | 21, 21 | 33 | 0 | 5, 3.334 | 1134 |
-| train_ff_cold_first_eye | 5312 | 18.4 | 21, 21 | 32 | 0 | 5, 3.342 | 1128 |
-| retrain_1 to retrain_8 | 3996 to 4467 | 10.9 to 16.1 | 31, 31 | 31 | 0 | 5, 3.341 | 985 |
-| track | 657 | 2.3 | 31, 31 | 31 | 0 | 5, 3.341 | 1248 |
+| train_tt | 4251 | 9.8 | 32, 32 | 31 | 0 | 5, 3.338 | 1123 |
+| train_ss_cold | 3484 | 9.0 | 41, 41 | 30 | 0 | 5, 3.334 | 1103 |
+| train_ff_cold | 5375 | 15.6 | 21, 21 | 32 | 0 | 5, 3.334 | 1116 |
+| train_ff_cold_first_eye | 5434 | 16.8 | 21, 21 | 31 | 0 | 5, 3.342 | 1115 |
+| retrain_1 to retrain_8 | 3981 to 4519 | 10.2 to 15.0 | 31, 31 | 30, 31 | 0 | 5, 3.341 | 983 |
+| track | 634 | 2.5 | 31, 31 | 31 | 0 | 5, 3.341 | 1248 |
 
-train_ss_cold is a listed miss. It trained and every mission word was
-right, but the PRBS check counted 54 errors, because the model's crosstalk
-exceeds the eye there with every pin running
-(`doc/notes/logic-ss-cold-crosstalk.md`). Every other case passed. In
-train_ff_cold_first_eye pins 0 to 4, 6 and 7 passed over a first eye that
-held code 0 (EYE_SKIPPED 0xDF). With RZQ open and with RZQ shorted,
-calibration failed with error code 0x22 and the time-out flag after 4100
-word clocks. Over all cases 75,817 deskew code changes were checked while
-DQS ran, none larger than one step. The reset test sampled all 207 output
-bits of `dq_slice` at 296 word clocks and found none unknown. The whole
-bench took 260 CPU seconds on a loaded machine, against 197 and 235 CPU
-seconds in two runs on earlier parameter files.
+Every case passed. train_ss_cold, which counted PRBS errors from crosstalk
+on the earlier files (`doc/notes/logic-ss-cold-crosstalk.md`), trained and
+checked no PRBS error and no wrong word on these files. Every single training and every
+retraining but the last passed over the first eye on all eight pins
+(EYE_SKIPPED 0xFF), and retrain_8 on pins 0 to 6 (0x7F). With RZQ open and
+with RZQ shorted, calibration failed with error code 0x22 and the time-out
+flag after 4100 word clocks. Over all cases 76,720 deskew code changes were
+checked while DQS ran, none larger than one step. The reset test sampled
+all output bits of `dq_slice` and found none unknown. The whole bench took
+241 CPU seconds.
 
 After each single training the bench printed the model's eye centre against
 the sampling instant, pin by pin.
 
 | Case | Pin 3 | Pins 0 to 7 |
 |---|---|---|
-| train_tt | +0.59 ps | -1.36 to +2.54 ps |
-| train_ss_cold | +2.76 ps | +2.76 to +4.71 ps |
-| train_ff_cold | -0.05 ps | -0.05 to +4.83 ps |
-| train_ff_cold_first_eye | +1.41 ps | -0.05 to +4.34 ps |
+| train_tt | +3.29 ps | +1.34 to +3.29 ps |
+| train_ss_cold | +1.77 ps | -1.65 to +2.26 ps |
+| train_ff_cold | -0.05 ps | -1.03 to +0.92 ps |
+| train_ff_cold_first_eye | +0.92 ps | -1.03 to +1.90 ps |
 
 `doc/notes/logic-centring-residual.md` gives the causes of these errors.
 
 ## 10. Open items
 
-The model's crosstalk at ss_cold exceeds the eye with every pin running, so
-train_ss_cold stays a listed miss, and the model bench at ss_cold counts
-PRBS errors after every training. The trained instant lies up to 6 ps
-before the model's eye centre at tt, because the logic takes the middle code
-between the edges, the deskew line's delay per code changes across an eye,
-and the folded eye's centre lies after the middle of the decisions' window
+The model's crosstalk at ss_cold exceeded the eye with every pin running on
+the parameter files before the CTLE change. On the regenerated files
+train_ss_cold passed with no PRBS error in 16,384 bits, but the crosstalk
+table of `doc/notes/logic-ss-cold-crosstalk.md` was not recomputed for the
+mended CTLE. The trained instant lies up to 3.3 ps before the model's eye
+centre at tt, because the logic takes the middle code between the edges,
+the deskew line's delay per code changes across an eye, and the folded
+eye's centre lies after the middle of the decisions' window
 (`doc/notes/logic-centring-residual.md`).
 
 The FIFO margin is held at training and monitored afterwards, but a

@@ -47,8 +47,13 @@ counted 36 PRBS errors after train_ss_cold on that run's ss_cold file, and
 
 ## Status
 
-No change in the logic removes crosstalk that exceeds the eye, so
-train_ss_cold stays in the logic bench as a listed miss with this reason. It
-can pass only once the model's crosstalk at ss_cold is smaller than the bit's
-own half-eye at its centre, which is a matter of the channel, the driver's
-edges and the CTLE, not of the logic.
+The CTLE was then mended for a crossed corner, with part of its
+degeneration capacitance across its two sources, so that its common mode
+peaks less (the note on the CTLE at a crossed corner). On parameter files
+regenerated from the mended cells, train_ss_cold ended with no PRBS error in
+16,384 bits in the logic bench, and the model bench at ss_cold counted no
+PRBS error in 147,456 bits over its nine trainings (the run of the model,
+lane and logic benches at every corner that the README's results name). The
+table above was not recomputed for the mended CTLE. train_ss_cold is no
+longer a listed miss, and the crosstalk bench on transistors, still to be
+built, holds the eye with both neighbours switching.
