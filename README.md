@@ -68,10 +68,11 @@ is an estimate, stated with the slicer noise and the jitter it assumes.
 
 ## 2. Results
 
-The figures below come from one run of the `model`, `lane` and `logic`
-benches at every corner, `signoff sim signoff/lane.toml model lane logic -j 8`
-in a fresh clone of commit 9836da8, with all sixteen bench runs sharing the
-eight cores. The lane figures come from schematic transistors of every block.
+The figures below come from one `.ci/run` in a fresh clone of commit
+cb82f0a, whose `signoff run` ran the `model`, `lane` and `logic` benches at
+every corner, sixteen bench runs sharing eight cores. That run failed only on
+a pending row for the crosstalk bench, which is not built and gave nothing
+to fail, and the row was then removed. The lane figures come from schematic transistors of every block.
 The codes come from the RTL trained on the bit-by-bit model at the same
 corner, and the model figures come from the model and the RTL in Icarus.
 
@@ -79,19 +80,19 @@ corner, and the model figures come from the model and the RTL in Icarus.
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors at 8 Gb/s, transistor lane | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared at the demux outputs | 140 | 140 | 140 | 140 | 140 | at least 127 |
-| Eye at the slicer input over 0.5 UI about the trained instant (mV) | 100.2 | 78.1 | 99.8 | 68.3 | 61.3 | at least 70 at the slow corners |
+| Eye at the slicer input over 0.5 UI about the trained instant (mV) | 100.2 | 88.3 | 99.8 | 68.3 | 61.3 | at least 70 at the slow corners |
 | Eye height, best phase (mV) | 177.5 | 175.1 | 175.2 | 171.8 | 158.0 | |
-| Eye width at the decision level (UI) | 0.906 | 0.891 | 0.891 | 0.938 | 0.914 | |
-| Transistor eye centre after the trained instant (ps) | 6.84 | 0.98 | 6.84 | 1.95 | 0.49 | design target 2 at ss_cold |
-| Model against transistors, eye height / width (%) | 6.17 / 0.86 | 5.02 / 1.75 | 5.39 / 0.88 | 10.5 / 3.33 | 9.76 / 0 | at most 20 |
+| Eye width at the decision level (UI) | 0.906 | 0.859 | 0.891 | 0.938 | 0.914 | |
+| Transistor eye centre after the trained instant (ps) | 6.84 | 2.93 | 6.84 | 1.95 | 0.49 | design target 2 at ss_cold |
+| Model against transistors, eye height / width (%) | 6.17 / 0.86 | 5.49 / 0.91 | 5.39 / 0.88 | 10.5 / 3.33 | 9.76 / 0 | at most 20 |
 | Lane energy (pJ/bit) | 1.041 | 0.829 | 0.813 | 1.338 | 1.361 | at most 2.5 at typical |
-| Trained codes, pull-up / pull-down / Vref / deskew of the lane's bit | 32 / 32 / 31 / 79 | 44 / 43 / 31 / 29 | 41 / 41 / 30 / 47 | 21 / 21 / 32 / 164 | 22 / 22 / 31 / 128 | |
+| Trained codes, pull-up / pull-down / Vref / deskew of the lane's bit | 32 / 32 / 31 / 79 | 44 / 43 / 32 / 28 | 41 / 41 / 30 / 47 | 21 / 21 / 32 / 164 | 22 / 22 / 31 / 128 | |
 | Transistor driver at the trained codes, pull-up / pull-down (ohm) | 51.97 / 51.92 | 52.12 / 52.44 | 52.30 / 52.17 | 52.42 / 52.63 | 52.66 / 53.20 | 52 within 10 % |
 | Latency, RX pad to word, model with logic (ns) | 3.338 | 3.336 | 3.336 | 3.340 | 3.340 | at most 4 |
 | Latency in word clocks, every training | 5 | 5 | 5 | 5 | 5 | the same at every corner |
 | Retrainings whose latency moved, of eight | 0 | 0 | 0 | 0 | 0 | 0 |
-| Smallest FIFO margin over nine trainings (ps) | 996 | 985 | 989 | 1006 | 997 | at least 250 |
-| Model timing margin at an estimated 1e-12 (UI) | 0.372 | 0.326 | 0.356 | 0.406 | 0.345 | at least 0.2 (stretch) |
+| Smallest FIFO margin over nine trainings (ps) | 996 | 991 | 989 | 1008 | 997 | at least 250 |
+| Model timing margin at an estimated 1e-12 (UI) | 0.372 | 0.358 | 0.356 | 0.406 | 0.345 | at least 0.2 (stretch) |
 | Model PRBS errors over nine trainings, eight pins | 0 of 147,456 | 0 of 147,456 | 0 of 147,456 | 0 of 147,456 | 0 of 147,456 | |
 
 A short PRBS run proves no low error rate. Each corner's transistor lane
@@ -112,10 +113,11 @@ at tt, 195 to 199 ps at ss_cold and 132 to 133 ps at ff_cold over its two
 edges, in the characterisation that wrote the model's parameter files, against the 90 ps of the first plan, and enters the
 model's latency through those files.
 
-The logic bench ran 17 cases in 238 CPU s: 16 passed and train_ff_cold
-failed with error code 0xa7 on pin 6, which `signoff/pending` lists. No output
-was unknown after reset, and each of the 74,701 deskew code changes moved by one step in
-one word clock while DQS ran.
+The logic bench ran 17 cases in 299 CPU s, and every case passed. No
+output was unknown after reset, and each of the 76,720 deskew code changes
+moved by one step in one word clock while DQS ran. With quiet neighbours, the
+model's eye centre of the lane's bit lay 3.29 ps after the trained instant at
+tt, 1.77 ps at ss_cold and -0.05 ps at ff_cold.
 
 The energy counts the DQ serialiser, driver, termination, CTLE, deskew line,
 slicers and demux, one eighth of vref_dac, and one eighth of the strobe
@@ -150,26 +152,25 @@ after the mends that the note on the crossed corners lists.
 
 The table gives each bench's CPU minutes a corner in the same run, with
 sixteen bench runs on eight cores. The model bench also runs at every
-corner with every wire load doubled (4.8 to 6.6 CPU minutes, and ss_cold
-stopped at its fifth retraining). The lane bench's characterisation and
+corner with every wire load doubled (5.9 to 8.7 CPU minutes). The lane bench's characterisation and
 training repeat those of the model bench.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Characterisation inside each bench | 2.9 | 3.0 | 3.7 | 3.7 to 4.6 | 2.8 to 3.5 |
-| `model`, whole | 6.1 | 5.8 | 6.4 | 7.0 | 6.0 |
-| `lane`, transistor lane alone | 9.6 | 10.3 | 10.5 | 13.1 | 10.1 |
-| `lane`, whole | 13.0 | 13.7 | 14.7 | 18.3 | 14.1 |
-| `logic` (no corner) | 4.0 | | | | |
+| Characterisation inside each bench, lane / model | 2.5 / 2.4 | 2.6 / 2.5 | 3.2 / 3.1 | 4.0 / 4.4 | 3.0 / 3.5 |
+| `model`, whole | 5.2 | 4.9 | 5.4 | 8.4 | 7.4 |
+| `lane`, transistor lane alone | 10.9 | 11.9 | 12.3 | 16.2 | 12.0 |
+| `lane`, whole | 13.8 | 14.7 | 15.8 | 20.7 | 15.4 |
+| `logic` (no corner) | 5.0 | | | | |
 
 The characterisation is held to 3 CPU minutes a corner and misses it at
 ss_cold, ff_cold and ff_hot on a loaded machine, most of the excess in the
 operating points of zq_replica at -40 C (note on the model's
-characterisation). As a benchmark, the transistor lane at tt took 577 CPU s
-for 160 bit times, 3.61 CPU s a bit, in this run, and 521 CPU s, 3.26 CPU s
-a bit, in the lane bench run beside at most three other jobs (note on the
-lane simulation cost), against a target of 3. The sixteen bench runs took 21
-minutes on the eight cores.
+characterisation). As a benchmark, the transistor lane at tt took 656 CPU s
+for 160 bit times, 4.10 CPU s a bit, in this run, and 521 CPU s, 3.26 CPU s
+a bit, in a lane bench run beside at most three other jobs (note on the lane
+simulation cost), against a target of 3. The whole `.ci/run` took 23 minutes
+on the eight cores (152 CPU minutes).
 
 ## 3. Use
 
