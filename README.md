@@ -72,7 +72,8 @@ The figures below come from one `.ci/run` in a fresh clone of commit
 cb82f0a, whose `signoff run` ran the `model`, `lane` and `logic` benches at
 every corner, sixteen bench runs sharing eight cores. That run failed only on
 a pending row for the crosstalk bench, which is not built and gave nothing
-to fail, and the row was then removed. The lane figures come from schematic transistors of every block.
+to fail, and the row was then removed. The `.ci/run` of the next commit,
+4a40c7c, ended SIGNOFF OPEN and repeated every figure of the table below. The lane figures come from schematic transistors of every block.
 The codes come from the RTL trained on the bit-by-bit model at the same
 corner, and the model figures come from the model and the RTL in Icarus.
 
@@ -170,7 +171,9 @@ characterisation). As a benchmark, the transistor lane at tt took 656 CPU s
 for 160 bit times, 4.10 CPU s a bit, in this run, and 521 CPU s, 3.26 CPU s
 a bit, in a lane bench run beside at most three other jobs (note on the lane
 simulation cost), against a target of 3. The whole `.ci/run` took 23 minutes
-on the eight cores (152 CPU minutes).
+on the eight cores (152 CPU minutes). In the run of 4a40c7c the lane at tt
+took 559 CPU s, 3.49 CPU s a bit, and the whole `.ci/run` 20 minutes (130
+CPU minutes).
 
 ## 3. Use
 
