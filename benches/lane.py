@@ -319,14 +319,9 @@ def bits_pwl(bits, period, change, vdd, edge=20e-12):
 
 
 def clock_pwl(delay, stop, vdd, edge=20e-12):
-    """PWL text for a quarter-rate clock, high for half a word."""
-    points = [(0.0, 0)]
-    start = delay
-    while start < stop:
-        points += [(start, 0), (start + edge, 1), (start + WORD / 2, 1),
-                   (start + WORD / 2 + edge, 0)]
-        start += WORD
-    return " ".join(f"{t:.4e} {v * vdd:.4g}" for t, v in points)
+    """PWL text for a quarter-rate clock, high for half a word from delay."""
+    cycles = max(0, math.ceil((stop - delay) / WORD))
+    return bits_pwl([0] + [1, 0] * cycles, WORD / 2, delay - WORD / 2, vdd, edge)
 
 
 def generator(name, node, pwl):
@@ -754,9 +749,7 @@ def main(argv=None):
     parser.add_argument("--plot", help="write the transistor eye here "
                                        "(--bench lane)")
     args = parser.parse_args(argv)
-    # Icarus runs in a folder of its own, so the parameter file's path must
-    # not be relative.
-    workdir = Path(args.workdir).resolve()
+    workdir = Path(args.workdir)
     command = f"python3 benches/lane.py --bench {args.bench} --corner {args.corner}"
     try:
         header, netlist = ngspice.environment_inputs(args.corner)

@@ -4,7 +4,7 @@
 
 import pytest
 
-from benches.logic import bench
+from benches.logic import bench, simulate
 from benches.logic.bench import training_misses
 
 
@@ -61,3 +61,17 @@ def test_a_listed_miss_is_printed_but_not_counted(monkeypatch, capsys):
     assert "train_ss_cold: listed miss (crosstalk): 42 PRBS errors" in printed
     assert "train_tt: FAIL: 1 PRBS errors" in printed
     assert "reset: pass" in printed
+
+
+def test_case_paths_become_absolute(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    case = {"kind": "training", "trainings": [{"params": "p/tt.json", "seed": 1},
+                                              {"seed": 2}]}
+    moved = simulate.absolute_case(case)
+    assert moved["trainings"][0]["params"] == str(tmp_path / "p" / "tt.json")
+    assert moved["trainings"][1] == {"seed": 2}
+    assert case["trainings"][0]["params"] == "p/tt.json"
+
+
+def test_case_without_trainings_is_unchanged():
+    assert simulate.absolute_case({"kind": "reset"}) == {"kind": "reset"}

@@ -14,7 +14,7 @@ TOP = "tb_slice"
 
 
 def build(workdir):
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=[*SOURCES, WRAPPER], hdl_toplevel=TOP,
@@ -23,9 +23,21 @@ def build(workdir):
     return runner
 
 
+def absolute_case(case):
+    """The case with every parameter file path made absolute, because the
+    simulator's Python runs in the case's own folder."""
+    case = dict(case)
+    if "trainings" in case:
+        case["trainings"] = [{**spec, "params": str(Path(spec["params"]).resolve())}
+                             if "params" in spec else spec
+                             for spec in case["trainings"]]
+    return case
+
+
 def run(runner, workdir, name, case):
     """Runs one case in its own simulation; returns its result or None."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
+    case = absolute_case(case)
     result = workdir / f"{name}.json"
     if result.exists():
         result.unlink()
