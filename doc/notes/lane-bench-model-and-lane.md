@@ -117,3 +117,5 @@ The driver figures equal the characterisation's table at the same codes within 0
 At tt the first model bench failed on one retraining of eight. In the runs above it was retraining 5 (seed 105, strobe-path shift +5 ps, preamble 0), whose measurement of the FIFO writes found 5 wrong words on pin 5. In a run made while the deskew netlist was being edited, retraining 3 (seed 103, shift -15 ps, preamble 2) failed instead with error code 0x87 on pin 3. A training on the ss_cold parameter file of the same day failed with error code 0xa7, and the transistor eye centre lay 12.2 ps after the trained sampling instant at tt, 7.8 ps of it already in the model's own eye at the same codes.
 
 All four came from the PRBS deskew searching each bit's eye edges while its neighbours ran, so that the far-end crosstalk of the channel moved the edges it found. The training now searches the even pins with the odd pins quiet and then the other way round (the logic note on the edge search and crosstalk). With that change the model bench at tt trained nine times without an error or a wrong word (the results of that logic note). The crosstalk itself is larger than the eye at ss_cold in the model, which the logic note on the ss_cold crosstalk describes.
+
+`make lane`, which passes a relative run folder, stopped at its training with "parameter file missing: build/lane/tt/params.json", because the cocotb run reads the case in its own folder. `make lane` ran through at tt once the lane bench made its run folder absolute. That fix now sits in the logic simulation (`benches/logic/simulate.py`), which makes the run folder and every parameter file path absolute before it hands them to Icarus, so that the logic bench takes a relative `--params-dir` too. One logic bench case was run that way after the move, and `make lane` was not run again.
