@@ -15,7 +15,7 @@ RTL_MODULES := reset_sync tx_gearbox rx_gearbox rx_fifo prbs zq_cal \
                deskew_search train regs dq_slice
 RTL         := $(RTL_MODULES:%=rtl/%.sv)
 
-.PHONY: setup lane channel lint synth test unit signoff clean
+.PHONY: setup lane channel drift mismatch lint synth test unit signoff clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -35,11 +35,36 @@ lane: setup
 	    --plot doc/plots/eye_$(CORNER).png | tee $(BUILD)/lane/$(CORNER).figures
 
 # ----------------------------------------------------------------------------
+# Held codes at the supply and temperature extremes, then tracking
+# ----------------------------------------------------------------------------
+DRIFT_PROCESSES ?= ss tt ff
+
+drift: setup
+	mkdir -p $(BUILD)/drift
+	$(PYTHON) benches/drift.py model --characterise --workdir $(BUILD)/drift \
+	    $(DRIFT_PROCESSES:%=--process %) --json $(BUILD)/drift/records.json \
+	    | tee $(BUILD)/drift/figures.txt
+
+# ----------------------------------------------------------------------------
 # Generated channel netlists and loss plot
 # ----------------------------------------------------------------------------
 channel: setup
 	$(PYTHON) -m model.channel --write benches/channel
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png
+
+# ----------------------------------------------------------------------------
+# Generated mismatch spreads of the model, at every corner
+# ----------------------------------------------------------------------------
+MISMATCH_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+MISMATCH_CELLS   := spice/slicer.sp spice/ctle.sp spice/strobe_rx.sp
+
+$(BUILD)/mismatch/%.json: benches/mismatch.py $(MISMATCH_CELLS) | $(BUILD)/.setup
+	mkdir -p $(BUILD)/mismatch
+	$(PYTHON) benches/mismatch.py --corner $* --workdir $(BUILD)/mismatch/$* \
+	    --entry $@ | tee $(BUILD)/mismatch/$*.figures
+
+mismatch: $(MISMATCH_CORNERS:%=$(BUILD)/mismatch/%.json)
+	$(PYTHON) benches/mismatch.py --merge $^ --out model/params/mismatch.json
 
 # ----------------------------------------------------------------------------
 # Logic lint and synthesis

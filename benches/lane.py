@@ -84,6 +84,14 @@ RAMP = "pwl(0 0 50p {vdd})"
 # no coarser ceiling was tried there.
 STEP_CEILING = {"default": 2e-12, "tt": 2.25e-12, "ff_cold": 1.5e-12}
 
+# crosstalk bench
+# Each neighbour sends the lane's own PRBS7 advanced by this many bits, about
+# a third and two thirds of the period, so that the three streams are
+# unrelated over the compared bits.
+NEIGHBOUR_SHIFTS = {"n0": 42, "n2": 85}
+NEIGHBOUR_PADS = {"n0": "tx_pad0", "n2": "tx_pad2"}
+WIDTH_POINTS = 513
+
 # first training and retrainings
 FIRST_SEED = 1
 RETRAININGS = 8
@@ -92,12 +100,6 @@ STROBE_SHIFTS_PS = [-35.0 + 10.0 * k for k in range(RETRAININGS)]
 TRAINING_FIELDS = ("drv_pu", "drv_pd", "vref_code", "deskew_codes",
                    "latency_word_clocks", "latency_ns", "fifo_margin_ps",
                    "prbs_errors", "prbs_bits", "word_mismatches")
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # ----------------------------------------------------------------------------
@@ -129,7 +131,7 @@ def retraining_specs(params_path):
     specs = []
     for k in range(RETRAININGS):
         specs.append({"params": str(params_path), "seed": 101 + k,
-                      "skews_ps": skews,
+                      "mismatch_seed": FIRST_SEED, "skews_ps": skews,
                       "strobe_shift_ps": STROBE_SHIFTS_PS[k],
                       "preamble_ui": k % 4,
                       "start_codes": [int(c) for c in rng.integers(0, 256, PINS)]})
@@ -300,7 +302,7 @@ def model_margins(params, codes, skews, noise_mv, jitter_ps):
         figures.append(margin.lane_eye(
             params, codes["pu"], codes["pd"], codes["vref"],
             codes["deskew_codes"][pin], pin=pin, skew_ps=float(skews[pin]),
-            noise_mv=noise_mv, jitter_ps=jitter_ps))
+            noise_mv=noise_mv, jitter_ps=jitter_ps, seed=FIRST_SEED))
     return figures
 
 
@@ -347,13 +349,17 @@ def lane_stop(timing):
 
 
 def deck_text(header, netlist, channel_text, codes, vdd, timing, corner,
-              vref_level):
+              vref_level, neighbours=None):
     stop = lane_stop(timing)
     sent = prbs.prbs7(4 * timing["words"])
-    lines = [f"lane PRBS7 at {corner}", header, netlist, channel_text,
+    title, top = f"lane PRBS7 at {corner}", "lane_top.sp"
+    if neighbours is not None:
+        title = f"lane PRBS7 with switching neighbours at {corner}"
+        top = "lane_top_xtalk.sp"
+    lines = [title, header, netlist, channel_text,
              BENCH_CELLS,
              f".param deskew_cin={timing['deskew_cin']}",
-             f".include {ROOT / 'benches' / 'lane_top.sp'}"]
+             f".include {ROOT / 'benches' / top}"]
 
     # supplies, ramped from zero because the run starts without an
     # operating point (uic): the latches give ngspice no unique one
@@ -374,6 +380,15 @@ def deck_text(header, netlist, channel_text, codes, vdd, timing, corner,
         lines.append(generator(f"d{k}_src", f"d{k}_src", pwl))
         lines.append(f"Xbd{k} d{k}_src d{k} vdd_bench 0 bench_buf")
 
+    # neighbour words, buffered like the DQ words
+    for prefix, stream in (neighbours or {}).items():
+        for k in range(4):
+            pwl = bits_pwl(stream[k::4], WORD,
+                           timing["clock_start"] + timing["data_change"], vdd)
+            lines.append(generator(f"{prefix}d{k}_src", f"{prefix}d{k}_src", pwl))
+            lines.append(f"Xb{prefix}d{k} {prefix}d{k}_src {prefix}d{k} "
+                         "vdd_bench 0 bench_buf")
+
     # enables, reset and codes
     lines += [f"Ven_tx en_tx 0 {RAMP}", f"Ven_term en_term 0 {RAMP}",
               f"Ven_rx en_rx 0 {RAMP}"]
@@ -393,6 +408,8 @@ def deck_text(header, netlist, channel_text, codes, vdd, timing, corner,
               "v(q_even)", "v(q_odd)", "v(q0)", "v(q1)", "v(q2)", "v(q3)",
               "v(rx_clk2)", "v(rx_pad1)", "v(tx_pad1)", "v(vref)"]
     probes += [f"i(v{net})" for net in SUPPLIES]
+    if neighbours is not None:
+        probes += [f"v({NEIGHBOUR_PADS[prefix]})" for prefix in neighbours]
     ceiling = STEP_CEILING.get(corner, STEP_CEILING["default"])
 
     # solver and saved vectors
@@ -432,9 +449,9 @@ def solver_counts(log_text):
 
 
 def run_lane(header, netlist, channel_text, codes, vdd, timing, corner,
-             vref_level, workdir, name="lane"):
+             vref_level, workdir, name="lane", neighbours=None):
     deck, names, sent = deck_text(header, netlist, channel_text, codes, vdd,
-                                  timing, corner, vref_level)
+                                  timing, corner, vref_level, neighbours)
     text = ngspice.run(deck, workdir, name)
     counts = solver_counts(text)
     log("lane_solver", f"{counts['time_points']:.0f} time points "
@@ -585,6 +602,125 @@ def agreement(transistor, model):
 
 
 # ----------------------------------------------------------------------------
+# Crosstalk
+# ----------------------------------------------------------------------------
+
+def neighbour_streams(count):
+    """Bit streams of the two neighbours, the lane's PRBS7 advanced by
+    NEIGHBOUR_SHIFTS."""
+    return {prefix: prbs.prbs7(count + shift)[shift:]
+            for prefix, shift in NEIGHBOUR_SHIFTS.items()}
+
+
+def pad_bits(wave, vdd, start, stop, nets, fractions=16):
+    """Bits at the TX pads, sampled once a UI from start to stop.
+
+    The sampling phase is the middle of the run of phases at which the DQ
+    pad (tx_pad1) matches its PRBS7 with the fewest errors, and the
+    neighbour pads are read at the same instants. Returns the DQ pad's
+    errors and lag, and each net's bits.
+    """
+    period = prbs.prbs7(prbs.PERIOD)
+    missing = [f"v_{net}" for net in ["tx_pad1"] + list(nets) if f"v_{net}" not in wave]
+    if missing:
+        raise BenchError("the lane waveform holds no " + ", ".join(missing))
+    count = int((stop - start) / UI) - 1
+    if count < prbs.PERIOD:
+        raise BenchError(f"{count} bit times at the TX pads, "
+                         f"{prbs.PERIOD} are needed")
+    t = wave["time"]
+    scores = []
+    for k in range(fractions):
+        instants = start + (np.arange(count) + k / fractions) * UI
+        bits = (np.interp(instants, t, wave["v_tx_pad1"]) > vdd / 2).astype(np.uint8)
+        scores.append(prbs.compare(bits, period)[0])
+    scores = np.array(scores)
+
+    # middle of the best run, which may wrap round the UI
+    best = scores == scores.min()
+    first = int(np.argmin(best)) if not best.all() else 0
+    order = [(first + k) % fractions for k in range(fractions)]
+    runs, run = [], []
+    for k in order:
+        if best[k]:
+            run.append(k)
+        elif run:
+            runs.append(run)
+            run = []
+    if run:
+        runs.append(run)
+    longest = max(runs, key=len)
+    middle = longest[len(longest) // 2]
+
+    instants = start + (np.arange(count) + middle / fractions) * UI
+    errors, _, lag = prbs.compare(
+        (np.interp(instants, t, wave["v_tx_pad1"]) > vdd / 2).astype(np.uint8), period)
+    bits = {net: (np.interp(instants, t, wave[f"v_{net}"]) > vdd / 2).astype(np.uint8)
+            for net in nets}
+    return errors, lag, bits
+
+
+def check_neighbours(wave, vdd, start, stop):
+    """Raises unless each neighbour pad sends its stated stream.
+
+    A neighbour must match PRBS7 with no error, advanced against the DQ pad
+    by its stated shift, so that a quiet or stuck aggressor cannot pass as
+    crosstalk. Returns the lags of the neighbours against the DQ pad.
+    """
+    period = prbs.prbs7(prbs.PERIOD)
+    nets = [NEIGHBOUR_PADS[prefix] for prefix in NEIGHBOUR_SHIFTS]
+    errors, lag, bits = pad_bits(wave, vdd, start, stop, nets)
+    if errors:
+        raise BenchError(f"the DQ TX pad sent {errors} bits off its PRBS7")
+    lags = {}
+    for prefix, shift in NEIGHBOUR_SHIFTS.items():
+        net = NEIGHBOUR_PADS[prefix]
+        wrong, _, their_lag = prbs.compare(bits[net], period)
+        lags[prefix] = (their_lag - lag) % prbs.PERIOD
+        if wrong:
+            raise BenchError(f"{net} sent {wrong} of {bits[net].size} bits "
+                             "off its PRBS7")
+        if lags[prefix] != shift % prbs.PERIOD:
+            raise BenchError(f"{net} runs {lags[prefix]} bits ahead of the DQ "
+                             f"pad, {shift} were sent")
+    return lags
+
+
+def width_about_instant(time, volts, instants, bits, ui, threshold=0.0,
+                        points=WIDTH_POINTS):
+    """Eye width about the sampling instant, with its two edges (s).
+
+    The width is the span of phases, contiguous with phase 0, at which
+    every '1' lies above the threshold and every '0' below it. The fold
+    steps 2 UI / (points - 1), and each edge is interpolated where the
+    worst bit's distance from the threshold crosses zero. An eye closed at
+    phase 0 has no width.
+    """
+    phases, lowest_one, highest_zero = eye.opening(
+        time, volts, instants, bits, ui, points, threshold)
+    distance = np.minimum(lowest_one, -highest_zero)
+    centre = int(np.argmin(np.abs(phases)))
+    if abs(phases[centre]) > 1e-18:
+        raise eye.EyeError("the phase grid holds no zero; use an odd count")
+    if distance[centre] <= 0:
+        return {"eye_width_ui": 0.0, "left_ps": None, "right_ps": None}
+
+    def edge(step):
+        k = centre
+        while 0 <= k + step < points and distance[k + step] > 0:
+            k += step
+        if not 0 <= k + step < points:
+            raise eye.EyeError("the eye stays open over the whole fold")
+        inside, outside = distance[k], distance[k + step]
+        share = inside / (inside - outside)
+        return phases[k] + share * (phases[k + step] - phases[k])
+
+    left, right = edge(-1), edge(1)
+    return {"eye_width_ui": float((right - left) / ui),
+            "left_ps": 1e12 * float(left), "right_ps": 1e12 * float(right)}
+
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
@@ -595,7 +731,11 @@ def bench_model(args, header, netlist, params_path, params, workdir):
     over the retrainings, so that a failed retraining leaves them in place
     and still ends the bench with an error.
     """
-    specs = [first_spec(params_path)] + retraining_specs(params_path)
+    # with every wire load doubled the slice is trained once, for its margins
+    wire = characterise.header_conditions(header)["wire"]
+    specs = [first_spec(params_path)]
+    if wire == 1:
+        specs += retraining_specs(params_path)
     records = run_trainings(specs, workdir / "logic")
     for k, record in enumerate(records):
         log_training("training" if k == 0 else f"retraining_{k}", record)
@@ -632,6 +772,10 @@ def bench_model(args, header, netlist, params_path, params, workdir):
     print(f"timing_margin_ui = {timing_margin:.4f}")
     print(f"eye_height_mv = {height:.3f}")
 
+    if wire != 1:
+        log("retrainings", f"none at wire = {wire:g}, where only the margins are judged")
+        return
+
     # over the first training and the retrainings
     figures = training_figures(records[0], records[1:])
     print(f"latency_ns = {figures['latency_ns']:.4f}")
@@ -643,21 +787,26 @@ def bench_model(args, header, netlist, params_path, params, workdir):
     print(f"word_mismatches = {figures['word_mismatches']}")
 
 
-def bench_lane(args, header, netlist, params_path, params, workdir):
-    """The corner's whole transistor lane at the first training's codes."""
+def trained_lane(header, params_path, params, workdir):
+    """The first training's codes and what the lane deck needs with them:
+    codes, vdd, timing, Vref level (V), slicer aperture (s), channel text."""
     records = run_trainings([first_spec(params_path)], workdir / "logic")
     log_training("training", records[0])
     codes = trained_codes(records[0])
     print_codes(codes)
-
-    conditions = characterise.header_conditions(header)
-    vdd = conditions["vdd"]
-    timing = dict(LANE_TIMING)
+    vdd = characterise.header_conditions(header)["vdd"]
     vref_level = float(params["vref"]["volts"][codes["vref"]])
     aperture = 1e-12 * float(params["slicer"]["aperture_ps"])
     channel_dir = ROOT / "benches" / "channel"
     channel_text = "\n".join((channel_dir / f).read_text()
                              for f in ("channel_dq.sp", "channel_dqs.sp"))
+    return codes, vdd, dict(LANE_TIMING), vref_level, aperture, channel_text
+
+
+def bench_lane(args, header, netlist, params_path, params, workdir):
+    """The corner's whole transistor lane at the first training's codes."""
+    codes, vdd, timing, vref_level, aperture, channel_text = trained_lane(
+        header, params_path, params, workdir)
 
     # the lane at the trained codes
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -712,6 +861,57 @@ def bench_lane(args, header, netlist, params_path, params, workdir):
     print(f"eye_width_error_pct = {errors_pct['eye_width_error_pct']:.2f}")
 
 
+def bench_xtalk(args, header, netlist, params_path, params, workdir):
+    """The lane bench's transistor lane with both neighbours switching."""
+    codes, vdd, timing, vref_level, aperture, channel_text = trained_lane(
+        header, params_path, params, workdir)
+
+    # the lane at the trained codes, neighbours switching
+    streams = neighbour_streams(4 * timing["words"])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    wave, _ = run_lane(header, netlist, channel_text, codes, vdd, timing,
+                       args.corner, vref_level, workdir / "xtalk", name="xtalk",
+                       neighbours=streams)
+    lane_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    start = counting_start(wave, vdd, timing)
+    stop = lane_stop(timing)
+    simulated_bits = round((stop - timing["clock_start"]) / UI)
+    log("lane_cpu_seconds_per_bit", f"{lane_cpu / simulated_bits:.2f} "
+        f"({lane_cpu:.0f} CPU s for {simulated_bits} bit times)")
+
+    # aggressors as stated
+    # The TX pads lead the RX pad by the flight, about 9 UI, so they are read
+    # from 8 UI before the receiver's first counted bit.
+    lags = check_neighbours(wave, vdd, start - 8 * UI, stop)
+    log("neighbours", ", ".join(f"{NEIGHBOUR_PADS[p]} {lag} bits ahead of tx_pad1"
+                                for p, lag in lags.items()))
+
+    # errors at the demux outputs
+    log("bits_count_from_ns", f"{1e9 * (start + UI):.3f}")
+    instants, truth, diff, slicer_errors = analyse(wave, vdd, start, aperture)
+    received = demux_stream(wave, vdd, start)
+    errors, compared, _ = prbs.compare(received, prbs.prbs7(prbs.PERIOD))
+    log("slicer_errors", slicer_errors)
+    print(f"bit_errors = {errors}")
+    print(f"bits_compared = {compared}")
+    print(f"lane_cpu_minutes = {lane_cpu / 60:.2f}")
+
+    # eye at the slicer input, which may be closed
+    transistor = eye.measure(wave["time"], diff, instants, truth, UI)
+    width = width_about_instant(wave["time"], diff, instants, truth, UI)
+    print(f"eye_mv_over_half_ui = {transistor['eye_mv_over_half_ui']:.4f}")
+    print(f"eye_width_ui = {width['eye_width_ui']:.4f}")
+    edges = "closed at the trained instant" if width["left_ps"] is None else (
+        f"{width['left_ps']:+.2f} to {width['right_ps']:+.2f} ps")
+    log("eye_width_about_instant", f"{edges}, at 0 V differential, phase step "
+        f"{2 * UI / (WIDTH_POINTS - 1) * 1e12:.3f} ps, {instants.size} bits")
+    log("eye_best_phase", f"height {transistor['eye_height_mv']:.2f} mV, width "
+        f"{transistor['eye_width_ui']:.4f} UI about the best phase")
+    if args.plot:
+        plot_eye(wave["time"], diff, instants, truth, transistor, args.corner,
+                 args.plot)
+
+
 def plot_eye(time, diff, instants, truth, figures, corner, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -737,7 +937,7 @@ def plot_eye(time, diff, instants, truth, figures, corner, path):
     plt.close(figure)
 
 
-BENCHES = {"model": bench_model, "lane": bench_lane}
+BENCHES = {"model": bench_model, "lane": bench_lane, "xtalk": bench_xtalk}
 
 
 def main(argv=None):
@@ -747,7 +947,7 @@ def main(argv=None):
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR",
                                                             "build/lane"))
     parser.add_argument("--plot", help="write the transistor eye here "
-                                       "(--bench lane)")
+                                       "(--bench lane or xtalk)")
     args = parser.parse_args(argv)
     workdir = Path(args.workdir)
     command = f"python3 benches/lane.py --bench {args.bench} --corner {args.corner}"
@@ -764,7 +964,7 @@ def main(argv=None):
         status = 1
     else:
         status = 0
-    print(f"bench_cpu_minutes = {cpu_seconds() / 60:.2f}")
+    print(f"bench_cpu_minutes = {ngspice.cpu_seconds() / 60:.2f}")
     return status
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# ngspice.py    corner headers, deck runs and waveform reads
+# ngspice.py    corners, deck runs, results and bench command lines
 # ----------------------------------------------------------------------------
 """Runs ngspice decks for the slice's benches.
 
@@ -13,7 +13,9 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -38,6 +40,10 @@ LOG_BENIGN = re.compile(r"Model issue on line|model issue|binning|"
 class SimulationError(RuntimeError):
     pass
 
+
+# ----------------------------------------------------------------------------
+# Corners and cells
+# ----------------------------------------------------------------------------
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -162,6 +168,57 @@ def use_crossing(overrides):
     crossing.update(overrides or {})
 
 
+# ----------------------------------------------------------------------------
+# Bench command line
+# ----------------------------------------------------------------------------
+
+def bench_parser(description, workdir, corner="tt"):
+    """Options of a block bench: corner, run folder and crossing."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default=corner)
+    parser.add_argument("--workdir", default=workdir)
+    add_crossing_option(parser)
+    return parser
+
+
+def bench_arguments(parser, argv=None):
+    args = parser.parse_args(argv)
+    use_crossing(args.at)
+    return args
+
+
+def print_figures(figures, digits=4):
+    """Prints `name = value` lines, the form that the sign-off reads."""
+    for key, value in figures.items():
+        print(f"{key} = {value:.{digits}g}")
+
+
+def report_figures(measure, args, name):
+    """Prints the figures of measure(corner, workdir) and returns 0, or
+    prints the fault and returns 1."""
+    try:
+        figures = measure(args.corner, Path(args.workdir))
+    except (SimulationError, ValueError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures, 6)
+    return 0
+
+
+def run_main(main, name, failure):
+    """Exits with the code of main, or prints the fault and exits with
+    `failure` when a simulation or a measurement fails."""
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(failure)
+
+
+# ----------------------------------------------------------------------------
+# Deck runs
+# ----------------------------------------------------------------------------
+
 def spiceinit():
     osdi = pdk_root() / "asap7/models/osdi/bsimcmg.osdi"
     return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
@@ -199,6 +256,10 @@ def check_log(log, returncode, where="log"):
         raise SimulationError(f"ngspice did not finish its analysis, see {where}")
 
 
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+
 def measures(log):
     """`name = value` lines of .meas and print, as floats."""
     out = {}
@@ -207,6 +268,42 @@ def measures(log):
         if m:
             out[m.group(1).lower()] = float(m.group(2))
     return out
+
+
+def require(values, names, where):
+    """Values of the named measures, every one of which must exist."""
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise SimulationError(f"{where}: no value for {', '.join(missing[:5])}"
+                              + (" ..." if len(missing) > 5 else ""))
+    return [values[n] for n in names]
+
+
+def printed(log, name):
+    """Value of a `name = value` line of an ngspice print, which must exist."""
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().lower() == name.lower():
+            try:
+                return float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                break
+    raise SimulationError(f"{name} missing from the log")
+
+
+def input_capacitance(log, name="cin"):
+    """A capacitance that the deck printed, which must be positive."""
+    value = measures(log).get(name)
+    if value is None or not value > 0:
+        raise SimulationError(f"input capacitance not measured ({value})")
+    return value
+
+
+def wrdata_text(path, vectors):
+    """Control lines that write vectors in the form read_wrdata reads."""
+    if not isinstance(vectors, str):
+        vectors = " ".join(vectors)
+    return f"set wr_singlescale\nset wr_vecnames\nwrdata {path} {vectors}"
 
 
 def read_wrdata(path, names):
@@ -227,3 +324,14 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path}: waveform holds NaN or inf")
     return {n: data[:, i] for i, n in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# CPU time
+# ----------------------------------------------------------------------------
+
+def cpu_seconds():
+    """CPU seconds of this process and of the simulations it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

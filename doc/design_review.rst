@@ -45,9 +45,11 @@ and is listed in ``signoff/pending`` until then.
      - serious
      - 128 codes, step at most 3.5 ps at ss with wire 1 and 2, range at
        least 140 ps at ff_cold.
-     - ``benches/blocks/deskew_bench.py`` per corner. Rows ``deskew_step``,
-       ``deskew_range``, ``deskew_monotonic`` and their wire 2 rows, and the
-       model case at ff with 20 ps skews, pending.
+     - The ``deskew`` sign-off bench (``benches/deskew_line.py``) at every
+       corner with wire 1 and 2, rows ``deskew_step``, ``deskew_range``,
+       ``deskew_monotonic``, ``deskew_step_wire2`` and
+       ``deskew_range_wire2``. Logic bench case ``train_ff_cold_first_eye``
+       at ff_cold parameters.
    * - 4
      - Word alignment before the sampling point is trained locks on noise or
        one bit off, and deskew then moves the sample one UI.
@@ -64,8 +66,10 @@ and is listed in ``signoff/pending`` until then.
        phase in the slicers and a missed divider edge.
      - serious
      - Every code moves one step per word clock while DQS runs.
-     - ``benches/blocks/deskew_bench.py`` steps the code under a running
-       clock and counts the output edges. The logic bench's cocotb monitor
+     - The ``deskew`` sign-off bench steps the code by one and in jumps
+       under a running clock and counts the output edges at every corner
+       (``benches/blocks/deskew_bench.py`` does the same for the block). The
+       logic bench's cocotb monitor
        fails any training case in which a deskew code moves by more than one
        step in one word clock while DQS runs.
    * - 6
@@ -94,8 +98,11 @@ and is listed in ``signoff/pending`` until then.
      - minor
      - strobe_rx input pair sized for 2 mV offset sigma, about 1.5 ps of
        duty-cycle error.
-     - Pending: the slicer mismatch bench, which also prints the strobe
-       duty-cycle spread, and the model's timing-margin row.
+     - The ``slicer`` mismatch bench (``benches/mismatch.py``, 64 fixed
+       seeds) prints the strobe receiver's duty-cycle error sigma at every
+       corner. The model draws each slice's duty-cycle error and offsets
+       from those sigmas, so the model bench's ``timing_margin`` row
+       includes them.
    * - 9
      - The wire 2 rows, logic, flow and faults bring a whole run to about
        175 CPU minutes.
@@ -126,10 +133,11 @@ and is listed in ``signoff/pending`` until then.
        clock by about 20 ps through the strobe path and the deskew line,
        while the data passes only the CTLE.
      - serious
-     - Not built yet. The plan gives no drift limit at which to retrain.
-     - Pending: a run that trains at one supply and temperature, holds the
-       codes, and checks errors and margin at the other extremes of the
-       same process, with the drift that needs retraining stated.
+     - The drift run states the change at which the slice must retrain,
+       and the tracking step re-centres within a quarter UI below it.
+     - The ``drift`` bench at ss_cold and ff_hot (rows ``drift_latency`` and
+       ``drift_tracked_margin``) and ``make drift`` at ss, tt and ff (note
+       on the drift after training).
    * - 12
      - The deskew delay at code 64 moves by about 36 ps between 0.665 V
        and 0.735 V at ss_cold, a quarter of a UI that the data path does
@@ -141,9 +149,10 @@ and is listed in ``signoff/pending`` until then.
        quarter UI without touching the word alignment or the FIFO offset.
      - Logic bench cases ``train_ff_cold_first_eye`` (the earliest eye
        starts below code 0) and ``track`` (re-centring after the eighth
-       retraining, latency unchanged). Pending in full: the drift run,
-       which states the drift in ps per 10 mV and per 10 degrees and the
-       change at which the slice must retrain.
+       retraining, latency unchanged), ``drift_track``,
+       ``drift_beyond_window`` and ``drift_next_eye``. The drift run
+       (``drift`` bench and ``make drift``) states the drift in ps per 10 mV
+       and per 10 degrees and the change at which the slice must retrain.
    * - 13
      - The eye over 0.5 UI is smallest at ff_hot (57.9 mV), and each
        StrongARM kicks the 1.05 kohm CTLE outputs by 29 to 43 mV
@@ -202,7 +211,7 @@ and is listed in ``signoff/pending`` until then.
      - ``benches/blocks/deskew_bench.py`` at ss_cold and ff_cold (note on the
        deskew carry step) and logic bench case ``train_ff_cold_first_eye``.
        Rows ``deskew_step``, ``deskew_range`` and ``deskew_monotonic`` and
-       their wire 2 rows pending with the deskew sign-off bench.
+       their wire 2 rows in the ``deskew`` sign-off bench.
    * - 18
      - A model without kickback reads the eye 17 to 55 % high against the
        transistor lane at tt.

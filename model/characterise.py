@@ -1623,20 +1623,57 @@ def characterise(corner, workdir, log=print):
 PARAM_CORNERS = ("tt", "ss_cold", "ff_cold")
 PARAM_FOLDER = ROOT / "model" / "params"
 PARAM_COMMAND = "python3 -m model.characterise --params"
+MISMATCH_FILE = PARAM_FOLDER / "mismatch.json"
+MISMATCH_FIELDS = ("slicer_offset_sigma_mv", "slicer_offset_sigma_wire2_mv",
+                   "ctle_offset_sigma_mv", "duty_error_sigma_ps", "samples")
+
+
+def mismatch_group(corner, wire, path=MISMATCH_FILE):
+    """The corner's mismatch spreads for the model, from the file that the
+    mismatch bench generates. The slicer's spread is the one measured at
+    this wire setting, and the others are those at wire 1."""
+    path = Path(path)
+    try:
+        document = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise CharacterisationError(f"mismatch spreads not readable: {error}") from None
+    entries = document.get("corners") if isinstance(document, dict) else None
+    if not isinstance(entries, dict) or corner not in entries:
+        raise CharacterisationError(f"{path.name} holds no entry for corner {corner}")
+    entry = entries[corner]
+    for key in MISMATCH_FIELDS:
+        value = entry.get(key) if isinstance(entry, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value < 0:
+            raise CharacterisationError(f"{path.name}: {corner}.{key} = {value!r} "
+                                        "is not a non-negative number")
+    if wire not in (1, 2):
+        raise CharacterisationError(f"no slicer spread was measured at wire = {wire:g}")
+    slicer = entry["slicer_offset_sigma_wire2_mv" if wire == 2 else "slicer_offset_sigma_mv"]
+    return {"slicer_offset_sigma_mv": float(slicer),
+            "ctle_offset_sigma_mv": float(entry["ctle_offset_sigma_mv"]),
+            "duty_error_sigma_ps": float(entry["duty_error_sigma_ps"]),
+            "samples": int(entry["samples"]),
+            "source": f"copied from model/params/{path.name} "
+                      f"({document.get('generated_by', 'no generator named')}) "
+                      f"for corner {corner}, slicer spread at wire {wire:g}"}
 
 
 def write_params(corner, out, command, workdir):
-    """Characterises one corner and writes its parameter file; returns
-    its CPU seconds."""
+    """Characterises one corner and writes its parameter file with the
+    corner's mismatch spreads; returns its CPU seconds."""
+    header, _ = ngspice.environment_inputs(corner)
+    mismatch = mismatch_group(corner, header_conditions(header)["wire"])
     params = characterise(corner, workdir,
                           log=lambda text: print(f"{corner} {text}", file=sys.stderr))
     source = "the sign-off netlist" if os.environ.get("SIGNOFF_NETLIST") \
         else "the cells in spice/"
     document = {"generated_by": command,
                 "origin": f"generated from block simulations of schematic "
-                          f"transistors at corner {corner}, from {source}; "
+                          f"transistors at corner {corner}, from {source}, "
+                          f"with the mismatch spreads {mismatch['source']}; "
                           "do not edit",
-                **params}
+                **params, "mismatch": mismatch}
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(document, indent=1) + "\n")

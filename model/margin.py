@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 """The model's eye of one pin at given codes, measured as the transistor
 lane bench measures its own, and its timing margin at an estimated error
-rate from the model's noise and jitter.
+rate from the model's noise and jitter. The pin carries the offsets and
+the duty-cycle error that its slice draws from a seed.
 """
 
 import numpy as np
@@ -11,26 +12,37 @@ from scipy.special import log_ndtr
 
 from model import eye, prbs
 from model.slice import (LANE_BIT, UI, Kickback, Responses, check_params,
-                         strobe_table)
+                         draw_mismatch, mismatch_sigmas, strobe_table)
 
 TARGET_BER = 1e-12
 WARM_UI = 64                    # bits sent before the measured ones
 JITTER_SPAN = 8.0               # jitter integrated over +-8 sigma
+NOMINAL = {"slicer_even_mv": 0.0, "slicer_odd_mv": 0.0, "ctle_mv": 0.0,
+           "duty_error_ps": 0.0}
 
 
 class MarginError(ValueError):
     pass
 
 
+def pin_mismatch(params, seed, pin):
+    """Offsets and duty-cycle error of one pin of the slice of this seed."""
+    drawn = draw_mismatch(seed, mismatch_sigmas(params))
+    return {key: float(drawn[key][pin]) for key in NOMINAL}
+
+
 def pin_waveform(params, pu, pd, vref, deskew, periods=2, skew_ps=0.0,
-                 strobe_shift_ps=0.0, step_ps=1.0):
+                 strobe_shift_ps=0.0, step_ps=1.0, mismatch=None):
     """Slicer input of one pin sending PRBS7 with quiet neighbours.
 
     Returns the time grid (ps), the differential slicer input with the
     CTLE's curve and offset and the kickback, the slicer clock crossings of
     the measured bits, the noise-free decisions there, and the decision
-    threshold. Times are data-relative, so the static skew moves the clocks.
+    threshold of each crossing. Times are data-relative, so the static skew
+    moves the clocks. mismatch holds the pin's drawn offsets and duty-cycle
+    error (see pin_mismatch), none by default.
     """
+    mismatch = dict(NOMINAL, **(mismatch or {}))
     check_params(params)
     for name, value, top in (("pu", pu, 63), ("pd", pd, 63), ("vref", vref, 63)):
         if not 0 <= int(value) <= top:
@@ -44,7 +56,7 @@ def pin_waveform(params, pu, pd, vref, deskew, periods=2, skew_ps=0.0,
     steady = strobe_table(params)[-1]
     tx_delay = float(params["timing"]["tx_delay_ps"])
     aperture = float(params["slicer"]["aperture_ps"])
-    threshold = 1e-3 * float(params["slicer"]["offset_mv"])
+    nominal = 1e-3 * float(params["slicer"]["offset_mv"])
     offset = 1e-3 * float(params["ctle"]["offset_mv"])
     vref_level = float(params["vref"]["volts"][int(vref)])
 
@@ -65,15 +77,18 @@ def pin_waveform(params, pu, pd, vref, deskew, periods=2, skew_ps=0.0,
     signal = np.einsum("ij,ij->i", np.where(valid, swing[np.clip(slots, 0, count - 1)],
                                             0.0), cursors)
     signal += responses.rest - vref_level
-    level = responses.static(signal) + offset
+    level = responses.static(signal - 1e-3 * mismatch["ctle_mv"]) + offset
 
     # slicer clocks: the strobe leaves with the data, rising on even slots;
     # a static skew moves them against the data
     shift = steady + strobe_shift_ps + skew_ps
-    even = launch[0::2] + shift[0] + even_table[int(deskew)] - even_table[0]
-    odd = launch[1::2] + shift[1] + odd_table[int(deskew)] - odd_table[0]
+    duty = 0.5 * mismatch["duty_error_ps"]
+    even = launch[0::2] + shift[0] - duty + even_table[int(deskew)] - even_table[0]
+    odd = launch[1::2] + shift[1] + duty + odd_table[int(deskew)] - odd_table[0]
     clocks = np.sort(np.concatenate([even, odd]))
     is_even = np.isin(clocks, even)
+    threshold = nominal + 1e-3 * np.where(is_even, mismatch["slicer_even_mv"],
+                                          mismatch["slicer_odd_mv"])
 
     # kickback from the clocks and the decisions
     last_even = np.searchsorted(even, time, side="right") - 1
@@ -95,7 +110,7 @@ def pin_waveform(params, pu, pd, vref, deskew, periods=2, skew_ps=0.0,
     # measured bits: a UI of waveform either side, after the warm-up
     keep = (clocks - UI > time[0]) & (clocks + UI < time[-1]) \
         & (clocks > launch[WARM_UI])
-    clocks = clocks[keep]
+    clocks, threshold = clocks[keep], threshold[keep]
     decided = np.interp(clocks + aperture, time, level) > threshold
     return time, level, clocks, decided.astype(np.uint8), threshold, aperture
 
@@ -123,11 +138,12 @@ def bathtub(time, level, instants, truth, threshold, noise_mv, jitter_ps,
             span_ps=None, step_ps=0.25):
     """Estimated error rate against phase from the sampling instants.
 
-    Each bit's margin at phase tau is its distance from the threshold on
-    its own side. The noise is Gaussian in volts, so a bit errs at tau with
-    the noise's tail beyond its margin, and the jitter, Gaussian in time,
-    spreads that over neighbouring phases. The rate is the mean over the
-    bits. Returns the phases (ps) and the log10 of the rate.
+    Each bit's margin at phase tau is its distance from the threshold (one
+    for all instants, or one each) on its own side. The noise is Gaussian
+    in volts, so a bit errs at tau with the noise's tail beyond its margin,
+    and the jitter, Gaussian in time, spreads that over neighbouring
+    phases. The rate is the mean over the bits. Returns the phases (ps)
+    and the log10 of the rate.
     """
     if noise_mv <= 0 or jitter_ps < 0:
         raise MarginError("the bathtub needs positive noise and non-negative "
@@ -138,7 +154,8 @@ def bathtub(time, level, instants, truth, threshold, noise_mv, jitter_ps,
                      span_ps + (reach + 0.5) * step_ps, step_ps)
     sign = np.where(np.asarray(truth) == 1, 1.0, -1.0)
     at = np.asarray(instants, dtype=float)[:, None] + grid[None, :]
-    margins = (np.interp(at, time, level) - threshold) * sign[:, None]
+    limit = np.broadcast_to(np.asarray(threshold, dtype=float), sign.shape)
+    margins = (np.interp(at, time, level) - limit[:, None]) * sign[:, None]
     tails = np.exp(log_ndtr(-margins / (noise_mv * 1e-3)))
     rate = tails.mean(axis=0)
     if reach:
@@ -170,14 +187,43 @@ def margin_at(phases, log_rate, target=TARGET_BER):
     return walls[0], walls[1]
 
 
+def split_eye(time, level, clocks, truth, levels):
+    """Eye figures as eye.measure gives them, and the centre phase, with
+    each clock crossing's bit judged against its own decision level.
+    The even and odd slicers differ only in that level."""
+    clocks = np.asarray(clocks, dtype=float)
+    truth = np.asarray(truth)
+    levels = np.broadcast_to(np.asarray(levels, dtype=float), clocks.shape)
+    lowest_one = highest_zero = None
+    for value in np.unique(levels):
+        mine = levels == value
+        phases, low, high = eye.opening(time, level, clocks[mine], truth[mine],
+                                        UI, threshold=value)
+        lowest_one = low if lowest_one is None else np.minimum(lowest_one, low)
+        highest_zero = high if highest_zero is None else np.maximum(highest_zero, high)
+    inner = lowest_one - highest_zero
+    window = np.abs(phases) <= UI / 4 + 1e-18
+    span = eye._open_span(lowest_one, highest_zero)
+    if span is None:
+        width, centre = 0.0, float("nan")
+    else:
+        width = (phases[span[1]] - phases[span[0]]) / UI
+        centre = 0.5 * (phases[span[0]] + phases[span[1]])
+    return {"eye_mv_over_half_ui": 1e3 * inner[window].min(),
+            "eye_height_mv": 1e3 * inner.max(),
+            "eye_width_ui": float(width)}, float(centre)
+
+
 def lane_eye(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
-             strobe_shift_ps=0.0, noise_mv=1.0, jitter_ps=1.0, periods=2):
+             strobe_shift_ps=0.0, noise_mv=1.0, jitter_ps=1.0, periods=2, seed=1):
     """The model's eye of one pin at these codes, as the lane bench
     measures the transistor eye, and its timing margin.
 
     eye_height_mv, eye_mv_over_half_ui and eye_width_ui come from the
     slicer input folded on the slicer clock crossings, with the decision
-    level at zero as the lane bench takes it. The eye centre is given
+    level at zero as the lane bench takes it, moved by the pin's drawn
+    slicer offsets. The pin carries the mismatch of the slice of this
+    seed, whose default is that of SliceModel. The eye centre is given
     against the clock crossing and against the sampling instant (the
     crossing plus the slicer aperture). The timing margin is the nearer
     wall of the bathtub at an estimated 1e-12 from the sampling instant,
@@ -185,14 +231,13 @@ def lane_eye(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
     """
     if pin == LANE_BIT and skew_ps:
         raise MarginError(f"pin {LANE_BIT} carries no static skew in the model")
+    mismatch = pin_mismatch(params, seed, pin)
     time, level, clocks, decided, threshold, aperture = pin_waveform(
-        params, pu, pd, vref, deskew, periods, skew_ps, strobe_shift_ps)
+        params, pu, pd, vref, deskew, periods, skew_ps, strobe_shift_ps,
+        mismatch=mismatch)
     truth = truth_bits(time, level, clocks, decided)
-    figures = eye.measure(time, level, clocks, truth, UI)
-    try:
-        centre = eye.centre_phase(time, level, clocks, truth, UI)
-    except eye.EyeError:
-        centre = float("nan")
+    drawn = threshold - 1e-3 * float(params["slicer"]["offset_mv"])
+    figures, centre = split_eye(time, level, clocks, truth, drawn)
     phases, log_rate = bathtub(time, level, clocks + aperture, truth, threshold,
                                noise_mv, jitter_ps)
     left, right = margin_at(phases, log_rate)
@@ -204,5 +249,6 @@ def lane_eye(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
         "bits": int(clocks.size),
         "bit_errors_noise_free": int(np.sum(decided != truth)),
         "noise_mv": float(noise_mv), "jitter_ps": float(jitter_ps),
+        **{f"mismatch_{key}": value for key, value in mismatch.items()},
     })
     return figures

@@ -7,7 +7,9 @@ Every bit's slicer input is the superposition of the pulse responses of its
 own and its neighbours' past bits through the channel and the CTLE. It is
 sampled at the strobe edge plus the strobe-path delay, the pin's deskew
 delay, its static skew and jitter, and compared with Vref's effect, the
-slicer offset and noise. Times are in ps.
+slicer offset and noise. Each pin also carries static offsets of its CTLE
+and of its even and odd slicers, and the strobe receiver a duty-cycle
+error, all drawn from the seed. Times are in ps.
 """
 
 import bisect
@@ -25,6 +27,8 @@ PERIOD = 2 * UI                 # strobe
 CLK2 = 500.0
 SLOTS = 4                       # bits a pin at each clk2 edge
 SKEW_LIMIT = 20.0               # ps, uniform spread of the static skews
+MISMATCH_KEYS = ("slicer_offset_sigma_mv", "ctle_offset_sigma_mv",
+                 "duty_error_sigma_ps")
 NEIGHBOUR_FLOOR = 1e-3          # of the through peak, where crosstalk ends
 BURST_GAP = 8                   # UI of static strobe that start a new burst
 CURVE_SPAN = 1e-3 * max(abs(mv) for mv in CURVE_MV)     # V, fitted static curve
@@ -96,7 +100,11 @@ class ControlLog:
 
 
 def load_params(path):
-    """Parameters written by the characterisation, checked for every key."""
+    """Parameters written by the characterisation, checked for every key.
+
+    A parameter file must hold the mismatch group. A table built in code
+    without it describes a slice without mismatch.
+    """
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"parameter file missing: {path}")
@@ -105,6 +113,8 @@ def load_params(path):
     except json.JSONDecodeError as error:
         raise ParameterError(f"{path}: not JSON ({error})") from None
     check_params(params, str(path))
+    if not isinstance(params.get("mismatch"), dict):
+        raise ParameterError(f"{path}: no mismatch group")
     return params
 
 
@@ -141,6 +151,51 @@ def check_params(params, where="parameters"):
             or not np.all(np.isfinite(even)) or not np.all(np.isfinite(odd)):
         raise ParameterError(f"{where}: deskew tables must be equal and finite")
     strobe_table(params)
+    mismatch_sigmas(params, where)
+
+
+def mismatch_sigmas(params, where="parameters"):
+    """Sigmas of the slicer and CTLE offsets (mV) and of the strobe
+    duty-cycle error (ps); all zero without a mismatch group."""
+    group = params.get("mismatch")
+    if group is None:
+        return {key: 0.0 for key in MISMATCH_KEYS}
+    if not isinstance(group, dict):
+        raise ParameterError(f"{where}: mismatch is not a table")
+    sigmas = {}
+    for key in MISMATCH_KEYS:
+        value = group.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not np.isfinite(value) or value < 0:
+            raise ParameterError(f"{where}: mismatch.{key} must be a finite "
+                                 "number, not negative")
+        sigmas[key] = float(value)
+    return sigmas
+
+
+def draw_mismatch(seed, sigmas):
+    """Static offsets of the eight pins and the strobe's duty-cycle error.
+
+    Each pin has a CTLE offset and an even and an odd slicer offset, in mV
+    at their own inputs, and the clocks of every pin see the strobe
+    receiver's duty-cycle error, the high time less its nominal value, in
+    ps. Pin LANE_BIT carries none of them, as it carries no skew, because
+    the transistor lane runs its bit at the codes the model trained. The
+    draws scale one set of standard normals, so a seed is the same slice
+    at every corner.
+    """
+    rng = np.random.default_rng(np.random.SeedSequence([seed, 0x0FF5]))
+    normals = rng.standard_normal((3, PINS))
+    duty = rng.standard_normal()
+    drawn = {
+        "slicer_even_mv": normals[0] * sigmas["slicer_offset_sigma_mv"],
+        "slicer_odd_mv": normals[1] * sigmas["slicer_offset_sigma_mv"],
+        "ctle_mv": normals[2] * sigmas["ctle_offset_sigma_mv"],
+        "duty_error_ps": np.full(PINS, duty * sigmas["duty_error_sigma_ps"]),
+    }
+    for values in drawn.values():
+        values[LANE_BIT] = 0.0
+    return drawn
 
 
 def draw_skews(seed):
@@ -244,7 +299,8 @@ class SliceModel:
     """The eight bits, their strobe and the impedance comparator."""
 
     def __init__(self, params, seed=1, skews_ps=None, strobe_shift_ps=0.0,
-                 noise_mv=1.0, jitter_ps=1.0, rzq="attached", preamble_ui=0):
+                 noise_mv=1.0, jitter_ps=1.0, rzq="attached", preamble_ui=0,
+                 mismatch_seed=None):
         check_params(params)
         if rzq not in RZQ_STATES:
             raise ValueError(f"rzq must be one of {RZQ_STATES}, got {rzq!r}")
@@ -265,6 +321,9 @@ class SliceModel:
         self.jitter = float(jitter_ps)
         self.rzq = rzq
         self.preamble = int(preamble_ui)
+        # a retraining of the same slice keeps the first training's draws
+        self.mismatch = draw_mismatch(seed if mismatch_seed is None else mismatch_seed,
+                                      mismatch_sigmas(params))
         streams = np.random.SeedSequence(seed).spawn(3)
         self.rng_sample = np.random.default_rng(streams[0])
         self.rng_zq = np.random.default_rng(streams[1])
@@ -496,13 +555,15 @@ class SliceModel:
         extra = np.where(rising[:, None],
                          self.deskew_even[codes] - self.deskew_even[0],
                          self.deskew_odd[codes] - self.deskew_odd[0])
-        return base[:, None] + extra, rising
+        duty = np.where(rising[:, None], -0.5, 0.5) * self.mismatch["duty_error_ps"]
+        return base[:, None] + extra + duty, rising
 
     def reach(self):
         """Earliest slicer clock that a strobe slot not yet transmitted
         could produce."""
         shortest = min(0.0, float(np.min(self.deskew_even - self.deskew_even[0])),
                        float(np.min(self.deskew_odd - self.deskew_odd[0])))
+        shortest -= 0.5 * float(np.max(np.abs(self.mismatch["duty_error_ps"])))
         return (self.launch_time(self.slots) + self.preamble * UI
                 + float(self.edge_delay.min()) + self.strobe_shift + shortest)
 
@@ -553,19 +614,22 @@ class SliceModel:
             raise ValueError("receive needs bits that have not been transmitted")
         self.update_amplitudes(newest)
         signal = self.slicer_input(pins, instant)
-        level = self.responses.static(signal)
+        level = self.responses.static(signal - 1e-3 * self.mismatch["ctle_mv"][pins])
         level += self.noise * self.rng_sample.standard_normal(times.size)
+        threshold = self.threshold + 1e-3 * np.where(
+            is_even, self.mismatch["slicer_even_mv"][pins],
+            self.mismatch["slicer_odd_mv"][pins])
 
         # The kickback follows the slicers' previous decisions, so the
         # decisions are taken once without it and once with it.
         common, even_part, odd_part, level_part = self.kick.at_samples(is_even)
         level += level_part * signal
-        sign = np.where(level + common > self.threshold, 1.0, -1.0)
+        sign = np.where(level + common > threshold, 1.0, -1.0)
         one_back, two_back = self.previous_signs(pins, sign)
         even_last = np.where(is_even, two_back, one_back)
         odd_last = np.where(is_even, one_back, two_back)
         level += common + even_part * even_last + odd_part * odd_last
-        decisions = (level > self.threshold).astype(np.int64)
+        decisions = (level > threshold).astype(np.int64)
 
         terminated = self.controls.at(times, "term_en").astype(bool)
         if not np.all(terminated):

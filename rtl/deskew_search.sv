@@ -15,6 +15,7 @@ module deskew_search #(
     input  logic       coarse,
     input  logic       fine,
     input  logic       limited,
+    input  logic       track,
 
     input  logic [7:0] word,
     input  logic       word_error,
@@ -55,6 +56,9 @@ module deskew_search #(
     logic       pace;
     logic [7:0] left;
     logic [7:0] start_code;
+    logic [7:0] home;
+    logic [7:0] trained;
+    logic       tracking;
     logic [5:0] quarter;
 
     logic       rotation;
@@ -64,6 +68,11 @@ module deskew_search #(
     logic       step_now;
     logic [7:0] fine_centre;
     logic [7:0] shift;
+    logic [5:0] eye_quarter;
+    logic [5:0] reach;
+    logic [8:0] window_low;
+    logic [8:0] window_high;
+    logic [7:0] nearest;
 
     assign rotation = word == 8'h33 || word == 8'h66 || word == 8'hCC || word == 8'h99;
     assign good     = prbs ? !word_error : rotation && word == previous_word;
@@ -75,6 +84,19 @@ module deskew_search #(
     assign fine_centre   = 8'(({1'b0, left} + {1'b0, code}) >> 1);
     assign shift         = fine_centre > start_code ? fine_centre - start_code
                                                     : start_code - fine_centre;
+
+    // A tracking window of a quarter of the 1100 eye in trained codes
+    // grows in time when the line slows after training, so it is held to a
+    // quarter of the eye just found as well.
+    assign eye_quarter = 6'((code - left) >> 2);
+    assign reach       = tracking && eye_quarter < quarter ? eye_quarter : quarter;
+
+    // nearest code to the centre inside the window about start_code
+    assign window_low  = {1'b0, start_code} - {3'b000, reach};
+    assign window_high = {1'b0, start_code} + {3'b000, reach};
+    assign nearest     = fine_centre < start_code
+                       ? (window_low[8] ? 8'd0 : window_low[7:0])
+                       : (window_high[8] ? 8'd255 : window_high[7:0]);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -95,6 +117,9 @@ module deskew_search #(
             pace              <= 1'b0;
             left              <= 8'd0;
             start_code        <= 8'd0;
+            home              <= 8'd0;
+            trained           <= 8'd0;
+            tracking          <= 1'b0;
             quarter           <= 6'd0;
             fail              <= 1'b0;
             moved             <= 1'b0;
@@ -117,9 +142,14 @@ module deskew_search #(
                         prbs              <= 1'b0;
                         state             <= SWEEP;
                     end else if (fine) begin
+                        // A tracking search is held to the window about the
+                        // trained code, not the present one, so that
+                        // repeated tracking cannot walk a bit out of its eye.
                         fail       <= 1'b0;
                         moved      <= 1'b0;
-                        start_code <= code;
+                        start_code <= limited && track ? trained : code;
+                        home       <= code;
+                        tracking   <= limited && track;
                         prbs       <= 1'b1;
                         if (limited) begin
                             state <= LOCK;
@@ -226,8 +256,10 @@ module deskew_search #(
                         timer  <= 6'd0;
                         limit  <= limit + 6'd1;
                         if (limit == 6'd3) begin
-                            fail  <= 1'b1;
-                            state <= IDLE;
+                            fail        <= 1'b1;
+                            destination <= home;
+                            then_edges  <= 1'b0;
+                            state       <= SEEK;
                         end
                     end else if (timer == LOCK_LAST) begin
                         timer <= 6'd0;
@@ -243,6 +275,10 @@ module deskew_search #(
                 // whole dwell is clean. The fast walk to the right ignores
                 // the words of its first MIN_EYE codes, because the left
                 // edge found by one clean dwell can still fail now and then.
+                //
+                // A failed search walks the code back to where it started,
+                // and a centre beyond the window to the nearest code inside
+                // it, so that no bit is left sampling at an eye edge.
                 LEFT_FAST: begin
                     timer <= timer == OBSERVE_FROM ? timer : timer + 6'd1;
                     if (word_error && timer == OBSERVE_FROM) begin
@@ -253,8 +289,10 @@ module deskew_search #(
                     end else begin
                         limit <= limit + 6'd1;
                         if (limit == OBSERVE_LAST) begin
-                            fail  <= 1'b1;
-                            state <= IDLE;
+                            fail        <= 1'b1;
+                            destination <= home;
+                            then_edges  <= 1'b0;
+                            state       <= SEEK;
                         end
                     end
                 end
@@ -273,8 +311,10 @@ module deskew_search #(
                     if (timer >= OBSERVE_FROM && word_error) begin
                         timer <= 6'd0;
                         if (code == 8'd255) begin
-                            fail  <= 1'b1;
-                            state <= IDLE;
+                            fail        <= 1'b1;
+                            destination <= home;
+                            then_edges  <= 1'b0;
+                            state       <= SEEK;
                         end else begin
                             code <= code + 8'd1;
                         end
@@ -296,8 +336,10 @@ module deskew_search #(
                     end else begin
                         limit <= limit + 6'd1;
                         if (limit == OBSERVE_LAST) begin
-                            fail  <= 1'b1;
-                            state <= IDLE;
+                            fail        <= 1'b1;
+                            destination <= home;
+                            then_edges  <= 1'b0;
+                            state       <= SEEK;
                         end
                     end
                 end
@@ -316,21 +358,24 @@ module deskew_search #(
                     if (timer >= OBSERVE_FROM && word_error) begin
                         timer <= 6'd0;
                         if (code <= left + 8'd1) begin
-                            fail  <= 1'b1;
-                            state <= IDLE;
+                            fail        <= 1'b1;
+                            destination <= home;
+                            then_edges  <= 1'b0;
+                            state       <= SEEK;
                         end else begin
                             code <= code - 8'd1;
                         end
                     end else if (timer == OBSERVE_LAST) begin
-                        locked <= 1'b0;
-                        if (limited && shift > {2'b00, quarter}) begin
-                            fail  <= 1'b1;
-                            moved <= 1'b1;
-                            state <= IDLE;
+                        locked      <= 1'b0;
+                        then_edges  <= 1'b0;
+                        state       <= SEEK;
+                        if (limited && shift > {2'b00, reach}) begin
+                            fail        <= 1'b1;
+                            moved       <= 1'b1;
+                            destination <= nearest;
                         end else begin
                             destination <= fine_centre;
-                            then_edges  <= 1'b0;
-                            state       <= SEEK;
+                            if (limited && !tracking) trained <= fine_centre;
                         end
                     end
                 end

@@ -64,21 +64,22 @@ module train #(
     // ------------------------------------------------------------------------
 
     typedef enum logic [3:0] {
-        IDLE       = 4'd0,
-        INIT       = 4'd1,
-        ZQ         = 4'd2,
-        TERM       = 4'd3,
-        PREAMBLE   = 4'd4,
-        COARSE     = 4'd5,
-        RECENTRE   = 4'd6,
-        ALIGN      = 4'd7,
-        FINE       = 4'd8,
-        VREF       = 4'd9,
-        FINE_AGAIN = 4'd10,
-        FIFO       = 4'd11,
-        DONE       = 4'd12,
-        TRACK      = 4'd13,
-        FAIL       = 4'd14
+        IDLE        = 4'd0,
+        INIT        = 4'd1,
+        ZQ          = 4'd2,
+        TERM        = 4'd3,
+        PREAMBLE    = 4'd4,
+        COARSE      = 4'd5,
+        RECENTRE    = 4'd6,
+        ALIGN       = 4'd7,
+        FINE        = 4'd8,
+        VREF        = 4'd9,
+        FINE_AGAIN  = 4'd10,
+        FIFO        = 4'd11,
+        DONE        = 4'd12,
+        TRACK       = 4'd13,
+        FAIL        = 4'd14,
+        TRACK_CHECK = 4'd15
     } state_t;
 
     localparam logic [3:0] CAUSE_TIMEOUT      = 4'd1;
@@ -151,6 +152,7 @@ module train #(
     logic        search_coarse;
     logic [7:0]  search_fine;
     logic        search_limited;
+    logic        search_track;
     logic        odd_pins;
     logic [7:0]  search_busy;
     logic [7:0]  search_fail;
@@ -197,7 +199,8 @@ module train #(
         endcase
         case (state)
             ZQ:                      step_limit = 14'd4095;
-            TERM, RECENTRE, ALIGN:   step_limit = 14'd255;
+            TERM, RECENTRE, ALIGN,
+            TRACK_CHECK:             step_limit = 14'd255;
             PREAMBLE, COARSE:        step_limit = 14'd1023;
             FINE, FINE_AGAIN, TRACK: step_limit = 14'd4095;
             VREF:                    step_limit = 14'd8191;
@@ -252,6 +255,7 @@ module train #(
             .coarse            (search_coarse),
             .fine              (search_fine[pin]),
             .limited           (search_limited),
+            .track             (search_track),
             .word              (received[8*pin +: 8]),
             .word_error        (word_error[pin]),
             .code              (deskew_code[8*pin +: 8]),
@@ -282,6 +286,7 @@ module train #(
             search_coarse      <= 1'b0;
             search_fine        <= 8'd0;
             search_limited     <= 1'b0;
+            search_track       <= 1'b0;
             odd_pins           <= 1'b0;
             quiet_pins         <= 8'd0;
             vref_start_code    <= VREF_START;
@@ -510,15 +515,18 @@ module train #(
                     // group with its neighbours quiet. The timer stops once
                     // the searches have started, because a long pass can
                     // outlast the 10-bit timer, whose wrap would start them
-                    // again.
+                    // again. Tracking runs both groups before it reports a
+                    // failed pin, so that every pin is re-centred or held
+                    // at the edge of its window.
                     FINE, FINE_AGAIN, TRACK: begin
                         if (timer == SETTLED) begin
                             search_fine    <= search_pins;
                             search_limited <= state != FINE;
+                            search_track   <= state == TRACK;
                         end
                         if (timer == SETTLED + 10'd2) timer <= timer;
                         if (timer >= SETTLED + 10'd2 && search_busy == 8'd0) begin
-                            if ((search_fail & search_pins) != 8'd0) begin
+                            if ((search_fail & search_pins) != 8'd0 && state != TRACK) begin
                                 state      <= FAIL;
                                 busy       <= 1'b0;
                                 failed     <= 1'b1;
@@ -542,12 +550,42 @@ module train #(
                                 timer       <= 10'd0;
                                 step_timer  <= 14'd0;
                                 state       <= FIFO;
+                            end else if (search_fail != 8'd0) begin
+                                odd_pins   <= 1'b0;
+                                state      <= FAIL;
+                                busy       <= 1'b0;
+                                failed     <= 1'b1;
+                                error_code <= {state, search_moved != 8'd0
+                                                      ? CAUSE_MOVED : CAUSE_EDGE_RANGE};
+                                error_pins <= search_fail;
                             end else begin
-                                odd_pins <= 1'b0;
-                                busy     <= 1'b0;
-                                done     <= 1'b1;
-                                state    <= DONE;
+                                odd_pins   <= 1'b0;
+                                send_prbs  <= 1'b0;
+                                send_fixed <= SEND_ALIGN;
+                                timer      <= 10'd0;
+                                step_timer <= 14'd0;
+                                state      <= TRACK_CHECK;
                             end
+                        end
+                    end
+
+                    // A drift near one UI can leave a bit in the next eye,
+                    // where tracking centres it without a single PRBS error,
+                    // because the search locks its checker at the present
+                    // code. The aligned word shows that slip, and the slice
+                    // must then be trained again.
+                    TRACK_CHECK: begin
+                        if (timer >= CHECK_START && aligned != 8'hFF) begin
+                            state      <= FAIL;
+                            busy       <= 1'b0;
+                            failed     <= 1'b1;
+                            error_code <= {TRACK, CAUSE_ALIGN_LOST};
+                            error_pins <= ~aligned;
+                        end else if (timer == CHECK_START + 10'(ALIGN_CHECK)) begin
+                            send_fixed <= SEND_ZERO;
+                            busy       <= 1'b0;
+                            done       <= 1'b1;
+                            state      <= DONE;
                         end
                     end
 

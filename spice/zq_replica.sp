@@ -257,7 +257,7 @@ Cw_xn0      xn0      vss  {wire*0.15f*n}
 
 Ncb1p     clkb    clk     vdd     vdd   pmos_lvt l=20n nfin=10   $ under 1 fF on the clk pin
 Ncb1n     clkb    clk     vss     vss   nmos_lvt l=20n nfin=8    $ rise and fall balanced
-Ncb2p     clki    clkb    vdd     vdd   pmos_lvt l=20n nfin=24   $ drives about 15 fF of gates and dummy channels
+Ncb2p     clki    clkb    vdd     vdd   pmos_lvt l=20n nfin=24   $ drives about 30 fF of gates and dummy channels
 Ncb2n     clki    clkb    vss     vss   nmos_lvt l=20n nfin=20   $ rise and fall balanced
 
 * ----------------------------------------------------------------------------
@@ -268,20 +268,20 @@ Ncb2n     clki    clkb    vss     vss   nmos_lvt l=20n nfin=20   $ rise and fall
 
 * tail and input pair
 Nmtail    tail    clki    vss     vss   nmos_lvt l=20n nfin=48   $ smaller than the pair, sets the integration current
-Nminp     drainp  inp     tail    vss   nmos_lvt l=20n nfin=80   $ offset sigma 3.95 mV for the pair
-Nminn     drainn  inn     tail    vss   nmos_lvt l=20n nfin=80   $ matches Nminp
+Nminp     drainp  inp     tail    vss   nmos_lvt l=20n nfin=160  $ zq_slicer offset sigma 4.3 mV at tt, 6.0 mV with 80 fins
+Nminn     drainn  inn     tail    vss   nmos_lvt l=20n nfin=160  $ matches Nminp
 
 * kickback neutralisation
 * The pair's channel forms at each evaluation and draws a charge from the
-* CTLE output in proportion to its input level, about 3 fF times the input.
+* CTLE output in proportion to its input level, about 6 fF times the input.
 * Each dummy has the pair's size with its channel on clki, so it is on in
 * precharge and off in evaluation, and returns the same charge as the pair
 * takes. The cross capacitors cancel the charge that the drains' split
 * couples through the pair's gate to drain capacitance.
-Ndmp      dmpd    inp     dmps    vss   nmos_lvt l=20n nfin=80   $ matches Nminp, channel on in precharge
-Ndmn      dmnd    inn     dmns    vss   nmos_lvt l=20n nfin=80   $ matches Nminn
-Cnp       inp     drainn  {1.1f*cscale}                          $ set between the ss_cold and ff_cold optima
-Cnn       inn     drainp  {1.1f*cscale}                          $ matches Cnp
+Ndmp      dmpd    inp     dmps    vss   nmos_lvt l=20n nfin=160  $ matches Nminp, channel on in precharge
+Ndmn      dmnd    inn     dmns    vss   nmos_lvt l=20n nfin=160  $ matches Nminn
+Cnp       inp     drainn  {2.2f*cscale}                          $ 80-fin value between the ss_cold and ff_cold optima, scaled with the pair
+Cnn       inn     drainp  {2.2f*cscale}                          $ matches Cnp
 
 * Each dummy terminal reaches clki through its own contact. With drain and
 * source on one node, operating points of the zq_slicer met a singular matrix

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from benches.blocks.ctle_load_bench import (UI, crossing_phase, kickback, lock_truth,
-                                            pad_wave, replay_input, rising_edges,
-                                            worst_kickback)
+                                            pad_wave, replay_input, worst_kickback)
+from benches.measure import crossings
 from model import prbs
 
 PS = 1e-12
@@ -69,25 +69,15 @@ def test_kickback_rejects_garbled_input(change):
 
 
 # ----------------------------------------------------------------------------
-# Clock edges and the worst edge
+# Kickback by edge and the worst edge
 # ----------------------------------------------------------------------------
-
-def test_rising_edges_of_the_even_and_odd_clocks():
-    time = np.arange(0, 1200 * PS, STEP)
-    even = square(time, 100 * PS)
-    odd = square(time, 225 * PS)
-    assert rising_edges(time, even, VDD / 2) == pytest.approx(
-        np.array([100, 350, 600, 850, 1100]) * PS, abs=0.3 * PS)
-    assert rising_edges(time, odd, VDD / 2) == pytest.approx(
-        np.array([225, 475, 725, 975]) * PS, abs=0.3 * PS)
-
 
 def test_kickback_is_assigned_to_the_edge_that_caused_it():
     time = np.arange(0, 1400 * PS, STEP)
     even = square(time, 100 * PS)
     odd = square(time, 225 * PS)
-    even_edges = rising_edges(time, even, VDD / 2)[1:4]
-    odd_edges = rising_edges(time, odd, VDD / 2)[1:4]
+    even_edges = crossings(time, even, VDD / 2, True, equal_above=True)[1:4]
+    odd_edges = crossings(time, odd, VDD / 2, True, equal_above=True)[1:4]
     reference = np.zeros_like(time)
     loaded = (bumps(time, even_edges + 4 * PS, [0.008] * 3)
               + bumps(time, odd_edges + 4 * PS, [-0.003] * 3))

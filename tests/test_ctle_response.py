@@ -5,8 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import ngspice
-from benches.blocks.ctle_bench import dc_polarity, printed, response_figures
+from benches.blocks.ctle_bench import dc_polarity, response_figures
 
 
 # one zero at 1 GHz, two poles at 4 GHz and 20 GHz, DC gain 1
@@ -50,16 +49,6 @@ def test_response_figures_sign_of_peaking():
 def test_response_figures_rejects_garbled_input(freq, gain):
     with pytest.raises(ValueError):
         response_figures(freq, gain, 1e7, 4e9)
-
-
-def test_printed_reads_and_fails_clearly():
-    log = "v(outp_nominal) = 5.591e-01\ni(vi_off) = 7.2e-09\n"
-    assert printed(log, "v(outp_nominal)") == pytest.approx(0.5591)
-    assert printed(log, "I(VI_OFF)") == pytest.approx(7.2e-9)
-    with pytest.raises(ngspice.SimulationError, match="missing"):
-        printed(log, "v(outn_nominal)")
-    with pytest.raises(ngspice.SimulationError, match="missing"):
-        printed("v(outn_nominal) = garbled\n", "v(outn_nominal)")
 
 
 def test_dc_polarity_follows_and_inverts():

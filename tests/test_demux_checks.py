@@ -5,8 +5,7 @@
 import numpy as np
 import pytest
 
-from benches.blocks.demux_bench import (expected_groups, launch_delays, prbs7,
-                                        reset_figures, setup_hold)
+from benches.blocks.demux_bench import expected_groups, prbs7, reset_figures, setup_hold
 
 PS = 1e-12
 UI = 125 * PS
@@ -70,13 +69,6 @@ def test_setup_hold_worst_in_either_order():
 def test_setup_hold_without_edges_fails():
     with pytest.raises(ValueError, match="no edges"):
         setup_hold([], [np.array([1.0])], 500 * PS)
-
-
-def test_launch_delays_known_answer_and_missing_launch():
-    delays = launch_delays([180 * PS, 430 * PS], [125 * PS, 375 * PS], UI)
-    assert delays == pytest.approx([55 * PS, 55 * PS])
-    with pytest.raises(ValueError, match="no launching edge"):
-        launch_delays([600 * PS], [125 * PS], UI)
 
 
 # reset falls at 0.3 ns, ck toggles every 125 ps from 0.6 ns, rx_clk2 rises

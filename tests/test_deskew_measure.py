@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_deskew_measure.py    pairing, pulse, sweep and schedule checks
+# test_deskew_measure.py    code sweep, schedule and supply checks
 # ----------------------------------------------------------------------------
 
 import re
@@ -10,109 +10,11 @@ import pytest
 from benches import ngspice
 from benches.blocks.deskew_bench import (
     CODES, FIRST_RISE, OUTPUTS, PERIOD, SETTLE, code_delays, code_sources,
-    distinct_times, edge_count_error, excursion, make_schedule, mean_supply,
-    paired_delays, runt_count, schmitt_edges, shortest_phases, sweep_figures)
-
-VDD = 0.7
-
-
-def trapezoids(pulses, stop=2e-9, step=1e-13, edge=4e-12, peak=VDD):
-    """Sum of pulses (start, width, height) on a fine time grid."""
-    time = np.arange(0, stop, step)
-    wave = np.zeros_like(time)
-    for start, width, height in pulses:
-        up = np.clip((time - start) / edge, 0, 1)
-        down = np.clip((time - start - width) / edge, 0, 1)
-        wave += height * peak * (up - down)
-    return time, wave
+    distinct_times, excursion, make_schedule, mean_supply, sweep_figures)
 
 
 def line(first, step, codes=4):
     return {c: first + step * c for c in range(codes)}
-
-
-# ----------------------------------------------------------------------------
-# paired_delays and edge_count_error
-# ----------------------------------------------------------------------------
-
-def test_paired_delays_follow_the_edge_order():
-    launch = np.array([0.0, 250e-12, 500e-12, 750e-12])
-    arrive = np.array([300e-12, 560e-12, 790e-12])
-    assert paired_delays(launch, arrive) == pytest.approx([300e-12, 310e-12, 290e-12])
-
-
-def test_paired_delays_hold_a_delay_longer_than_three_periods():
-    launch = np.arange(8) * PERIOD
-    arrive = launch[:4] + 3 * PERIOD + 60e-12
-    assert paired_delays(launch, arrive) == pytest.approx([810e-12] * 4)
-
-
-def test_paired_delays_fail_on_an_extra_edge():
-    with pytest.raises(ValueError, match="3 edges arrived for 2"):
-        paired_delays([0.0, 250e-12], [100e-12, 200e-12, 350e-12])
-
-
-def test_paired_delays_fail_on_an_edge_before_its_launch():
-    with pytest.raises(ValueError, match="edge 1 arrives before"):
-        paired_delays([0.0, 250e-12], [100e-12, 240e-12])
-
-
-def test_paired_delays_need_launched_edges():
-    with pytest.raises(ValueError, match="no launched"):
-        paired_delays([], [])
-
-
-def test_edge_count_error_counts_lost_and_added_edges():
-    launch = np.arange(10) * 250e-12
-    assert edge_count_error(launch, launch[:8] + 300e-12, 2.0e-9) == 0
-    assert edge_count_error(launch, launch[:6] + 300e-12, 2.0e-9) == 2
-    assert edge_count_error(launch, np.arange(12) * 200e-12, 2.0e-9) == 2
-
-
-# ----------------------------------------------------------------------------
-# schmitt_edges, runt_count and shortest_phases
-# ----------------------------------------------------------------------------
-
-def test_schmitt_edges_of_full_pulses():
-    time, wave = trapezoids([(100e-12, 125e-12, 1), (350e-12, 125e-12, 1)])
-    rises, falls = schmitt_edges(time, wave, 0.2 * VDD, 0.8 * VDD)
-    assert rises == pytest.approx([102e-12, 352e-12], abs=1e-13)
-    assert falls == pytest.approx([227e-12, 477e-12], abs=1e-13)
-
-
-def test_schmitt_edges_need_ordered_levels():
-    time, wave = trapezoids([(100e-12, 125e-12, 1)])
-    with pytest.raises(ValueError, match="low must be below high"):
-        schmitt_edges(time, wave, 0.8 * VDD, 0.2 * VDD)
-
-
-def test_runt_count_finds_a_partial_pulse():
-    full = [(100e-12, 125e-12, 1), (600e-12, 125e-12, 1)]
-    time, wave = trapezoids(full)
-    assert runt_count(time, wave, VDD) == 0
-    time, wave = trapezoids(full + [(350e-12, 30e-12, 0.6)])
-    assert runt_count(time, wave, VDD) == 2
-
-
-def test_runt_count_ignores_an_edge_cut_off_by_the_end():
-    time, wave = trapezoids([(100e-12, 125e-12, 1), (1.97e-9, 125e-12, 1)],
-                            edge=40e-12)
-    assert wave[-1] < 0.8 * VDD
-    assert runt_count(time, wave, VDD) == 0
-
-
-@pytest.mark.parametrize("first, second", [(125e-12, 60e-12), (60e-12, 125e-12)])
-def test_shortest_phases_in_both_orders(first, second):
-    rises = np.array([0.0, 250e-12, 500e-12])
-    falls = np.array([first, 250e-12 + second, 500e-12 + 125e-12])
-    high, low = shortest_phases(rises, falls)
-    assert high == pytest.approx(60e-12)
-    assert low == pytest.approx(250e-12 - 125e-12)
-
-
-def test_shortest_phases_need_a_pulse():
-    with pytest.raises(ValueError, match="no complete pulse"):
-        shortest_phases([0.0], [])
 
 
 # ----------------------------------------------------------------------------

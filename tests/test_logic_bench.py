@@ -75,3 +75,98 @@ def test_case_paths_become_absolute(tmp_path, monkeypatch):
 
 def test_case_without_trainings_is_unchanged():
     assert simulate.absolute_case({"kind": "reset"}) == {"kind": "reset"}
+
+
+# ----------------------------------------------------------------------------
+# Tracking after drift
+# ----------------------------------------------------------------------------
+
+def drift_result(track_codes=None, **changes):
+    trained = passing_record(deskew_codes=[80] * 8, slips=[6] * 8, drv_pu=31, drv_pd=31,
+                             vref_code=32)
+    track = passing_record(deskew_codes=track_codes or [70] * 8, slips=[6] * 8)
+    drift = {"held": passing_record(deskew_codes=[80] * 8), "track": track,
+             "fifo_before": [1] * 8, "fifo_after": [1] * 8,
+             "fifo_commands": {"centre": 0, "adjust": 0}}
+    drift.update(changes)
+    return trained, {"trainings": [trained], "drift": drift}
+
+
+def drift_case(expect_error=None):
+    plan = {"strobe_shift_ps": 20.0}
+    if expect_error is not None:
+        plan["expect_error"] = expect_error
+    return {"kind": "training", "trainings": [{"params": "nokit.json", "seed": 7}],
+            "drift": plan}
+
+
+@pytest.fixture
+def margins(monkeypatch):
+    """The model's margins of the held and tracked codes, pin by pin; the
+    deskew table rises 2 ps a code."""
+    from tests.test_model_slice import synthetic_params
+
+    table = {"held": [0.21] * 8, "tracked": [0.35] * 8}
+    params = synthetic_params()
+    params["deskew"]["even_ps"] = [100.0 + 2.0 * c for c in range(256)]
+    monkeypatch.setattr(bench, "load_params", lambda path: params)
+
+    def fake(params, pu, pd, vref, codes, skews, seed):
+        return table["held"] if list(codes) == [80] * 8 else table["tracked"]
+
+    monkeypatch.setattr(bench.measure, "timing_margins", fake)
+    return table
+
+
+def test_a_recovered_drift_passes(margins):
+    trained, result = drift_result()
+    assert bench.drift_misses(drift_case(), result, trained) == []
+    assert result["drift"]["code_moves_ps"] == [-20.0] * 8
+
+
+def test_tracking_that_changes_alignment_or_fifo_fails(margins):
+    trained, result = drift_result(fifo_after=[2] + [1] * 7,
+                                   fifo_commands={"centre": 1, "adjust": 0})
+    result["drift"]["track"]["slips"] = [7] + [6] * 7
+    misses = bench.drift_misses(drift_case(), result, trained)
+    assert len(misses) == 3
+    assert "word alignment" in misses[0] and "FIFO offsets" in misses[1]
+
+
+def test_a_code_moved_beyond_a_quarter_ui_fails(margins):
+    trained, result = drift_result(track_codes=[64] + [70] * 7)
+    misses = bench.drift_misses(drift_case(), result, trained)
+    assert misses == ["a code moved 32.0 ps, more than a quarter UI"]
+
+
+@pytest.mark.parametrize("tracked, pin", [([0.19] + [0.35] * 7, 0),
+                                         ([0.35] * 7 + [0.19], 7)])
+def test_a_margin_left_below_the_limit_fails_on_any_pin(margins, tracked, pin):
+    margins["held"] = [0.1] * 8
+    margins["tracked"] = tracked
+    trained, result = drift_result()
+    assert bench.drift_misses(drift_case(), result, trained) == [
+        f"timing margin 0.190 UI after tracking (pin {pin})"]
+
+
+def test_a_margin_that_did_not_rise_fails(margins):
+    margins["held"] = [0.3] * 8
+    margins["tracked"] = [0.25] * 8
+    trained, result = drift_result()
+    assert bench.drift_misses(drift_case(), result, trained) == [
+        "tracking did not raise the timing margin (0.300 to 0.250 UI)"]
+
+
+def test_tracking_beyond_its_window_must_fail_with_its_code(margins):
+    trained, result = drift_result()
+    assert bench.drift_misses(drift_case(0xD8), result, trained) == [
+        "tracking ended with error code 0x00, expected 0xd8"]
+    result["drift"]["track"].update(done=False, failed=True, error_code=0xD8)
+    assert bench.drift_misses(drift_case(0xD8), result, trained) == []
+
+
+def test_a_drift_that_never_ran_fails():
+    trained, result = drift_result()
+    result["drift"] = None
+    assert bench.drift_misses(drift_case(), result, trained) == [
+        "not run, the training before it failed"]

@@ -8,12 +8,12 @@ Run from the repository root:
 """
 
 import argparse
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches import ngspice
+from benches.measure import waveform
 
 PAD_OHM = 28                # Thevenin of the centre-tap termination
 VREF_OHM = 10e3             # ladder DAC output resistance, about
@@ -37,14 +37,9 @@ def response_figures(freq, gain_db, low_hz, peak_hz):
     cover low_hz and peak_hz. The gains at low_hz and peak_hz are interpolated
     on a log-frequency axis.
     """
-    freq = np.asarray(freq, dtype=float)
-    gain_db = np.asarray(gain_db, dtype=float)
-    if freq.ndim != 1 or freq.shape != gain_db.shape or freq.size < 3:
-        raise ValueError("response_figures: freq and gain must be 1-D arrays of one length >= 3")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain_db))):
-        raise ValueError("response_figures: NaN or inf in the response")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise ValueError("response_figures: frequencies must be positive and increasing")
+    freq, (gain_db,) = waveform(freq, gain_db)
+    if freq.size < 3 or freq[0] <= 0:
+        raise ValueError("response_figures: need three or more positive frequencies")
     if not (freq[0] <= low_hz < peak_hz <= freq[-1]):
         raise ValueError("response_figures: the grid does not cover the requested points")
     log_f = np.log10(freq)
@@ -61,12 +56,7 @@ def dc_polarity(freq, real_part, low_hz):
     real_part is the real part of the transfer on the frequency grid. A value
     too small to carry a sign raises.
     """
-    freq = np.asarray(freq, dtype=float)
-    real_part = np.asarray(real_part, dtype=float)
-    if freq.ndim != 1 or freq.shape != real_part.shape or freq.size < 2:
-        raise ValueError("dc_polarity: freq and real part must be 1-D arrays of one length >= 2")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(real_part))):
-        raise ValueError("dc_polarity: NaN or inf in the response")
+    freq, (real_part,) = waveform(freq, real_part)
     if not freq[0] <= low_hz <= freq[-1]:
         raise ValueError("dc_polarity: the grid does not cover low_hz")
     value = float(np.interp(low_hz, freq, real_part))
@@ -121,9 +111,7 @@ op
 print {ops}
 ac dec 40 {LOW_HZ:g} {STOP_HZ:g}
 {lets}
-set wr_singlescale
-set wr_vecnames
-wrdata {data_path} {gains}
+{ngspice.wrdata_text(data_path, gains)}
 ac lin 1 {PEAK_HZ:g} {PEAK_HZ:g}
 {caps}
 print {" ".join(f"cin_{n}" for n in CASES)}
@@ -131,18 +119,6 @@ echo deck_finished_ok
 .endc
 .end
 """
-
-
-def printed(log, name):
-    """Value of a `name = value` line of an ngspice print, which must exist."""
-    for line in log.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip().lower() == name.lower():
-            try:
-                return float(parts[1].split()[0])
-            except (ValueError, IndexError):
-                break
-    raise ngspice.SimulationError(f"{name} missing from the log")
 
 
 def main(argv=None):
@@ -165,23 +141,18 @@ def main(argv=None):
         for key, value in response_figures(wave["freq"], wave[name], LOW_HZ, PEAK_HZ).items():
             figures[key + suffix] = value
         figures["dc_polarity" + suffix] = dc_polarity(wave["freq"], wave["real_" + name], LOW_HZ)
-        outp = printed(log, f"v(outp_{name})")
-        outn = printed(log, f"v(outn_{name})")
+        outp = ngspice.printed(log, f"v(outp_{name})")
+        outn = ngspice.printed(log, f"v(outn_{name})")
         figures["output_cm_v" + suffix] = (outp + outn) / 2
-        figures["supply_ua" + suffix] = printed(log, f"i(vi_{name})") * 1e6
-        figures["pad_cap_ff" + suffix] = printed(log, f"cin_{name}") * 1e15
-    figures["supply_off_ua"] = printed(log, "i(vi_off)") * 1e6
-    figures["output_off_v"] = printed(log, "v(outp_off)")
+        figures["supply_ua" + suffix] = ngspice.printed(log, f"i(vi_{name})") * 1e6
+        figures["pad_cap_ff" + suffix] = ngspice.printed(log, f"cin_{name}") * 1e15
+    figures["supply_off_ua"] = ngspice.printed(log, "i(vi_off)") * 1e6
+    figures["output_off_v"] = ngspice.printed(log, "v(outp_off)")
 
-    for key, value in figures.items():
-        print(f"{key} = {value:.4g}")
+    ngspice.print_figures(figures)
     inverted = any(figures["dc_polarity" + s] < 0 for s in ("", "_low_cm"))
     return 1 if inverted else 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"ctle_bench: {error}", file=sys.stderr)
-        sys.exit(2)
+    ngspice.run_main(main, "ctle_bench", 2)

@@ -7,14 +7,13 @@ Run from the repository root:
     PYTHONPATH=. python3 benches/blocks/ctle_load_bench.py --corner tt
 """
 
-import argparse
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches import ngspice
-from benches.blocks.ctle_bench import printed, response_figures
+from benches.blocks.ctle_bench import response_figures
+from benches.measure import crossings, signed_crossings, waveform
 from model import eye, prbs
 
 UI = 125e-12
@@ -78,40 +77,13 @@ Clw  out  vss  {wire*0.15f}
 # Kickback measurement
 # ----------------------------------------------------------------------------
 
-def check_wave(time, *waves):
-    """Returns time and waves as float arrays after checking their shape."""
-    time = np.asarray(time, dtype=float)
-    if time.ndim != 1 or time.size < 2:
-        raise ValueError("waveform: time must be a 1-D array of length >= 2")
-    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
-        raise ValueError("waveform: time is not finite and strictly increasing")
-    out = []
-    for wave in waves:
-        wave = np.asarray(wave, dtype=float)
-        if wave.shape != time.shape:
-            raise ValueError(f"waveform: {wave.shape} samples against {time.shape} times")
-        if not np.all(np.isfinite(wave)):
-            raise ValueError("waveform: NaN or inf in the samples")
-        out.append(wave)
-    return time, out
-
-
-def rising_edges(time, clock, level):
-    """Times at which clock rises through level, interpolated."""
-    time, (clock,) = check_wave(time, clock)
-    index = np.nonzero((clock[:-1] < level) & (clock[1:] >= level))[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = clock[index], clock[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def kickback(time, loaded, reference, instants, window):
     """Signed peak of loaded - reference within +-window of each instant.
 
     Each entry keeps the sign of the sample of largest magnitude. Every
     window must lie inside the record.
     """
-    time, (loaded, reference) = check_wave(time, loaded, reference)
+    time, (loaded, reference) = waveform(time, loaded, reference)
     instants = np.asarray(instants, dtype=float)
     if instants.ndim != 1 or instants.size == 0:
         raise ValueError("kickback: no sampling instants")
@@ -244,9 +216,7 @@ vcko     cko_src  0  {odd}
 
 .control
 run
-set wr_singlescale
-set wr_vecnames
-wrdata {data_path} {" ".join(vectors)}
+{ngspice.wrdata_text(data_path, vectors)}
 {supplies}
 echo deck_finished_ok
 .endc
@@ -276,9 +246,7 @@ let output_cm = (v(outp) + v(outn)) / 2
 print output_cm
 ac dec 40 {LOW_HZ:g} {STOP_HZ:g}
 let gain = db(v(outp) - v(outn))
-set wr_singlescale
-set wr_vecnames
-wrdata {data_path} gain
+{ngspice.wrdata_text(data_path, "gain")}
 echo deck_finished_ok
 .endc
 .end
@@ -291,14 +259,9 @@ echo deck_finished_ok
 
 def crossing_phase(time, volts, level):
     """Mean phase within a UI at which a data wave crosses level."""
-    time, (volts,) = check_wave(time, volts)
-    above = volts > level
-    index = np.nonzero(above[:-1] != above[1:])[0]
-    if index.size < 4:
+    cross, _ = signed_crossings(time, volts, level)
+    if cross.size < 4:
         raise ValueError("crossing_phase: the data wave hardly crosses its mid level")
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = volts[index], volts[index + 1]
-    cross = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
     angle = 2 * np.pi * np.mod(cross, UI) / UI
     mean = np.angle(np.mean(np.exp(1j * angle)))
     return np.mod(mean, 2 * np.pi) * UI / (2 * np.pi)
@@ -331,7 +294,7 @@ def figures_of(wave, found, vdd, start, end):
     held = wave["outp_held"] - wave["outn_held"]
     edges = {}
     for name, key in (("even", "cke"), ("odd", "cko")):
-        found_edges = rising_edges(time, wave[key], vdd / 2)
+        found_edges = crossings(time, wave[key], vdd / 2, True, equal_above=True)
         edges[name] = found_edges[(found_edges > start) & (found_edges < end)]
         if edges[name].size < 8:
             raise ValueError(f"only {edges[name].size} {name} sampling instants")
@@ -366,10 +329,8 @@ def figures_of(wave, found, vdd, start, end):
 
     for part in ("ctle", "slicer"):
         for n in ("clocked", "held"):
-            key = f"i_{part}_{n}"
-            if key not in found:
-                raise ngspice.SimulationError(f"supply measure {key} missing")
-            figures[f"{part}_supply_{n}_ua"] = found[key] * 1e6
+            supply, = ngspice.require(found, [f"i_{part}_{n}"], "ctle_load supply")
+            figures[f"{part}_supply_{n}_ua"] = supply * 1e6
     return figures, centre
 
 
@@ -425,14 +386,10 @@ def run_transient(corner, source, first_edge, stop, workdir, name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--workdir", default="/tmp/work_ctle_load")
+    parser = ngspice.bench_parser(__doc__.splitlines()[0], "/tmp/work_ctle_load")
     parser.add_argument("--pad-wave", help="replay the RX pad of this lane waveform "
                                            "in place of the one-pole PRBS7")
-    ngspice.add_crossing_option(parser)
-    args = parser.parse_args(argv)
-    ngspice.use_crossing(args.at)
+    args = ngspice.bench_arguments(parser, argv)
     workdir = Path(args.workdir)
     vdd = ngspice.corner_params(args.corner)["vdd"]
 
@@ -456,18 +413,13 @@ def main(argv=None):
     ac = ngspice.read_wrdata(data, ["freq", "gain"])
     for key, value in response_figures(ac["freq"], ac["gain"], LOW_HZ, PEAK_HZ).items():
         figures[key] = value
-    figures["output_cm_v"] = printed(log, "output_cm")
+    figures["output_cm_v"] = ngspice.printed(log, "output_cm")
     supply = figures["ctle_supply_clocked_ua"] + figures["slicer_supply_clocked_ua"]
     figures["energy_ctle_slicers_pj_per_bit"] = vdd * supply * 1e-6 / 8e9 * 1e12
 
-    for key, value in figures.items():
-        print(f"{key} = {value:.4g}")
+    ngspice.print_figures(figures)
     return 1 if figures["decision_errors"] else 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"ctle_load_bench: {error}", file=sys.stderr)
-        sys.exit(2)
+    ngspice.run_main(main, "ctle_load_bench", 2)

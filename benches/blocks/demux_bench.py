@@ -7,14 +7,12 @@ Run from the repository root:
     PYTHONPATH=. python3 benches/blocks/demux_bench.py --corner tt
 """
 
-import argparse
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches import ngspice
-from benches.blocks.slicer_bench import crossings, sample
+from benches.measure import crossings, launch_delays, sample
 
 UI = 125e-12                # one bit; ck_even has a period of two
 RESET_FALL = 0.3e-9         # reset source falls here, clocks are static before
@@ -34,6 +32,7 @@ SETTLED = 0.2e-9            # supply and reset state settled
 CAP_EDGE_AT = 0.3e-9        # input edge of the charge run
 CAP_EDGE = 30e-12
 TSTEP = "1p"
+MAIN_VECTORS = "v(ck_even) v(reset) v(q0_main) v(q1_main) v(q2_main) v(q3_main) v(rx_clk2_main)"
 
 
 # ----------------------------------------------------------------------------
@@ -102,19 +101,6 @@ def setup_hold(edges, transitions, window):
     return setup, hold
 
 
-def launch_delays(edges, launches, longest):
-    """Delay from the latest launching edge before each edge, within longest."""
-    launches = np.sort(np.asarray(launches, dtype=float))
-    out = []
-    for edge in np.asarray(edges, dtype=float):
-        before = launches[(launches < edge) & (launches >= edge - longest)]
-        if before.size == 0:
-            raise ValueError(f"launch_delays: no launching edge within {longest:.3g} s "
-                             f"before {edge:.4g} s")
-        out.append(edge - before.max())
-    return np.array(out)
-
-
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
@@ -180,9 +166,7 @@ xhigh  data  data  ck_high  reset  q0_high  q1_high  q2_high  q3_high  rx_clk2_h
 
 .control
 run
-set wr_singlescale
-set wr_vecnames
-wrdata {data_path} v(ck_high) v(reset) v(rx_clk2_high)
+{ngspice.wrdata_text(data_path, "v(ck_high) v(reset) v(rx_clk2_high)")}
 echo deck_finished_ok
 .endc
 .end
@@ -253,9 +237,7 @@ xmain  even  odd  ck_even  reset  q0_main  q1_main  q2_main  q3_main  rx_clk2_ma
 
 .control
 run
-set wr_singlescale
-set wr_vecnames
-wrdata {data_path} v(ck_even) v(reset) v(q0_main) v(q1_main) v(q2_main) v(q3_main) v(rx_clk2_main)
+{ngspice.wrdata_text(data_path, MAIN_VECTORS)}
 meas tran i_main avg i(vi) from={FIRST_EDGE:.4e} to={stop:.4e}
 echo deck_finished_ok
 .endc
@@ -292,12 +274,8 @@ def reset_figures(wave, clock, rx_clk2, level):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--workdir", default="/tmp/work_demux")
-    ngspice.add_crossing_option(parser)
-    args = parser.parse_args(argv)
-    ngspice.use_crossing(args.at)
+    parser = ngspice.bench_parser(__doc__.splitlines()[0], "/tmp/work_demux")
+    args = ngspice.bench_arguments(parser, argv)
     workdir = Path(args.workdir)
     vdd = ngspice.corner_params(args.corner)["vdd"]
     level = vdd / 2
@@ -340,13 +318,11 @@ def main(argv=None):
     ngspice.run(high_deck_text(args.corner, high.name), workdir, "demux_high")
     wave_high = ngspice.read_wrdata(high, ["time", "ck_high", "reset", "rx_clk2_high"])
     held_high, launch_high = reset_figures(wave_high, "ck_high", "rx_clk2_high", level)
-    found = ngspice.measures(log)
-    if "i_main" not in found:
-        raise ngspice.SimulationError("supply measure missing")
-    caps = ngspice.measures(ngspice.run(capacitance_deck(args.corner), workdir, "demux_cap"))
-    for key in ("charge_ck", "charge_even", "charge_odd"):
-        if key not in caps:
-            raise ngspice.SimulationError(f"{key} missing from the charge run")
+    supply, = ngspice.require(ngspice.measures(log), ["i_main"], "demux supply")
+    log = ngspice.run(capacitance_deck(args.corner), workdir, "demux_cap")
+    charges = ngspice.require(ngspice.measures(log),
+                              ["charge_ck", "charge_even", "charge_odd"], "demux charge run")
+    ck_cap, even_cap, odd_cap = (-charge / vdd * 1e15 for charge in charges)
 
     figures = {
         "groups_checked": checked,
@@ -359,21 +335,16 @@ def main(argv=None):
         "reset_rx_clk2_edges": held_main + held_high,
         "first_rx_clk2_launch_ck_low": launch_main,
         "first_rx_clk2_launch_ck_high": launch_high,
-        "supply_ua": found["i_main"] * 1e6,
-        "ck_cap_ff": -caps["charge_ck"] / vdd * 1e15,
-        "even_cap_ff": -caps["charge_even"] / vdd * 1e15,
-        "odd_cap_ff": -caps["charge_odd"] / vdd * 1e15,
+        "supply_ua": supply * 1e6,
+        "ck_cap_ff": ck_cap,
+        "even_cap_ff": even_cap,
+        "odd_cap_ff": odd_cap,
     }
-    for key, value in figures.items():
-        print(f"{key} = {value:.4g}")
+    ngspice.print_figures(figures)
     failed = (errors or misplaced or setup < SETUP_MIN or held_main or held_high
               or launch_main != 2 or launch_high != 2)
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"demux_bench: {error}", file=sys.stderr)
-        sys.exit(2)
+    ngspice.run_main(main, "demux_bench", 2)

@@ -7,7 +7,6 @@ Run from the repository root:
     PYTHONPATH=. python3 benches/blocks/deskew_bench.py --corner tt
 """
 
-import argparse
 import math
 import os
 import sys
@@ -16,7 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import ngspice
-from benches.blocks.strobe_rx_bench import crossings
+from benches.measure import (crossings, edge_count_error, paired_delays,
+                             runt_count, shortest_phases)
 
 PERIOD = 250e-12            # 4 GHz DQS
 FIRST_RISE = 1.0e-9         # first rising input edge
@@ -42,103 +42,8 @@ OUTPUTS = ("even_rise", "even_fall", "odd_rise", "odd_fall")
 
 
 # ----------------------------------------------------------------------------
-# Edge measurement
+# Code delays
 # ----------------------------------------------------------------------------
-
-def paired_delays(launch, arrive):
-    """Delay of the k-th arriving edge from the k-th launched edge.
-
-    The line is a first-in first-out chain of edges that starts at rest, so
-    edges pair by their index. Launched edges still in flight at the end may
-    have no partner. An arriving edge without a launch, or one that comes
-    before its launch, fails.
-    """
-    launch = np.asarray(launch, dtype=float)
-    arrive = np.asarray(arrive, dtype=float)
-    if launch.size == 0:
-        raise ValueError("paired_delays: no launched edges")
-    if arrive.size > launch.size:
-        raise ValueError(f"paired_delays: {arrive.size} edges arrived for "
-                         f"{launch.size} launched")
-    delays = arrive - launch[:arrive.size]
-    if np.any(delays <= 0):
-        first = int(np.nonzero(delays <= 0)[0][0])
-        raise ValueError(f"paired_delays: edge {first} arrives before it leaves")
-    return delays
-
-
-def schmitt_edges(time, wave, low, high):
-    """Rising and falling edges of a waveform with hysteresis.
-
-    An edge counts only when the wave swings from below `low` to above
-    `high` or back. Each edge is timed where it last passed the middle of
-    the two levels. Returns (rise_times, fall_times).
-    """
-    if not low < high:
-        raise ValueError("schmitt_edges: low must be below high")
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    middle = (low + high) / 2
-    rise_mid = crossings(time, wave, middle, True)
-    fall_mid = crossings(time, wave, middle, False)
-    rises, falls = [], []
-    state = None
-    for i in np.nonzero((wave > high) | (wave < low))[0]:
-        level = wave[i] > high
-        if level == state:
-            continue
-        if state is not None:
-            pool = rise_mid if level else fall_mid
-            before = pool[pool <= time[i]]
-            (rises if level else falls).append(before[-1])
-        state = level
-    return np.array(rises), np.array(falls)
-
-
-def edge_count_error(launch, arrive, settled_before):
-    """Edges lost or added by the line.
-
-    Every edge launched before `settled_before` must have arrived, and no
-    more edges may arrive than were launched.
-    """
-    launch = np.asarray(launch, dtype=float)
-    arrived = np.asarray(arrive, dtype=float).size
-    due = int(np.sum(launch < settled_before))
-    return max(0, due - arrived) + max(0, arrived - launch.size)
-
-
-def runt_count(time, wave, vdd):
-    """Partial pulses: crossings of vdd/2 that are not full swings.
-
-    Crossings in the last TAIL of the record are left out, because an edge
-    cut off by the end of the run has not finished its swing.
-    """
-    last = time[-1] - TAIL
-    rise_half = crossings(time, wave, vdd / 2, True)
-    fall_half = crossings(time, wave, vdd / 2, False)
-    rises, falls = schmitt_edges(time, wave, 0.2 * vdd, 0.8 * vdd)
-    half = np.sum(rise_half < last) + np.sum(fall_half < last)
-    full = np.sum(rises < last) + np.sum(falls < last)
-    return int(half - full)
-
-
-def shortest_phases(rises, falls):
-    """Shortest high phase and shortest low phase between full edges."""
-    rises = np.sort(np.asarray(rises, dtype=float))
-    falls = np.sort(np.asarray(falls, dtype=float))
-    highs, lows = [], []
-    for r in rises:
-        after = falls[falls > r]
-        if after.size:
-            highs.append(after[0] - r)
-    for f in falls:
-        after = rises[rises > f]
-        if after.size:
-            lows.append(after[0] - f)
-    if not highs or not lows:
-        raise ValueError("shortest_phases: no complete pulse")
-    return min(highs), min(lows)
-
 
 def code_delays(schedule, launch, delays, flight):
     """Delay of each code from the last edge that saw only that code.
@@ -273,10 +178,8 @@ cin    in    0  {{wire*0.15f}}
 {instances}
 .save {vectors}
 .control
-set wr_singlescale
-set wr_vecnames
 tran 1p {stop:.6g} 0 1p
-wrdata {data_path} {vectors}
+{ngspice.wrdata_text(data_path, vectors)}
 echo deck_finished_ok
 .endc
 .end
@@ -290,6 +193,11 @@ def input_cap_deck(corner, overrides=None):
 * Input capacitance at code 0, in held low
 * ----------------------------------------------------------------------------
 {OPTIONS}
+
+* The operating point goes straight to source stepping. At tt, gmin stepping
+* met a singular matrix on the line's floating nodes before source stepping
+* converged, and the log check stopped the bench on that warning.
+.option noopiter gminsteps=0
 
 vsup  sup  0  {{vdd}}
 vin   in   0  dc 0 ac 1
@@ -395,7 +303,7 @@ def pulse_checks(wave, names, vdd):
     for name in names:
         for side in ("even", "odd"):
             trace = wave[f"{side}_{name}"]
-            runts += runt_count(t[awake], trace[awake], vdd)
+            runts += runt_count(t[awake], trace[awake], vdd, TAIL)
             rises, falls = edges(t, trace, vdd)
             phase = min(phase, *shortest_phases(rises, falls))
     return runts, phase
@@ -413,14 +321,11 @@ def mean_supply(wave, name, flight):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--workdir", default="/tmp/work_deskew")
+    parser = ngspice.bench_parser(__doc__, "/tmp/work_deskew",
+                                  os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--wire", type=float, default=None,
                         help="wire load factor, when not set by signoff")
-    ngspice.add_crossing_option(parser)
-    args = parser.parse_args(argv)
-    ngspice.use_crossing(args.at)
+    args = ngspice.bench_arguments(parser, argv)
 
     overrides = {"wire": args.wire} if args.wire is not None else None
     run_name = args.corner if args.wire is None else f"{args.corner}_wire{args.wire:g}"
@@ -493,17 +398,13 @@ def main(argv=None):
     figures["step_excursion_ps"] = worst * 1e12
 
     log = ngspice.run(input_cap_deck(args.corner, overrides), workdir, "deskew_cin")
-    cin = ngspice.measures(log).get("cin")
-    if cin is None or not cin > 0:
-        raise ngspice.SimulationError(f"input capacitance not measured ({cin})")
-    figures["cin_in_ff"] = cin * 1e15
+    figures["cin_in_ff"] = ngspice.input_capacitance(log) * 1e15
 
     print("code  " + "  ".join(f"{key}_ps" for key in OUTPUTS))
     for code in range(CODES):
         print(f"{code:4d}  " + "  ".join(f"{static[key][code] * 1e12:12.2f}"
                                         for key in OUTPUTS))
-    for key, value in figures.items():
-        print(f"{key} = {value:.4g}")
+    ngspice.print_figures(figures)
     if figures["runt_pulses"] or figures["probe_runt_pulses"]:
         print("deskew_bench: the line passed a partial pulse", file=sys.stderr)
         return 2
@@ -511,8 +412,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"deskew_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.run_main(main, "deskew_bench", 1)

@@ -8,13 +8,13 @@ held at its own output level by a source at the pad. A transient deck runs
 the whole driver at the calibrated codes into the lane load.
 """
 
-import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches import ngspice
+from benches.measure import MeasureError, signed_crossings
 
 TARGET_OHM = 208.0
 HIGH_FRACTION = 0.518 / 0.700
@@ -25,10 +25,6 @@ CODES = 64
 STEP_SPAN = 4
 WIDE_SPAN = 8
 LEGS = ["fix", "5", "4", "3", "2", "1", "0"]
-
-
-class MeasureError(ValueError):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -133,15 +129,12 @@ def edge_time(time, wave, start, stop, low_fraction=0.2, high_fraction=0.8):
 
 def single_crossing(time, wave, level, start, stop):
     inside = (time >= start) & (time <= stop)
-    t, v = time[inside], wave[inside]
-    above = v >= level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if index.size != 1:
+    times, _ = signed_crossings(time[inside], wave[inside], level, equal_above=True)
+    if times.size != 1:
         raise MeasureError(
             f"expected one crossing between {start * 1e12:.0f} and "
-            f"{stop * 1e12:.0f} ps, found {index.size}")
-    i = index[0]
-    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+            f"{stop * 1e12:.0f} ps, found {times.size}")
+    return times[0]
 
 
 def switching_times(wave, rise_start, rise_stop, fall_start, fall_stop):
@@ -235,9 +228,8 @@ def tran_deck(header, cells, up_code, down_code, wave_path):
               "Tline line 0 far 0 z0=62 td=500p",
               "Cfar far 0 200f", "Rterm far vterm 28",
               ".control", "tran 1p 4400p 0 2p",
-              "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {wave_path} v(pad) v(far) i(vdd) v(pu_n) v(pd) "
-              "v(xdut.xslices.gp_fix) v(xdut.xslices.gn_fix) v(vbench)",
+              ngspice.wrdata_text(wave_path, "v(pad) v(far) i(vdd) v(pu_n) v(pd) "
+                                  "v(xdut.xslices.gp_fix) v(xdut.xslices.gn_fix) v(vbench)"),
               "echo deck_finished_ok", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -246,31 +238,25 @@ def tran_deck(header, cells, up_code, down_code, wave_path):
 # Bench
 # ----------------------------------------------------------------------------
 
-def figure(values, name):
-    if name not in values:
-        raise MeasureError(f"simulation printed no {name}")
-    return values[name]
-
-
 def run(corner, workdir):
     header, cells = ngspice.environment_inputs(corner, cells=["driver"])
     log = ngspice.run(dc_deck(header, cells), workdir, "driver_dc")
     values = ngspice.measures(log)
-    vdd = figure(values, "vsupply")
-    high = figure(values, "vhigh")
-    low = figure(values, "vlow")
+    vdd, high, low = ngspice.require(values, ["vsupply", "vhigh", "vlow"], "driver dc")
     results = {}
     codes = {}
     for side, level, drop in (("pullup", high, vdd - high), ("pulldown", low, low)):
         key = "iu" if side == "pullup" else "id"
-        current = [figure(values, f"{key}{code}") for code in range(CODES)]
+        current = ngspice.require(values, [f"{key}{code}" for code in range(CODES)],
+                                  "driver dc")
         ohms = resistance_table(np.full(CODES, drop), current)
         code, error = calibrated_code(ohms)
         codes[side] = code
         prefix = "xu" if side == "pullup" else "xd"
         bits = dict(zip(LEGS[1:], reversed(code_bits(code))))
         enabled = ["fix"] + [leg for leg in LEGS[1:] if bits[leg]]
-        middle = [figure(values, f"{prefix}{code}_{leg}") for leg in enabled]
+        middle = ngspice.require(values, [f"{prefix}{code}_{leg}" for leg in enabled],
+                                 "driver dc")
         supply = vdd if side == "pullup" else 0.0
         share = resistor_share(np.full(len(middle), supply), middle,
                                np.full(len(middle), level))
@@ -311,20 +297,8 @@ def run(corner, workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--workdir", default="/tmp/work_driver")
-    ngspice.add_crossing_option(parser)
-    args = parser.parse_args(argv)
-    ngspice.use_crossing(args.at)
-    try:
-        results = run(args.corner, args.workdir)
-    except (ngspice.SimulationError, MeasureError) as error:
-        print(f"driver bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    args = ngspice.bench_arguments(ngspice.bench_parser(__doc__, "/tmp/work_driver"), argv)
+    return ngspice.report_figures(run, args, "driver")
 
 
 if __name__ == "__main__":

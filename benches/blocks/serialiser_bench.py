@@ -11,13 +11,13 @@ the data edge across the capture window, one offset a word, and counts
 wrong bits at each offset.
 """
 
-import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches import ngspice
+from benches.measure import MeasureError, sample, signed_crossings
 from model.prbs import prbs7
 
 UI = 125e-12
@@ -35,28 +35,16 @@ SOURCE_OHM = 200
 MAX_LAG = 8
 
 
-class MeasureError(ValueError):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
 
 def crossings(time, wave, level):
     """Times where wave crosses level, and +1 or -1 for rising or falling."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.size < 2 or time.shape != wave.shape:
-        raise MeasureError("crossings need matching time and wave arrays")
-    above = wave >= level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if index.size == 0:
+    times, directions = signed_crossings(time, wave, level, equal_above=True)
+    if times.size == 0:
         raise MeasureError("wave never crosses its level")
-    v0, v1 = wave[index], wave[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    return times, np.where(v1 > v0, 1, -1)
+    return times, directions
 
 
 def grid_residuals(times, ui=UI):
@@ -115,10 +103,9 @@ def bit_centres(cross_times, start, stop, ui=UI):
 
 
 def sample_bits(time, wave, centres, level):
-    centres = np.asarray(centres, dtype=float)
-    if centres.size == 0 or centres[0] < time[0] or centres[-1] > time[-1]:
-        raise MeasureError("bit centres outside the waveform")
-    return (np.interp(centres, time, wave) > level).astype(np.uint8)
+    if np.size(centres) == 0:
+        raise MeasureError("no bit centres inside the waveform")
+    return (sample(time, wave, centres) > level).astype(np.uint8)
 
 
 def align_bits(received, sent, first_index, max_lag=MAX_LAG):
@@ -282,9 +269,8 @@ def deck(header, cells, words, offsets, load, wave_path, stop, max_step):
         lines += ["Rterm line vterm 28"]
     lines += [".control",
               f"tran 1p {stop * 1e12:.0f}p 0 {max_step * 1e12:.1f}p uic",
-              "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {wave_path} v(pad) v(pu_n) v(pd) v(xdrv.xslices.gp_fix) "
-              "v(xdrv.xslices.gn_fix) i(vs) v(ck0) v(d0) v(vb) i(vd)",
+              ngspice.wrdata_text(wave_path, "v(pad) v(pu_n) v(pd) v(xdrv.xslices.gp_fix) "
+                                  "v(xdrv.xslices.gn_fix) i(vs) v(ck0) v(d0) v(vb) i(vd)"),
               "echo deck_finished_ok", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -443,20 +429,8 @@ def run(corner, workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--workdir", default="/tmp/work_serialiser")
-    ngspice.add_crossing_option(parser)
-    args = parser.parse_args(argv)
-    ngspice.use_crossing(args.at)
-    try:
-        results = run(args.corner, args.workdir)
-    except (ngspice.SimulationError, MeasureError) as error:
-        print(f"serialiser bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    args = ngspice.bench_arguments(ngspice.bench_parser(__doc__, "/tmp/work_serialiser"), argv)
+    return ngspice.report_figures(run, args, "serialiser")
 
 
 if __name__ == "__main__":

@@ -7,13 +7,12 @@ Run from the repository root:
     PYTHONPATH=. python3 benches/blocks/slicer_bench.py --corner tt
 """
 
-import argparse
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches import ngspice
+from benches.measure import crossings, edge_delays, sample, waveform
 
 PERIOD = 250e-12            # 4 GHz sampling clock
 FIRST_EDGE = 250e-12        # first clk rising edge at the source
@@ -40,48 +39,8 @@ PATTERN = [+LARGE, -LARGE,
 
 
 # ----------------------------------------------------------------------------
-# Waveform measurement
+# Decision time
 # ----------------------------------------------------------------------------
-
-def check_wave(time, *waves):
-    """Returns time and waves as float arrays after checking their shape."""
-    time = np.asarray(time, dtype=float)
-    if time.ndim != 1 or time.size < 2:
-        raise ValueError("waveform: time must be a 1-D array of length >= 2")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("waveform: time is not strictly increasing")
-    out = []
-    for wave in waves:
-        wave = np.asarray(wave, dtype=float)
-        if wave.shape != time.shape:
-            raise ValueError(f"waveform: {wave.shape} samples against {time.shape} times")
-        if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-            raise ValueError("waveform: NaN or inf in the samples")
-        out.append(wave)
-    return time, out
-
-
-def crossings(time, wave, level, rising):
-    """Times where wave crosses level in the given direction, interpolated."""
-    time, (wave,) = check_wave(time, wave)
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def sample(time, wave, instants):
-    """Wave at the given instants, which must lie inside the record."""
-    time, (wave,) = check_wave(time, wave)
-    instants = np.asarray(instants, dtype=float)
-    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
-        raise ValueError("sample: an instant lies outside the record")
-    return np.interp(instants, time, wave)
-
 
 def split_delays(time, wave_a, wave_b, threshold, starts, longest):
     """Delay from each start until |wave_a - wave_b| first reaches threshold.
@@ -89,7 +48,7 @@ def split_delays(time, wave_a, wave_b, threshold, starts, longest):
     A pair that stays closer than threshold for `longest` seconds after its
     start has not decided, and raises.
     """
-    time, (wave_a, wave_b) = check_wave(time, wave_a, wave_b)
+    time, (wave_a, wave_b) = waveform(time, wave_a, wave_b)
     if threshold <= 0:
         raise ValueError("split_delays: threshold must be positive")
     gap = np.abs(wave_a - wave_b)
@@ -108,20 +67,6 @@ def split_delays(time, wave_a, wave_b, threshold, starts, longest):
             t = time[k]
         delays.append(t - start)
     return np.array(delays)
-
-
-def response_delays(starts, responses, longest):
-    """Delay from each start to the first response edge within `longest`.
-
-    Starts without a response in that window get NaN, since a held output
-    shows no edge.
-    """
-    responses = np.sort(np.asarray(responses, dtype=float))
-    out = []
-    for start in np.asarray(starts, dtype=float):
-        later = responses[(responses >= start) & (responses <= start + longest)]
-        out.append(later[0] - start if later.size else np.nan)
-    return np.array(out)
 
 
 # ----------------------------------------------------------------------------
@@ -190,9 +135,7 @@ vck     ck_src  0  {source}
 
 .control
 run
-set wr_singlescale
-set wr_vecnames
-wrdata {data_path} {vectors}
+{ngspice.wrdata_text(data_path, vectors)}
 {supplies}
 echo deck_finished_ok
 .endc
@@ -258,13 +201,13 @@ def case_figures(wave, name, vdd):
 
     q_edges = np.concatenate([crossings(time, wave[f"q_{name}"], level, True),
                               crossings(time, wave[f"q_{name}"], level, False)])
-    to_q = response_delays(edges, q_edges, PERIOD)
+    to_q = edge_delays(edges, q_edges, PERIOD, missing="nan")
     toggled = np.append([False], bits[1:] != bits[:-1])
     small = np.abs(drive) == SMALL
 
     # the core evaluates on the slicer's own buffered clock
-    inner = response_delays(edges, crossings(time, wave[f"clki_{name}"], level, True),
-                            PERIOD / 2)
+    inner = edge_delays(edges, crossings(time, wave[f"clki_{name}"], level, True),
+                        PERIOD / 2, missing="nan")
     if np.any(np.isnan(inner)):
         raise ValueError(f"{name}: the inner clock missed a clk edge")
     figures = {
@@ -283,12 +226,8 @@ def case_figures(wave, name, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--workdir", default="/tmp/work_slicer")
-    ngspice.add_crossing_option(parser)
-    args = parser.parse_args(argv)
-    ngspice.use_crossing(args.at)
+    parser = ngspice.bench_parser(__doc__.splitlines()[0], "/tmp/work_slicer")
+    args = ngspice.bench_arguments(parser, argv)
     workdir = Path(args.workdir)
     vdd = ngspice.corner_params(args.corner)["vdd"]
 
@@ -306,27 +245,20 @@ def main(argv=None):
         suffix = "" if n == "ctle" else "_half_vdd"
         for key, value in case_figures(wave, n, vdd).items():
             figures[key + suffix] = value
-        if f"i_{n}" not in found:
-            raise ngspice.SimulationError(f"supply measure of {n} missing")
-        figures["supply_ua" + suffix] = found[f"i_{n}"] * 1e6
+        supply, = ngspice.require(found, [f"i_{n}"], "slicer supply")
+        figures["supply_ua" + suffix] = supply * 1e6
 
     log = ngspice.run(capacitance_deck(args.corner, CM_CTLE), workdir, "slicer_cap")
     found = ngspice.measures(log)
-    for key, name in (("c_lo", "input_cap_precharge_ff"), ("c_hi", "input_cap_evaluate_ff"),
-                      ("ck_lo", "clk_cap_low_ff"), ("ck_hi", "clk_cap_high_ff")):
-        if key not in found:
-            raise ngspice.SimulationError(f"{key} missing from the AC run")
-        figures[name] = found[key] * 1e15
+    caps = ngspice.require(found, ["c_lo", "c_hi", "ck_lo", "ck_hi"], "slicer AC run")
+    for name, value in zip(("input_cap_precharge_ff", "input_cap_evaluate_ff",
+                            "clk_cap_low_ff", "clk_cap_high_ff"), caps):
+        figures[name] = value * 1e15
 
-    for key, value in figures.items():
-        print(f"{key} = {value:.4g}")
+    ngspice.print_figures(figures)
     failed = figures["sign_errors"] + figures["sign_errors_half_vdd"]
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"slicer_bench: {error}", file=sys.stderr)
-        sys.exit(2)
+    ngspice.run_main(main, "slicer_bench", 2)

@@ -7,14 +7,13 @@ Run from the repository root:
     PYTHONPATH=. python3 benches/blocks/strobe_rx_bench.py --corner tt
 """
 
-import argparse
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches import ngspice
+from benches.measure import crossings, duty_cycle, edge_delays
 
 FREQUENCY = 4e9             # DQS, Hz
 LEG_AMPLITUDE = 0.061       # source amplitude a leg, about 60 mV at the pad
@@ -35,72 +34,6 @@ CASES = {
     "cm_low": (0.33, 0.0),
     "cm_high": (0.37, 0.0),
 }
-
-
-# ----------------------------------------------------------------------------
-# Edge measurement
-# ----------------------------------------------------------------------------
-
-def crossings(time, wave, level, rising):
-    """Times where wave crosses level in the given direction, interpolated."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
-        raise ValueError("crossings: time and wave must be 1-D arrays of one length >= 2")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise ValueError("crossings: waveform holds NaN or inf")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("crossings: time is not strictly increasing")
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def edge_delays(reference, response, longest):
-    """Delay from every reference edge to the first response edge after it.
-
-    Every reference edge must be answered within `longest` seconds, and no
-    response edge may be claimed twice.
-    """
-    reference = np.asarray(reference, dtype=float)
-    response = np.asarray(response, dtype=float)
-    if reference.size == 0:
-        raise ValueError("edge_delays: no reference edges")
-    delays = []
-    for t in reference:
-        later = response[response >= t]
-        if later.size == 0 or later[0] - t > longest:
-            raise ValueError(f"edge_delays: no response within {longest:.3g} s "
-                             f"of the reference edge at {t:.4g} s")
-        delays.append(later[0] - t)
-    picked = reference + np.array(delays)
-    if np.unique(np.round(picked, 16)).size != picked.size:
-        raise ValueError("edge_delays: one response edge answers two reference edges")
-    return np.array(delays)
-
-
-def duty_cycle(rises, falls):
-    """Mean high time over period, from rising and falling edge times.
-
-    Uses every whole period that starts and ends on a rising edge.
-    """
-    rises = np.sort(np.asarray(rises, dtype=float))
-    falls = np.sort(np.asarray(falls, dtype=float))
-    if rises.size < 2:
-        raise ValueError("duty_cycle: fewer than two rising edges")
-    highs = []
-    for start, end in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > start) & (falls < end)]
-        if inside.size != 1:
-            raise ValueError(f"duty_cycle: {inside.size} falling edges between "
-                             f"rising edges at {start:.4g} and {end:.4g} s")
-        highs.append((inside[0] - start) / (end - start))
-    return float(np.mean(highs))
 
 
 # ----------------------------------------------------------------------------
@@ -153,10 +86,8 @@ nenp2 en    en_b    sup  sup  pmos_lvt l=20n nfin=4
 {copies}
 
 .control
-set wr_singlescale
-set wr_vecnames
 tran 0.5p {STOP:g} 0 0.5p
-wrdata {data_path} {vectors} i(vi_nominal)
+{ngspice.wrdata_text(data_path, vectors + " i(vi_nominal)")}
 echo deck_finished_ok
 .endc
 .end
@@ -211,12 +142,9 @@ def case_figures(time, pad_p, pad_n, clk, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--workdir", default="/tmp/work_strobe_rx")
-    ngspice.add_crossing_option(parser)
-    args = parser.parse_args(argv)
-    ngspice.use_crossing(args.at)
+    parser = ngspice.bench_parser(__doc__, "/tmp/work_strobe_rx",
+                                  os.environ.get("SIGNOFF_CORNER", "tt"))
+    args = ngspice.bench_arguments(parser, argv)
 
     workdir = Path(args.workdir) / args.corner
     data = workdir / "strobe_rx.dat"
@@ -259,19 +187,11 @@ def main(argv=None):
     figures["supply_en_low_ua"] = float(np.mean(wave["supply"][settled_off])) * 1e6
 
     log = ngspice.run(input_cap_deck(args.corner), workdir, "strobe_rx_cin")
-    cin = ngspice.measures(log).get("cin")
-    if cin is None or not cin > 0:
-        raise ngspice.SimulationError(f"input capacitance not measured ({cin})")
-    figures["cin_dqs_ff"] = cin * 1e15
+    figures["cin_dqs_ff"] = ngspice.input_capacitance(log) * 1e15
 
-    for key, value in figures.items():
-        print(f"{key} = {value:.4g}")
+    ngspice.print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"strobe_rx_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.run_main(main, "strobe_rx_bench", 1)

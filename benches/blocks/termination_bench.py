@@ -7,10 +7,8 @@ Run from the repository root:
     PYTHONPATH=. python3 benches/blocks/termination_bench.py --corner tt
 """
 
-import argparse
 import math
 import sys
-from pathlib import Path
 
 from benches import ngspice
 
@@ -53,13 +51,6 @@ def switch_share(v_pad, v_leg, v_rail):
         raise ValueError(f"switch_share: {share} lies outside 0..1, "
                          "the leg node is not between pad and rail")
     return share
-
-
-def require(values, names, where):
-    missing = [n for n in names if n not in values]
-    if missing:
-        raise ngspice.SimulationError(f"{where}: no value for {', '.join(missing)}")
-    return [values[n] for n in names]
 
 
 def nodesets():
@@ -164,7 +155,7 @@ def measure(corner, workdir):
     log = ngspice.run(deck_text(corner), workdir, name=f"termination_{corner}")
     values = ngspice.measures(log)
     (pad_lo, pad_hi, i_lo, i_hi, open_v, supply, lo_up, lo_down, hi_up, hi_down,
-     vdd, off_lo, off_mi, off_hi, pad_cap, pad_res, en_lo_cap, en_hi_cap) = require(
+     vdd, off_lo, off_mi, off_hi, pad_cap, pad_res, en_lo_cap, en_hi_cap) = ngspice.require(
         values, ["pad_lo_v", "pad_hi_v", "pad_lo_i", "pad_hi_i", "open_v",
                  "supply_a", "lo_up_v", "lo_down_v", "hi_up_v", "hi_down_v",
                  "vdd_v", "off_lo_i", "off_mi_i", "off_hi_i", "pad_cap_f",
@@ -191,20 +182,8 @@ def measure(corner, workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--workdir", default="/tmp/work_termination")
-    ngspice.add_crossing_option(parser)
-    args = parser.parse_args(argv)
-    ngspice.use_crossing(args.at)
-    try:
-        figures = measure(args.corner, Path(args.workdir))
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"termination bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    parser = ngspice.bench_parser(__doc__.splitlines()[0], "/tmp/work_termination")
+    return ngspice.report_figures(measure, ngspice.bench_arguments(parser, argv), "termination")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,6 @@ Run from the repository root:
     PYTHONPATH=. python3 benches/blocks/vref_dac_bench.py --corner tt
 """
 
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -89,14 +88,6 @@ def supply_of(header):
     return float(matches[-1])
 
 
-def require(values, names, where):
-    missing = [n for n in names if n not in values]
-    if missing:
-        raise ngspice.SimulationError(f"{where}: no value for {', '.join(missing[:5])}"
-                                      + (" ..." if len(missing) > 5 else ""))
-    return [values[n] for n in names]
-
-
 def bench_drivers(sources):
     """Code bits through the register output's resistance, and the load."""
     lines = []
@@ -149,8 +140,8 @@ def measure(corner, workdir):
 
     log = ngspice.run(dc_deck(header, cells, vdd), workdir, name=f"vref_dc_{corner}")
     values = ngspice.measures(log)
-    volts = np.array(require(values, [f"vref_{c}" for c in range(CODES)], "vref dc"))
-    ladder = np.array(require(values, [f"ladder_{c}" for c in range(CODES)], "vref dc"))
+    volts = np.array(ngspice.require(values, [f"vref_{c}" for c in range(CODES)], "vref dc"))
+    ladder = np.array(ngspice.require(values, [f"ladder_{c}" for c in range(CODES)], "vref dc"))
     linearity = inl_dnl(volts)
 
     band = 0.5 * linearity["lsb"]
@@ -179,20 +170,8 @@ def measure(corner, workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--workdir", default="/tmp/work_vref_dac")
-    ngspice.add_crossing_option(parser)
-    args = parser.parse_args(argv)
-    ngspice.use_crossing(args.at)
-    try:
-        figures = measure(args.corner, Path(args.workdir))
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"vref_dac bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    parser = ngspice.bench_parser(__doc__.splitlines()[0], "/tmp/work_vref_dac")
+    return ngspice.report_figures(measure, ngspice.bench_arguments(parser, argv), "vref_dac")
 
 
 if __name__ == "__main__":

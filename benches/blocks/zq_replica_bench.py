@@ -13,7 +13,6 @@ Run from the repository root:
     PYTHONPATH=. python3 benches/blocks/zq_replica_bench.py --corner tt
 """
 
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -246,19 +245,12 @@ echo deck_finished_ok
 # Runs
 # ----------------------------------------------------------------------------
 
-def require(values, names, where):
-    missing = [n for n in names if n not in values]
-    if missing:
-        raise ngspice.SimulationError(f"{where}: no value for {', '.join(missing)}")
-    return [values[n] for n in names]
-
-
 def decide(corner, workdir, pu_code, pd_code, phase, swap, overrides=None,
            offset_mv=0.0):
     name = f"zq_{corner}_p{phase}_s{swap}_u{pu_code}_d{pd_code}"
     deck = decision_deck(corner, pu_code, pd_code, phase, swap, overrides, offset_mv)
     log = ngspice.run(deck, workdir, name)
-    sense, ref, out, supply = require(ngspice.measures(log),
+    sense, ref, out, supply = ngspice.require(ngspice.measures(log),
                                       ["sense_v", "ref_v", "out_v", "sup_v"], name)
     if 0.2 * supply < out < 0.8 * supply:
         raise CalibrationError(f"{name}: no decision, out at {out:.3f} V")
@@ -303,7 +295,7 @@ def search_codes(corner="tt", workdir="/tmp/work_zq_replica", overrides=None,
 def driver_resistance(corner, workdir, pu_code, pd_code):
     log = ngspice.run(driver_deck(corner, pu_code, pd_code), workdir,
                       f"zq_driver_{corner}")
-    up_pad, up_i, down_pad, down_i, vdd = require(
+    up_pad, up_i, down_pad, down_i, vdd = ngspice.require(
         ngspice.measures(log),
         ["up_pad_v", "up_i", "down_pad_v", "down_i", "vdd_v"], "driver dc")
     down_i = -down_i
@@ -318,8 +310,8 @@ def balance(corner, workdir, phase, centre, pu_code):
     log = ngspice.run(balance_deck(corner, codes, pu_code, phase), workdir,
                       f"zq_balance_{corner}_p{phase}")
     values = ngspice.measures(log)
-    senses = require(values, [f"sense_{c}" for c in codes], f"balance phase {phase}")
-    refs = require(values, [f"ref_{c}" for c in codes], f"balance phase {phase}")
+    senses = ngspice.require(values, [f"sense_{c}" for c in codes], f"balance phase {phase}")
+    refs = ngspice.require(values, [f"ref_{c}" for c in codes], f"balance phase {phase}")
     return codes, [s - r for s, r in zip(senses, refs)]
 
 
@@ -328,14 +320,10 @@ def decisions_text(decisions):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--workdir", default="/tmp/work_zq_replica")
-    ngspice.add_crossing_option(parser)
+    parser = ngspice.bench_parser(__doc__.splitlines()[0], "/tmp/work_zq_replica")
     parser.add_argument("--offset-mv", type=float, default=0.0,
                         help="threshold shift on one slicer input transistor")
-    args = parser.parse_args(argv)
-    ngspice.use_crossing(args.at)
+    args = ngspice.bench_arguments(parser, argv)
     workdir = Path(args.workdir)
     try:
         found = search_codes(args.corner, workdir, offset_mv=args.offset_mv)

@@ -20,9 +20,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches.logic import measure, simulate  # noqa: E402
+from benches.logic import condition, measure, simulate  # noqa: E402
 from benches.logic.harness import error_code  # noqa: E402
-from model.slice import LANE_BIT, draw_skews, load_params  # noqa: E402
+from model.slice import LANE_BIT, UI, draw_skews, load_params  # noqa: E402
 
 # Cases that fail for a reason recorded here stay in, are printed, and are
 # not counted in failures.
@@ -37,6 +37,19 @@ STROBE_SHIFTS_PS = [-35.0 + 10.0 * k for k in range(RETRAININGS)]
 # some bits falls inside an eye that those bits must pass over. The case
 # fails if no bit does.
 FIRST_EYE_SKEWS_PS = [-20.0, 12.0, -6.0, 0.0, 18.0, -14.0, 6.0, -2.0]
+
+# Strobe path made later after training, in 20 steps of 16 word clocks. The
+# first shift stays inside the tracking window of a quarter of the 1100 eye
+# and must be tracked out. The second lies beyond it and must end tracking
+# with the code at the window's edge. The third leaves each bit 20 ps
+# before the centre of the next eye, where tracking succeeds one bit off
+# and its alignment check must fail.
+DRIFT_SHIFT_PS = 20.0
+BEYOND_SHIFT_PS = 45.0
+NEXT_EYE_SHIFT_PS = 105.0
+DRIFT_STEPS = 20
+DRIFT_STEP_CLOCKS = 16
+TRACKED_MARGIN_UI = 0.2
 
 
 def log(name, value):
@@ -53,11 +66,17 @@ def retraining_specs(params):
     skews[3] = 0.0
     specs = []
     for k in range(RETRAININGS):
-        specs.append({"params": params, "seed": 100 + k, "skews_ps": skews,
+        specs.append({"params": params, "seed": 100 + k, "mismatch_seed": 100,
+                      "skews_ps": skews,
                       "strobe_shift_ps": STROBE_SHIFTS_PS[k],
                       "preamble_ui": k % 4,
                       "start_codes": [int(c) for c in rng.integers(0, 256, 8)]})
     return specs
+
+
+def slice_seed(spec):
+    """Seed of the mismatch draws of the slice that a training ran on."""
+    return spec.get("mismatch_seed", spec["seed"])
 
 
 def case_list(params_dir):
@@ -78,6 +97,22 @@ def case_list(params_dir):
                           "trainings": [{"params": params("tt"), "seed": 6, "rzq": "short"}]}),
         ("retrain", {"kind": "training", "track": True,
                      "trainings": retraining_specs(params("tt"))}),
+        ("drift_track", {"kind": "training",
+                         "trainings": [{"params": params("tt"), "seed": 7}],
+                         "drift": {"strobe_shift_ps": DRIFT_SHIFT_PS, "steps": DRIFT_STEPS,
+                                   "clocks_per_step": DRIFT_STEP_CLOCKS}}),
+        ("drift_beyond_window", {"kind": "training",
+                                 "trainings": [{"params": params("tt"), "seed": 8}],
+                                 "drift": {"strobe_shift_ps": BEYOND_SHIFT_PS,
+                                           "steps": DRIFT_STEPS,
+                                           "clocks_per_step": DRIFT_STEP_CLOCKS,
+                                           "expect_error": error_code("TRACK", "MOVED")}}),
+        ("drift_next_eye", {"kind": "training",
+                            "trainings": [{"params": params("tt"), "seed": 9}],
+                            "drift": {"strobe_shift_ps": NEXT_EYE_SHIFT_PS,
+                                      "steps": DRIFT_STEPS,
+                                      "clocks_per_step": DRIFT_STEP_CLOCKS,
+                                      "expect_error": error_code("TRACK", "ALIGN_LOST")}}),
         ("reset", {"kind": "reset"}),
     ]
 
@@ -119,6 +154,8 @@ def judge(name, case, result, reason="simulation gave no result"):
         names = [name] if count == 1 else [f"{name}_{k + 1}" for k in range(count)]
         if case.get("track"):
             names.append("track")
+        if case.get("drift"):
+            names.append(f"{name}_tracking")
         return [(n, [reason]) for n in names]
     if case["kind"] == "reset":
         unknown = result["unknown_outputs"]
@@ -144,6 +181,8 @@ def judge(name, case, result, reason="simulation gave no result"):
             if case.get("expect_skipped") and not misses and record["first_eye_skipped"] == 0:
                 misses.append("no bit passed over a first eye below code 0")
         verdicts.append((label, misses))
+    if "drift" in case:
+        verdicts.append((f"{name}_tracking", drift_misses(case, result, trainings[-1])))
     if "track" in result and result["track"] is None:
         verdicts.append(("track", ["not run, the last training before it failed"]))
     elif "track" in result:
@@ -153,6 +192,69 @@ def judge(name, case, result, reason="simulation gave no result"):
             misses.append("tracking changed the word alignment")
         verdicts.append(("track", misses))
     return verdicts
+
+
+def drift_params(spec, plan):
+    """The model's parameters at the end of a drift."""
+    params = load_params(plan["params"] if plan.get("params") else spec["params"])
+    return condition.shifted_strobe(params, plan.get("strobe_shift_ps", 0.0))
+
+
+def drift_misses(case, result, trained):
+    """Reasons that the tracking after a drift fails; empty when it passes.
+
+    Tracking must keep the word alignment, the FIFO offset and the latency,
+    move no code by more than a quarter UI, and either restore the timing
+    margin or, beyond its window, end with the expected error.
+    """
+    drift = result.get("drift")
+    if drift is None:
+        return ["not run, the training before it failed"]
+    plan, spec = case["drift"], case["trainings"][-1]
+    held, track = drift["held"], drift["track"]
+    expected = plan.get("expect_error")
+    misses = []
+    if expected is None:
+        misses += training_misses(track)
+        if not misses and track["latency_word_clocks"] != trained["latency_word_clocks"]:
+            misses.append(f"latency {track['latency_word_clocks']} word clocks after "
+                          f"tracking, {trained['latency_word_clocks']} before")
+    elif track["hung"] or not track["failed"] or track["error_code"] != expected:
+        misses.append(f"tracking ended with error code 0x{track['error_code']:02x}, "
+                      f"expected 0x{expected:02x}")
+    if track["slips"] != trained["slips"]:
+        misses.append("tracking changed the word alignment")
+    if drift["fifo_after"] != drift["fifo_before"]:
+        misses.append(f"FIFO offsets {drift['fifo_before']} became {drift['fifo_after']}")
+    if any(drift["fifo_commands"].values()):
+        misses.append(f"the FIFO was moved while tracking: {drift['fifo_commands']}")
+
+    params = drift_params(spec, plan)
+    skews = spec.get("skews_ps")
+    skews = draw_skews(spec["seed"]) if skews is None else skews
+    try:
+        moves = measure.code_moves_ps(params["deskew"]["even_ps"],
+                                      trained["deskew_codes"], track["deskew_codes"])
+        codes = {"held": held["deskew_codes"], "tracked": track["deskew_codes"]}
+        margins = {key: measure.timing_margins(params, trained["drv_pu"], trained["drv_pd"],
+                                               trained["vref_code"], value, skews,
+                                               seed=slice_seed(spec))
+                   for key, value in codes.items()}
+        worst = {key: measure.smallest(value) for key, value in margins.items()}
+    except measure.MeasureError as error:
+        return misses + [f"measurement: {error}"]
+    drift["code_moves_ps"] = moves
+    drift["timing_margin_ui"] = margins
+    if max(abs(m) for m in moves) > UI / 4:
+        misses.append(f"a code moved {max(abs(m) for m in moves):.1f} ps, more than a quarter UI")
+    if expected is None:
+        if worst["tracked"][1] < TRACKED_MARGIN_UI:
+            misses.append(f"timing margin {worst['tracked'][1]:.3f} UI after tracking "
+                          f"(pin {worst['tracked'][0]})")
+        if worst["tracked"][1] <= worst["held"][1]:
+            misses.append(f"tracking did not raise the timing margin "
+                          f"({worst['held'][1]:.3f} to {worst['tracked'][1]:.3f} UI)")
+    return misses
 
 
 def print_eye_centres(cases, results):
@@ -171,7 +273,8 @@ def print_eye_centres(cases, results):
         try:
             centres = measure.eye_centres(load_params(spec["params"]), record["drv_pu"],
                                           record["drv_pd"], record["vref_code"],
-                                          record["deskew_codes"], skews)
+                                          record["deskew_codes"], skews,
+                                          seed=slice_seed(spec))
         except measure.MeasureError as error:
             log(f"{name} eye centres", f"not measured: {error}")
             continue
@@ -212,6 +315,24 @@ def print_figures(results):
             log(label, text)
         log(f"{name} deskew", f"{result['deskew_changes']} changes while DQS ran, "
             f"{result['deskew_violation_count']} larger than one step")
+        drift = result.get("drift")
+        if drift:
+            for key in ("held", "track"):
+                record = drift[key]
+                log(f"{name} {key}", ", ".join(
+                    f"{f} {record[f]}" for f in ("error_code", "deskew_codes", "slips",
+                                                 "prbs_errors", "prbs_bits",
+                                                 "latency_word_clocks", "fifo_margin_ps")
+                    if f in record))
+            log(f"{name} FIFO offsets", f"{drift['fifo_before']} before, "
+                f"{drift['fifo_after']} after, commands while tracking "
+                f"{drift['fifo_commands']}")
+            if "code_moves_ps" in drift:
+                log(f"{name} code moves", "ps, pins 0 to 7: "
+                    + ", ".join(f"{m:+.1f}" for m in drift["code_moves_ps"]))
+                for key, values in drift["timing_margin_ui"].items():
+                    log(f"{name} timing margin {key}", "UI, pins 0 to 7: "
+                        + ", ".join(f"{m:.3f}" for m in values))
 
 
 # ----------------------------------------------------------------------------

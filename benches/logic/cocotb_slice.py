@@ -7,9 +7,9 @@ import os
 import time
 
 import cocotb
-from cocotb.triggers import RisingEdge
+from cocotb.triggers import RisingEdge, Timer
 
-from benches.logic import harness, measure
+from benches.logic import condition, harness, measure
 from benches.logic.harness import (BUSY, CONTROL, DESKEW, DONE, DRV_PD, DRV_PU,
                                    ERROR_CODE, ERROR_PINS, EYE_SKIPPED, FAILED,
                                    LATENCY_WORDS, PRBS_BITS, PRBS_CLEAR,
@@ -26,6 +26,7 @@ PRBS_WORDS = 256
 MISSION_WORDS = 192
 RESET_IDLE = 32
 RESET_RUN = 256
+FIFO_SAMPLES = 32           # word clocks over which the FIFO offset is read
 
 
 # ----------------------------------------------------------------------------
@@ -42,13 +43,17 @@ async def apply_reset(h):
 
 
 def make_model(spec):
-    params = load_params(spec["params"])
+    return model_on(load_params(spec["params"]), spec)
+
+
+def model_on(params, spec):
     return SliceModel(params, seed=spec.get("seed", 1), skews_ps=spec.get("skews_ps"),
                       strobe_shift_ps=spec.get("strobe_shift_ps", 0.0),
                       noise_mv=spec.get("noise_mv", 1.0),
                       jitter_ps=spec.get("jitter_ps", 1.0),
                       rzq=spec.get("rzq", "attached"),
-                      preamble_ui=spec.get("preamble_ui", 0))
+                      preamble_ui=spec.get("preamble_ui", 0),
+                      mismatch_seed=spec.get("mismatch_seed"))
 
 
 async def set_start_codes(h, start_codes):
@@ -72,9 +77,10 @@ async def train(h, spec, first):
     return await run_command(h, START, None if first else model)
 
 
-async def run_command(h, command, model):
+async def run_command(h, command, model, watch=None):
     """START or TRACK, then waits for busy to end. A new model, if any, takes
-    over once DQS has stopped. Returns the record of the run."""
+    over once DQS has stopped, and watch, if given, is called at every word
+    clock. Returns the record of the run."""
     cpu = time.process_time()
     start_clock = h.clocks
     await h.write_register(CONTROL, command)
@@ -86,6 +92,8 @@ async def run_command(h, command, model):
             h.attach(model)
             model = None
         await h.clock()
+        if watch is not None:
+            watch()
         status = h.words()["reg_read_data"]
         if status & BUSY:
             seen_busy = True
@@ -99,14 +107,21 @@ async def run_command(h, command, model):
               "done": bool(status & DONE),
               "failed": bool(status & FAILED),
               "timed_out": bool(status & TIMED_OUT)}
+    record.update(await read_state(h))
+    return record
+
+
+async def read_state(h):
+    """Codes, slips and error registers."""
+    state = {}
     for name, address in (("error_code", ERROR_CODE), ("error_pins", ERROR_PINS),
                           ("step", STEP), ("first_eye_skipped", EYE_SKIPPED),
                           ("latency_stated", LATENCY_WORDS), ("vref_code", VREF),
                           ("drv_pu", DRV_PU), ("drv_pd", DRV_PD)):
-        record[name] = await h.read_register(address)
-    record["deskew_codes"] = [await h.read_register(DESKEW + pin) for pin in range(8)]
-    record["slips"] = [await h.read_register(SLIP + pin) for pin in range(8)]
-    return record
+        state[name] = await h.read_register(address)
+    state["deskew_codes"] = [await h.read_register(DESKEW + pin) for pin in range(8)]
+    state["slips"] = [await h.read_register(SLIP + pin) for pin in range(8)]
+    return state
 
 
 async def checks_after(h, record, seed):
@@ -184,6 +199,78 @@ async def mission_check(h, latency, seed):
 
 
 # ----------------------------------------------------------------------------
+# Drift after training
+# ----------------------------------------------------------------------------
+
+def fifo_pointers(h):
+    """Words between each pin's FIFO write and read pointers."""
+    offsets = []
+    for pin in range(8):
+        fifo = h.dut.dut.receive[pin].fifo
+        written = fifo.write_pointer.value.to_unsigned()
+        read = fifo.read_pointer.value.to_unsigned()
+        offsets.append((written - read) % 8)
+    return offsets
+
+
+async def fifo_offsets(h):
+    """The most frequent write-to-read offset of every pin over
+    FIFO_SAMPLES word clocks.
+
+    The FIFO step leaves each write about one word clock before its read,
+    next to a clk edge, where a drift of a few tens of ps would move a
+    write across a sample taken at the edge. The pointers are therefore
+    read half a word clock after it.
+    """
+    samples = []
+    for _ in range(FIFO_SAMPLES):
+        await h.clock()
+        await Timer(harness.HALF_PS, "ps")
+        samples.append(fifo_pointers(h))
+    return [max(range(8), key=[s[pin] for s in samples].count) for pin in range(8)]
+
+
+async def drift(h, spec, plan):
+    """Moves the running model from the training's parameters to the
+    plan's in equal steps, with the codes held, then checks the link,
+    tracks and checks it again."""
+    start = load_params(spec["params"])
+    end = load_params(plan["params"]) if plan.get("params") else start
+    end = condition.shifted_strobe(end, plan.get("strobe_shift_ps", 0.0))
+    steps, clocks = int(plan.get("steps", 16)), int(plan.get("clocks_per_step", 16))
+    out = {"fifo_before": await fifo_offsets(h)}
+
+    taken = set()
+    for step in range(1, steps + 1):
+        params = condition.blend(start, end, step / steps)
+        taken.update(condition.retarget(h.model, lambda p: model_on(p, spec), params))
+        for _ in range(clocks):
+            await h.clock()
+    out["attributes_moved"] = sorted(taken)
+
+    status = await h.read_register(STATUS)
+    held = {"clocks": steps * clocks, "ignored": False, "hung": bool(status & BUSY),
+            "done": bool(status & DONE), "failed": bool(status & FAILED),
+            "timed_out": bool(status & TIMED_OUT)}
+    held.update(await read_state(h))
+    await checks_after(h, held, 40)
+    out["held"] = held
+
+    commands = {"centre": 0, "adjust": 0}
+
+    def watch():
+        commands["centre"] += int(h.dut.dut.fifo_centre.value.to_unsigned() != 0)
+        commands["adjust"] += int(h.dut.dut.fifo_adjust.value.to_unsigned() != 0)
+
+    tracked = await run_command(h, TRACK, None, watch)
+    await checks_after(h, tracked, 41)
+    out["track"] = tracked
+    out["fifo_commands"] = commands
+    out["fifo_after"] = await fifo_offsets(h)
+    return out
+
+
+# ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
 
@@ -201,6 +288,10 @@ async def training_case(dut, case):
             record = await run_command(h, TRACK, None)
             await checks_after(h, record, len(results))
             result["track"] = record
+    if case.get("drift"):
+        result["drift"] = None
+        if results[-1]["done"]:
+            result["drift"] = await drift(h, case["trainings"][-1], case["drift"])
     violations, changes = measure.deskew_step_violations(h.deskew_samples)
     result.update({"deskew_violations": violations[:20],
                    "deskew_violation_count": len(violations),

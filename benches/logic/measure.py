@@ -229,7 +229,7 @@ def worst_cases(latencies_ps, margins_ps):
 # Model eye centre at the trained codes
 # ----------------------------------------------------------------------------
 
-def eye_centres(params, pu, pd, vref, codes, skews_ps):
+def eye_centres(params, pu, pd, vref, codes, skews_ps, seed=1):
     """The model's eye centre after the sampling instant (ps) of every pin
     at its trained deskew code and static skew, with quiet neighbours, as
     the lane bench measures the lane bit's eye."""
@@ -239,7 +239,7 @@ def eye_centres(params, pu, pd, vref, codes, skews_ps):
     for pin, (code, skew) in enumerate(zip(codes, skews_ps)):
         try:
             figures = margin.lane_eye(params, pu, pd, vref, int(code), pin=pin,
-                                      skew_ps=float(skew))
+                                      skew_ps=float(skew), seed=seed)
         except (margin.MarginError, eye.EyeError) as error:
             raise MeasureError(f"eye_centres: pin {pin}: {error}") from None
         centre = figures["eye_centre_from_sampling_ps"]
@@ -247,3 +247,51 @@ def eye_centres(params, pu, pd, vref, codes, skews_ps):
             raise MeasureError(f"eye_centres: pin {pin} has no open eye at code {code}")
         centres.append(float(centre))
     return centres
+
+
+# ----------------------------------------------------------------------------
+# Tracking after drift
+# ----------------------------------------------------------------------------
+
+def code_moves_ps(table_ps, before, after):
+    """Delay (ps) by which each pin's code moved, from the deskew table of
+    the present condition; positive when the clock became later."""
+    table = np.asarray(table_ps, dtype=float)
+    if table.ndim != 1 or table.size < 2 or not np.all(np.isfinite(table)):
+        raise MeasureError("code_moves_ps: the deskew table is not a finite list")
+    if len(before) != len(after) or len(before) == 0:
+        raise MeasureError("code_moves_ps: codes before and after differ in count")
+    moves = []
+    for old, new in zip(before, after):
+        if isinstance(old, bool) or isinstance(new, bool) \
+                or int(old) != old or int(new) != new:
+            raise MeasureError(f"code_moves_ps: codes {old!r} and {new!r} are not integers")
+        if not (0 <= old < table.size and 0 <= new < table.size):
+            raise MeasureError(f"code_moves_ps: code {old} or {new} outside the table")
+        moves.append(float(table[int(new)] - table[int(old)]))
+    return moves
+
+
+def timing_margins(params, pu, pd, vref, codes, skews_ps, seed=1):
+    """The model's timing margin (UI) at an estimated 1e-12 of every pin at
+    its code and static skew, with quiet neighbours."""
+    if len(codes) != 8 or len(skews_ps) != 8:
+        raise MeasureError("timing_margins: eight codes and eight skews are needed")
+    margins = []
+    for pin, (code, skew) in enumerate(zip(codes, skews_ps)):
+        try:
+            figures = margin.lane_eye(params, pu, pd, vref, int(code), pin=pin,
+                                      skew_ps=float(skew), seed=seed)
+        except (margin.MarginError, eye.EyeError) as error:
+            raise MeasureError(f"timing_margins: pin {pin}: {error}") from None
+        margins.append(float(figures["timing_margin_ui"]))
+    return margins
+
+
+def smallest(values):
+    """Index and value of the smallest of a list of finite numbers."""
+    values = [float(v) for v in values]
+    if not values or not all(np.isfinite(values)):
+        raise MeasureError(f"smallest: {values} is empty or not finite")
+    index = int(np.argmin(values))
+    return index, values[index]

@@ -109,7 +109,8 @@ started again from done or from a failure.
 | FINE_AGAIN | 10 | eye edges again, centre may move at most a quarter of the 1100 eye | 4095 |
 | FIFO | 11 | marker, read offset, 32 word clocks of latency and distance checks | 511 |
 | DONE | 12 | mission data from `tx_data`, or PRBS when `prbs_mode` is set | |
-| TRACK | 13 | from DONE on `track`: eye edges within a quarter UI, as FINE_AGAIN | 4095 |
+| TRACK | 13 | from DONE on `track`: eye edges as FINE_AGAIN, centre within a quarter of the eye of the trained code | 4095 |
+| TRACK_CHECK | 15 | 0x0F on every pin, 16 aligned words checked | 255 |
 | FAIL | 14 | error code and pins held until the next `start` | |
 
 Every deskew code moves at most one step a word clock, at all times,
@@ -148,9 +149,36 @@ most of the pipeline's overshoot and walks in again with a dwell of 16
 words at each code until a whole dwell is clean. The centre is the middle
 of the two clean edge codes, rounded down.
 
-The tracking step re-centres each bit in the same way within a quarter UI
-of its code, without touching the word alignment or the FIFO read offset.
-It needs PRBS on the link while it runs.
+The tracking step re-centres every bit after a change of supply or
+temperature. The strobe path and the deskew line are CMOS delay that the
+data path does not share, so with the codes held such a change moves each
+bit's sampling instant within its eye (`doc/notes/drift-after-training.md`).
+A write of `track` from DONE stops the mission data and runs the edge
+search of FINE_AGAIN on each pin from its present code, with PRBS on the
+searched pins, the even pins first and then the odd pins. Each search
+keeps the code that FINE_AGAIN chose as the pin's trained code, and the
+new centre must lie within a window about it. The window is the smaller of
+a quarter of the 1100 eye in trained codes and a quarter of the PRBS eye
+that the search has just found. The second bound keeps the window under a
+quarter UI when the line has slowed since training and each code spans
+more time. In the logic bench at tt the window was 15 or 16 codes, 26 to
+29 ps. The window stays about the trained code rather than the present
+one, so that repeated tracking cannot walk a bit out of its eye.
+
+When every pin is re-centred, TRACK_CHECK sends 0x0F on every pin and
+checks 16 aligned words, because a drift near one UI can leave a bit in
+the next eye, where the search centres it without a PRBS error. A pin that
+is not aligned ends the step with error code 0xd6.
+
+When a centre lies beyond the window the code moves to the nearer end of
+the window, and when an edge search fails it returns to where it started.
+Both moves are one step a word clock. Tracking still runs both groups of
+pins, then ends in FAIL with cause 8 or 7 and the pins in ERROR_PINS,
+because the slice must then be trained again. Tracking sets no slip and
+sends no FIFO command, so the word alignment, the read offset and the
+word-clock latency stay those of the training. A move of a quarter UI
+shifts the FIFO write by about 31 ps, against the 250 ps that the FIFO
+step holds.
 
 ## 5. Impedance calibration
 
@@ -199,9 +227,9 @@ The cause in the low nibble of ERROR_CODE is one of the following.
 | 3 | calibration comparator gave no decision |
 | 4 | no whole 1100 eye below code 255 |
 | 5 | no rotation of 0x0F received |
-| 6 | aligned words not 0x0F |
+| 6 | aligned words not 0x0F (in TRACK, reported from TRACK_CHECK) |
 | 7 | a PRBS eye edge out of the code range, or no clean lock |
-| 8 | the centre moved more than a quarter of the 1100 eye |
+| 8 | the centre moved more than a quarter of the 1100 eye, or in TRACK beyond the tracking window |
 | 9 | no marker seen |
 | 10 | a marker late or early after the read offset was set |
 | 11 | FIFO distance below 250 ps |
@@ -210,7 +238,7 @@ The cause in the low nibble of ERROR_CODE is one of the following.
 
 `make lint` runs `verilator --lint-only -Wall` on every module with its
 submodules and reports no warning. `make synth` reads every file with Yosys
-`read_slang` and synthesises `dq_slice` to 16,082 generic cells.
+`read_slang` and synthesises `dq_slice` to 18,259 generic cells.
 
 The logic bench is the command `python3 benches/logic/bench.py`. It builds
 the RTL and `benches/logic/tb_slice.sv` in Icarus and runs each case in its
@@ -236,8 +264,21 @@ step in one word clock while DQS ran fails the case `deskew_steps`.
 | zq_rzq_open, zq_rzq_short | calibration that cannot succeed | failed, timed out, error code 0x22 |
 | retrain_1 to retrain_8 | eight trainings in one run, with other start codes, preamble, seeds and strobe-path delay from -35 to +35 ps | as train_tt |
 | track | tracking after the last retraining | as train_tt, slips unchanged |
+| drift_track | training at tt, then the strobe path made 20 ps later in 20 steps of 16 word clocks, then tracking | as train_tt after tracking, slips, FIFO offsets and latency unchanged, no FIFO command while tracking, no code moved by more than a quarter UI, the model's smallest timing margin at least 0.2 UI and higher than with the held codes |
+| drift_beyond_window | as drift_track with the strobe path 45 ps later | tracking fails with error code 0xd8, every code moved by at most a quarter UI, slips and FIFO offsets unchanged |
+| drift_next_eye | as drift_track with the strobe path 105 ps later, 20 ps before the next eye's centre | tracking fails with error code 0xd6, as drift_beyond_window otherwise |
 | reset | reset, idle, then a training with no analog side | no output bit X or Z at any word clock |
 | deskew_steps | every code change of all cases | no change larger than one step |
+
+In the drift cases the running model's parameters move to those of the
+new condition in equal steps while the codes are held, as a slow drift
+would (`benches/logic/condition.py`). Real numbers move in a straight line,
+and the model keeps the bits it has sent, its strobe edges, its decisions
+and its random streams. The FIFO offset of a pin is its write pointer less
+its read pointer, taken as the most frequent value over 32 word clocks,
+because the write side runs on the pin's own clock. The timing margins are
+those of `model.margin.lane_eye` at the end condition, with the pins' static
+skews.
 
 After the single trainings that end in done, the bench also prints the
 model's eye centre against the sampling instant of every pin, with quiet
@@ -251,30 +292,42 @@ that reason and is not counted in `failures`.
 
 The figures below come from one run of `python3 benches/logic/bench.py` on
 this machine, with the logic in Icarus and the bit-by-bit model, on the
-parameter files in `model/params/` as regenerated after the CTLE change of
-the crossed corners. They are model figures. A short run proves no low
+model and the parameter files in `model/params/` of commit 62c9f2b. They are model figures. A short run proves no low
 error rate: each training checked 16,384 PRBS bits (2,048 a pin) with the
 slice's own checker, and 192 words a pin through `tx_data` and `rx_data`.
 
 | Case | Word clocks | CPU s | Driver pu, pd | Vref | PRBS errors | Latency (word clocks, ns) | Smallest FIFO margin (ps) |
 |---|---|---|---|---|---|---|---|
-| train_tt | 4251 | 9.8 | 32, 32 | 31 | 0 | 5, 3.338 | 1123 |
-| train_ss_cold | 3484 | 9.0 | 41, 41 | 30 | 0 | 5, 3.334 | 1103 |
-| train_ff_cold | 5375 | 15.6 | 21, 21 | 32 | 0 | 5, 3.334 | 1116 |
-| train_ff_cold_first_eye | 5434 | 16.8 | 21, 21 | 31 | 0 | 5, 3.342 | 1115 |
-| retrain_1 to retrain_8 | 3981 to 4519 | 10.2 to 15.0 | 31, 31 | 30, 31 | 0 | 5, 3.341 | 983 |
-| track | 634 | 2.5 | 31, 31 | 31 | 0 | 5, 3.341 | 1248 |
+| train_tt | 4251 | 15.6 | 32, 32 | 31 | 0 | 5, 3.338 | 1123 |
+| train_ss_cold | 3484 | 12.6 | 41, 41 | 30 | 0 | 5, 3.334 | 1103 |
+| train_ff_cold | 5375 | 23.3 | 21, 21 | 32 | 0 | 5, 3.334 | 1116 |
+| train_ff_cold_first_eye | 5434 | 24.7 | 21, 21 | 31 | 0 | 5, 3.342 | 1115 |
+| retrain_1 to retrain_8 | 3981 to 4519 | 17.6 to 20.1 | 31, 31 | 30, 31 | 0 | 5, 3.341 | 983 |
+| track | 681 | 3.6 | 31, 31 | 31 | 0 | 5, 3.341 | 1248 |
 
-Every case passed. train_ss_cold, which counted PRBS errors from crosstalk
-on the earlier files (`doc/notes/logic-ss-cold-crosstalk.md`), trained and
-checked no PRBS error and no wrong word on these files. Every single training and every
-retraining but the last passed over the first eye on all eight pins
-(EYE_SKIPPED 0xFF), and retrain_8 on pins 0 to 6 (0x7F). With RZQ open and
-with RZQ shorted, calibration failed with error code 0x22 and the time-out
-flag after 4100 word clocks. Over all cases 76,720 deskew code changes were
-checked while DQS ran, none larger than one step. The reset test sampled
-all output bits of `dq_slice` and found none unknown. The whole bench took
-241 CPU seconds.
+Every case passed. Every single training and every retraining but the last
+passed over the first eye on all eight pins (EYE_SKIPPED 0xFF), and
+retrain_8 on pins 0 to 6 (0x7F). With RZQ open and with RZQ shorted,
+calibration failed with error code 0x22 and the time-out flag after 4100
+word clocks. Over all cases 97,449 deskew code changes were checked while
+DQS ran, none larger than one step. The reset test sampled all output bits
+of `dq_slice` and found none unknown. The whole bench took 432 CPU seconds.
+
+The drift cases trained at tt and then made the strobe path later. Their
+tracking gave the figures below, each the smallest or largest over the
+eight pins.
+
+| Case | Strobe path later by (ps) | Timing margin held / tracked (UI) | PRBS errors held | Code moves (ps) | Tracking |
+|---|---|---|---|---|---|
+| drift_track | 20 | 0.202 / 0.344 | 0 | -24.1 to -20.0 | done, no PRBS error, latency 5 word clocks |
+| drift_beyond_window | 45 | 0.000 / 0.224 | 4515 | -29.2 to -26.4 | error code 0xd8 |
+| drift_next_eye | 105 | 0.215 / 0.367 | 0 | +19.5 to +23.8 | error code 0xd6 |
+
+In all three the slips and the FIFO offsets stayed as trained, and no FIFO
+command was given while tracking. In drift_next_eye the held codes sampled
+the next eye, so the slice's checker, which locks to what it receives, saw
+no PRBS error, while the mission words on `rx_data` matched the words
+sent at no word-clock lag. The alignment check after tracking caught it.
 
 After each single training the bench printed the model's eye centre against
 the sampling instant, pin by pin.
@@ -300,9 +353,12 @@ the deskew line's delay per code changes across an eye, and the folded
 eye's centre lies after the middle of the decisions' window
 (`doc/notes/logic-centring-residual.md`).
 
-The FIFO margin is held at training and monitored afterwards, but a
-tracking step that moves a bit's write phase after training is not
-corrected for it.
+The FIFO margin is held at training and monitored afterwards. Tracking
+moves a bit's write phase by at most a quarter UI and does not correct the
+read for it, which the margin of about 1 ns allows. Tracking ends in FAIL
+whenever the drift exceeds its window, which a whole step of supply or
+temperature does at every process in the model
+(`doc/notes/drift-after-training.md`).
 
 The OpenROAD flow of the logic is not run yet. Its SDC must state the
 hand-off from `tx_nibble` to the serialisers and the `rx_q` setup to

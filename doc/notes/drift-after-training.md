@@ -1,0 +1,248 @@
+# Drift after training
+
+## 1. Design
+
+The sampling clock of each bit passes through the strobe receiver, the
+strobe tree and the bit's deskew line. All of it is CMOS delay that the
+data path does not share, so the sampling instant moves against the data
+when the supply or the temperature changes after training. The slice is
+trained at one supply and temperature and then runs with its codes held.
+
+The drift run (`benches/drift.py`, `make drift`) measures that movement in
+the model and checks the tracking step of the logic against it. For each
+process (ss, tt and ff, with the rscale and cscale of ss_cold, tt and
+ff_cold) the blocks are characterised at the four extremes of supply
+(0.665 V and 0.735 V) and temperature (-40 C and 125 C). The supply and
+temperature are appended to the corner header, where ngspice and the
+characterisation both take the last setting. The supply reaches the cells
+only as the `vdd` parameter of the decks, so nothing else in the netlist
+needs to change.
+
+For every ordered pair of extremes of one process the run does the
+following, with the logic in Icarus and the bit-by-bit model:
+
+1. The RTL is trained on the model of the first condition (seed 1).
+2. The running model is moved to the second condition in 20 equal steps
+   of 16 word clocks while the codes are held, as a slow drift would.
+3. The link is checked with the slice's PRBS checker (16,384 bits) and
+   with 200 mission words a pin on `rx_data`.
+4. The tracking step runs, and the link is checked again.
+
+The model's timing margin at an estimated 1e-12 (1.0 mV rms slicer noise,
+1.0 ps rms jitter between strobe and data, quiet neighbours) is taken for
+all eight pins at the training condition, with the held codes and with the
+tracked codes at the second condition. The PRBS and word checks run with
+all eight pins switching.
+
+The drift coefficients come from the model's characterised clock path of
+the lane's bit (pin 3) at its trained code. This is the launch-to-clock
+delay of the strobe path at deskew code 0, even and odd edges averaged,
+plus the deskew line's delay from code 0 to the trained code. The
+retraining point is the smallest change of supply or temperature, in a
+direction that the operating range allows from the training condition,
+that moves the clock path by the strobe shift at which the smallest
+margin of the eight pins falls to the specification's 0.2 UI (found by
+bisection to 0.25 ps on the training condition's model).
+
+## 2. Results
+
+The figures in this section come from the model with the logic in
+Icarus, on parameter files characterised from schematic transistors of the
+cells in `spice/` at commit 62c9f2b, unless a table says transistors. The
+runs were `python3 benches/drift.py characterise` for each of the twelve
+conditions and `python3 benches/drift.py model --process P` for ss, tt and
+ff, which together do what `make drift` does.
+
+### 2.1 Drift of the clock path and the retraining point
+
+The table below gives, for each training condition, the lane bit's trained
+deskew code, the drift of its clock path, the strobe shift that the eight
+pins tolerate before the smallest margin falls to 0.2 UI, and the change of
+supply or temperature that moves the clock by that shift.
+
+| Process | Trained at | Code | Supply at -40 C / 125 C (ps/10 mV) | Temperature at 0.665 V / 0.735 V (ps/10 C) | Strobe path alone at -40 C and 0.665 V (ps/10 mV, ps/10 C) | Tolerated shift (ps) | Retrain after (mV) | Retrain after (C) |
+|---|---|---|---|---|---|---|---|---|
+| ss | 0.665 V, -40 C | 47 | -5.20 / -4.97 | +2.50 / +2.60 | -3.07, +1.82 | -21.6 to +20.5 | +41.6 | +82.1 |
+| ss | 0.665 V, 125 C | 28 | -4.35 / -4.23 | +2.23 / +2.28 | -3.07, +1.82 | -19.6 to +24.6 | +46.4 | -88.0 |
+| ss | 0.735 V, -40 C | 63 | -5.94 / -5.66 | +2.75 / +2.87 | -3.07, +1.82 | -17.7 to +24.0 | -40.4 | +83.6 |
+| ss | 0.735 V, 125 C | 42 | -4.96 / -4.79 | +2.44 / +2.51 | -3.07, +1.82 | -20.1 to +17.7 | -37.1 | -79.9 |
+| tt | 0.665 V, -40 C | 80 | -5.38 / -4.88 | +2.37 / +2.58 | -2.80, +1.51 | -18.8 to +20.5 | +35.0 | +86.6 |
+| tt | 0.665 V, 125 C | 58 | -4.60 / -4.12 | +2.09 / +2.29 | -2.80, +1.51 | -19.1 to +25.7 | +46.5 | -91.4 |
+| tt | 0.735 V, -40 C | 104 | -6.24 / -5.68 | +2.68 / +2.92 | -2.80, +1.51 | -23.5 to +20.2 | -32.4 | +69.4 |
+| tt | 0.735 V, 125 C | 76 | -5.22 / -4.69 | +2.31 / +2.53 | -2.80, +1.51 | -21.6 to +23.5 | -50.1 | -85.4 |
+| ff | 0.665 V, -40 C | 132 | -5.17 / -5.04 | +2.35 / +2.41 | -2.03, +1.29 | -24.9 to +21.0 | +48.2 | +89.2 |
+| ff | 0.665 V, 125 C | 105 | -4.51 / -4.38 | +2.11 / +2.17 | -2.03, +1.29 | -24.1 to +19.8 | +55.1 | -114.3 |
+| ff | 0.735 V, -40 C | 164 | -5.92 / -5.71 | +2.62 / +2.71 | -2.03, +1.29 | -26.3 to +24.8 | -41.8 | +91.5 |
+| ff | 0.735 V, 125 C | 128 | -5.07 / -4.95 | +2.32 / +2.37 | -2.03, +1.29 | -25.7 to +18.7 | -37.7 | -108.5 |
+
+The clock path of the lane bit drifts by -4.1 to -6.2 ps per 10 mV and by
++2.1 to +2.9 ps per 10 C at its trained codes (28 to 164). The strobe path
+at code 0 gives -2.0 to -3.1 ps per 10 mV and +1.3 to +1.8 ps per 10 C of
+that, and the deskew line adds the rest in proportion to the code, so the
+fast corners, which train at higher codes, drift as much as the slow ones.
+With the codes held, the slice must be trained again (or tracked) after a
+supply change of 32 to 55 mV or a temperature change of 69 to 114 C from
+its training condition. The smallest of these are 32 mV and 69 C, both at
+tt trained at 0.735 V and -40 C, and both lie well inside the operating
+range of 70 mV and 165 C.
+
+### 2.2 Held codes and tracking at the other extremes
+
+The next table gives every pair of training and run condition. The clock
+move is that of the lane bit's clock path at its trained code. The margins
+are the smallest of the eight pins. The PRBS errors are those of the
+slice's checker over 16,384 bits with the held codes. "done" means tracking
+ended in DONE, and an error code means that it ended in FAIL with the codes
+moved to the window's edge (0xd8) or returned (0xd7) as section 4 of the
+logic's design note describes.
+
+| Process | Trained at | Run at | Clock move (ps) | Margin trained / held / tracked (UI) | PRBS errors held | Tracking | Code moves (ps) |
+|---|---|---|---|---|---|---|---|
+| ss | 0.665 V, -40 C | 0.665 V, 125 C | +41.3 | 0.355 / 0.000 / 0.142 | 4686 | 0xd8 | -25.7 to -22.2 |
+| ss | 0.665 V, -40 C | 0.735 V, -40 C | -36.4 | 0.355 / 0.090 / 0.274 | 93 | 0xd8 | +22.8 to +23.3 |
+| ss | 0.665 V, -40 C | 0.735 V, 125 C | +6.5 | 0.355 / 0.213 / 0.314 | 0 | done | -15.4 to -10.9 |
+| ss | 0.665 V, 125 C | 0.665 V, -40 C | -36.8 | 0.358 / 0.000 / 0.000 | 3423 | 0xd8 | +0.0 to +24.2 |
+| ss | 0.665 V, 125 C | 0.735 V, -40 C | -67.3 | 0.358 / 0.000 / 0.000 | 3054 | 0xd8 | -26.1 to +0.0 |
+| ss | 0.665 V, 125 C | 0.735 V, 125 C | -29.6 | 0.358 / 0.007 / 0.216 | 1984 | 0xd8 | +24.2 to +26.5 |
+| ss | 0.735 V, -40 C | 0.665 V, -40 C | +41.6 | 0.343 / 0.091 / 0.284 | 2864 | 0xd8 | -27.0 to -24.4 |
+| ss | 0.735 V, -40 C | 0.665 V, 125 C | +87.0 | 0.343 / 0.063 / 0.240 | 819 | 0xd8 | +22.4 to +26.7 |
+| ss | 0.735 V, -40 C | 0.735 V, 125 C | +47.4 | 0.343 / 0.000 / 0.145 | 4770 | 0xd8 | -25.2 to -24.0 |
+| ss | 0.735 V, 125 C | 0.665 V, -40 C | -6.7 | 0.331 / 0.275 / 0.355 | 51 | done | +7.1 to +13.4 |
+| ss | 0.735 V, 125 C | 0.665 V, 125 C | +33.5 | 0.331 / 0.092 / 0.278 | 2261 | 0xd8 | -27.2 to -21.8 |
+| ss | 0.735 V, 125 C | 0.735 V, -40 C | -41.4 | 0.331 / 0.008 / 0.194 | 2520 | 0xd8 | +22.8 to +23.3 |
+| tt | 0.665 V, -40 C | 0.665 V, 125 C | +39.1 | 0.353 / 0.004 / 0.235 | 3633 | 0xd8 | -28.5 to -25.6 |
+| tt | 0.665 V, -40 C | 0.735 V, -40 C | -37.6 | 0.353 / 0.064 / 0.269 | 249 | 0xd8 | +23.8 to +25.4 |
+| tt | 0.665 V, -40 C | 0.735 V, 125 C | +5.0 | 0.353 / 0.324 / 0.350 | 0 | done | -12.9 to -5.8 |
+| tt | 0.665 V, 125 C | 0.665 V, -40 C | -34.5 | 0.354 / 0.049 / 0.257 | 493 | 0xd8 | +24.2 to +27.5 |
+| tt | 0.665 V, 125 C | 0.735 V, -40 C | -66.7 | 0.354 / 0.000 / 0.000 | 5641 | 0xd7 | +0.0 to +0.0 |
+| tt | 0.665 V, 125 C | 0.735 V, 125 C | -28.8 | 0.354 / 0.115 / 0.312 | 60 | 0xd8 | +23.5 to +26.8 |
+| tt | 0.735 V, -40 C | 0.665 V, -40 C | +43.7 | 0.364 / 0.022 / 0.261 | 4420 | 0xd8 | -28.0 to -27.4 |
+| tt | 0.735 V, -40 C | 0.665 V, 125 C | +87.9 | 0.364 / 0.056 / 0.272 | 582 | 0xd8 | +26.5 to +27.1 |
+| tt | 0.735 V, -40 C | 0.735 V, 125 C | +48.1 | 0.364 / 0.000 / 0.152 | 5105 | 0xd8 | -27.5 to -27.1 |
+| tt | 0.735 V, 125 C | 0.665 V, -40 C | -5.3 | 0.375 / 0.305 / 0.355 | 0 | done | +5.8 to +9.0 |
+| tt | 0.735 V, 125 C | 0.665 V, 125 C | +32.8 | 0.375 / 0.092 / 0.321 | 1504 | 0xd8 | -26.9 to -23.8 |
+| tt | 0.735 V, 125 C | 0.735 V, -40 C | -41.8 | 0.375 / 0.020 / 0.227 | 1861 | 0xd8 | +25.8 to +25.8 |
+| ff | 0.665 V, -40 C | 0.665 V, 125 C | +38.9 | 0.376 / 0.005 / 0.214 | 3945 | 0xd8 | -27.3 to -25.2 |
+| ff | 0.665 V, -40 C | 0.735 V, -40 C | -36.2 | 0.376 / 0.115 / 0.314 | 0 | 0xd8 | +24.6 to +26.0 |
+| ff | 0.665 V, -40 C | 0.735 V, 125 C | +3.6 | 0.376 / 0.290 / 0.341 | 0 | done | -7.5 to -5.0 |
+| ff | 0.665 V, 125 C | 0.665 V, -40 C | -34.8 | 0.352 / 0.122 / 0.335 | 3 | 0xd8 | +25.6 to +27.2 |
+| ff | 0.665 V, 125 C | 0.735 V, -40 C | -66.4 | 0.352 / 0.000 / 0.000 | 5461 | 0xd7 | +0.0 to +0.0 |
+| ff | 0.665 V, 125 C | 0.735 V, 125 C | -30.6 | 0.352 / 0.163 / 0.371 | 0 | 0xd8 | +25.2 to +26.5 |
+| ff | 0.735 V, -40 C | 0.665 V, -40 C | +41.5 | 0.406 / 0.079 / 0.298 | 3969 | 0xd8 | -28.1 to -27.0 |
+| ff | 0.735 V, -40 C | 0.665 V, 125 C | +84.6 | 0.406 / 0.050 / 0.262 | 597 | 0xd8 | +25.9 to +27.5 |
+| ff | 0.735 V, -40 C | 0.735 V, 125 C | +44.7 | 0.406 / 0.000 / 0.245 | 4727 | 0xd8 | -27.2 to -26.9 |
+| ff | 0.735 V, 125 C | 0.665 V, -40 C | -3.6 | 0.344 / 0.367 / 0.358 | 0 | done | +3.5 to +6.4 |
+| ff | 0.735 V, 125 C | 0.665 V, 125 C | +34.7 | 0.344 / 0.095 / 0.292 | 2869 | 0xd8 | -28.7 to -26.7 |
+| ff | 0.735 V, 125 C | 0.735 V, -40 C | -39.1 | 0.344 / 0.096 / 0.301 | 62 | 0xd8 | +25.8 to +26.1 |
+
+A change of supply and temperature together in the same sense moves the
+clock by only 3.6 to 6.7 ps, and every margin stays above 0.2 UI. One of
+these six pairs (ss, 0.735 V and 125 C to 0.665 V and -40 C) still counted
+51 PRBS errors with all eight pins switching, which the margin with quiet
+neighbours does not show. A whole step of supply or of
+temperature moves the clock by 29 to 48 ps, and both in opposite senses by
+66 to 88 ps. With the codes held, those 30 pairs fall below 0.2 UI, and 29
+of them show PRBS errors (up to 5,641 in 16,384 bits) or wrong words.
+Tracking ended in DONE in the 6 pairs of small moves and raised the
+smallest margin to 0.31 to 0.36 UI, with no PRBS error in 16,384 bits and
+no wrong word in 200 words a pin. In the other 30 pairs the centre lay
+beyond the window, and tracking ended in FAIL with the codes moved by 23.3
+to 28.7 ps to the window's edge (0xd8), or left where they were when no
+clean lock was found (0xd7). At the window's edge the smallest margin was
+0.14 to 0.37 UI, except in the four pairs whose clock moved by 37 to 67 ps
+earlier after training at 0.665 V and 125 C, where it stayed at 0. The
+slips, the FIFO offsets and the word-clock latency were unchanged by
+tracking in all 36 pairs, and no code moved by more than 28.7 ps.
+
+### 2.3 Transistor lane at the worst case
+
+The lane of `benches/lane.py` was run with pin 3's codes at the run
+condition, as `python3 benches/drift.py lane` does, on schematic
+transistors. The worst pair of the model is ss trained at 0.665 V and
+125 C and run at 0.735 V and -40 C, whose clock moved 67.3 ps. Tracking
+ended there with 0xd8 and left pin 3 at its held code 28, so its tracked
+lane is the held one. The supply step at the ss_cold corner,
+trained at 0.665 V and -40 C and run at 0.735 V, was run before and after
+tracking, because tracking moved pin 3 there by 12 codes to the edge of its
+window. The table gives the figures, each from one run of 140 bits
+compared, which proves no low error rate.
+
+| Run | Condition, trained at | Pin 3 code | Bit errors / bits compared | Eye over 0.5 UI (mV) | Eye centre after the sampling instant, transistors / model (ps) | CPU min |
+|---|---|---|---|---|---|---|
+| Worst pair, held codes | ss, 0.735 V, -40 C, trained at 0.665 V, 125 C | 28 | 1 / 140 | -303.5 | 72.8 / 68.8 | 11.6 |
+| Supply step, held codes | ss, 0.735 V, -40 C, trained at 0.665 V, -40 C | 47 | 0 / 140 | -127.0 | 40.5 / 34.7 | 9.9 |
+| Supply step, tracked codes | the same | 59 | 0 / 140 | 95.0 | 16.1 / 11.7 | 10.4 |
+
+A negative eye over 0.5 UI means that the window of 0.5 UI about the
+sampling instant reaches across the data crossing.
+
+The transistor eye centre moved as the model's did. At the worst pair it
+lies 72.8 ps after the sampling instant, against 68.8 ps in the model, and
+at the supply step 40.5 ps against 34.7 ps.
+
+## 3. Cost and sign-off
+
+The characterisation of one condition took 2.40 to 4.39 CPU minutes
+(37.9 for the twelve), on a machine shared with other jobs at a load of 3
+to 9. The logic runs of one process, twelve trainings with their drift and
+tracking and the margins, took 7.3 (ss), 8.5 (tt) and 10.6 (ff) CPU
+minutes. `make drift` runs all of it in one process, about 64 CPU minutes.
+Each transistor lane of section 2.3 took 9.9 to 11.6 CPU minutes.
+
+A characterisation of the timing parameters alone was considered. The
+strobe, CTLE and deskew runs are driven through the driver at its
+calibrated codes and the channel built on it, and the model needs the
+driver, Vref and CTLE tables at the held codes, so only the zq steps could
+be left out. They were 74 of 176 CPU s at ff_cold in the run that the
+note on the model's characterisation records, but leaving them out would
+take a second path through the characterisation, so every condition is
+characterised whole.
+
+The whole run does not fit in the sign-off's time at every corner. The
+command `python3 benches/drift.py bench` is the part that does. It trains
+at the corner's own supply and temperature and checks the other three
+extremes of its process, so it characterises four conditions, and prints
+the figures below.
+
+| Figure | Meaning |
+|---|---|
+| characterisation_cpu_minutes | CPU time of the four characterisations |
+| supply_ps_per_10mv, temperature_ps_per_10c | clock-path drift of the lane bit at its trained code, the larger in magnitude |
+| retrain_supply_mv, retrain_temperature_c | smallest change after which the smallest margin with held codes falls to 0.2 UI |
+| margin_held_ui, margin_tracked_ui | smallest timing margin of the eight pins at the other extremes, held and tracked codes |
+| held_prbs_errors, tracked_prbs_errors, tracked_prbs_bits, tracked_words_wrong | checks with all pins switching, summed over the extremes |
+| tracking_failures | extremes at which tracking ended in FAIL |
+| latency_changes | extremes at which tracking changed a slip, a FIFO offset or the latency |
+| code_move_ps | largest code move of tracking, in ps at the run condition |
+| bench_cpu_minutes | CPU time of the whole bench |
+
+Under `signoff sim` at ss_cold, in a scratch configuration that held the
+project's configuration with this bench added, it took 15.8 CPU minutes
+(13.5 of them in the four characterisations) and 16 minutes of wall time.
+It printed the same figures for ss trained at 0.665 V and -40 C as the
+model run of section 2 (supply -5.20 ps per 10 mV, temperature +2.60 ps per
+10 C, retraining after +41.6 mV or +82.1 C, smallest margin 0 held and
+0.142 tracked, tracking ended in FAIL at 2 of the 3 extremes, no change of
+latency). At ff_hot it took 20.2 CPU minutes (17.2 in the
+characterisations) and 20 minutes of wall time, and again printed the
+model run's figures for ff trained at 0.735 V and 125 C. The two corners
+together add 36 CPU minutes to a whole sign-off run.
+
+## 4. Problems met
+
+Two faults of the run itself were met and mended before the runs above.
+The faults of the tracking step that the first runs showed are in
+`doc/notes/logic-tracking-window.md`.
+
+1. The first drift from ss at 0.665 V and -40 C to 0.665 V and 125 C
+   stopped at the first step, because the channel's pulse responses are
+   trimmed where they fall below their floor and held 7,979 points at one
+   condition and 7,720 at the other. The blend now continues the shorter
+   response with zeros, which is what the trimming removed.
+2. In the first ss run the FIFO offset read one word different after
+   tracking in three pairs whose clock had moved by 30 to 67 ps, although
+   tracking had sent no FIFO command. The offsets had been sampled 1 ps
+   after the `clk` edge, and the FIFO step leaves each write about one word
+   clock before its read, so the writes lay next to the sample and a few
+   tens of ps moved them across it. The pointers are now read half a word
+   clock after the edge, and no pair of the runs above shows a change.

@@ -1,0 +1,112 @@
+# Lane crosstalk and the CTLE's gain above 4 GHz
+
+## 1. Bench
+
+The crosstalk bench (`python3 benches/lane.py --bench xtalk`) characterises the blocks and trains the RTL on the model as the lane bench does, and then runs the corner's whole transistor lane at the trained codes with both neighbours switching. Its deck includes `benches/lane_top_xtalk.sp` in place of `benches/lane_top.sp`. The two top files differ only in the neighbours, which a test of `tests/test_lane_xtalk.py` holds to. Each neighbour is driven by its own serialiser and driver on the quarter-rate phases of the DQ serialiser, with its words fed through bench buffers like the DQ words, at the trained driver codes and from the neighbour supply `vdd_nb`.
+
+The neighbours send the DQ bit's PRBS7 advanced by a fixed number of bits, so that the three streams are unrelated over the compared bits.
+
+| Pad | Stream |
+|---|---|
+| `tx_pad1` (DQ) | PRBS7 from state 0x7F, as in the lane bench |
+| `tx_pad0` | the same PRBS7 advanced by 42 bits |
+| `tx_pad2` | the same PRBS7 advanced by 85 bits |
+
+The bench reads the three TX pads once a UI and stops with an error unless each neighbour matches its PRBS7 with no error at its stated advance, so that a quiet or stuck aggressor cannot pass as crosstalk. The lane bench's deck is unchanged. Its text, with the top file expanded, was compared before and after the change at tt and ss_cold and was identical.
+
+The eye width is measured on the differential CTLE output (`eye_p - eye_n`) at the slicer input, folded on the trained sampling instants of every compared bit (the slicer clock crossings plus the characterised aperture). It is the span of sampling phases, contiguous with the trained instant, over which every '1' lies above 0 V and every '0' below it. The fold steps 2 UI / 512 (0.488 ps), and each edge is interpolated where the worst bit crosses 0 V. An eye closed at the trained instant has no width. The bench prints the width as `eye_width_ui` and, as figures of its own, the bit errors and bits compared at the demux outputs and the eye over 0.5 UI about the trained instant. The bench runs the lane bench's 40 words and compares its 140 bits, so that the switching and quiet eyes are folded on the same bits of the DQ stream.
+
+## 2. Runs
+
+Every run below is on schematic transistors of the cells of commit 62c9f2b, apart from the CTLE of runs A1, B1 and B2. With the committed CTLE every run of a corner trained the same codes, pull-up and pull-down 41, Vref 30 and deskew 47 at ss_cold, and 32, 32, 31 and 79 at tt, so the switching and quiet lanes differ only in the neighbours.
+
+| Run | Command | Neighbours |
+|---|---|---|
+| X1 | `signoff sim signoff/lane.toml xtalk --corner ss_cold` | switching |
+| X2 | `signoff sim signoff/lane.toml xtalk --corner tt` | switching |
+| L1 | `signoff sim signoff/lane.toml lane --corner ss_cold` | quiet |
+| L2 | `signoff sim signoff/lane.toml lane --corner tt` | quiet |
+| A1, B1, B2 | the crosstalk bench with a CTLE variant of section 4, at ss_cold, ss_cold and tt | switching |
+| S1 to S3 | the crosstalk bench at ss_cold with the neighbours' advances of section 5, in a copy with those advances | switching |
+
+The width about the trained instant of runs L1 and L2 was measured afterwards on their saved waveforms with the bench's own function (`width_about_instant` in `benches/lane.py`), because the lane bench prints the width about the best phase.
+
+## 3. Results
+
+The table gives the eye with the neighbours switching against quiet. No run had a bit error in 140 bits compared.
+
+| Corner | Neighbours | Run | Eye width about the instant (UI) | Its edges (ps) | Eye over 0.5 UI (mV) | Eye height, best phase (mV) |
+|---|---|---|---|---|---|---|
+| ss_cold | quiet | L1 | 0.8996 | -49.60 to +62.85 | 99.81 | 175.20 |
+| ss_cold | switching | X1 | 0.3347 | -13.95 to +27.88 | -59.66 | 128.89 |
+| tt | quiet | L2 | 0.9157 | -50.40 to +64.06 | 100.20 | 177.45 |
+| tt | switching | X2 | 0.3926 | -19.50 to +29.57 | -44.49 | 136.47 |
+
+Crosstalk takes 0.565 UI of eye width at ss_cold and 0.523 UI at tt, and the eye is closed over 0.5 UI at both corners. The specification's stretch row of 0.6 UI with both neighbours switching is missed at both corners, by 0.27 UI at ss_cold and 0.21 UI at tt. The lane still made no bit error, because the trained instant lies inside the narrow open window.
+
+At the trained instant of run X1 the ones lay between 47.5 and 228.8 mV and the zeros between -100.0 and -24.0 mV. The zeros spread much less than the ones. The pad branch of the CTLE carries little current at the low pad level, which would compress the low side, but the branch currents were not probed.
+
+## 4. The CTLE's gain above 4 GHz
+
+At ss_cold the CTLE block bench (`benches/blocks/ctle_bench.py --corner ss_cold`, committed cells) gives 6.44 dB at 4 GHz and a gain still rising to 7.99 dB at 8.95 GHz, so the CTLE lifts crosstalk above the Nyquist frequency as well. A change to the CTLE was judged worth making only if it gained at least 0.02 UI of width with the neighbours switching at ss_cold.
+
+The crosstalk of runs X1 and L1 was taken as the difference of their saved waveforms over 4 to 20 ns, where the DQ bit's own stream and codes are the same, and its spectrum was computed by a short script. At the RX pad it is 25.7 mV rms with peaks of 70 mV, and at the slicer input 42.2 mV rms with peaks of 181 mV. The table gives the share of its energy in each band.
+
+| Band (GHz) | 0 to 2 | 2 to 4 | 4 to 6 | 6 to 10 | above 10 |
+|---|---|---|---|---|---|
+| RX pad | 15.4 % | 52.4 % | 29.0 % | 1.5 % | 1.7 % |
+| Slicer input | 7.5 % | 46.9 % | 35.5 % | 7.7 % | 2.4 % |
+
+About a tenth of the crosstalk at the slicer input lies above 6 GHz, where the CTLE's gain keeps rising. Most of it lies around the Nyquist frequency, where the CTLE must keep its gain for the DQ bit's own eye.
+
+Two variants of the CTLE were run in a copy of the cells. Each lowers the output pole with more capacitance on both outputs and moves the degeneration zero down with more degeneration capacitance, kept in the same split between the two sources and across them. The AC figures come from the CTLE block bench on the copy, and the lane figures from the crosstalk bench on the copy (`python3 benches/lane.py --bench xtalk` with `SIGNOFF_NETLIST` pointing at the copy), which characterised and trained on the variant.
+
+The first table gives the three CTLEs and their response.
+
+| CTLE | Degeneration to vss / across (fF) | Output hold (fF) | Gain at 4 / 8 GHz, ss_cold (dB) | Largest gain, ss_cold | Gain at 4 / 8 GHz, tt (dB) | Largest gain, tt |
+|---|---|---|---|---|---|---|
+| as committed | 122 / 100 | 4 | 6.44 / 7.96 | 7.99 dB at 8.9 GHz | 5.56 / 7.64 | 7.85 dB at 10.6 GHz |
+| variant A | 159 / 130 | 35 | 6.34 / 5.54 | 6.45 dB at 4.7 GHz | 5.91 / 6.10 | 6.41 dB at 6.0 GHz |
+| variant B | 183 / 150 | 50 | 6.11 / 4.33 | 6.11 dB at 4.0 GHz | 5.97 / 5.25 | 6.10 dB at 4.7 GHz |
+
+The second table gives the crosstalk lane with each of them.
+
+| Corner | CTLE | Run | Trained Vref / deskew | Width about the instant (UI) | Eye over 0.5 UI (mV) |
+|---|---|---|---|---|---|
+| ss_cold | as committed | X1 | 30 / 47 | 0.3347 | -59.66 |
+| ss_cold | variant A | A1 | 32 / 52 | 0.3015 | -85.44 |
+| ss_cold | variant B | B1 | 29 / 54 | 0.3275 | -109.30 |
+| tt | as committed | X2 | 31 / 79 | 0.3926 | -44.49 |
+| tt | variant B | B2 | 28 / 87 | 0.2858 | -81.36 |
+
+Every variant narrowed the eye with the neighbours switching, by 0.007 to 0.033 UI at ss_cold and by 0.107 UI at tt, and closed the eye over 0.5 UI further. The CTLE's gain above 4 GHz therefore costs no width that these runs can show, and the CTLE is left as committed. Lowering the gain above the Nyquist frequency also lowers it between 4 and 6 GHz, where a third of the crosstalk lies but also much of the DQ bit's own edge, and training moved the sampling instant 5 to 8 deskew codes later with the slower output.
+
+## 5. Choice of the neighbours' streams
+
+The neighbours' crosstalk at a bit depends on what each of them sends around it, and 140 bits of three PRBS7 streams at fixed advances meet only some of the patterns. Three more runs at ss_cold with other advances show how far the width depends on the choice. Every run trained the same codes and made no bit error in 140 bits compared.
+
+| Run | Advance of tx_pad0 / tx_pad2 (bits) | Width about the instant (UI) | Its edges (ps) | Eye over 0.5 UI (mV) |
+|---|---|---|---|---|
+| X1 | 42 / 85 | 0.3347 | -13.95 to +27.88 | -59.66 |
+| S1 | 21 / 106 | 0.4111 | -20.00 to +31.39 | -42.06 |
+| S2 | 16 / 64 | 0.3961 | -22.25 to +27.25 | -29.97 |
+| S3 | 100 / 27 | 0.3734 | -17.73 to +28.94 | -48.73 |
+
+The width spans 0.335 to 0.411 UI over the four choices, and the bench's own advances (42 and 85 bits) gave the narrowest. No choice comes near the 0.6 UI of the stretch row. A longer run repeats the same patterns, because all three streams have the 127-bit period, but other advances may find a narrower eye still.
+
+## 6. CPU time
+
+The crosstalk lane holds the lane's 1,392 transistors, two more serialisers (220) and eight more bench buffers (32). The bench prints the lane's CPU time as `lane_cpu_minutes` and the whole bench's as `bench_cpu_minutes`. Every run in the table took one core of the shared 8-core machine at a load average of about 7 to 9, and the quiet lanes are given for comparison.
+
+| Run | Characterisation (CPU min) | Lane (CPU min) | CPU s a bit time | Time points, Newton iterations | Whole bench (CPU min) |
+|---|---|---|---|---|---|
+| X1, ss_cold, switching | 3.37 | 11.65 | 4.37 | 10,172, 41,348 | 15.34 |
+| L1, ss_cold, quiet | 3.73 | 11.16 | 4.19 | 10,172, 41,456 | 15.19 |
+| X2, tt, switching | 2.74 | 10.53 | 3.95 | 9,044, 37,651 | 13.64 |
+| L2, tt, quiet | 2.48 | 10.18 | 3.82 | 9,044, 37,635 | 13.07 |
+
+The switching neighbours left the time points and Newton iterations as they were and added 3 to 4 % to the lane's CPU time in these runs, which is less than the spread of one deck between runs on this machine (the note on the lane simulation cost). The architecture's table gives the crosstalk bench 8 CPU minutes a corner. The bench takes 14 to 15, because it repeats the lane bench's characterisation and training and runs the same 160 bit times at the lane's cost a bit.
+
+## 7. Status
+
+The stretch row of the eye width with both neighbours switching is missed at tt and ss_cold. The crosstalk at the slicer input lies mostly at and below 4 GHz, and no change of the CTLE's poles tried here recovered width. A remedy would have to reduce the crosstalk before the receiver or cancel it, and none was tried.
