@@ -69,32 +69,42 @@ is an estimate, stated with the slicer noise and the jitter it assumes.
 ## 2. Results
 
 The figures below come from one `.ci/run` in a fresh clone of commit
-cb82f0a, whose `signoff run` ran the `model`, `lane` and `logic` benches at
-every corner, sixteen bench runs sharing eight cores. That run failed only on
-a pending row for the crosstalk bench, which is not built and gave nothing
-to fail, and the row was then removed. The `.ci/run` of the next commit,
-4a40c7c, ended SIGNOFF OPEN and repeated every figure of the table below. The lane figures come from schematic transistors of every block.
-The codes come from the RTL trained on the bit-by-bit model at the same
-corner, and the model figures come from the model and the RTL in Icarus.
+d6eb052, whose `signoff run` ran every bench of `signoff/lane.toml` at its
+corners, 48 bench runs sharing eight cores, and ended SIGNOFF OPEN. The lane
+figures come from schematic transistors of every block. The codes come from
+the RTL trained on the bit-by-bit model at the same corner, and the model
+figures come from the model and the RTL in Icarus.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Specification |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors at 8 Gb/s, transistor lane | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared at the demux outputs | 140 | 140 | 140 | 140 | 140 | at least 127 |
-| Eye at the slicer input over 0.5 UI about the trained instant (mV) | 100.2 | 88.3 | 99.8 | 68.3 | 61.3 | at least 70 at the slow corners |
-| Eye height, best phase (mV) | 177.5 | 175.1 | 175.2 | 171.8 | 158.0 | |
-| Eye width at the decision level (UI) | 0.906 | 0.859 | 0.891 | 0.938 | 0.914 | |
-| Transistor eye centre after the trained instant (ps) | 6.84 | 2.93 | 6.84 | 1.95 | 0.49 | design target 2 at ss_cold |
-| Model against transistors, eye height / width (%) | 6.17 / 0.86 | 5.49 / 0.91 | 5.39 / 0.88 | 10.5 / 3.33 | 9.76 / 0 | at most 20 |
-| Lane energy (pJ/bit) | 1.041 | 0.829 | 0.813 | 1.338 | 1.361 | at most 2.5 at typical |
-| Trained codes, pull-up / pull-down / Vref / deskew of the lane's bit | 32 / 32 / 31 / 79 | 44 / 43 / 32 / 28 | 41 / 41 / 30 / 47 | 21 / 21 / 32 / 164 | 22 / 22 / 31 / 128 | |
-| Transistor driver at the trained codes, pull-up / pull-down (ohm) | 51.97 / 51.92 | 52.12 / 52.44 | 52.30 / 52.17 | 52.42 / 52.63 | 52.66 / 53.20 | 52 within 10 % |
+| Eye at the slicer input over 0.5 UI about the trained instant (mV) | 96.3 | 88.3 | 98.3 | 72.3 | 60.8 | at least 70 at the slow corners |
+| Eye height, best phase (mV) | 177.6 | 175.6 | 175.4 | 171.3 | 158.7 | |
+| Eye width at the decision level (UI) | 0.898 | 0.844 | 0.883 | 0.898 | 0.898 | |
+| Transistor eye centre after the trained instant (ps) | 5.37 | 1.95 | 5.37 | 0.49 | -1.46 | design target 2 at ss_cold |
+| Model against transistors, eye height / width (%) | 3.42 / 1.74 | 3.41 / 0 | 3.49 / 1.77 | 6.34 / 2.61 | 6.07 / 1.74 | at most 20 |
+| Lane energy (pJ/bit) | 1.050 | 0.836 | 0.820 | 1.348 | 1.374 | at most 2.5 at typical |
+| Trained codes, pull-up / pull-down / Vref / deskew of the lane's bit | 33 / 32 / 32 / 79 | 44 / 43 / 33 / 28 | 41 / 41 / 31 / 47 | 21 / 20 / 33 / 164 | 23 / 22 / 33 / 129 | |
+| Transistor driver at the trained codes, pull-up / pull-down (ohm) | 51.17 / 51.92 | 52.12 / 52.44 | 52.30 / 52.17 | 52.42 / 53.64 | 51.70 / 53.20 | 52 within 10 % |
 | Latency, RX pad to word, model with logic (ns) | 3.338 | 3.336 | 3.336 | 3.340 | 3.340 | at most 4 |
 | Latency in word clocks, every training | 5 | 5 | 5 | 5 | 5 | the same at every corner |
 | Retrainings whose latency moved, of eight | 0 | 0 | 0 | 0 | 0 | 0 |
-| Smallest FIFO margin over nine trainings (ps) | 996 | 991 | 989 | 1008 | 997 | at least 250 |
-| Model timing margin at an estimated 1e-12 (UI) | 0.372 | 0.358 | 0.356 | 0.406 | 0.345 | at least 0.2 (stretch) |
+| Smallest FIFO margin over nine trainings (ps) | 996 | 989 | 990 | 1006 | 997 | at least 250 |
+| Model timing margin at an estimated 1e-12 (UI) | 0.355 | 0.346 | 0.346 | 0.373 | 0.346 | at least 0.2 (stretch) |
+| Model eye height (mV) | 163.1 | 159.1 | 160.8 | 152.2 | 140.1 | |
 | Model PRBS errors over nine trainings, eight pins | 0 of 147,456 | 0 of 147,456 | 0 of 147,456 | 0 of 147,456 | 0 of 147,456 | |
+| Slicer offset sigma, 64 samples, wire 1 / 2 (mV) | 4.34 / 4.15 | 5.18 / 4.98 | 4.06 / 3.97 | 3.79 / 3.71 | 4.52 / 4.41 | at most 6 |
+| CTLE offset sigma, 64 samples (mV) | 2.17 | 2.16 | 2.17 | 2.17 | 2.16 | |
+| Strobe duty-cycle error sigma, 64 samples (ps) | 1.25 | 1.40 | 1.27 | 1.20 | 1.31 | |
+| Deskew largest / smallest step, wire 1 (ps) | 2.21 / 1.25 | 3.62 / 1.49 | 3.22 / 1.68 | 1.44 / 0.58 | 1.56 / 0.86 | at most 4 / at least 0 |
+| Deskew largest / smallest step, wire 2 (ps) | 2.43 / 1.19 | 3.75 / 1.95 | 3.29 / 1.70 | 1.77 / 0.69 | 1.86 / 0.83 | at most 4 |
+| Deskew range, wire 1 / 2 (ps) | 445.6 / 431.4 | 712.5 / 691.3 | 636.1 / 617.8 | 273.9 / 264.3 | 311.3 / 300.4 | at least 62 |
+| Eye width with both neighbours switching, transistor lane (UI) | 0.361 | | 0.329 | | | at least 0.6 (stretch) |
+
+The datasheet (`doc/datasheet.rst`) gives the eye and timing margins with
+every wire load doubled beside these, and the deskew, mismatch and drift
+figures of the same run.
 
 A short PRBS run proves no low error rate. Each corner's transistor lane
 compared 140 bits of one pin, and ngspice's devices carry no noise in a
@@ -102,23 +112,34 @@ transient run. The model's timing margin is an estimate that assumes 1.0 mV
 rms of slicer noise and 1.0 ps rms of jitter between strobe and data.
 
 The eye over 0.5 UI meets its row at the slow corners. The design target of
-70 mV at every corner is missed at ff_cold and ff_hot, where the CTLE peaks
-less and the eye is asymmetric about its width's middle (note on the eye at
-the fast corner). The transistor eye centre lies 6.84 ps after the trained
-instant at tt and ss_cold, against the design target of 2 ps at ss_cold
-(note on the logic's centring residual).
+70 mV at every corner is missed at ff_hot, where the CTLE peaks less and the
+eye is asymmetric about its width's middle (note on the eye at the fast
+corner). The transistor eye centre lies 5.37 ps after the trained instant at
+tt and ss_cold, against the design target of 2 ps at ss_cold (note on the
+logic's centring residual).
+
+The slicer's input pair was doubled to 160 fins for its offset row, which
+it missed at 6.05 mV with 80 fins (note on the slicer offset). The model
+draws every pin's slicer and CTLE offsets and the strobe's duty-cycle error
+from the spreads of `make mismatch`, so its margins include them. The lane's
+own bit carries none, as it carries no skew.
+
+With both neighbours switching on their own PRBS7 streams the transistor
+eye narrows from about 0.9 UI to 0.33 to 0.36 UI and closes over 0.5 UI
+(-64.6 mV at ss_cold, -51.2 mV at tt), still without a bit error in 140
+bits. Less CTLE gain above 4 GHz narrowed it further, so the CTLE is
+unchanged (note on the lane crosstalk). The model's margins hold the
+neighbours quiet.
 
 The latency budget leaves 0.66 ns of the 4 ns at every corner. The strobe
 path from the RX pad to the slicer clock at deskew code 0 measured 171 to 173 ps
 at tt, 195 to 199 ps at ss_cold and 132 to 133 ps at ff_cold over its two
-edges, in the characterisation that wrote the model's parameter files, against the 90 ps of the first plan, and enters the
-model's latency through those files.
+edges, in the characterisation of the run of 4a40c7c, against the 90 ps of the first plan, and enters the
+model's latency through the parameter files.
 
-The logic bench ran 17 cases in 299 CPU s, and every case passed. No
-output was unknown after reset, and each of the 76,720 deskew code changes
-moved by one step in one word clock while DQS ran. With quiet neighbours, the
-model's eye centre of the lane's bit lay 3.29 ps after the trained instant at
-tt, 1.77 ps at ss_cold and -0.05 ps at ff_cold.
+The logic bench ran 23 cases in 325 CPU s, and every case passed, with no
+output unknown after reset. The drift run and the tracking step follow
+below.
 
 The energy counts the DQ serialiser, driver, termination, CTLE, deskew line,
 slicers and demux, one eighth of vref_dac, and one eighth of the strobe
@@ -149,31 +170,60 @@ with the high supply, fast transistors at 125 C with the low supply, and
 each process with the opposite passives). Every block held its budgets there
 after the mends that the note on the crossed corners lists.
 
+### Drift after training
+
+The drift bench trains at ss_cold and at ff_hot, holds the codes at the
+other three supply and temperature extremes of the same process, and then
+runs the tracking step, on the model with the logic in Icarus. The figures
+are those of the run above. The clock path of the lane's bit drifts by
+-5.2 ps per 10 mV and +2.6 ps per 10 C at ss_cold (trained code 47), and by
+-5.1 ps per 10 mV and +2.4 ps per 10 C at ff_hot (code 129). With the codes
+held, the slice must be trained again after a supply change of 35 mV or a
+temperature change of 93 C from ss_cold, and 41 mV or 101 C from ff_hot.
+
+Tracking re-centres each bit within a quarter UI of its trained code and
+changed no word alignment, FIFO offset or latency in any run. A whole supply
+or temperature step moved the clock by 29 to 48 ps in `make drift`, beyond
+that window, so
+tracking ends in its error code with the codes at the window's edge, and
+the smallest margin after tracking is 0.174 UI at ss_cold and 0.245 UI at
+ff_hot against the stretch row's 0.2. Only the combined step of supply and
+temperature in the same sense is recovered in full. `make drift` repeats
+this at ss, tt and ff from every extreme, and its figures are in the note on
+the drift after training (the slice must retrain after 32 to 55 mV or 69 to
+114 C over the 36 pairs).
+
 ### CPU time
 
 The table gives each bench's CPU minutes a corner in the same run, with
-sixteen bench runs on eight cores. The model bench also runs at every
-corner with every wire load doubled (5.9 to 8.7 CPU minutes). The lane bench's characterisation and
-training repeat those of the model bench.
+48 bench runs on eight cores. The model bench also runs at every corner
+with every wire load doubled, where it trains once (2.6 to 4.3 CPU
+minutes). The lane, crosstalk and drift benches repeat the model bench's
+characterisation and training.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Characterisation inside each bench, lane / model | 2.5 / 2.4 | 2.6 / 2.5 | 3.2 / 3.1 | 4.0 / 4.4 | 3.0 / 3.5 |
-| `model`, whole | 5.2 | 4.9 | 5.4 | 8.4 | 7.4 |
-| `lane`, transistor lane alone | 10.9 | 11.9 | 12.3 | 16.2 | 12.0 |
-| `lane`, whole | 13.8 | 14.7 | 15.8 | 20.7 | 15.4 |
-| `logic` (no corner) | 5.0 | | | | |
+| Characterisation inside the lane / model bench | 2.9 / 2.9 | 2.7 / 2.9 | 3.3 / 3.1 | 4.0 / 3.7 | 3.4 / 3.1 |
+| `model`, whole | 5.5 | 5.2 | 5.5 | 7.5 | 6.9 |
+| `lane`, transistor lane alone | 10.0 | 10.1 | 10.8 | 13.8 | 10.6 |
+| `lane`, whole | 13.2 | 13.1 | 14.4 | 18.1 | 14.4 |
+| `xtalk` | 13.2 | | 14.0 | | |
+| `deskew`, wire 1 / 2 | 18.3 / 17.4 | 19.0 / 19.8 | 18.8 / 19.3 | 18.5 / 18.1 | 17.3 / 17.9 |
+| `slicer` | 7.7 | 7.6 | 7.4 | 8.7 | 7.1 |
+| `drift` | | | 13.7 | | 15.9 |
+| `logic` (no corner) | 5.4 | | | | |
 
-The characterisation is held to 3 CPU minutes a corner and misses it at
-ss_cold, ff_cold and ff_hot on a loaded machine, most of the excess in the
-operating points of zq_replica at -40 C (note on the model's
-characterisation). As a benchmark, the transistor lane at tt took 656 CPU s
-for 160 bit times, 4.10 CPU s a bit, in this run, and 521 CPU s, 3.26 CPU s
-a bit, in a lane bench run beside at most three other jobs (note on the lane
-simulation cost), against a target of 3. The whole `.ci/run` took 23 minutes
-on the eight cores (152 CPU minutes). In the run of 4a40c7c the lane at tt
-took 559 CPU s, 3.49 CPU s a bit, and the whole `.ci/run` 20 minutes (130
-CPU minutes).
+The whole `.ci/run` took 60 minutes on the eight cores (406 CPU minutes).
+Three benches cost more than their plan (`signoff/pending`, row
+`bench_cpu`): the deskew bench needs at least 128 ns of transient at a 1 ps
+step for its 256 codes (note on the deskew line bench), the crosstalk bench
+repeats the lane bench, and the characterisation is held to 3 CPU minutes a
+corner and misses it at ss_cold, ff_cold and ff_hot on a loaded machine
+(note on the model's characterisation). As a benchmark, the transistor lane
+at tt took 597 CPU s for 160 bit times, 3.73 CPU s a bit, in this run, and
+473 CPU s, 2.96 CPU s a bit, in the `make lane` run that drew the eye above,
+alone on the machine (note on the lane simulation cost), against a target
+of 3.
 
 ## 3. Use
 
@@ -194,15 +244,28 @@ verdict is SIGNOFF OPEN.
 
 | Bench | Command | What it does |
 |---|---|---|
-| `model` | `python3 benches/lane.py --bench model` | characterises the blocks at the corner, trains the RTL on the model in Icarus, retrains eight times, measures the transistor driver at the trained codes |
+| `model` | `python3 benches/lane.py --bench model` | characterises the blocks at the corner, trains the RTL on the model in Icarus, retrains eight times, measures the transistor driver at the trained codes; with every wire load doubled it trains once for the margins |
 | `lane` | `python3 benches/lane.py --bench lane` | the same characterisation and one training, then the transistor lane of one bit with its strobe at the trained codes |
-| `logic` | `python3 benches/logic/bench.py` | calibration, training, retraining, deskew-step and reset cases of the RTL against the model at tt, ss_cold and ff_cold parameters |
+| `xtalk` | `python3 benches/lane.py --bench xtalk` | the lane bench's transistor lane with both neighbours switching on their own PRBS7 streams, and the eye width about the trained instant (tt and ss_cold) |
+| `deskew` | `python3 benches/deskew_line.py` | delay of every code on both edges and both outputs with the slicers as load, in one Gray-order sweep under a running clock, then single steps across the bit-7 carry and code jumps with every edge counted |
+| `slicer` | `python3 benches/mismatch.py` | 64 fixed-seed threshold-mismatch samples of the slicer at wire 1 and 2, the CTLE and the strobe receiver: offset sigmas and the strobe's duty-cycle error sigma |
+| `drift` | `python3 benches/drift.py bench` | trains at the corner, holds the codes at the other supply and temperature extremes of its process, then runs the tracking step (ss_cold and ff_hot) |
+| `logic` | `python3 benches/logic/bench.py` | calibration, training, retraining, tracking after drift, deskew-step and reset cases of the RTL against the model at tt, ss_cold and ff_cold parameters |
 
 The codes that the lane runs with come from the RTL trained on the model at
 the same corner. The lane bench chooses no code itself and makes no pilot
 run. The block benches are in `benches/blocks/`, one a block, each run as
 `python3 benches/blocks/NAME_bench.py --corner CORNER`, and
-`benches/blocks/crossed.py` runs them at the crossed corners. The channel
+`benches/blocks/crossed.py` runs them at the crossed corners. Their edge,
+delay and sampling measurements are in `benches/measure.py`.
+
+Two longer runs are make targets whose results are recorded in the notes.
+`make mismatch` runs the mismatch bench at the five corners and writes the
+spreads that the model draws its offsets from to
+`model/params/mismatch.json`. `make drift` characterises the four supply
+and temperature extremes of ss, tt and ff, trains at each, and checks the
+held and the tracked codes at the other three (note on the drift after
+training). The channel
 netlists in `benches/channel/` are generated by `make channel` from
 `model/channel.py` and are committed with it.
 
