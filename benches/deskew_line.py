@@ -379,6 +379,7 @@ def write_table(path, table, command, conditions):
         lines.append(f"{code:4d}  " + "  ".join(f"{table[edge][code] * 1e12:10.3f}"
                                                  for edge in OUTPUTS))
     Path(path).write_text("\n".join(lines) + "\n")
+    return lines
 
 
 # ----------------------------------------------------------------------------
@@ -505,7 +506,9 @@ def bench(args, workdir, command):
                                  f"after the sweep ended at {sweep_end:.5g} s")
             table[edge][code] = delay
     path = workdir / "deskew_delays.txt"
-    write_table(path, table, command, conditions)
+    # the table goes to the log as well, so that the run's output holds it
+    for line in write_table(path, table, command, conditions)[2:]:
+        print(line, file=sys.stderr)
     log("delay_table", path)
 
     for code, running in ((0, low), (CODES - 1, high)):

@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import lane, ngspice  # noqa: E402
 from benches.logic import measure, simulate  # noqa: E402
-from model import channel, characterise, eye, margin, prbs  # noqa: E402
+from model import characterise, margin, prbs  # noqa: E402
 from model.slice import LANE_BIT, PINS, draw_skews, load_params, strobe_table  # noqa: E402
 
 # named corner that gives each process its model file, rscale and cscale
@@ -637,9 +637,7 @@ def main(argv=None):
             for key, value in lane_at(process, vdd, temp, params, codes, folder,
                                       "lane").items():
                 print(f"{key} = {value}")
-    except (DriftError, lane.BenchError, ngspice.SimulationError, measure.MeasureError,
-            margin.MarginError, eye.EyeError, prbs.CompareError,
-            characterise.CharacterisationError, channel.ChannelError) as error:
+    except (DriftError, measure.MeasureError) + lane.BENCH_ERRORS as error:
         print(f"drift {args.command} failed: {error}", file=sys.stderr)
         status = 1
     else:

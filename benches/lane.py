@@ -939,6 +939,10 @@ def plot_eye(time, diff, instants, truth, figures, corner, path):
 
 BENCHES = {"model": bench_model, "lane": bench_lane, "xtalk": bench_xtalk}
 
+# failures that end a bench with a message rather than a traceback
+BENCH_ERRORS = (BenchError, ngspice.SimulationError, characterise.CharacterisationError,
+                channel.ChannelError, margin.MarginError, eye.EyeError, prbs.CompareError)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -957,9 +961,7 @@ def main(argv=None):
                                                            command)
         print(f"characterisation_cpu_minutes = {minutes:.2f}")
         BENCHES[args.bench](args, header, netlist, params_path, params, workdir)
-    except (BenchError, ngspice.SimulationError, characterise.CharacterisationError,
-            channel.ChannelError, margin.MarginError, eye.EyeError,
-            prbs.CompareError) as error:
+    except BENCH_ERRORS as error:
         print(f"{args.bench} bench at {args.corner} failed: {error}", file=sys.stderr)
         status = 1
     else:

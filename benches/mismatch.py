@@ -18,7 +18,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import ngspice  # noqa: E402
+from benches import measure as waveforms, ngspice  # noqa: E402
+from benches.blocks import slicer_bench  # noqa: E402
 from model import characterise  # noqa: E402
 
 CELLS = ["slicer", "ctle", "strobe_rx"]
@@ -43,9 +44,8 @@ WARM_UP = 1                     # cycles at zero input before the search
 SEARCH_MV = [16.0, 8.0, 4.0, 2.0, 1.0, 0.5]
 READ_AFTER = 150e-12            # q is read this long after the clk edge
 INPUT_BEFORE = 10e-12           # input is read this long before the clk edge
-SOURCE_OHM = 375                # CTLE output resistance
-SOURCE_CAP = "23f"              # CTLE output with its hold capacitor and the other slicer
-OUTPUT_CAP = "1f"               # route to the demux, beside its input inverter
+SOURCE_OHM = slicer_bench.SOURCE_OHM
+SOURCE_CAP = slicer_bench.SOURCE_CAP
 SLICER_CM = 0.55                # CTLE output common mode
 # A 2 ps step ceiling moved single offsets by up to 2.7 mV against 0.25 ps
 # at ss_cold, while 1 ps stayed within one 0.25 mV step of it.
@@ -361,18 +361,7 @@ rp_{name}  sp_{name}  inp_{name}  {SOURCE_OHM}
 rn_{name}  sn_{name}  inn_{name}  {SOURCE_OHM}
 cp_{name}  inp_{name}  0  {SOURCE_CAP}
 cn_{name}  inn_{name}  0  {SOURCE_CAP}
-nc1n_{name}  ckb_{name}  ck_src  0    0    nmos_lvt l=20n nfin=8
-nc1p_{name}  ckb_{name}  ck_src  sup  sup  pmos_lvt l=20n nfin=8
-nc2n_{name}  clk_{name}  ckb_{name}  0    0    nmos_lvt l=20n nfin=16
-nc2p_{name}  clk_{name}  ckb_{name}  sup  sup  pmos_lvt l=20n nfin=16
-x_{name}   inp_{name}  inn_{name}  clk_{name}  q_{name}  qb_{name}  sup  0  {cell}
-nlqn_{name}  lq_{name}   q_{name}   0    0    nmos_lvt l=20n nfin=2
-nlqp_{name}  lq_{name}   q_{name}   sup  sup  pmos_lvt l=20n nfin=2
-nlbn_{name}  lqb_{name}  qb_{name}  0    0    nmos_lvt l=20n nfin=2
-nlbp_{name}  lqb_{name}  qb_{name}  sup  sup  pmos_lvt l=20n nfin=2
-cq_{name}  q_{name}   0  {OUTPUT_CAP}
-cqb_{name} qb_{name}  0  {OUTPUT_CAP}
-"""
+{slicer_bench.fixture_text(name, cell)}"""
 
 
 def search_control(names, vdd):
@@ -562,18 +551,10 @@ def ctle_offsets(header, netlist, workdir, seeds):
 # ----------------------------------------------------------------------------
 
 def crossings(time, wave, level, rising):
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
-        raise BenchError("time and wave must be equal 1-D arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise BenchError("the waveform holds NaN or inf")
-    above = wave > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising
-                       else (above[:-1] & ~above[1:]))[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    try:
+        return waveforms.crossings(time, wave, level, rising)
+    except waveforms.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def high_time(rises, falls, periods):

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import ngspice
+from benches import measure, ngspice
 from model import channel
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -530,15 +530,10 @@ def paired_from_rest(launch, arrive, due_by):
     """
     launch = np.sort(np.asarray(launch, dtype=float))
     arrive = np.sort(np.asarray(arrive, dtype=float))
-    if launch.size == 0:
-        raise CharacterisationError("no launched edges to pair")
-    if arrive.size > launch.size:
-        raise CharacterisationError(f"{arrive.size} edges arrived for "
-                                    f"{launch.size} launched")
-    delays = arrive - launch[:arrive.size]
-    if np.any(delays <= 0):
-        first = int(np.nonzero(delays <= 0)[0][0])
-        raise CharacterisationError(f"edge {first} arrives before it leaves")
+    try:
+        delays = measure.paired_delays(launch, arrive)
+    except measure.MeasureError as error:
+        raise CharacterisationError(str(error)) from None
     due = int(np.sum(launch < due_by))
     if arrive.size < due:
         raise CharacterisationError(f"{due - arrive.size} of {due} launched "

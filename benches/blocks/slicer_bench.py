@@ -19,7 +19,7 @@ FIRST_EDGE = 250e-12        # first clk rising edge at the source
 CLOCK_EDGE = 20e-12         # source edge, before the bench clock buffers
 INPUT_EDGE = 10e-12         # differential input steps
 SOURCE_OHM = 375            # output resistance of the CTLE
-SOURCE_CAP = "16f"          # CTLE output with its hold capacitor, the other slicer's input
+SOURCE_CAP = "23f"          # CTLE output with its hold capacitor, the other slicer's 14.5 fF input
 OUTPUT_CAP = "1f"           # route to the demux, beside its input inverter
 CM_CTLE = 0.55              # CTLE output common mode
 SMALL = 0.002               # overdrives, V
@@ -93,12 +93,19 @@ rp_{name}   sp_{name}  inp_{name}  {SOURCE_OHM}
 rn_{name}   sn_{name}  inn_{name}  {SOURCE_OHM}
 cp_{name}   inp_{name}  0  {SOURCE_CAP}
 cn_{name}   inn_{name}  0  {SOURCE_CAP}
-nc1n_{name}  ckb_{name}  ck_src  0    0    nmos_lvt l=20n nfin=8
+{fixture_text(name, "slicer", sense=True)}"""
+
+
+def fixture_text(name, cell, sense=False):
+    """Clock buffers, the slicer copy and its output load. With sense, the
+    copy's supply current passes a 0 V source of its own."""
+    supply = f"vdd_{name}" if sense else "sup"
+    sensor = f"vi_{name}   sup  vdd_{name}  0\n" if sense else ""
+    return f"""nc1n_{name}  ckb_{name}  ck_src  0    0    nmos_lvt l=20n nfin=8
 nc1p_{name}  ckb_{name}  ck_src  sup  sup  pmos_lvt l=20n nfin=8
 nc2n_{name}  clk_{name}  ckb_{name}  0    0    nmos_lvt l=20n nfin=16
 nc2p_{name}  clk_{name}  ckb_{name}  sup  sup  pmos_lvt l=20n nfin=16
-vi_{name}   sup  vdd_{name}  0
-x_{name}    inp_{name}  inn_{name}  clk_{name}  q_{name}  qb_{name}  vdd_{name}  0  slicer
+{sensor}x_{name}    inp_{name}  inn_{name}  clk_{name}  q_{name}  qb_{name}  {supply}  0  {cell}
 nlqn_{name}  lq_{name}   q_{name}   0    0    nmos_lvt l=20n nfin=2
 nlqp_{name}  lq_{name}   q_{name}   sup  sup  pmos_lvt l=20n nfin=2
 nlbn_{name}  lqb_{name}  qb_{name}  0    0    nmos_lvt l=20n nfin=2

@@ -255,7 +255,8 @@ verdict is SIGNOFF OPEN.
 The codes that the lane runs with come from the RTL trained on the model at
 the same corner. The lane bench chooses no code itself and makes no pilot
 run. The block benches are in `benches/blocks/`, one a block, each run as
-`python3 benches/blocks/NAME_bench.py --corner CORNER`, and
+`PYTHONPATH=. python3 benches/blocks/NAME_bench.py --corner CORNER` from
+the project's root, and
 `benches/blocks/crossed.py` runs them at the crossed corners. Their edge,
 delay and sampling measurements are in `benches/measure.py`.
 

@@ -49,3 +49,5 @@ The slicer bench (`benches/blocks/slicer_bench.py --corner ss_cold`) and the kic
 The kickback stays inside the design target of 10 mV at ff_cold, the corner where it was largest before, with 0.1 mV to spare. The 128-fin trial gave 9.55 mV there. The kickback bench was not rerun at tt, ss_cold and ff_hot. The larger input capacitance lowers the CTLE's peaking, and the kickback bench's eye fell by 11 to 12 mV at ff_cold and ss_hot. The lane's eye over 0.5 UI already missed its design target of 70 mV at the fast corners.
 
 The transistor lane at ss_cold with the 160-fin slicer (`signoff sim signoff/lane.toml lane --corner ss_cold`, 140 bits compared, no bit errors) gave an eye of 98.3 mV over 0.5 UI, an eye height of 175.4 mV and a width of 0.883 UI, against 99.8 mV, 175.2 mV and 0.891 UI in the five-corner CI run of commit 4a40c7c with the 80-fin slicer. The lane was not rerun at the other corners.
+
+The slicer block bench loaded the slicer with 16 fF, the CTLE output with its hold capacitor and the other slicer's input as it was with 80 fins. That source now holds 23 fF, as in the mismatch bench, for the other slicer's 14.5 fF input. Rerun at ss_cold (`PYTHONPATH=. python3 benches/blocks/slicer_bench.py --corner ss_cold`, schematic transistors), the slicer resolves 2 mV in 37.69 ps and gives clk to q of 57.34 ps at 2 mV, against 37.5 ps and 57.2 ps with 16 fF in the table above.
