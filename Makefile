@@ -11,11 +11,14 @@ export PYTHONPATH := $(CURDIR)
 CORNER  ?= tt
 BUILD   := build
 
+comma := ,
+space := $(subst ,, )
+
 RTL_MODULES := reset_sync tx_gearbox rx_gearbox rx_fifo prbs zq_cal \
                deskew_search train regs dq_slice
 RTL         := $(RTL_MODULES:%=rtl/%.sv)
 
-.PHONY: setup lane channel drift mismatch lint synth test unit signoff clean
+.PHONY: setup lane channel drift mismatch plots blocks area flow lint synth test unit signoff clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -67,6 +70,37 @@ mismatch: $(MISMATCH_CORNERS:%=$(BUILD)/mismatch/%.json)
 	$(PYTHON) benches/mismatch.py --merge $^ --out model/params/mismatch.json
 
 # ----------------------------------------------------------------------------
+# Generated bathtub and training plots of the model
+# ----------------------------------------------------------------------------
+PLOTS := $(BUILD)/plots/$(CORNER)
+
+# seed 1 draws the slice of the model bench's first training
+plots: setup
+	mkdir -p $(PLOTS)
+	$(PYTHON) benches/logic/train.py --params model/params/$(CORNER).json --seed 1 \
+	    --json $(PLOTS)/training.json --trace $(PLOTS)/training.csv \
+	    --workdir $(PLOTS)/logic
+	$(PYTHON) benches/plots.py --corner $(CORNER) --training $(PLOTS)/training.json \
+	    --trace $(PLOTS)/training.csv --bathtub doc/plots/bathtub_$(CORNER).png \
+	    --training-plot doc/plots/training_$(CORNER).png | tee $(PLOTS)/figures.txt
+
+# ----------------------------------------------------------------------------
+# Block benches against their budgets, at crossed or named corners
+# ----------------------------------------------------------------------------
+BLOCKS      ?= serialiser driver zq_replica termination vref_dac strobe_rx demux ctle slicer deskew
+BLOCK_CASES ?= ss_cold_high ff_hot_low ss_fast_rc ff_slow_rc
+
+blocks: setup
+	$(PYTHON) benches/blocks/crossed.py --blocks $(subst $(space),$(comma),$(BLOCKS)) \
+	    --cases $(subst $(space),$(comma),$(BLOCK_CASES)) --workdir $(BUILD)/blocks
+
+# ----------------------------------------------------------------------------
+# Generated area estimate of the analog blocks
+# ----------------------------------------------------------------------------
+area:
+	$(PYTHON) -m model.area --write doc/area.rst
+
+# ----------------------------------------------------------------------------
 # Logic lint and synthesis
 # ----------------------------------------------------------------------------
 lint:
@@ -80,6 +114,14 @@ synth:
 	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log -p "read_slang $(RTL) \
 	    --top dq_slice; synth -top dq_slice; tee -q -o $(BUILD)/synth/stat.txt stat"
 	grep -E "cells$$" $(BUILD)/synth/stat.txt
+
+# ----------------------------------------------------------------------------
+# OpenROAD flow of the logic, with its layout plot
+# ----------------------------------------------------------------------------
+flow:
+	mkdir -p $(BUILD)/flow
+	$(PYTHON) benches/flow.py --workdir $(BUILD)/flow --png doc/plots/flow_layout.png \
+	    | tee $(BUILD)/flow/figures.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -12,6 +12,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +39,10 @@ DRIFT_STEP_CLOCKS = 16
 # strobe shift searched for the retraining point, ps either side
 SHIFT_REACH_PS = 80.0
 SHIFT_RESOLUTION_PS = 0.25
+
+# The four conditions of a process are characterised side by side. The
+# drift bench is the last that CI starts, so its cores are otherwise idle.
+CHARACTERISE_JOBS = 4
 
 
 class DriftError(RuntimeError):
@@ -363,17 +368,22 @@ def condition_params(process, conditions, workdir, characterise_missing):
     asked. Returns paths and CPU minutes spent."""
     paths, minutes = {}, 0.0
     for vdd, temp in conditions:
-        path = Path(workdir) / condition_name(process, vdd, temp) / "params.json"
-        if not path.is_file():
-            if not characterise_missing:
-                raise DriftError(f"no parameter file {path}")
-            path, spent = characterise_condition(process, vdd, temp, workdir)
-            minutes += spent
+        paths[(vdd, temp)] = Path(workdir) / condition_name(process, vdd, temp) / "params.json"
+    missing = [key for key, path in paths.items() if not path.is_file()]
+    if missing and not characterise_missing:
+        raise DriftError(f"no parameter file {paths[missing[0]]}")
+    if missing:
+        with ProcessPoolExecutor(max_workers=CHARACTERISE_JOBS) as pool:
+            jobs = {key: pool.submit(characterise_condition, process, *key, workdir)
+                    for key in missing}
+            for key, job in jobs.items():
+                paths[key], spent = job.result()
+                minutes += spent
+    for (vdd, temp), path in paths.items():
         corner = load_params(path)["corner"]
         if corner["process"] != process or abs(corner["vdd"] - vdd) > 1e-9 \
                 or abs(corner["temp"] - temp) > 1e-9:
             raise DriftError(f"{path} holds {corner}, not {process} {vdd} V {temp} C")
-        paths[(vdd, temp)] = path
     return paths, minutes
 
 

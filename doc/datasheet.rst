@@ -13,14 +13,282 @@ training logic sets the driver codes, Vref, each bit's deskew code, the word
 alignment and the receive FIFO offset, and a tracking step re-centres each
 bit's deskew code on command.
 
-The slice is not drawn. In place of a layout, the deskew line and the
-slicers are run again with every wire load doubled (``wire`` = 2), and the
-model is characterised and trained again at ``wire`` = 2. Every figure below
+The analog blocks are not drawn. In place of a layout, the deskew line and
+the slicers are run again with every wire load doubled (``wire`` = 2), and
+the model is characterised and trained again at ``wire`` = 2. The logic's
+OpenROAD flow is built but has not yet reached a routed block (section 12). Every figure below
 names its run and says whether it came from schematic transistors or from
 the bit-by-bit model. "CI run" means the ``.ci/run`` of commit d6eb052 in a
 fresh clone, which ended SIGNOFF OPEN.
 
-2. Operating conditions
+2. Ports
+========
+
+The slice has a digital side, which the controller's core drives at the
+1 GHz word clock, and the analog side of eight DQ lanes, one strobe pair and
+the calibration pin. The logic's ports (``dq_slice``) are listed first.
+
+.. list-table:: Logic ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Clock
+     - Function
+   * - ``clk``
+     - in
+     - 1
+     -
+     - word clock, 1 GHz
+   * - ``clk2``
+     - in
+     - 1
+     -
+     - transmit nibble clock, 2 GHz, rising edges aligned with ``clk``
+   * - ``rst_n``
+     - in
+     - 1
+     - async
+     - reset, active low, released synchronously in each domain
+   * - ``tx_data``
+     - in
+     - 64
+     - ``clk``
+     - transmit word, byte ``8*pin +: 8`` for each pin, bit 0 sent first
+   * - ``rx_data``
+     - out
+     - 64
+     - ``clk``
+     - receive word, same order, 5 word clocks after the word entered ``tx_data``
+   * - ``rx_valid``
+     - out
+     - 1
+     - ``clk``
+     - training is done and ``rx_data`` carries mission data
+   * - ``reg_address``, ``reg_write``, ``reg_write_data``
+     - in
+     - 6, 1, 8
+     - ``clk``
+     - register write port
+   * - ``reg_read_data``
+     - out
+     - 8
+     - ``clk``
+     - register read data, one clock after the address
+   * - ``tx_nibble``
+     - out
+     - 32
+     - ``clk2``
+     - four bits a pin to the serialisers, captured on ``ck0``
+   * - ``dqs_run``
+     - out
+     - 1
+     - ``clk2``
+     - strobe serialisers send 1010
+   * - ``drv_pu``, ``drv_pd``
+     - out
+     - 6, 6
+     - ``clk``
+     - driver pull-up and pull-down codes of every pin
+   * - ``drv_en``, ``term_en``, ``rx_en``
+     - out
+     - 1 each
+     - ``clk``
+     - driver, termination and receiver enables
+   * - ``vref_code``
+     - out
+     - 6
+     - ``clk``
+     - Vref DAC code, 0.30 to 0.70 VDD
+   * - ``deskew_code``
+     - out
+     - 64
+     - ``clk``
+     - deskew code of each pin, one step a word clock while the strobe runs
+   * - ``demux_reset``
+     - out
+     - 1
+     - ``clk``
+     - holds the demux dividers while the strobe is static
+   * - ``zq_pu``, ``zq_pd``, ``zq_phase``, ``zq_swap``, ``zq_clk``
+     - out
+     - 6, 6, 1, 1, 1
+     - ``clk``
+     - zq_replica codes, phase, chop and comparator clock
+   * - ``zq_out``
+     - in
+     - 1
+     - ``clk``
+     - zq_replica comparator decision
+   * - ``rx_clk2``
+     - in
+     - 8
+     -
+     - each pin's divided strobe, 2 GHz, from its demux
+   * - ``rx_q``
+     - in
+     - 32
+     - ``rx_clk2``
+     - four received bits a pin from the demux
+
+The analog ports of the slice are its pads, supplies and the reference
+resistor.
+
+.. list-table:: Pads and supplies
+   :header-rows: 1
+
+   * - Pin
+     - Function
+   * - ``DQ[7:0]``
+     - bidirectional data pads, 200 fF each, push-pull driver and switchable
+       56 ohm centre-tap termination
+   * - ``DQS_P``, ``DQS_N``
+     - forwarded differential strobe, 4 GHz, edge aligned with the data at
+       the transmitter
+   * - ``ZQ``
+     - external reference resistor RZQ = 208 ohm to VSS
+   * - ``VDD``, ``VSS``
+     - 0.70 V +-5 % supply and ground of every block
+
+3. Registers
+============
+
+Every register is 8 bits wide and read one word clock after its address is
+presented. Writes to CONTROL are self-clearing commands, except
+``prbs_mode``, which holds.
+
+.. list-table:: Register map
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0x00
+     - CONTROL
+     - W, R
+     - bit 0 ``start`` training, bit 1 ``track`` (re-centre every pin), bit 2
+       ``prbs_mode`` (send and check PRBS7 after training), bit 3 clear the PRBS
+       counters; reads back ``prbs_mode`` in bit 2
+   * - 0x01
+     - STATUS
+     - R
+     - bit 0 busy, bit 1 done, bit 2 failed, bit 3 timed out, bit 4 margin
+       low (a FIFO distance of zero seen after training), bit 5 done in
+       mission mode
+   * - 0x02
+     - STEP
+     - R
+     - training step, bits 3:0 (table below)
+   * - 0x03
+     - ERROR_CODE
+     - R
+     - step in bits 7:4 and cause in bits 3:0 of the first failure
+   * - 0x04
+     - ERROR_PINS
+     - R
+     - pins involved in the failure, one bit a pin
+   * - 0x05
+     - EYE_SKIPPED
+     - R
+     - pins whose first eye lay out of the line's reach, one bit a pin
+   * - 0x06
+     - LATENCY_WORDS
+     - R
+     - stated latency, 5 word clocks
+   * - 0x07
+     - VREF
+     - W, R
+     - Vref code, bits 5:0
+   * - 0x08, 0x09
+     - DRV_PU, DRV_PD
+     - W, R
+     - driver pull-up and pull-down codes, bits 5:0
+   * - 0x0A to 0x0D
+     - PRBS_BITS
+     - R
+     - PRBS bits checked, 32 bits, low byte first
+   * - 0x0E, 0x0F
+     - PRBS_ERRORS
+     - R
+     - PRBS errors over the eight pins, 16 bits, saturating, low byte first
+   * - 0x10 to 0x17
+     - DESKEW
+     - W, R
+     - deskew code of pins 0 to 7
+   * - 0x18 to 0x1F
+     - SLIP
+     - R
+     - word-alignment slip of pins 0 to 7, bits 2:0
+
+The training steps and the failure causes are coded as below.
+
+.. list-table:: Training steps
+   :header-rows: 1
+
+   * - Code
+     - Step
+     - Code
+     - Step
+   * - 0
+     - IDLE
+     - 8
+     - FINE (PRBS deskew)
+   * - 1
+     - INIT
+     - 9
+     - VREF
+   * - 2
+     - ZQ
+     - 10
+     - FINE_AGAIN (within a quarter UI)
+   * - 3
+     - TERM
+     - 11
+     - FIFO (read offset)
+   * - 4
+     - PREAMBLE (divider reset)
+     - 12
+     - DONE
+   * - 5
+     - COARSE (1100 eye search)
+     - 13
+     - TRACK
+   * - 6
+     - RECENTRE
+     - 14
+     - FAIL
+   * - 7
+     - ALIGN (word alignment)
+     - 15
+     - TRACK_CHECK
+
+.. list-table:: Failure causes
+   :header-rows: 1
+
+   * - Cause
+     - Meaning
+   * - 1
+     - step time-out
+   * - 2, 3
+     - ZQ code at an end of its range, or no comparator decision
+   * - 4
+     - no eye found in the line's range
+   * - 5, 6
+     - no word alignment, or alignment lost after deskew
+   * - 7
+     - an eye edge out of the line's range
+   * - 8
+     - an edge search moved a code beyond its window
+   * - 9
+     - FIFO marker not seen
+   * - 10
+     - latency differs from LATENCY_WORDS
+   * - 11
+     - FIFO write-to-read distance under 250 ps
+
+4. Operating conditions
 =======================
 
 The slice is judged at the five corners below. The ideal resistors and
@@ -67,7 +335,7 @@ stated wire load by ``wire``.
      - 0.85
      - 0.90
 
-3. Eye and timing margins
+5. Eye and timing margins
 =========================
 
 The table below gives the eye and the timing margin at every corner with
@@ -142,7 +410,21 @@ trained instant is 0.361 UI at tt and 0.329 UI at ss_cold, against about 0.9
 UI with quiet neighbours, and misses the specification's stretch figure of
 0.6 UI.
 
-4. Deskew line
+The bathtub below is the model's at tt at the codes of the first training,
+for the lane's bit and for pin 7, which has the smallest timing margin of
+the eight. Each curve is the error rate estimated from 260 bits a pin, with
+the slicer noise and the jitter above taken as Gaussian tails, so it is an
+extrapolation and not a count of errors. Its walls at 1e-12 give 0.377 UI
+for the lane's bit and the table's 0.355 UI for pin 7, the same figures as
+the ``model`` bench of the CI run.
+
+.. figure:: plots/bathtub_tt.png
+   :alt: Bathtub of the lane's bit and of pin 7 at tt
+
+   Bathtub at tt, generated by ``make plots`` from the model at the codes
+   of the RTL trained on the model.
+
+6. Deskew line
 ==============
 
 The ``deskew`` bench of the CI run measured every one of the 256 codes on
@@ -195,7 +477,7 @@ jumps shortened a clock phase at the outputs to 12.1 ps at the least (ss_hot,
 wire 1), which is why the logic moves a code by one step a word clock while
 the strobe runs.
 
-5. Mismatch
+7. Mismatch
 ===========
 
 The ``slicer`` bench of the CI run drew a threshold offset of 25 mV/sqrt(nfin)
@@ -236,9 +518,9 @@ from 64 fixed seeds, on schematic transistors.
 
 The model draws each pin's offsets and the strobe's duty-cycle error from
 these spreads (``make mismatch`` writes them to the model's parameters), so
-the margins of section 3 include them.
+the margins of section 5 include them.
 
-6. Drift after training
+8. Drift after training
 =======================
 
 The clock path (strobe receiver and deskew line) is CMOS delay that the data
@@ -281,3 +563,172 @@ whole supply or temperature step moved the clock by 29 to 48 ps in
 that meets such a step must be trained again. ``make drift`` covers ss, tt
 and ff from every extreme (36 pairs) and is recorded in the design note on
 the drift after training.
+
+9. Training
+===========
+
+``make plots`` trains the RTL once on the model at tt in Icarus, with seed
+1, which draws the slice of the ``model`` bench's first training, and
+records the step of ``train`` and the codes applied to the model at every
+word clock. The training took 4381 word clocks from the START command and
+set the same codes as that bench (driver 33 and 32, Vref 32, deskew 82, 83,
+83, 79, 73, 73, 70 and 79). The table gives the steps in the order they ran.
+
+.. list-table:: Steps of one training at tt, model with logic
+   :header-rows: 1
+
+   * - Step
+     - Word clocks
+     - Deskew code of the lane's bit
+     - Vref code
+   * - START register write
+     - 1
+     - 0
+     - 32
+   * - INIT, ZQ
+     - 540
+     - 0
+     - 32
+   * - TERM, PREAMBLE
+     - 124
+     - 0
+     - 32
+   * - COARSE
+     - 179
+     - 0 to 131, ends at 90
+     - 32
+   * - RECENTRE, ALIGN
+     - 63
+     - 90
+     - 32
+   * - FINE
+     - 1366
+     - 0 to 116, ends at 79
+     - 32
+   * - RECENTRE, ALIGN
+     - 63
+     - 79
+     - 32
+   * - VREF
+     - 1350
+     - 79
+     - 25 to 39, ends at 32
+   * - FINE_AGAIN
+     - 605
+     - 42 to 117, ends at 79
+     - 32
+   * - FIFO, DONE
+     - 90
+     - 79
+     - 32
+
+.. figure:: plots/training_tt.png
+   :alt: Training step, deskew code of the lane's bit and Vref code at tt
+
+   Training at tt, generated by ``make plots`` from the RTL trained on the
+   model.
+
+10. Energy
+==========
+
+The lane bench measures the current of each supply group of the transistor
+lane over the compared bits. The lane energy counts the DQ bit's own blocks
+in full and one eighth of the Vref DAC and of the strobe path, which eight
+bits share. The neighbours' drivers and terminations are supplied
+separately and are not counted. The table gives the breakdown at tt in the
+CI run, from schematic transistors.
+
+.. list-table:: Energy breakdown at tt, transistors
+   :header-rows: 1
+
+   * - Supply group
+     - Blocks
+     - Power (mW)
+     - Share
+     - Energy (pJ/bit)
+   * - DQ transmit
+     - serialiser, driver
+     - 1.165
+     - 1
+     - 0.146
+   * - DQ termination
+     - termination
+     - 4.425
+     - 1
+     - 0.553
+   * - DQ receive
+     - CTLE, deskew line, slicers, demux
+     - 1.077
+     - 1
+     - 0.135
+   * - Vref
+     - vref_dac
+     - 0.021
+     - 1/8
+     - 0.000
+   * - Strobe transmit
+     - two serialisers, two drivers
+     - 3.002
+     - 1/8
+     - 0.047
+   * - Strobe termination
+     - two terminations
+     - 8.728
+     - 1/8
+     - 0.136
+   * - Strobe receive
+     - strobe_rx and strobe tree
+     - 2.123
+     - 1/8
+     - 0.033
+   * - Lane
+     -
+     -
+     -
+     - 1.050
+
+The DQ line's transmit and termination groups together take 0.699 pJ/bit,
+the architecture's DC figure of 0.70 pJ/bit, because the terminated line
+draws about 8 mA whatever the data. The receive blocks take 0.135 pJ/bit
+and the strobe's share 0.216 pJ/bit. At the other corners the lane energy
+is 0.836 (ss_hot), 0.820 (ss_cold), 1.348 (ff_cold) and 1.374 pJ/bit
+(ff_hot), against the specification's 2.5 pJ/bit at typical.
+
+.. include:: area.rst
+
+12. Logic implementation
+========================
+
+The logic (``dq_slice``) is taken through the kit's stock OpenROAD flow by
+``make flow``, which synthesises at the slow corner, repairs at the slow and
+fast corners with a 5 % derate, and states the serialiser hand-off as
+output delays of ``tx_nibble`` against ``clk2``. The table gives the figures
+of a development run of the flow script, made while the RTL's timing fixes
+were being added, so the committed RTL itself has not been through the
+flow. No run has reached a routed block, so no slack after routing or
+route violation count is given, and the three flow rows of the
+specification stay open.
+
+.. list-table:: Logic in the flow's development runs
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Standard cells after synthesis
+     - about 20,500
+   * - Cell area after synthesis (um^2)
+     - 2,926
+   * - Cell area after global routing and repair (um^2)
+     - 3,257
+   * - Core and die area at 45 % utilisation (um^2)
+     - 6,482 and 7,163
+   * - Worst slack at the slow corner after global routing and repair (ps)
+     - -12.3 (``rx_q`` into the FIFO memory)
+   * - CPU time up to detailed routing, four threads (min)
+     - about 37
+
+The flow needs far more time than CI can hold (about 37 CPU minutes before
+detailed routing, whose first iteration took 13 more minutes and left about
+5,200 violations), so CI does not run it. The core area of the logic is
+that of the flow's floorplan, not of a routed block.
+

@@ -11,7 +11,7 @@ import numpy as np
 from scipy.special import log_ndtr
 
 from model import eye, prbs
-from model.slice import (LANE_BIT, UI, Kickback, Responses, check_params,
+from model.slice import (LANE_BIT, PINS, UI, Kickback, Responses, check_params,
                          draw_mismatch, mismatch_sigmas, strobe_table)
 
 TARGET_BER = 1e-12
@@ -214,6 +214,38 @@ def split_eye(time, level, clocks, truth, levels):
             "eye_width_ui": float(width)}, float(centre)
 
 
+def pin_samples(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
+                strobe_shift_ps=0.0, periods=2, seed=1):
+    """Slicer input, clock crossings, decisions, thresholds, aperture and
+    true bits of one pin of the slice of this seed, with its mismatch."""
+    if not 0 <= int(pin) < PINS:
+        raise MarginError(f"pin {pin} outside 0..{PINS - 1}")
+    if pin == LANE_BIT and skew_ps:
+        raise MarginError(f"pin {LANE_BIT} carries no static skew in the model")
+    mismatch = pin_mismatch(params, seed, pin)
+    time, level, clocks, decided, threshold, aperture = pin_waveform(
+        params, pu, pd, vref, deskew, periods, skew_ps, strobe_shift_ps,
+        mismatch=mismatch)
+    truth = truth_bits(time, level, clocks, decided)
+    return time, level, clocks, decided, threshold, aperture, truth, mismatch
+
+
+def pin_bathtub(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
+                strobe_shift_ps=0.0, noise_mv=1.0, jitter_ps=1.0, periods=2,
+                seed=1):
+    """The bathtub from which lane_eye takes the pin's timing margin.
+
+    Returns the phases from the sampling instant (ps), the log10 of the
+    estimated error rate there and the number of bits it is taken over.
+    """
+    time, level, clocks, _, threshold, aperture, truth, _ = pin_samples(
+        params, pu, pd, vref, deskew, pin, skew_ps, strobe_shift_ps, periods,
+        seed)
+    phases, log_rate = bathtub(time, level, clocks + aperture, truth, threshold,
+                               noise_mv, jitter_ps)
+    return phases, log_rate, int(clocks.size)
+
+
 def lane_eye(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
              strobe_shift_ps=0.0, noise_mv=1.0, jitter_ps=1.0, periods=2, seed=1):
     """The model's eye of one pin at these codes, as the lane bench
@@ -229,13 +261,9 @@ def lane_eye(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
     wall of the bathtub at an estimated 1e-12 from the sampling instant,
     with the stated noise and jitter.
     """
-    if pin == LANE_BIT and skew_ps:
-        raise MarginError(f"pin {LANE_BIT} carries no static skew in the model")
-    mismatch = pin_mismatch(params, seed, pin)
-    time, level, clocks, decided, threshold, aperture = pin_waveform(
-        params, pu, pd, vref, deskew, periods, skew_ps, strobe_shift_ps,
-        mismatch=mismatch)
-    truth = truth_bits(time, level, clocks, decided)
+    time, level, clocks, decided, threshold, aperture, truth, mismatch = \
+        pin_samples(params, pu, pd, vref, deskew, pin, skew_ps, strobe_shift_ps,
+                    periods, seed)
     drawn = threshold - 1e-3 * float(params["slicer"]["offset_mv"])
     figures, centre = split_eye(time, level, clocks, truth, drawn)
     phases, log_rate = bathtub(time, level, clocks + aperture, truth, threshold,

@@ -66,13 +66,18 @@ module deskew_search #(
     logic [7:0] window_width;
     logic [7:0] window_centre;
     logic       step_now;
+    logic [7:0] centre_sum;
+    logic [5:0] quarter_sum;
     logic [7:0] fine_centre;
     logic [7:0] shift;
     logic [5:0] eye_quarter;
     logic [5:0] reach;
+    logic       centre_below;
+    logic [7:0] centre_kept;
     logic [8:0] window_low;
     logic [8:0] window_high;
     logic [7:0] nearest;
+    logic       beyond;
 
     assign rotation = word == 8'h33 || word == 8'h66 || word == 8'hCC || word == 8'h99;
     assign good     = prbs ? !word_error : rotation && word == previous_word;
@@ -81,22 +86,48 @@ module deskew_search #(
 
     assign window_width  = observed - window_start;
     assign window_centre = 8'(({1'b0, window_start} + {1'b0, observed} - 9'd1) >> 1);
-    assign fine_centre   = 8'(({1'b0, left} + {1'b0, code}) >> 1);
-    assign shift         = fine_centre > start_code ? fine_centre - start_code
-                                                    : start_code - fine_centre;
+    assign centre_sum    = 8'(({1'b0, left} + {1'b0, code}) >> 1);
+    assign quarter_sum   = 6'((code - left) >> 2);
+    assign window_low    = {1'b0, start_code} - {3'b000, reach};
+    assign window_high   = {1'b0, start_code} + {3'b000, reach};
 
-    // A tracking window of a quarter of the 1100 eye in trained codes
-    // grows in time when the line slows after training, so it is held to a
-    // quarter of the eye just found as well.
-    assign eye_quarter = 6'((code - left) >> 2);
-    assign reach       = tracking && eye_quarter < quarter ? eye_quarter : quarter;
+    // ------------------------------------------------------------------------
+    // Centre and tracking window
+    // ------------------------------------------------------------------------
+    // These sums are too deep for one word clock, so they run in three
+    // register stages. They are read only at the end of a right dwell, when
+    // code and left have been still for at least OBSERVE_LAST clocks, and
+    // start_code, tracking and quarter for the whole search.
+    //
+    // A tracking window of a quarter of the 1100 eye in trained codes grows
+    // in time when the line slows after training, so it is held to a quarter
+    // of the eye just found as well. nearest is the code closest to the
+    // centre inside the window about start_code.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fine_centre  <= 8'd0;
+            eye_quarter  <= 6'd0;
+            shift        <= 8'd0;
+            reach        <= 6'd0;
+            centre_below <= 1'b0;
+            centre_kept  <= 8'd0;
+            nearest      <= 8'd0;
+            beyond       <= 1'b0;
+        end else begin
+            fine_centre  <= centre_sum;
+            eye_quarter  <= quarter_sum;
 
-    // nearest code to the centre inside the window about start_code
-    assign window_low  = {1'b0, start_code} - {3'b000, reach};
-    assign window_high = {1'b0, start_code} + {3'b000, reach};
-    assign nearest     = fine_centre < start_code
-                       ? (window_low[8] ? 8'd0 : window_low[7:0])
-                       : (window_high[8] ? 8'd255 : window_high[7:0]);
+            shift        <= fine_centre > start_code ? fine_centre - start_code
+                                                     : start_code - fine_centre;
+            reach        <= tracking && eye_quarter < quarter ? eye_quarter : quarter;
+            centre_below <= fine_centre < start_code;
+            centre_kept  <= fine_centre;
+
+            nearest      <= centre_below ? (window_low[8] ? 8'd0 : window_low[7:0])
+                                         : (window_high[8] ? 8'd255 : window_high[7:0]);
+            beyond       <= shift > {2'b00, reach};
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -369,13 +400,13 @@ module deskew_search #(
                         locked      <= 1'b0;
                         then_edges  <= 1'b0;
                         state       <= SEEK;
-                        if (limited && shift > {2'b00, reach}) begin
+                        if (limited && beyond) begin
                             fail        <= 1'b1;
                             moved       <= 1'b1;
                             destination <= nearest;
                         end else begin
-                            destination <= fine_centre;
-                            if (limited && !tracking) trained <= fine_centre;
+                            destination <= centre_kept;
+                            if (limited && !tracking) trained <= centre_kept;
                         end
                     end
                 end

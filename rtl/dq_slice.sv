@@ -88,6 +88,7 @@ module dq_slice (
     logic [15:0] prbs_errors;
     logic [31:0] prbs_bits;
     logic        prbs_counting;
+    logic [17:0] error_pair [4];
     logic [19:0] error_sum;
 
     regs #(
@@ -284,18 +285,22 @@ module dq_slice (
 
     assign rx_data = read_word;
 
-    assign error_sum = 20'(pin_errors[15:0])    + 20'(pin_errors[31:16])
-                     + 20'(pin_errors[47:32])   + 20'(pin_errors[63:48])
-                     + 20'(pin_errors[79:64])   + 20'(pin_errors[95:80])
-                     + 20'(pin_errors[111:96])  + 20'(pin_errors[127:112]);
+    // The eight counts are summed in pairs one clock ahead of the total,
+    // because the whole sum does not fit in one word clock.
+    assign error_sum = 20'(error_pair[0]) + 20'(error_pair[1])
+                     + 20'(error_pair[2]) + 20'(error_pair[3]);
 
     always_ff @(posedge clk or negedge clk_rst_n) begin
         if (!clk_rst_n) begin
             rx_valid    <= 1'b0;
+            for (int pair = 0; pair < 4; pair++) error_pair[pair] <= 18'd0;
             prbs_errors <= 16'd0;
             prbs_bits   <= 32'd0;
         end else begin
             rx_valid    <= done && send_mission;
+            for (int pair = 0; pair < 4; pair++)
+                error_pair[pair] <= 18'(pin_errors[32*pair +: 16])
+                                  + 18'(pin_errors[32*pair + 16 +: 16]);
             prbs_errors <= error_sum > 20'hFFFF ? 16'hFFFF : error_sum[15:0];
             if (prbs_clear)                               prbs_bits <= 32'd0;
             else if (prbs_counting && prbs_bits < 32'hFFFF_FFC0) prbs_bits <= prbs_bits + 32'd64;

@@ -28,6 +28,8 @@ module prbs #(
     logic [7:0] expected;
     logic [7:0] mismatch;
     logic [3:0] mismatch_count;
+    logic [3:0] counted;
+    logic       counting;
 
     assign pattern = {sent_history[0] ^ sent_history[2],
                       sent_history[6] ^ sent_history[0] ^ sent_history[1],
@@ -49,17 +51,25 @@ module prbs #(
             received_history <= 7'd0;
             local_history    <= 7'd0;
             word_error       <= 1'b0;
+            counted          <= 4'd0;
+            counting         <= 1'b0;
             error_count      <= 16'd0;
         end else begin
             sent_history     <= pattern[7:1];
             received_history <= received[7:1];
             local_history    <= locked ? expected[7:1] : received[7:1];
             word_error       <= |mismatch;
+
+            // The count of a word is added one clock later, because the
+            // bit count and the 16-bit sum do not fit in one word clock.
+            // A word seen with clear is dropped, as clear drops it.
+            counted  <= mismatch_count;
+            counting <= count_enable && !clear;
             if (clear)
                 error_count <= 16'd0;
-            else if (count_enable && error_count <= 16'hFFFF - 16'd8)
-                error_count <= error_count + {12'd0, mismatch_count};
-            else if (count_enable && mismatch_count != 4'd0)
+            else if (counting && error_count <= 16'hFFFF - 16'd8)
+                error_count <= error_count + {12'd0, counted};
+            else if (counting && counted != 4'd0)
                 error_count <= 16'hFFFF;
         end
     end

@@ -84,10 +84,10 @@ module rx_fifo (
     // edge. The distance counts the samples that already saw the entry being
     // read, so 1 or more means at least 250 ps between write and read.
 
-    always_ff @(negedge clk2 or negedge rst_n) begin
-        if (!rst_n) sample_late <= 3'd0;
-        else        sample_late <= write_gray;
-    end
+    // sample_late has no reset, because a reset released on clk cannot reach
+    // it half a clk2 period later through the whole reset tree. It only
+    // copies write_gray, which is zero while the write side is in reset.
+    always_ff @(negedge clk2) sample_late <= write_gray;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin

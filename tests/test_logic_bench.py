@@ -73,6 +73,13 @@ def test_case_paths_become_absolute(tmp_path, monkeypatch):
     assert case["trainings"][0]["params"] == "p/tt.json"
 
 
+def test_trace_path_becomes_absolute(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    case = {"kind": "training", "trainings": [], "trace": "out/trace.csv"}
+    assert simulate.absolute_case(case)["trace"] == str(tmp_path / "out" / "trace.csv")
+    assert case["trace"] == "out/trace.csv"
+
+
 def test_case_without_trainings_is_unchanged():
     assert simulate.absolute_case({"kind": "reset"}) == {"kind": "reset"}
 

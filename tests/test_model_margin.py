@@ -4,9 +4,10 @@
 
 import numpy as np
 import pytest
+from scipy.stats import norm
 
 from model import margin
-from model.slice import UI
+from model.slice import LANE_BIT, UI
 
 from tests.test_model_slice import synthetic_params
 
@@ -125,3 +126,35 @@ def test_flat_topped_eye_keeps_its_own_lock_under_a_skew(skew):
     assert skewed["bit_errors_noise_free"] == 0
     assert skewed["eye_centre_from_sampling_ps"] - plain["eye_centre_from_sampling_ps"] \
         == pytest.approx(-skew, abs=1.0)
+
+
+def test_pin_bathtub_of_a_vertical_edge_is_the_jitter_tail():
+    # deskew 30 leaves the vertical edge 32 ps after the sampling instant;
+    # about half the bits change there, so 3 sigma inside it the rate is
+    # 0.5 Q(3)
+    sigma = 4.0
+    phases, log_rate, bits = margin.pin_bathtub(synthetic_params(), 32, 32, 32, 30,
+                                                jitter_ps=sigma)
+    depth = np.log10(64 / 127 * norm.sf(3.0))
+    assert np.interp(32.0 - 3 * sigma, phases, log_rate) == pytest.approx(depth, abs=0.05)
+    assert np.interp(3 * sigma - 32.0, phases, log_rate) < -30.0
+    assert bits >= 2 * 127
+
+
+def test_pin_bathtub_gives_the_margin_of_lane_eye():
+    params = synthetic_params(np.convolve(np.ones(int(UI)), np.ones(20) / 20))
+    for pin, skew in ((LANE_BIT, 0.0), (6, 10.0), (6, -10.0)):
+        phases, log_rate, _ = margin.pin_bathtub(params, 32, 32, 32, 30, pin=pin,
+                                                 skew_ps=skew)
+        left, right = margin.margin_at(phases, log_rate)
+        figures = margin.lane_eye(params, 32, 32, 32, 30, pin=pin, skew_ps=skew)
+        assert min(left, right) / UI == pytest.approx(figures["timing_margin_ui"],
+                                                      abs=1e-9)
+
+
+@pytest.mark.parametrize("options", [{"pin": 8}, {"pin": -1},
+                                     {"pin": LANE_BIT, "skew_ps": 3.0},
+                                     {"noise_mv": 0.0}])
+def test_pin_bathtub_rejects_a_bad_pin_or_noise(options):
+    with pytest.raises(margin.MarginError):
+        margin.pin_bathtub(synthetic_params(), 32, 32, 32, 30, **options)

@@ -2,6 +2,7 @@
 # cocotb_slice.py    cocotb cases of dq_slice against the model
 # ----------------------------------------------------------------------------
 
+import csv
 import json
 import os
 import time
@@ -14,7 +15,8 @@ from benches.logic.harness import (BUSY, CONTROL, DESKEW, DONE, DRV_PD, DRV_PU,
                                    ERROR_CODE, ERROR_PINS, EYE_SKIPPED, FAILED,
                                    LATENCY_WORDS, PRBS_BITS, PRBS_CLEAR,
                                    PRBS_ERRORS, PRBS_MODE, SLIP, START, STATUS,
-                                   STEP, TIMED_OUT, TRACK, VREF, Harness)
+                                   STEP, STEP_NAMES, TIMED_OUT, TRACK, VREF,
+                                   Harness)
 from model.prbs import prbs7
 from model.slice import SliceModel, load_params
 
@@ -66,7 +68,7 @@ async def set_start_codes(h, start_codes):
     raise harness.HarnessError("deskew codes did not reach their start values")
 
 
-async def train(h, spec, first):
+async def train(h, spec, first, watch=None):
     """One training from START to the end of busy. Returns its record."""
     model = make_model(spec)
     if first:
@@ -74,13 +76,14 @@ async def train(h, spec, first):
         await apply_reset(h)
     if spec.get("start_codes"):
         await set_start_codes(h, spec["start_codes"])
-    return await run_command(h, START, None if first else model)
+    return await run_command(h, START, None if first else model, watch)
 
 
 async def run_command(h, command, model, watch=None):
     """START or TRACK, then waits for busy to end. A new model, if any, takes
     over once DQS has stopped, and watch, if given, is called at every word
-    clock. Returns the record of the run."""
+    clock with the word clocks since the command. Returns the record of the
+    run."""
     cpu = time.process_time()
     start_clock = h.clocks
     await h.write_register(CONTROL, command)
@@ -93,7 +96,7 @@ async def run_command(h, command, model, watch=None):
             model = None
         await h.clock()
         if watch is not None:
-            watch()
+            watch(h.clocks - start_clock)
         status = h.words()["reg_read_data"]
         if status & BUSY:
             seen_busy = True
@@ -258,7 +261,7 @@ async def drift(h, spec, plan):
 
     commands = {"centre": 0, "adjust": 0}
 
-    def watch():
+    def watch(_clock):
         commands["centre"] += int(h.dut.dut.fifo_centre.value.to_unsigned() != 0)
         commands["adjust"] += int(h.dut.dut.fifo_adjust.value.to_unsigned() != 0)
 
@@ -271,6 +274,32 @@ async def drift(h, spec, plan):
 
 
 # ----------------------------------------------------------------------------
+# Training trace
+# ----------------------------------------------------------------------------
+
+TRACE_COLUMNS = ("word_clock", "step", "step_name", "vref", "drv_pu", "drv_pd",
+                 *(f"deskew_{pin}" for pin in range(8)))
+
+
+def trace_recorder(h, rows):
+    """A watch that adds the training step and the codes applied to the
+    model to rows at every word clock."""
+    def watch(clock):
+        step = h.dut.dut.step.value.to_unsigned()
+        applied = h.applied
+        rows.append((clock, step, STEP_NAMES[step], applied["vref"], applied["pu"],
+                     applied["pd"], *applied["deskew"]))
+    return watch
+
+
+def write_trace(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(TRACE_COLUMNS)
+        writer.writerows(rows)
+
+
+# ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
 
@@ -278,7 +307,12 @@ async def training_case(dut, case):
     h = Harness(dut, None)
     results = []
     for index, spec in enumerate(case["trainings"]):
-        record = await train(h, spec, index == 0)
+        # only the first training is traced, and only when asked
+        rows = []
+        watch = trace_recorder(h, rows) if case.get("trace") and index == 0 else None
+        record = await train(h, spec, index == 0, watch)
+        if watch is not None:
+            write_trace(case["trace"], rows)
         await checks_after(h, record, index)
         results.append(record)
     result = {"trainings": results}

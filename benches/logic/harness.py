@@ -41,9 +41,14 @@ PRBS_BITS, PRBS_ERRORS, DESKEW, SLIP = 0x0A, 0x0E, 0x10, 0x18
 START, TRACK, PRBS_MODE, PRBS_CLEAR = 0x01, 0x02, 0x04, 0x08
 BUSY, DONE, FAILED, TIMED_OUT, MARGIN_LOW = 0x01, 0x02, 0x04, 0x08, 0x10
 
+# steps of train.sv in the order of their codes
+STEP_NAMES = ("IDLE", "INIT", "ZQ", "TERM", "PREAMBLE", "COARSE", "RECENTRE",
+              "ALIGN", "FINE", "VREF", "FINE_AGAIN", "FIFO", "DONE", "TRACK",
+              "FAIL", "TRACK_CHECK")
+
 # error code of train.sv: step in the high nibble, cause in the low one
-STEPS = {"ZQ": 2, "COARSE": 5, "ALIGN": 7, "FINE": 8, "VREF": 9,
-         "FINE_AGAIN": 10, "FIFO": 11, "TRACK": 13}
+STEPS = {name: STEP_NAMES.index(name) for name in
+         ("ZQ", "COARSE", "ALIGN", "FINE", "VREF", "FINE_AGAIN", "FIFO", "TRACK")}
 CAUSES = {"TIMEOUT": 1, "ZQ_AT_END": 2, "ZQ_UNDECIDED": 3, "NO_EYE": 4,
           "NO_ALIGNMENT": 5, "ALIGN_LOST": 6, "EDGE_RANGE": 7, "MOVED": 8,
           "NO_MARKER": 9, "LATENCY": 10, "FIFO_MARGIN": 11}

@@ -24,9 +24,11 @@ def build(workdir):
 
 
 def absolute_case(case):
-    """The case with every parameter file path made absolute, because the
-    simulator's Python runs in the case's own folder."""
+    """The case with every parameter and trace file path made absolute,
+    because the simulator's Python runs in the case's own folder."""
     case = dict(case)
+    if "trace" in case:
+        case["trace"] = str(Path(case["trace"]).resolve())
     if "trainings" in case:
         case["trainings"] = [{**spec, "params": str(Path(spec["params"]).resolve())}
                              if "params" in spec else spec

@@ -50,6 +50,8 @@ def main(argv=None):
     parser.add_argument("--start-codes", type=codes, help="eight deskew codes, comma separated")
     parser.add_argument("--skews", type=skews, help="eight pin skews in ps, comma separated")
     parser.add_argument("--json", required=True, help="output file")
+    parser.add_argument("--trace", help="write the step and codes at every word "
+                                        "clock of the training here (CSV)")
     parser.add_argument("--workdir", help="simulation folder")
     args = parser.parse_args(argv)
 
@@ -63,9 +65,15 @@ def main(argv=None):
     if args.skews:
         spec["skews_ps"] = args.skews
     workdir = Path(args.workdir or ROOT / "build" / "logic_train" / f"{params.stem}_{args.seed}")
+    case = {"kind": "training", "trainings": [spec]}
+    if args.trace:
+        trace = Path(args.trace).resolve()
+        trace.parent.mkdir(parents=True, exist_ok=True)
+        trace.unlink(missing_ok=True)
+        case["trace"] = str(trace)
 
     runner = simulate.build(workdir)
-    result = simulate.run(runner, workdir, "train", {"kind": "training", "trainings": [spec]})
+    result = simulate.run(runner, workdir, "train", case)
     if result is None:
         print(f"train: the simulation gave no result, see {workdir / 'train.log'}", file=sys.stderr)
         return 1
@@ -78,6 +86,9 @@ def main(argv=None):
     Path(args.json).parent.mkdir(parents=True, exist_ok=True)
     with open(args.json, "w") as handle:
         json.dump(output, handle, indent=1)
+    if args.trace and not Path(case["trace"]).is_file():
+        print(f"train: no trace was written to {case['trace']}", file=sys.stderr)
+        return 1
     missing = [key for key, field in OUTPUT.items() if field not in record]
     if not record["done"] or missing:
         print(f"train: training did not complete (error code 0x{record['error_code']:02x}, "

@@ -228,7 +228,113 @@ characterisations) and 20 minutes of wall time, and again printed the
 model run's figures for ff trained at 0.735 V and 125 C. The two corners
 together add 36 CPU minutes to a whole sign-off run.
 
-## 4. Problems met
+## 4. Attempts at the tracked margin
+
+### 4.1 What a whole step needs
+
+The row drift_tracked_margin asks for a smallest timing margin of 0.2 UI
+after tracking at ss_cold and ff_hot. In the CI run of d6eb052 the drift
+bench read 0.174 UI at ss_cold and 0.245 UI at ff_hot, with a tracking
+window of a quarter of the eye.
+
+At ss trained at 0.665 V and -40 C, the temperature step to 125 C moves
+the lane bit's clock path 41.3 ps later and the eye centre 46.2 ps (0.37 UI)
+earlier against the sampling instant. The supply step to 0.735 V moves the
+eye centre 34.2 ps (0.27 UI) the other way. A run of these three pairs with
+the search's edge codes printed, on the parameter files of that CI run,
+showed what limits tracking. At the temperature step the PRBS eye that each
+search found (quiet neighbours, 16-word dwells) was 38 to 43 codes wide, or
+0.81 to 0.91 UI at 2.65 ps a code. Its centre lay 16 to 19 codes (42 to
+50 ps) from the held code, while the window allowed 9 or 10 codes, so
+tracking ended with 0xd8 and left the sampling instant about 20 ps from the
+centre.
+
+Tracking without retraining can move a bit at most half the eye that its
+search finds, because the search must lock its checker clean at the held
+code, and so the held code must still lie in that eye. At the temperature
+step the held codes lay only 2 to 4 codes inside the late edge. The
+temperature step at ss therefore needs a window of about 0.4 UI at the new
+condition, and about 0.45 UI is the most that any window can use. A change
+of supply and temperature in opposite senses moves the clock by 66 to 88 ps
+(0.53 to 0.70 UI, section 2.2), which takes the held code out of its eye,
+so it needs retraining whatever the window.
+
+### 4.2 Attempts
+
+Three changes of the tracking step were tried. Each was run once with the
+drift bench at ss_cold (`signoff sim signoff/lane.toml drift --corner
+ss_cold -j 1`) on a copy of the working tree at commit 795784b with the
+change applied. The figures come from the model with the logic in Icarus,
+on parameter files characterised in each run from schematic transistors.
+The three runs gave the same drift
+coefficients and held margins as the CI run of d6eb052. Each attempt was
+also run with the logic bench (`PYTHONPATH=. python3
+benches/logic/bench.py`, 23 cases) with its bound on code moves set to the
+attempt's window.
+
+The table gives the smallest margin of the eight pins at each run
+condition, the code moves of the temperature step and the cost of each run.
+The four characterisations took 12.7 to 16.4 CPU minutes of each run, on a
+machine shared with other jobs.
+
+| Attempt | Window | Margin tracked at 0.665 V 125 C / 0.735 V -40 C / 0.735 V 125 C (UI) | Tracking at 0.665 V 125 C | Code moves at 0.665 V 125 C (ps) | latency_changes | Logic bench failures | Drift bench CPU min |
+|---|---|---|---|---|---|---|---|
+| none (CI run of d6eb052) | quarter of the eye | 0.174 / 0.231 / 0.325 | 0xd8 | -22.7 to -25.7 | 0 | 0 | 13.7 |
+| 1 | three eighths of the eye | 0.266 / 0.327 / 0.325 | 0xd8 | -34.7 to -39.5 | 0 | 0 | 18.8 |
+| 2 | half the eye | 0.301 / 0.327 / 0.325 | done | -39.3 to -47.6 | 0 | 1 | 14.8 |
+| 3 | quarter of the eye a pass, up to three passes | 0.301 / 0.343 / 0.325 | done | -39.3 to -47.6 | 0 | 1 | 15.7 |
+
+Every attempt reaches 0.2 UI at ss_cold, and in every one the word
+alignment, the FIFO offsets and the latency were unchanged at all three
+extremes. No PRBS error was counted after tracking (32,768 bits in attempt
+1, 49,152 in attempts 2 and 3) and no mission word was wrong.
+
+1. The window of `deskew_search`, both its bound in the 1100 eye's trained
+   codes and its bound in the PRBS eye just found, was made three eighths
+   of the eye in place of a quarter (parameter TRACK_EIGHTHS of 3).
+   FINE_AGAIN keeps its quarter, and TRACK_CHECK is unchanged. The margin
+   rose to 0.266 UI. At the temperature step the window allowed 14 to 16
+   codes against the 16 to 19 needed (from the same pairs run with the
+   search's codes printed). Tracking therefore still ended with 0xd8, which
+   asks for retraining, and left the sampling instant up to 11 ps from the
+   centre. The logic bench, with its bound on code moves raised from a
+   quarter to three eighths of a UI, passed every case (428 CPU s).
+   drift_beyond_window still ended with 0xd8 (code moves 35.6 to 44.2 ps),
+   and drift_next_eye with 0xd6. The same change, run on the ff_hot
+   parameter files of the CI run of d6eb052 (model with logic), gave
+   0.355 UI against 0.245 UI, with latency_changes 0. With the change,
+   Yosys synthesises `dq_slice` to 19,080 generic cells against 18,259.
+2. The window was made half the eye (TRACK_EIGHTHS of 4). Tracking ended in
+   DONE at all three extremes, and the margin rose to 0.301 UI. The logic
+   bench failed drift_beyond_window (380 CPU s), whose 45 ps shift now lay
+   inside the window, so tracking ended in DONE with code moves of 43.2 to
+   49.1 ps instead of 0xd8. A window of half the eye no longer bounds
+   anything, because a held code that still locks lies at most half the
+   eye from the centre. No shift can then give a clean lock with the centre
+   beyond the window, and only the clean lock and TRACK_CHECK guard the
+   move.
+3. Tracking was repeated until no code stopped at its window's edge. Each
+   pass searches both groups of pins with a window of a quarter of the eye
+   about the code that the pass starts from, and TRACK runs up to three
+   passes before TRACK_CHECK. The window about the trained code was
+   dropped, because a second pass could not move further inside it. Two
+   passes re-centred the temperature and supply steps, and the margin rose
+   to 0.301 UI, but tracking took 1,077 to 1,105 word clocks against 564
+   to 582 in one pass. The logic bench failed drift_beyond_window (446 CPU s)
+   as in attempt 2. Without the window about the trained code, repeated
+   tracking commands are also bounded only by the eye that holds the code.
+
+### 4.3 Outcome
+
+Attempt 1 meets the row at ss_cold in the model with logic (0.266 UI) and
+keeps the window a bound, and the logic bench passes with it. It is not in
+the RTL of the slice, so the CI run of d6eb052 still stands for the row, and
+at ff_hot the change was run only on that run's parameter files. It does
+not remove retraining. At a whole temperature step at ss it still ends
+with 0xd8, and a change of supply and temperature in opposite senses still
+needs retraining.
+
+## 5. Problems met
 
 Two faults of the run itself were met and mended before the runs above.
 The faults of the tracking step that the first runs showed are in

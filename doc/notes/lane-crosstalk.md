@@ -107,6 +107,66 @@ The crosstalk lane holds the lane's 1,392 transistors, two more serialisers (220
 
 The switching neighbours left the time points and Newton iterations as they were and added 3 to 4 % to the lane's CPU time in these runs, which is less than the spread of one deck between runs on this machine (the note on the lane simulation cost). The architecture's table gives the crosstalk bench 8 CPU minutes a corner. The bench takes 14 to 15, because it repeats the lane bench's characterisation and training and runs the same 160 bit times at the lane's cost a bit.
 
-## 7. Status
+## 7. Analysis
 
-The stretch row of the eye width with both neighbours switching is missed at tt and ss_cold. The crosstalk at the slicer input lies mostly at and below 4 GHz, and no change of the CTLE's poles tried here recovered width. A remedy would have to reduce the crosstalk before the receiver or cancel it, and none was tried.
+The figures of this section come from the model. The pulse responses are those of the committed parameter files of ss_cold and tt, which hold the pad's one-UI response of the pin and of one neighbour through the characterised CTLE. A short script computed the eye widths from them in two ways: by peak distortion, with every cursor of the victim and of each neighbour at its worst sign, and by superposing the bench's three PRBS7 streams over 140 bits. Both widths are taken about the best phase at the decision level. For a 0.7 V source pulse of one UI behind 52 ohm, `python3 -m model.channel --write` gives a victim pulse of 155.0 mV at the RX pad and a far-end crosstalk pulse of 31.4 mV from one neighbour.
+
+The bus couples more by inductance than by capacitance, so the far-end crosstalk is the inverted derivative of the neighbour's edge. It travels with that edge and reaches the RX pad at the victim's own bit boundaries, where it moves the crossings of the victim's eye. The CTLE lifts it from 20 % of the victim's pulse at the pad to 32 % at the slicer input.
+
+The first table gives the victim and one neighbour at the slicer input, at the calibrated pad swing (±102 mV at ss_cold, ±98 mV at tt).
+
+| Quantity (mV) | ss_cold | tt |
+|---|---|---|
+| Victim pulse peak | 109.6 | 99.6 |
+| Victim ISI at the pulse peak, worst case | 32.7 | 26.9 |
+| Crosstalk pulse peak, 50 ps after the victim's peak | 35.0 | 30.7 |
+| Crosstalk of one neighbour, worst-case aligned, at the eye centre | 31.2 | 22.5 |
+| The same, largest, 49 ps after the eye centre | 77.4 | 68.3 |
+
+The second table gives the width that the model leaves with none, one and both neighbours switching, beside the transistor lane of section 3.
+
+| Neighbours switching | ss_cold, peak distortion (UI) | ss_cold, bench streams (UI) | tt, peak distortion (UI) | tt, bench streams (UI) | Transistor lane, ss_cold / tt (UI) |
+|---|---|---|---|---|---|
+| none | 0.880 | 0.896 | 0.888 | 0.912 | 0.900 / 0.916 (L1, L2) |
+| one | 0.536 | 0.568 | 0.552 | 0.584 | not run |
+| both | 0.200 | 0.440 | 0.280 | 0.448 | 0.335 / 0.393 (X1, X2) |
+
+By peak distortion each neighbour takes about a third of a UI. With the bench's streams the model reads about 0.1 UI wider than the transistor lane. In the model the crosstalk at the slicer must fall to half of its value for the bench's streams to reach 0.6 UI (0.600 UI at ss_cold), and to 0.3 of it for peak distortion to reach 0.6 UI (0.624 UI).
+
+Slower driver edges cannot do this, because the edge at the far end is set by the channel's loss and the pads rather than by the driver. The third table gives the model at ss_cold with the driver's source edge (0 to 100 %) slowed.
+
+| Source edge (ps) | RX pad rise, 20 to 80 % (ps) | Crosstalk peak at the RX pad (mV) | One neighbour, worst case at the slicer (mV) | Quiet width, bench streams (UI) | Width with both neighbours, bench streams (UI) |
+|---|---|---|---|---|---|
+| 20 | 86 | 15.9 | 77.4 | 0.896 | 0.440 |
+| 60 | 89 | 15.6 | 65.2 | 0.872 | 0.424 |
+| 100 | 98 | 14.1 | 54.8 | 0.864 | 0.392 |
+
+A remedy must therefore cancel the crosstalk or correct the balance of the coupling. Three kinds can do so: capacitors between adjacent pads, which add the capacitive coupling that the bus lacks; a canceller in the receiver that subtracts a high-passed copy of each neighbour's pad at the CTLE input; and a transmitter that predistorts each bit with its neighbours' transitions. Wider spacing, guard traces and a stripline are ruled out, because the bus's spacing, length and loss are the specification's. The architecture provides none of the three. Its CTLE, one a bit, lifts the crosstalk with the data, the deskew sits in each bit's sampling-clock path, and there is no transmit equalisation. Of the three, the capacitors need no new block and no logic.
+
+## 8. Third attempt
+
+The third attempt places capacitors between adjacent DQ pads at both ends of the bus, 300 fF between TX pads and 500 fF between RX pads, scaled by cscale. In a copy of the working tree at commit 795784b they were added beside the pad capacitors in both lane top files, and the model's channel (`pad_responses` in `model/channel.py`, called from `channel_steps` in `model/characterise.py`) carries the same capacitors on the DQ bus, so that the characterisation and the training include them. The values were chosen on the model from a grid of TX and RX capacitances at ss_cold. These values slow the victim's own edge at the RX pad to 93 ps from 20 to 80 % (86 ps without). A smaller pair, 200 fF with 400 fF, keeps it at 84 ps with a model width of 0.704 UI with both neighbours, but was not run on transistors.
+
+With the capacitors, the characterisation of run T1 gives a worst-case crosstalk of one neighbour of 31.4 mV at the slicer input (77.4 mV without), and the model's width with both neighbours is 0.400 UI by peak distortion and 0.800 UI with the bench's streams. The pad crossing moves 42 ps later, which the training takes up in the deskew codes.
+
+The runs were made in the copy with `signoff sim signoff/lane.toml BENCH --corner CORNER -j 1`, on schematic transistors, with 140 bits compared and no bit error in any run. The first table gives the lane with both neighbours switching.
+
+| Run | Corner | Trained pull-up / pull-down / Vref / deskew | Width about the instant (UI) | Its edges (ps) | Eye over 0.5 UI (mV) | Without the capacitors (UI) |
+|---|---|---|---|---|---|---|
+| T1 | ss_cold | 41 / 41 / 32 / 59 | 0.7582 | -37.62 to +57.16 | 60.80 | 0.3347 (X1) |
+| T2 | tt | 33 / 32 / 32 / 95 | 0.7793 | -43.67 to +53.74 | 51.60 | 0.3926 (X2) |
+
+The second table gives the lane bench with quiet neighbours, with the figures of the CI run of d6eb052, without the capacitors, in parentheses.
+
+| Run | Corner | Eye over 0.5 UI (mV) | Eye height, best phase (mV) | Width, best phase (UI) | Eye centre after the instant (ps) | Model against transistors, height / width (%) | Energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|
+| L6 | tt | 100.74 (96.3) | 162.76 (177.6) | 0.8906 (0.898) | 2.93 (5.37) | 7.97 / 0 | 1.0813 (1.050) |
+| L3 | ss_cold | 74.97 (98.3) | 162.61 (175.4) | 0.8359 (0.883) | 9.28 (5.37) | 8.82 / 1.87 | 0.8495 (0.820) |
+| L4 | ss_hot | 91.45 (88.3) | 160.27 (175.6) | 0.8516 (0.844) | 6.35 (1.95) | 6.34 / 0.92 | 0.8637 (0.836) |
+| L5 | ff_hot | 92.79 (60.8) | 147.83 (158.7) | 0.8828 (0.898) | 0.49 (-1.46) | 8.62 / 0.88 | 1.4058 (1.374) |
+
+The width with both neighbours switching rose by 0.42 UI at ss_cold and by 0.39 UI at tt, and meets the stretch row at both corners. The quiet eye over 0.5 UI keeps its row at both slow corners and rises by 32 mV at ff_hot, where it had missed the design target of 70 mV. At ss_cold it is 23 mV lower, with the eye centre 9.3 ps after the trained instant. The model places the centre 7.3 ps after the instant in the same run, so part of that loss is the logic's centring residual (the note on the logic's centring residual), which the capacitors widen. Run T1 took 16.36 CPU minutes in the lane (6.14 CPU s a bit) with 10,172 time points and 41,161 Newton iterations against 10,172 and 41,348 in run X1, so the capacitors add no solver work.
+
+## 9. Status
+
+The stretch row is missed in the CI run of d6eb052, at 0.329 UI at ss_cold and 0.361 UI at tt. Three attempts are recorded: the CTLE variants A and B of section 4, which narrowed the eye, and the pad capacitors of section 8, which reached 0.7582 UI at ss_cold (run T1) and 0.7793 UI at tt (run T2). The capacitors are not committed. The lane at ff_cold, the model, drift and mismatch benches and the whole CI run have not been run with them, and the model's parameter files and the datasheet would change with them.
