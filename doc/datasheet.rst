@@ -16,10 +16,11 @@ bit's deskew code on command.
 The analog blocks are not drawn. In place of a layout, the deskew line and
 the slicers are run again with every wire load doubled (``wire`` = 2), and
 the model is characterised and trained again at ``wire`` = 2. The logic's
-OpenROAD flow is built but has not yet reached a routed block (section 12). Every figure below
-names its run and says whether it came from schematic transistors or from
-the bit-by-bit model. "CI run" means the ``.ci/run`` of commit d6eb052 in a
-fresh clone, which ended SIGNOFF OPEN.
+OpenROAD flow is built but has not yet reached a routed block (section 12).
+Every figure below names its run and says whether it came from schematic
+transistors or from the bit-by-bit model. "CI run" means the ``.ci/run`` of commit fca496c in a
+fresh clone, which ended SIGNOFF OPEN. Every figure of the specification's
+rows in that run equals the one of the earlier run of commit d6eb052.
 
 2. Ports
 ========
@@ -731,4 +732,75 @@ The flow needs far more time than CI can hold (about 37 CPU minutes before
 detailed routing, whose first iteration took 13 more minutes and left about
 5,200 violations), so CI does not run it. The core area of the logic is
 that of the flow's floorplan, not of a routed block.
+
+13. Benches and CPU time
+========================
+
+The table gives the CPU minutes of every bench of the sign-off at each
+corner in the CI run, where 48 bench runs shared eight cores. The model
+bench runs again at every corner with every wire load doubled, where it
+trains once. The lane, crosstalk and drift benches repeat the model bench's
+characterisation and training.
+
+.. list-table:: CPU minutes a corner in the CI run
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - ``model``, wire 1 / 2
+     - 5.0 / 2.9
+     - 4.8 / 2.9
+     - 5.2 / 3.5
+     - 6.9 / 4.3
+     - 6.2 / 3.7
+   * - ``lane``
+     - 11.8
+     - 12.1
+     - 13.4
+     - 17.5
+     - 13.6
+   * - ``xtalk``
+     - 14.1
+     -
+     - 16.0
+     -
+     -
+   * - ``deskew``, wire 1 / 2
+     - 21.8 / 21.9
+     - 23.2 / 24.6
+     - 23.0 / 23.0
+     - 21.7 / 20.6
+     - 20.4 / 20.1
+   * - ``slicer``
+     - 6.8
+     - 8.5
+     - 7.6
+     - 9.4
+     - 7.7
+   * - ``drift``
+     -
+     -
+     - 15.2
+     -
+     - 17.0
+   * - ``logic`` (no corner)
+     - 6.8
+     -
+     -
+     -
+     -
+
+The whole ``.ci/run`` took 75 minutes of wall time and 483 CPU minutes on
+eight cores. Of that, the 48 bench runs took 59 minutes and the three
+planted faults 15 minutes. Each fault reruns its row or its own test in a
+patched copy of the slice: the zq_replica reference slip read the pull-up
+at 43.8 to 60.9 ohm against 46.8 to 57.2 ohm (51.2 ohm at tt, where the
+slip has no effect), the serialiser capture slip gave 13 wrong PRBS bits and a 230 ps
+window against 400 ps in the serialiser block bench at ss_cold, and the FIFO offset slip failed 19 of
+the logic bench's 23 cases. The flow of the logic is not in the sign-off
+(section 12), so its bench is not listed.
 

@@ -81,8 +81,9 @@ and is listed in ``signoff/pending`` until then.
      - Logic bench case ``retrain`` (eight retrainings with different
        starting codes, preamble phase, seeds and strobe delay over 35 ps),
        the model bench's eight retrainings with rows ``latency_retrain`` and
-       ``fifo_margin``. Goal ``latency_spread_cycles`` and the planted
-       FIFO-offset fault pending with the faults.
+       ``fifo_margin``. Goal ``latency_spread_cycles``. The planted fault
+       ``fifo_read_offset`` sets every read offset one word off, and the
+       logic bench's row ``logic_failures`` catches it.
    * - 7
      - With d0 retimed on ck270 and d3 on ck180 the gearbox may switch only
        in a 95 ps slot, while flip-flop clock-to-Q moves 80 to 90 ps.
@@ -90,8 +91,11 @@ and is listed in ``signoff/pending`` until then.
      - All four bits are captured on one phase and shifted inside the
        serialiser, which leaves a 400 ps window.
      - ``benches/blocks/serialiser_bench.py`` moves the data edge across the
-       window. Rows ``flow_slack_slow`` and ``flow_slack_fast`` pending
-       with the flow.
+       window, and the planted fault ``serialiser_capture_phase`` (d3 taken
+       on ck180) fails that bench's 400 ps budget at ss_cold. The flow's
+       SDC states the window as output delays of ``tx_nibble``. Rows
+       ``flow_slack_slow`` and ``flow_slack_fast`` stay pending, because
+       the flow is not yet run by CI.
    * - 8
      - A 64-fin strobe input pair gives 3 to 4.5 ps of duty-cycle error
        sigma at a 2 to 3 mV/ps crossing slope.
@@ -240,5 +244,6 @@ and is listed in ``signoff/pending`` until then.
        latency that the design states (5 word clocks).
      - Logic bench training and retraining cases (each fails on a latency
        other than 5 word clocks) and the model bench's
-       ``latency_word_clocks``. The planted FIFO-offset fault is pending
-       with the faults.
+       ``latency_word_clocks``. The planted fault ``fifo_read_offset`` is
+       caught by the logic bench (19 of 23 cases failed in its trial run on
+       the RTL of commit 795784b).

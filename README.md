@@ -74,8 +74,10 @@ is an estimate, stated with the slicer noise and the jitter it assumes.
 ## 2. Results
 
 The figures below come from one `.ci/run` in a fresh clone of commit
-d6eb052, whose `signoff run` ran every bench of `signoff/lane.toml` at its
-corners, 48 bench runs sharing eight cores, and ended SIGNOFF OPEN. The lane
+fca496c, whose `signoff run` ran every bench of `signoff/lane.toml` at its
+corners, 48 bench runs sharing eight cores, and its three planted faults,
+and ended SIGNOFF OPEN. Every figure of the table equals that of the
+earlier run of d6eb052. The lane
 figures come from schematic transistors of every block. The codes come from
 the RTL trained on the bit-by-bit model at the same corner, and the model
 figures come from the model and the RTL in Icarus.
@@ -153,8 +155,8 @@ currents over the compared bits.
 
 ![Eye at the slicer input, tt](doc/plots/eye_tt.png)
 
-The eye above was drawn by `make lane` at tt on the cells of the same
-commit. Its training set the same codes and its lane gave the same figures as
+The eye above was drawn by `make lane` at tt on commit d6eb052, whose cells
+are those of the run above. Its training set the same codes and its lane gave the same figures as
 the run above, and the waveform is folded on the trained sampling instant
 (136 bits). The small dips at the sampling instant are the slicers' residual
 kickback onto the CTLE outputs, and are counted in the figures.
@@ -216,31 +218,33 @@ architecture's 10 CPU minutes (note on the cost of the flow bench).
 ### CPU time
 
 The table gives each bench's CPU minutes a corner in the same run, with
-48 bench runs on eight cores. The model bench also runs at every corner
-with every wire load doubled, where it trains once (2.6 to 4.3 CPU
-minutes). The lane, crosstalk and drift benches repeat the model bench's
-characterisation and training.
+48 bench runs on eight cores. The lane, crosstalk and drift benches repeat
+the model bench's characterisation and training, and the drift bench
+characterises its four conditions side by side.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Characterisation inside the lane / model bench | 2.9 / 2.9 | 2.7 / 2.9 | 3.3 / 3.1 | 4.0 / 3.7 | 3.4 / 3.1 |
-| `model`, whole | 5.5 | 5.2 | 5.5 | 7.5 | 6.9 |
-| `lane`, transistor lane alone | 10.0 | 10.1 | 10.8 | 13.8 | 10.6 |
-| `lane`, whole | 13.2 | 13.1 | 14.4 | 18.1 | 14.4 |
-| `xtalk` | 13.2 | | 14.0 | | |
-| `deskew`, wire 1 / 2 | 18.3 / 17.4 | 19.0 / 19.8 | 18.8 / 19.3 | 18.5 / 18.1 | 17.3 / 17.9 |
-| `slicer` | 7.7 | 7.6 | 7.4 | 8.7 | 7.1 |
-| `drift` | | | 13.7 | | 15.9 |
-| `logic` (no corner) | 5.4 | | | | |
+| Characterisation inside the lane / model bench | 3.0 / 2.6 | 2.5 / 2.6 | 3.3 / 3.1 | 3.9 / 3.0 | 3.4 / 2.4 |
+| `model`, wire 1 / 2 | 5.0 / 2.9 | 4.8 / 2.9 | 5.2 / 3.5 | 6.9 / 4.3 | 6.2 / 3.7 |
+| `lane`, transistor lane alone | 8.3 | 9.3 | 9.8 | 13.3 | 9.9 |
+| `lane`, whole | 11.8 | 12.1 | 13.4 | 17.5 | 13.6 |
+| `xtalk` | 14.1 | | 16.0 | | |
+| `deskew`, wire 1 / 2 | 21.8 / 21.9 | 23.2 / 24.6 | 23.0 / 23.0 | 21.7 / 20.6 | 20.4 / 20.1 |
+| `slicer` | 6.8 | 8.5 | 7.6 | 9.4 | 7.7 |
+| `drift` | | | 15.2 | | 17.0 |
+| `logic` (no corner) | 6.8 | | | | |
 
-The whole `.ci/run` took 60 minutes on the eight cores (406 CPU minutes).
+The whole `.ci/run` took 75 minutes on the eight cores (483 CPU minutes):
+59 minutes for the 48 bench runs and 15 minutes for the three planted
+faults, which `signoff run` reruns on two cores after them. The
+specification's aim of 30 minutes is missed.
 Three benches cost more than their plan (`signoff/pending`, row
 `bench_cpu`): the deskew bench needs at least 128 ns of transient at a 1 ps
 step for its 256 codes (note on the deskew line bench), the crosstalk bench
 repeats the lane bench, and the characterisation is held to 3 CPU minutes a
 corner and misses it at ss_cold, ff_cold and ff_hot on a loaded machine
 (note on the model's characterisation). As a benchmark, the transistor lane
-at tt took 597 CPU s for 160 bit times, 3.73 CPU s a bit, in this run, and
+at tt took 499 CPU s for 160 bit times, 3.12 CPU s a bit, in this run, and
 473 CPU s, 2.96 CPU s a bit, in the `make lane` run that drew the eye above,
 alone on the machine (note on the lane simulation cost), against a target
 of 3.
