@@ -11,7 +11,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -19,6 +18,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import ngspice  # noqa: E402
+
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
@@ -297,12 +300,6 @@ def bench(workdir, cores, png):
     print(f"core_area_um2 = {area:.1f}")
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/flow"))
@@ -319,7 +316,7 @@ def main(argv=None):
         status = 1
     else:
         status = 0
-    print(f"bench_cpu_minutes = {cpu_seconds() / 60:.2f}")
+    print(f"bench_cpu_minutes = {ngspice.cpu_seconds() / 60:.2f}")
     print(f"bench_wall_minutes = {(time.monotonic() - start) / 60:.2f}")
     return status
 

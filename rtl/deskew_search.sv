@@ -73,7 +73,6 @@ module deskew_search #(
     logic [5:0] eye_quarter;
     logic [5:0] reach;
     logic       centre_below;
-    logic [7:0] centre_kept;
     logic [8:0] window_low;
     logic [8:0] window_high;
     logic [7:0] nearest;
@@ -110,7 +109,6 @@ module deskew_search #(
             shift        <= 8'd0;
             reach        <= 6'd0;
             centre_below <= 1'b0;
-            centre_kept  <= 8'd0;
             nearest      <= 8'd0;
             beyond       <= 1'b0;
         end else begin
@@ -121,7 +119,6 @@ module deskew_search #(
                                                      : start_code - fine_centre;
             reach        <= tracking && eye_quarter < quarter ? eye_quarter : quarter;
             centre_below <= fine_centre < start_code;
-            centre_kept  <= fine_centre;
 
             nearest      <= centre_below ? (window_low[8] ? 8'd0 : window_low[7:0])
                                          : (window_high[8] ? 8'd255 : window_high[7:0]);
@@ -405,8 +402,8 @@ module deskew_search #(
                             moved       <= 1'b1;
                             destination <= nearest;
                         end else begin
-                            destination <= centre_kept;
-                            if (limited && !tracking) trained <= centre_kept;
+                            destination <= fine_centre;
+                            if (limited && !tracking) trained <= fine_centre;
                         end
                     end
                 end
