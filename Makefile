@@ -15,7 +15,7 @@ comma := ,
 space := $(subst ,, )
 
 RTL_MODULES := reset_sync tx_gearbox rx_gearbox rx_fifo prbs zq_cal \
-               deskew_search train regs dq_slice
+               eye_search train regs dq_slice
 RTL         := $(RTL_MODULES:%=rtl/%.sv)
 
 .PHONY: setup lane channel drift mismatch plots blocks area flow lint synth test unit signoff clean

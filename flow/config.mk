@@ -14,7 +14,7 @@ export DESIGN_NAME        = dq_slice
 export DESIGN_NICKNAME    = dq_slice
 
 RTL_MODULES = reset_sync tx_gearbox rx_gearbox rx_fifo prbs zq_cal \
-              deskew_search train regs dq_slice
+              eye_search train regs dq_slice
 
 export VERILOG_FILES      = $(RTL_MODULES:%=$(PROJECT_ROOT)/rtl/%.sv)
 export SYNTH_HDL_FRONTEND = slang

@@ -82,14 +82,16 @@ module dq_slice (
     logic        busy, done, failed, timed_out, margin_low;
     logic [3:0]  step;
     logic [7:0]  error_code, error_pins, first_eye_skipped;
+    logic [3:0]  track_passes;
 
     logic [63:0] prbs_word;
-    logic [127:0] pin_errors;
+    logic [31:0] pin_errors;
     logic [15:0] prbs_errors;
     logic [31:0] prbs_bits;
     logic        prbs_counting;
-    logic [17:0] error_pair [4];
-    logic [19:0] error_sum;
+    logic [4:0]  error_pair [4];
+    logic [6:0]  error_word;
+    logic [16:0] error_sum;
 
     regs #(
         .LATENCY (LATENCY_WORD_CLOCKS)
@@ -118,6 +120,7 @@ module dq_slice (
         .error_code        (error_code),
         .error_pins        (error_pins),
         .first_eye_skipped (first_eye_skipped),
+        .track_passes      (track_passes),
         .vref_code         (vref_code),
         .drv_pu            (drv_pu),
         .drv_pd            (drv_pd),
@@ -192,7 +195,8 @@ module dq_slice (
         .step               (step),
         .error_code         (error_code),
         .error_pins         (error_pins),
-        .first_eye_skipped  (first_eye_skipped)
+        .first_eye_skipped  (first_eye_skipped),
+        .track_passes       (track_passes)
     );
 
     // ------------------------------------------------------------------------
@@ -275,7 +279,7 @@ module dq_slice (
             .count_enable (prbs_counting),
             .clear        (prbs_clear),
             .word_error   (word_error[pin]),
-            .error_count  (pin_errors[16*pin +: 16])
+            .error_bits   (pin_errors[4*pin +: 4])
         );
     end
 
@@ -285,23 +289,28 @@ module dq_slice (
 
     assign rx_data = read_word;
 
-    // The eight counts are summed in pairs one clock ahead of the total,
-    // because the whole sum does not fit in one word clock.
-    assign error_sum = 20'(error_pair[0]) + 20'(error_pair[1])
-                     + 20'(error_pair[2]) + 20'(error_pair[3]);
+    // The bit errors of the eight pins are summed in two register stages
+    // before they are added to the count, which saturates. clear also drops
+    // the words still in the sum.
+    assign error_sum = {1'b0, prbs_errors} + {10'd0, error_word};
 
     always_ff @(posedge clk or negedge clk_rst_n) begin
         if (!clk_rst_n) begin
             rx_valid    <= 1'b0;
-            for (int pair = 0; pair < 4; pair++) error_pair[pair] <= 18'd0;
+            for (int pair = 0; pair < 4; pair++) error_pair[pair] <= 5'd0;
+            error_word  <= 7'd0;
             prbs_errors <= 16'd0;
             prbs_bits   <= 32'd0;
         end else begin
-            rx_valid    <= done && send_mission;
+            rx_valid <= done && send_mission;
             for (int pair = 0; pair < 4; pair++)
-                error_pair[pair] <= 18'(pin_errors[32*pair +: 16])
-                                  + 18'(pin_errors[32*pair + 16 +: 16]);
-            prbs_errors <= error_sum > 20'hFFFF ? 16'hFFFF : error_sum[15:0];
+                error_pair[pair] <= prbs_clear ? 5'd0
+                                  : 5'(pin_errors[8*pair +: 4]) + 5'(pin_errors[8*pair + 4 +: 4]);
+            error_word <= prbs_clear ? 7'd0
+                        : 7'(error_pair[0]) + 7'(error_pair[1]) + 7'(error_pair[2]) + 7'(error_pair[3]);
+            if (prbs_clear)         prbs_errors <= 16'd0;
+            else if (error_sum[16]) prbs_errors <= 16'hFFFF;
+            else                    prbs_errors <= error_sum[15:0];
             if (prbs_clear)                               prbs_bits <= 32'd0;
             else if (prbs_counting && prbs_bits < 32'hFFFF_FFC0) prbs_bits <= prbs_bits + 32'd64;
         end

@@ -13,7 +13,7 @@ module prbs #(
     input  logic        count_enable,
     input  logic        clear,
     output logic        word_error,
-    output logic [15:0] error_count
+    output logic [3:0]  error_bits
 );
 
     // x^7 + x^6 + 1: each bit is the XOR of the bits seven and six before it.
@@ -28,8 +28,6 @@ module prbs #(
     logic [7:0] expected;
     logic [7:0] mismatch;
     logic [3:0] mismatch_count;
-    logic [3:0] counted;
-    logic       counting;
 
     assign pattern = {sent_history[0] ^ sent_history[2],
                       sent_history[6] ^ sent_history[0] ^ sent_history[1],
@@ -51,26 +49,16 @@ module prbs #(
             received_history <= 7'd0;
             local_history    <= 7'd0;
             word_error       <= 1'b0;
-            counted          <= 4'd0;
-            counting         <= 1'b0;
-            error_count      <= 16'd0;
+            error_bits       <= 4'd0;
         end else begin
             sent_history     <= pattern[7:1];
             received_history <= received[7:1];
             local_history    <= locked ? expected[7:1] : received[7:1];
             word_error       <= |mismatch;
 
-            // The count of a word is added one clock later, because the
-            // bit count and the 16-bit sum do not fit in one word clock.
-            // A word seen with clear is dropped, as clear drops it.
-            counted  <= mismatch_count;
-            counting <= count_enable && !clear;
-            if (clear)
-                error_count <= 16'd0;
-            else if (counting && error_count <= 16'hFFFF - 16'd8)
-                error_count <= error_count + {12'd0, counted};
-            else if (counting && counted != 4'd0)
-                error_count <= 16'hFFFF;
+            // The slice sums the eight counts, so a word seen with clear
+            // is dropped here, as clear drops it from the sum.
+            error_bits <= count_enable && !clear ? mismatch_count : 4'd0;
         end
     end
 

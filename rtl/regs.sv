@@ -32,6 +32,7 @@ module regs #(
     input  logic [7:0]  error_code,
     input  logic [7:0]  error_pins,
     input  logic [7:0]  first_eye_skipped,
+    input  logic [3:0]  track_passes,
     input  logic [5:0]  vref_code,
     input  logic [5:0]  drv_pu,
     input  logic [5:0]  drv_pd,
@@ -55,6 +56,7 @@ module regs #(
     localparam logic [5:0] PRBS_ERRORS   = 6'h0E;   // two bytes, low first
     localparam logic [5:0] DESKEW        = 6'h10;   // one a pin
     localparam logic [5:0] SLIP          = 6'h18;   // one a pin
+    localparam logic [5:0] TRACK_PASSES  = 6'h20;
 
     logic [7:0] status;
 
@@ -101,6 +103,7 @@ module regs #(
                 PRBS_BITS + 3:   read_data <= prbs_bits[31:24];
                 PRBS_ERRORS:     read_data <= prbs_errors[7:0];
                 PRBS_ERRORS + 1: read_data <= prbs_errors[15:8];
+                TRACK_PASSES:    read_data <= {4'd0, track_passes};
                 default: begin
                     if (address >= DESKEW && address < SLIP)
                         read_data <= deskew_code[8*address[2:0] +: 8];

@@ -56,7 +56,8 @@ module train #(
     output logic [3:0]  step,
     output logic [7:0]  error_code,
     output logic [7:0]  error_pins,
-    output logic [7:0]  first_eye_skipped
+    output logic [7:0]  first_eye_skipped,
+    output logic [3:0]  track_passes
 );
 
     // ------------------------------------------------------------------------
@@ -148,15 +149,14 @@ module train #(
     logic [3:0]  zq_cause;
 
     logic [7:0]  search_seek;
-    logic [63:0] seek_target;
-    logic        search_coarse;
-    logic [7:0]  search_fine;
-    logic        search_limited;
-    logic        search_track;
+    logic [7:0]  seek_value;
+    logic [2:0]  search_command;
     logic        odd_pins;
-    logic [7:0]  search_busy;
+    logic        search_busy;
     logic [7:0]  search_fail;
     logic [7:0]  search_moved;
+    logic [7:0]  search_off_line;
+    logic [3:0]  search_passes;
 
     logic [5:0]  vref_start_code;
     logic [5:0]  vref_low;
@@ -170,7 +170,6 @@ module train #(
     logic [7:0]  unaligned;
     logic [31:0] slip_found;
     logic [7:0]  distance_zero;
-    logic [7:0]  codes_zero;
     logic        marker_due;
     logic [3:0]  marker_phase;
     logic        any_error;
@@ -202,7 +201,8 @@ module train #(
             TERM, RECENTRE, ALIGN,
             TRACK_CHECK:             step_limit = 14'd255;
             PREAMBLE, COARSE:        step_limit = 14'd1023;
-            FINE, FINE_AGAIN, TRACK: step_limit = 14'd4095;
+            FINE, FINE_AGAIN:        step_limit = 14'd4095;
+            TRACK:                   step_limit = 14'h3FFE;
             VREF:                    step_limit = 14'd8191;
             FIFO:                    step_limit = 14'd511;
             default:                 step_limit = 14'h3FFF;
@@ -236,36 +236,38 @@ module train #(
         assign marker_seen[pin]       = value == WORD_MARKER;
         assign aligned[pin]           = value == WORD_ALIGN;
         assign distance_zero[pin]     = fifo_distance[3*pin +: 3] == 3'd0;
-        assign codes_zero[pin]        = deskew_code[8*pin +: 8] == 8'd0;
     end
 
     // ------------------------------------------------------------------------
-    // Per-bit searches
+    // Eye search of the byte
     // ------------------------------------------------------------------------
 
-    for (genvar pin = 0; pin < 8; pin++) begin : bit_search
-        deskew_search #(
-            .PIPELINE (PIPELINE),
-            .DWELL    (DWELL)
-        ) search (
-            .clk               (clk),
-            .rst_n             (rst_n),
-            .seek              (search_seek[pin]),
-            .target            (seek_target[8*pin +: 8]),
-            .coarse            (search_coarse),
-            .fine              (search_fine[pin]),
-            .limited           (search_limited),
-            .track             (search_track),
-            .word              (received[8*pin +: 8]),
-            .word_error        (word_error[pin]),
-            .code              (deskew_code[8*pin +: 8]),
-            .locked            (prbs_locked[pin]),
-            .busy              (search_busy[pin]),
-            .fail              (search_fail[pin]),
-            .moved             (search_moved[pin]),
-            .first_eye_skipped (first_eye_skipped[pin])
-        );
-    end
+    localparam logic [2:0] RUN_COARSE = 3'd1;
+    localparam logic [2:0] RUN_FULL   = 3'd2;
+    localparam logic [2:0] RUN_AGAIN  = 3'd3;
+    localparam logic [2:0] RUN_TRACK  = 3'd4;
+
+    eye_search #(
+        .PIPELINE (PIPELINE),
+        .DWELL    (DWELL)
+    ) search (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .command    (search_command),
+        .pins       (search_pins),
+        .seek       (search_seek),
+        .seek_code  (seek_value),
+        .word       (received),
+        .word_error (word_error),
+        .code       (deskew_code),
+        .locked     (prbs_locked),
+        .busy       (search_busy),
+        .fail       (search_fail),
+        .moved      (search_moved),
+        .off_line   (search_off_line),
+        .skipped    (first_eye_skipped),
+        .passes     (search_passes)
+    );
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -282,12 +284,10 @@ module train #(
             received           <= 64'd0;
             zq_cause           <= 4'd0;
             search_seek        <= 8'd0;
-            seek_target        <= 64'd0;
-            search_coarse      <= 1'b0;
-            search_fine        <= 8'd0;
-            search_limited     <= 1'b0;
-            search_track       <= 1'b0;
+            seek_value         <= 8'd0;
+            search_command     <= 3'd0;
             odd_pins           <= 1'b0;
+            track_passes       <= 4'd0;
             quiet_pins         <= 8'd0;
             vref_start_code    <= VREF_START;
             vref_low           <= 6'd0;
@@ -320,9 +320,8 @@ module train #(
             zq_start      <= 1'b0;
             fifo_centre   <= 8'd0;
             fifo_adjust   <= 8'd0;
-            search_seek   <= 8'd0;
-            search_coarse <= 1'b0;
-            search_fine   <= 8'd0;
+            search_seek    <= 8'd0;
+            search_command <= 3'd0;
             tx_count      <= tx_count + 4'd1;
             received      <= rx_word;
             quiet_pins    <= edge_step ? ~search_pins : 8'd0;
@@ -334,11 +333,9 @@ module train #(
                 if (vref_write)   vref_code <= write_value[5:0];
                 if (drv_pu_write) drv_pu    <= write_value[5:0];
                 if (drv_pd_write) drv_pd    <= write_value[5:0];
-                for (int pin = 0; pin < 8; pin++) begin
-                    if (deskew_write[pin]) begin
-                        search_seek[pin]          <= 1'b1;
-                        seek_target[8*pin +: 8]   <= write_value;
-                    end
+                if (deskew_write != 8'd0) begin
+                    search_seek <= deskew_write;
+                    seek_value  <= write_value;
                 end
             end
 
@@ -360,6 +357,7 @@ module train #(
                         if (start) begin
                             state <= INIT;
                         end else if (track) begin
+                            track_passes <= 4'd0;
                             send_mission <= 1'b0;
                             send_prbs    <= 1'b1;
                             busy         <= 1'b1;
@@ -395,7 +393,7 @@ module train #(
                         aligned_before <= 1'b0;
                         odd_pins       <= 1'b0;
                         search_seek    <= 8'hFF;
-                        seek_target    <= 64'd0;
+                        seek_value     <= 8'd0;
                         zq_start       <= 1'b1;
                         timer          <= 10'd0;
                         step_timer     <= 14'd0;
@@ -437,10 +435,10 @@ module train #(
                             send_fixed <= SEND_1100;
                         end
                         if (timer == FIFO_START) fifo_centre <= 8'hFF;
-                        if (timer == CODES_HOME && !(&codes_zero && search_busy == 8'd0))
+                        if (timer == CODES_HOME && search_busy)
                             timer <= CODES_HOME;
                         if (timer == CODES_HOME + 10'(PIPELINE + 4)) begin
-                            search_coarse <= 1'b1;
+                            search_command <= RUN_COARSE;
                             timer         <= 10'd0;
                             step_timer    <= 14'd0;
                             state         <= COARSE;
@@ -450,7 +448,7 @@ module train #(
                     // --------------------------------------------------------
                     // Eye search and word alignment
                     // --------------------------------------------------------
-                    COARSE: if (timer >= 10'd2 && search_busy == 8'd0) begin
+                    COARSE: if (timer >= 10'd2 && !search_busy) begin
                         if (search_fail != 8'd0) begin
                             state      <= FAIL;
                             busy       <= 1'b0;
@@ -513,19 +511,22 @@ module train #(
                     // --------------------------------------------------------
                     // Even pins are searched first, then odd pins, each
                     // group with its neighbours quiet. The timer stops once
-                    // the searches have started, because a long pass can
-                    // outlast the 10-bit timer, whose wrap would start them
+                    // the search has started, because a long search can
+                    // outlast the 10-bit timer, whose wrap would start it
                     // again. Tracking runs both groups before it reports a
-                    // failed pin, so that every pin is re-centred or held
-                    // at the edge of its window.
+                    // failed pin, so that every pin is re-centred or held.
                     FINE, FINE_AGAIN, TRACK: begin
                         if (timer == SETTLED) begin
-                            search_fine    <= search_pins;
-                            search_limited <= state != FINE;
-                            search_track   <= state == TRACK;
+                            case (state)
+                                FINE:       search_command <= RUN_FULL;
+                                FINE_AGAIN: search_command <= RUN_AGAIN;
+                                default:    search_command <= RUN_TRACK;
+                            endcase
                         end
                         if (timer == SETTLED + 10'd2) timer <= timer;
-                        if (timer >= SETTLED + 10'd2 && search_busy == 8'd0) begin
+                        if (timer >= SETTLED + 10'd2 && !search_busy) begin
+                            if (state == TRACK && search_passes > track_passes)
+                                track_passes <= search_passes;
                             if ((search_fail & search_pins) != 8'd0 && state != TRACK) begin
                                 state      <= FAIL;
                                 busy       <= 1'b0;
@@ -550,14 +551,6 @@ module train #(
                                 timer       <= 10'd0;
                                 step_timer  <= 14'd0;
                                 state       <= FIFO;
-                            end else if (search_fail != 8'd0) begin
-                                odd_pins   <= 1'b0;
-                                state      <= FAIL;
-                                busy       <= 1'b0;
-                                failed     <= 1'b1;
-                                error_code <= {state, search_moved != 8'd0
-                                                      ? CAUSE_MOVED : CAUSE_EDGE_RANGE};
-                                error_pins <= search_fail;
                             end else begin
                                 odd_pins   <= 1'b0;
                                 send_prbs  <= 1'b0;
@@ -569,11 +562,12 @@ module train #(
                         end
                     end
 
-                    // A drift near one UI can leave a bit in the next eye,
-                    // where tracking centres it without a single PRBS error,
-                    // because the search locks its checker at the present
-                    // code. The aligned word shows that slip, and the slice
-                    // must then be trained again.
+                    // A drift past about 0.55 UI leaves a held code in the
+                    // next bit's eye, where tracking centres it without a
+                    // single PRBS error, because the search locks its
+                    // checker at the present code. The aligned word shows
+                    // that slip. The check follows every tracking, a failed
+                    // one too, so that a slip is reported as a slip.
                     TRACK_CHECK: begin
                         if (timer >= CHECK_START && aligned != 8'hFF) begin
                             state      <= FAIL;
@@ -581,6 +575,17 @@ module train #(
                             failed     <= 1'b1;
                             error_code <= {TRACK, CAUSE_ALIGN_LOST};
                             error_pins <= ~aligned;
+                        end else if (timer == CHECK_START + 10'(ALIGN_CHECK)
+                                     && search_fail != 8'd0) begin
+                            // a centre that would leave the line, or a pass
+                            // that found no eye, asks for training
+                            send_fixed <= SEND_ZERO;
+                            state      <= FAIL;
+                            busy       <= 1'b0;
+                            failed     <= 1'b1;
+                            error_code <= {TRACK, search_off_line != 8'd0
+                                                  ? CAUSE_EDGE_RANGE : CAUSE_NO_EYE};
+                            error_pins <= search_fail;
                         end else if (timer == CHECK_START + 10'(ALIGN_CHECK)) begin
                             send_fixed <= SEND_ZERO;
                             busy       <= 1'b0;

@@ -91,7 +91,8 @@ def test_case_without_trainings_is_unchanged():
 def drift_result(track_codes=None, **changes):
     trained = passing_record(deskew_codes=[80] * 8, slips=[6] * 8, drv_pu=31, drv_pd=31,
                              vref_code=32)
-    track = passing_record(deskew_codes=track_codes or [70] * 8, slips=[6] * 8)
+    track = passing_record(deskew_codes=track_codes or [70] * 8, slips=[6] * 8,
+                           track_passes=1)
     drift = {"held": passing_record(deskew_codes=[80] * 8), "track": track,
              "fifo_before": [1] * 8, "fifo_after": [1] * 8,
              "fifo_commands": {"centre": 0, "adjust": 0}}
@@ -99,8 +100,8 @@ def drift_result(track_codes=None, **changes):
     return trained, {"trainings": [trained], "drift": drift}
 
 
-def drift_case(expect_error=None):
-    plan = {"strobe_shift_ps": 20.0}
+def drift_case(expect_error=None, **rules):
+    plan = {"strobe_shift_ps": 20.0, **rules}
     if expect_error is not None:
         plan["expect_error"] = expect_error
     return {"kind": "training", "trainings": [{"params": "nokit.json", "seed": 7}],
@@ -113,12 +114,14 @@ def margins(monkeypatch):
     deskew table rises 2 ps a code."""
     from tests.test_model_slice import synthetic_params
 
-    table = {"held": [0.21] * 8, "tracked": [0.35] * 8}
+    table = {"held": [0.21] * 8, "tracked": [0.35] * 8, "zero": [0.0] * 8}
     params = synthetic_params()
     params["deskew"]["even_ps"] = [100.0 + 2.0 * c for c in range(256)]
     monkeypatch.setattr(bench, "load_params", lambda path: params)
 
     def fake(params, pu, pd, vref, codes, skews, seed):
+        if list(codes) == [0] * 8:
+            return table["zero"]
         return table["held"] if list(codes) == [80] * 8 else table["tracked"]
 
     monkeypatch.setattr(bench.measure, "timing_margins", fake)
@@ -140,10 +143,38 @@ def test_tracking_that_changes_alignment_or_fifo_fails(margins):
     assert "word alignment" in misses[0] and "FIFO offsets" in misses[1]
 
 
-def test_a_code_moved_beyond_a_quarter_ui_fails(margins):
+def test_a_step_tracked_in_too_few_passes_fails(margins):
+    trained, result = drift_result()
+    result["drift"]["track"]["track_passes"] = 1
+    assert bench.drift_misses(drift_case(min_passes=2), result, trained) == [
+        "tracking took 1 passes, at least 2 expected"]
+    result["drift"]["track"]["track_passes"] = 3
+    assert bench.drift_misses(drift_case(min_passes=2), result, trained) == []
+
+
+def test_a_tracking_without_its_pass_count_fails(margins):
+    trained, result = drift_result()
+    del result["drift"]["track"]["track_passes"]
+    assert bench.drift_misses(drift_case(), result, trained) == [
+        "the tracking pass count was not read"]
+
+
+def test_a_code_may_move_more_than_a_quarter_ui_over_several_passes(margins):
     trained, result = drift_result(track_codes=[64] + [70] * 7)
-    misses = bench.drift_misses(drift_case(), result, trained)
-    assert misses == ["a code moved 32.0 ps, more than a quarter UI"]
+    assert bench.drift_misses(drift_case(), result, trained) == []
+    assert result["drift"]["code_moves_ps"][0] == -32.0
+
+
+@pytest.mark.parametrize("zero, fails", [([0.0] * 8, True),
+                                         ([0.05] + [0.0] * 7, False),
+                                         ([0.0] * 7 + [0.05], False)])
+def test_an_early_edge_below_code_0_is_required_when_planned(margins, zero, fails):
+    margins["zero"] = zero
+    trained, result = drift_result()
+    misses = bench.drift_misses(drift_case(edge_below_zero=True), result, trained)
+    assert misses == (["no pin had its early edge below code 0 after the drift"]
+                      if fails else [])
+    assert bench.drift_misses(drift_case(), result, trained) == []
 
 
 @pytest.mark.parametrize("tracked, pin", [([0.19] + [0.35] * 7, 0),
@@ -164,12 +195,15 @@ def test_a_margin_that_did_not_rise_fails(margins):
         "tracking did not raise the timing margin (0.300 to 0.250 UI)"]
 
 
-def test_tracking_beyond_its_window_must_fail_with_its_code(margins):
+def test_a_slip_must_end_tracking_with_its_code(margins):
     trained, result = drift_result()
-    assert bench.drift_misses(drift_case(0xD8), result, trained) == [
-        "tracking ended with error code 0x00, expected 0xd8"]
-    result["drift"]["track"].update(done=False, failed=True, error_code=0xD8)
-    assert bench.drift_misses(drift_case(0xD8), result, trained) == []
+    assert bench.drift_misses(drift_case(0xD6), result, trained) == [
+        "tracking ended with error code 0x00, expected 0xd6"]
+    result["drift"]["track"].update(done=False, failed=True, error_code=0xD4)
+    assert bench.drift_misses(drift_case(0xD6), result, trained) == [
+        "tracking ended with error code 0xd4, expected 0xd6"]
+    result["drift"]["track"].update(error_code=0xD6)
+    assert bench.drift_misses(drift_case(0xD6), result, trained) == []
 
 
 def test_a_drift_that_never_ran_fails():

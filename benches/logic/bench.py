@@ -38,17 +38,23 @@ STROBE_SHIFTS_PS = [-35.0 + 10.0 * k for k in range(RETRAININGS)]
 # fails if no bit does.
 FIRST_EYE_SKEWS_PS = [-20.0, 12.0, -6.0, 0.0, 18.0, -14.0, 6.0, -2.0]
 
-# Strobe path made later after training, in 20 steps of 16 word clocks. The
-# first shift stays inside the tracking window of a quarter of the 1100 eye
-# and must be tracked out. The second lies beyond it and must end tracking
-# with the code at the window's edge. The third leaves each bit 20 ps
-# before the centre of the next eye, where tracking succeeds one bit off
-# and its alignment check must fail.
+# Strobe path made later after training, in 20 steps of 16 word clocks.
+# Tracking must re-centre a shift under a quarter of the eye, and follow a
+# whole supply or temperature step (about 45 ps) in several passes. A pin
+# trained with its early edge near code 0 is driven below it and must be
+# centred from its late edge and trained width. From about 0.55 UI a held
+# code lies in the next bit's eye, where tracking locks without an error,
+# so the aligned-word check must end it.
 DRIFT_SHIFT_PS = 20.0
-BEYOND_SHIFT_PS = 45.0
+QUARTER_SHIFT_PS = 12.0
+STEP_SHIFT_PS = 45.0
+EARLY_EDGE_TRAINED_SHIFT_PS = 50.0
+EARLY_EDGE_SHIFT_PS = 45.0
+SLIP_SHIFT_PS = 75.0
 NEXT_EYE_SHIFT_PS = 105.0
 DRIFT_STEPS = 20
 DRIFT_STEP_CLOCKS = 16
+STEP_MIN_PASSES = 2
 TRACKED_MARGIN_UI = 0.2
 
 
@@ -72,6 +78,13 @@ def retraining_specs(params):
                       "preamble_ui": k % 4,
                       "start_codes": [int(c) for c in rng.integers(0, 256, 8)]})
     return specs
+
+
+def drift_plan(shift_ps, **rules):
+    """A strobe path made later by shift_ps after training, and what the
+    tracking that follows must show."""
+    return {"strobe_shift_ps": shift_ps, "steps": DRIFT_STEPS,
+            "clocks_per_step": DRIFT_STEP_CLOCKS, **rules}
 
 
 def slice_seed(spec):
@@ -99,20 +112,27 @@ def case_list(params_dir):
                      "trainings": retraining_specs(params("tt"))}),
         ("drift_track", {"kind": "training",
                          "trainings": [{"params": params("tt"), "seed": 7}],
-                         "drift": {"strobe_shift_ps": DRIFT_SHIFT_PS, "steps": DRIFT_STEPS,
-                                   "clocks_per_step": DRIFT_STEP_CLOCKS}}),
+                         "drift": drift_plan(DRIFT_SHIFT_PS)}),
+        ("drift_under_quarter", {"kind": "training",
+                                 "trainings": [{"params": params("ss_cold"), "seed": 10}],
+                                 "drift": drift_plan(QUARTER_SHIFT_PS)}),
         ("drift_beyond_window", {"kind": "training",
                                  "trainings": [{"params": params("tt"), "seed": 8}],
-                                 "drift": {"strobe_shift_ps": BEYOND_SHIFT_PS,
-                                           "steps": DRIFT_STEPS,
-                                           "clocks_per_step": DRIFT_STEP_CLOCKS,
-                                           "expect_error": error_code("TRACK", "MOVED")}}),
+                                 "drift": drift_plan(STEP_SHIFT_PS,
+                                                     min_passes=STEP_MIN_PASSES)}),
+        ("drift_edge_below_zero", {"kind": "training",
+                                   "trainings": [{"params": params("tt"), "seed": 11,
+                                                  "strobe_shift_ps": EARLY_EDGE_TRAINED_SHIFT_PS}],
+                                   "drift": drift_plan(EARLY_EDGE_SHIFT_PS,
+                                                       edge_below_zero=True)}),
+        ("drift_slip", {"kind": "training",
+                        "trainings": [{"params": params("tt"), "seed": 12}],
+                        "drift": drift_plan(SLIP_SHIFT_PS,
+                                            expect_error=error_code("TRACK", "ALIGN_LOST"))}),
         ("drift_next_eye", {"kind": "training",
                             "trainings": [{"params": params("tt"), "seed": 9}],
-                            "drift": {"strobe_shift_ps": NEXT_EYE_SHIFT_PS,
-                                      "steps": DRIFT_STEPS,
-                                      "clocks_per_step": DRIFT_STEP_CLOCKS,
-                                      "expect_error": error_code("TRACK", "ALIGN_LOST")}}),
+                            "drift": drift_plan(NEXT_EYE_SHIFT_PS,
+                                                expect_error=error_code("TRACK", "ALIGN_LOST"))}),
         ("reset", {"kind": "reset"}),
     ]
 
@@ -197,15 +217,17 @@ def judge(name, case, result, reason="simulation gave no result"):
 def drift_params(spec, plan):
     """The model's parameters at the end of a drift."""
     params = load_params(plan["params"] if plan.get("params") else spec["params"])
-    return condition.shifted_strobe(params, plan.get("strobe_shift_ps", 0.0))
+    shift = spec.get("strobe_shift_ps", 0.0) + plan.get("strobe_shift_ps", 0.0)
+    return condition.shifted_strobe(params, shift)
 
 
 def drift_misses(case, result, trained):
     """Reasons that the tracking after a drift fails; empty when it passes.
 
     Tracking must keep the word alignment, the FIFO offset and the latency,
-    move no code by more than a quarter UI, and either restore the timing
-    margin or, beyond its window, end with the expected error.
+    and either restore the timing margin or end with the expected error.
+    A plan may also ask for a least number of passes, or for a pin whose
+    early edge ended below code 0.
     """
     drift = result.get("drift")
     if drift is None:
@@ -245,8 +267,23 @@ def drift_misses(case, result, trained):
         return misses + [f"measurement: {error}"]
     drift["code_moves_ps"] = moves
     drift["timing_margin_ui"] = margins
-    if max(abs(m) for m in moves) > UI / 4:
-        misses.append(f"a code moved {max(abs(m) for m in moves):.1f} ps, more than a quarter UI")
+    least = plan.get("min_passes", 1)
+    if expected is None and track.get("track_passes") is None:
+        misses.append("the tracking pass count was not read")
+    elif expected is None and track["track_passes"] < least:
+        misses.append(f"tracking took {track['track_passes']} passes, at least {least} expected")
+    if expected is None and plan.get("edge_below_zero"):
+        # a pin whose code 0 samples inside its eye has its early edge
+        # below code 0
+        try:
+            at_zero = measure.timing_margins(params, trained["drv_pu"], trained["drv_pd"],
+                                             trained["vref_code"], [0] * 8, skews,
+                                             seed=slice_seed(spec))
+        except measure.MeasureError as error:
+            return misses + [f"measurement: {error}"]
+        drift["edge_below_zero"] = [m > 0 for m in at_zero]
+        if not any(drift["edge_below_zero"]):
+            misses.append("no pin had its early edge below code 0 after the drift")
     if expected is None:
         if worst["tracked"][1] < TRACKED_MARGIN_UI:
             misses.append(f"timing margin {worst['tracked'][1]:.3f} UI after tracking "
@@ -271,7 +308,9 @@ def print_eye_centres(cases, results):
         if skews is None:
             skews = draw_skews(spec["seed"])
         try:
-            centres = measure.eye_centres(load_params(spec["params"]), record["drv_pu"],
+            params = condition.shifted_strobe(load_params(spec["params"]),
+                                              spec.get("strobe_shift_ps", 0.0))
+            centres = measure.eye_centres(params, record["drv_pu"],
                                           record["drv_pd"], record["vref_code"],
                                           record["deskew_codes"], skews,
                                           seed=slice_seed(spec))
@@ -307,7 +346,8 @@ def print_figures(results):
         for k, record in records:
             label = (name if len(result["trainings"]) == 1 else f"{name}_{k + 1}"
                      if k != "track" else "track")
-            fields = ["clocks", "cpu_s", "error_code", "drv_pu", "drv_pd", "vref_code",
+            fields = ["clocks", "cpu_s", "error_code", "track_passes", "drv_pu", "drv_pd",
+                      "vref_code",
                       "deskew_codes", "slips", "first_eye_skipped", "prbs_errors",
                       "prbs_bits", "latency_word_clocks", "latency_ns",
                       "fifo_margin_ps"]
@@ -320,7 +360,7 @@ def print_figures(results):
             for key in ("held", "track"):
                 record = drift[key]
                 log(f"{name} {key}", ", ".join(
-                    f"{f} {record[f]}" for f in ("error_code", "deskew_codes", "slips",
+                    f"{f} {record[f]}" for f in ("error_code", "track_passes", "deskew_codes", "slips",
                                                  "prbs_errors", "prbs_bits",
                                                  "latency_word_clocks", "fifo_margin_ps")
                     if f in record))

@@ -15,8 +15,8 @@ from benches.logic.harness import (BUSY, CONTROL, DESKEW, DONE, DRV_PD, DRV_PU,
                                    ERROR_CODE, ERROR_PINS, EYE_SKIPPED, FAILED,
                                    LATENCY_WORDS, PRBS_BITS, PRBS_CLEAR,
                                    PRBS_ERRORS, PRBS_MODE, SLIP, START, STATUS,
-                                   STEP, STEP_NAMES, TIMED_OUT, TRACK, VREF,
-                                   Harness)
+                                   STEP, STEP_NAMES, TIMED_OUT, TRACK,
+                                   TRACK_PASSES, VREF, Harness)
 from model.prbs import prbs7
 from model.slice import SliceModel, load_params
 
@@ -120,7 +120,8 @@ async def read_state(h):
     for name, address in (("error_code", ERROR_CODE), ("error_pins", ERROR_PINS),
                           ("step", STEP), ("first_eye_skipped", EYE_SKIPPED),
                           ("latency_stated", LATENCY_WORDS), ("vref_code", VREF),
-                          ("drv_pu", DRV_PU), ("drv_pd", DRV_PD)):
+                          ("drv_pu", DRV_PU), ("drv_pd", DRV_PD),
+                          ("track_passes", TRACK_PASSES)):
         state[name] = await h.read_register(address)
     state["deskew_codes"] = [await h.read_register(DESKEW + pin) for pin in range(8)]
     state["slips"] = [await h.read_register(SLIP + pin) for pin in range(8)]
