@@ -57,13 +57,6 @@ foreach clock $strobe_clocks {
     set_false_path -hold -from [get_clocks $clock] -to [get_clocks {clk clk2}]
 }
 
-# slip is held while training reads the aligned words and passes a two-stage
-# synchroniser, so it only has to settle within one strobe period.
-foreach clock $strobe_clocks {
-    set_max_delay 500 -from [get_clocks {clk clk2}] -to [get_clocks $clock]
-    set_false_path -hold -from [get_clocks {clk clk2}] -to [get_clocks $clock]
-}
-
 # ----------------------------------------------------------------------------
 # Receive nibbles
 # ----------------------------------------------------------------------------

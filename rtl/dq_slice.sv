@@ -248,7 +248,6 @@ module dq_slice (
             .rx_clk2    (rx_clk2[pin]),
             .rst_n      (strobe_rst_n[pin]),
             .q          (rx_q[4*pin +: 4]),
-            .slip       (slip[3*pin +: 3]),
             .word_valid (word_valid),
             .word       (word)
         );
@@ -264,6 +263,7 @@ module dq_slice (
             .centre        (fifo_centre[pin]),
             .adjust        (fifo_adjust[pin]),
             .adjust_amount (fifo_adjust_amount[3*pin +: 3]),
+            .slip          (slip[3*pin +: 3]),
             .read_data     (read_word[8*pin +: 8]),
             .distance      (fifo_distance[3*pin +: 3])
         );

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// rx_fifo.sv    strobe-to-word-clock FIFO with trained read offset
+// rx_fifo.sv    strobe-to-word-clock FIFO, read offset and word aligner
 // ----------------------------------------------------------------------------
 
 module rx_fifo (
@@ -14,6 +14,7 @@ module rx_fifo (
     input  logic       centre,
     input  logic       adjust,
     input  logic [2:0] adjust_amount,
+    input  logic [2:0] slip,
     output logic [7:0] read_data,
     output logic [2:0] distance
 );
@@ -34,6 +35,13 @@ module rx_fifo (
     logic [2:0] sync_binary;
     logic [2:0] ahead_whole, ahead_early, ahead_mid, ahead_late;
     logic [3:0] seen;
+
+    logic [7:0]  read_word;
+    logic [7:0]  read_before;
+    // the low byte holds only bits that the slip shifts past
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [15:0] read_window;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     // ------------------------------------------------------------------------
     // Write side
@@ -66,16 +74,30 @@ module rx_fifo (
             gray_meta    <= 3'd0;
             gray_sync    <= 3'd0;
             read_pointer <= 3'd0;
-            read_data    <= 8'd0;
+            read_word    <= 8'd0;
+            read_before  <= 8'd0;
         end else begin
-            gray_meta <= write_gray;
-            gray_sync <= gray_meta;
-            read_data <= memory[read_pointer];
+            gray_meta   <= write_gray;
+            gray_sync   <= gray_meta;
+            read_word   <= memory[read_pointer];
+            read_before <= read_word;
             if (centre)      read_pointer <= sync_binary + 3'd1;
             else if (adjust) read_pointer <= read_pointer + 3'd1 + adjust_amount;
             else             read_pointer <= read_pointer + 3'd1;
         end
     end
+
+    // ------------------------------------------------------------------------
+    // Word alignment
+    // ------------------------------------------------------------------------
+    // The memory holds the words unaligned, and the slip takes each word
+    // from the entry just read and the one before it, each step one bit
+    // earlier. Just after a centre or an adjust the two entries are not
+    // neighbours, so that one word is wrong, and training waits longer than
+    // that before it reads.
+
+    assign read_window = {read_word, read_before} << slip;
+    assign read_data   = read_window[15:8];
 
     // ------------------------------------------------------------------------
     // Write-to-read distance

@@ -126,6 +126,8 @@ module tb_slice;
         logic [15:0]          count = 16'd0;
         logic [31:0]          write_time [LOG_DEPTH];
         logic [7:0]           write_word [LOG_DEPTH];
+        logic [7:0]           raw_before = 8'd0;
+        logic [15:0]          raw_window;
 
         initial begin
             for (int k = 0; k < LOG_DEPTH; k++) begin
@@ -145,11 +147,17 @@ module tb_slice;
             end
         end
 
-        // FIFO writes, for the margin that the harness measures
+        // FIFO writes, for the margin that the harness measures. The FIFO
+        // holds unaligned words, so each write is logged as the word that it
+        // completes at the pin's slip, the last bits of which it carries.
         always @(posedge rx_clk2[pin]) begin
-            if (dut.strobe_rst_n[pin] && dut.receive[pin].word_valid) begin
+            if (!dut.strobe_rst_n[pin]) begin
+                raw_before <= 8'd0;
+            end else if (dut.receive[pin].word_valid) begin
+                raw_window = {dut.receive[pin].word, raw_before} << dut.slip[3*pin +: 3];
                 write_time[count % LOG_DEPTH] <= 32'($time);
-                write_word[count % LOG_DEPTH] <= dut.receive[pin].word;
+                write_word[count % LOG_DEPTH] <= raw_window[15:8];
+                raw_before                    <= dut.receive[pin].word;
                 count                         <= count + 16'd1;
             end
         end

@@ -17,8 +17,8 @@ The modules are listed below.
 |---|---|---|
 | dq_slice | `rtl/dq_slice.sv` | top: resets, transmit word source, eight receive pins, PRBS totals |
 | tx_gearbox | `rtl/tx_gearbox.sv` | 8:4 for all pins, word clock to `clk2`, bit 0 leaves first |
-| rx_gearbox | `rtl/rx_gearbox.sv` | 4:8 in one pin's `rx_clk2` domain, bit slip of 0 to 7 |
-| rx_fifo | `rtl/rx_fifo.sv` | eight words, written on `rx_clk2`, read on `clk`, write-to-read distance |
+| rx_gearbox | `rtl/rx_gearbox.sv` | 4:8 in one pin's `rx_clk2` domain, unaligned words |
+| rx_fifo | `rtl/rx_fifo.sv` | eight words, written on `rx_clk2`, read on `clk`, bit slip of 0 to 7 on the read side, write-to-read distance |
 | prbs | `rtl/prbs.sv` | PRBS7 generator and checker of one pin, 8 bits a word clock, error counter |
 | zq_cal | `rtl/zq_cal.sv` | chopped SAR of the pull-up and pull-down codes |
 | train | `rtl/train.sv` | training sequencer with a time-out on every step |
@@ -31,7 +31,8 @@ The modules are listed below.
 The analog-facing ports are those of the interface between the logic and
 the model (`tx_nibble`, `dqs_run`, the driver, termination, receiver, Vref,
 deskew, demux and zq controls, and `rx_clk2`, `rx_q`, `zq_out`). Every
-output is a register. The other ports are below.
+output is a register, except `rx_data`, which passes the word aligner after
+the FIFO's read registers. The other ports are below.
 
 | Port | Width | Direction | Function |
 |---|---|---|---|
@@ -53,14 +54,16 @@ transmit gearbox takes it at the `clk2` edge that coincides with T, hands
 the first nibble of every pin to the serialisers at T + 500 ps and the
 second at T + 1000 ps.
 
-Each pin's receive gearbox keeps the last three nibbles and forms a word at
-every other `rx_clk2` edge from the newest twelve bits and the nibble at its
-input. The slip picks the window, each step one bit earlier, and training
-sets it so that bit 0 of a sent word is bit 0 of the received word. The
-word is written into the pin's FIFO at the same edge.
+Each pin's receive gearbox forms a word at every other `rx_clk2` edge from
+the nibble of the previous edge and the nibble at its input, and the word is
+written into the pin's FIFO at the same edge without alignment. The nibble
+at the input thus reaches the FIFO memory through the write enable alone.
 
-The FIFO is read on every `clk` edge, and the read register drives
-`rx_data`. Training first places the read one to two words behind the
+The FIFO is read on every `clk` edge. The word aligner after the read
+register takes the word from the entry just read and the one read a clock
+earlier, and drives `rx_data`. The slip picks the window, each step one bit
+earlier, and training sets it so that bit 0 of a sent word is bit 0 of the
+received word. A slip takes effect at the next read. Training first places the read one to two words behind the
 write, from a two-stage copy of the Gray write pointer, and at its last step
 sets the read so that a word sent at T is presented at
 T + `LATENCY_WORD_CLOCKS` word clocks. The design states
