@@ -312,7 +312,7 @@ module dq_slice (
             else if (error_sum[16]) prbs_errors <= 16'hFFFF;
             else                    prbs_errors <= error_sum[15:0];
             if (prbs_clear)                               prbs_bits <= 32'd0;
-            else if (prbs_counting && prbs_bits < 32'hFFFF_FFC0) prbs_bits <= prbs_bits + 32'd64;
+            else if (prbs_counting && !(&prbs_bits[31:6]))    prbs_bits <= prbs_bits + 32'd64;
         end
     end
 

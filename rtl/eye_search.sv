@@ -24,8 +24,8 @@ module eye_search #(
     output logic [7:0]  locked,
     output logic        busy,
     output logic [7:0]  fail,
-    output logic [7:0]  moved,
-    output logic [7:0]  off_line,
+    output logic        moved,
+    output logic        off_line,
     output logic [7:0]  skipped,
     output logic [3:0]  passes
 );
@@ -45,8 +45,7 @@ module eye_search #(
     } state_t;
 
     typedef enum logic [2:0] {
-        JOB_COARSE, JOB_SEEK, JOB_HOME, JOB_CENTRE, JOB_LEFT_BASE, JOB_RIGHT_BASE,
-        JOB_TRACK_CENTRE
+        JOB_COARSE, JOB_HOME, JOB_CENTRE, JOB_LEFT_BASE, JOB_RIGHT_BASE, JOB_TRACK_CENTRE
     } job_t;
 
     localparam logic [5:0] OBSERVE_FROM = 6'(PIPELINE);
@@ -111,7 +110,10 @@ module eye_search #(
     logic [7:0]  walking;
     logic [7:0]  sweeping;
     logic [7:0]  lock_bad;
-    logic [7:0]  at_end;
+    logic        at_end;
+    logic [7:0]  moved_now;
+    logic [7:0]  off_line_now;
+    logic [7:0]  at_end_now;
     logic [7:0]  lost_low;
     logic [7:0]  lost_high;
     logic [7:0]  queued;
@@ -138,7 +140,7 @@ module eye_search #(
     assign lock_end       = state == LOCK && timer == LOCK_LAST;
     assign command_pins   = command == RUN_COARSE ? 8'hFF : pins;
     assign start_pins     = state == IDLE && command != 3'd0 ? command_pins : 8'd0;
-    assign abort          = seek != 8'd0;
+    assign abort          = seek != 8'd0 && state != IDLE;
 
     // An edge sweep is held to its window when tracking. The first search
     // runs to the line's end, and the second, after Vref, keeps each edge
@@ -167,7 +169,6 @@ module eye_search #(
     logic [7:0]  second_term;
     logic [9:0]  total;
     logic [9:0]  value;
-    logic [7:0]  read_code;
 
     logic        sum_valid;
     logic [2:0]  sum_pin;
@@ -175,14 +176,12 @@ module eye_search #(
     logic [9:0]  sum_value;
     logic [7:0]  sum_width;
     logic        sum_no_eye;
-    logic        sum_up;
     logic [6:0]  coarse_new;
     logic [7:0]  write_target;
     logic        write_off_line;
 
     assign read_low        = low_all[scan];
     assign read_high       = high_all[scan];
-    assign read_code       = code[8*scan +: 8];
     assign value           = centre_job ? {1'b0, total[9:1]} : total;
 
     always_comb begin
@@ -190,13 +189,12 @@ module eye_search #(
                    || job == JOB_TRACK_CENTRE && !lost_low[scan] && !lost_high[scan];
         from_high   = job == JOB_RIGHT_BASE || job == JOB_TRACK_CENTRE && lost_low[scan];
         negate      = from_high;
-        first_term  = job == JOB_HOME ? 8'd0 : job == JOB_SEEK ? seek_code
-                    : from_high ? read_high : read_low;
+        first_term  = job == JOB_HOME ? 8'd0 : from_high ? read_high : read_low;
         if (centre_job)
             second_term = read_high;
         else if (job == JOB_TRACK_CENTRE)
             second_term = {1'b0, track_width[7:1]};
-        else if (job == JOB_HOME || job == JOB_SEEK)
+        else if (job == JOB_HOME)
             second_term = 8'd0;
         else
             second_term = bounded ? {2'b00, track_quarter} : 8'(MARGIN);
@@ -217,14 +215,12 @@ module eye_search #(
             sum_value  <= 10'd0;
             sum_width  <= 8'd0;
             sum_no_eye <= 1'b0;
-            sum_up     <= 1'b0;
         end else begin
             scan       <= scan + 3'd1;
             sum_valid  <= queued[scan] && !abort;
             sum_pin    <= scan;
             sum_job    <= job;
             sum_value  <= value;
-            sum_up     <= value > {2'b00, read_code};
             sum_width  <= read_high - read_low;
             sum_no_eye <= job == JOB_TRACK_CENTRE && lost_low[scan] && lost_high[scan];
         end
@@ -248,7 +244,6 @@ module eye_search #(
         logic       window_edge;
 
         logic [7:0] code_bit, target, low, high;
-        logic       up_dir;
         logic       follow, seen_bad, in_run, early;
         logic       sweep, pinned, first, bad, job_open;
         logic [1:0] previous_index;
@@ -285,7 +280,7 @@ module eye_search #(
                 step_down = !right_side;
             end else begin
                 step      = walk_enable && !job_open && code_bit != target;
-                step_down = !up_dir;
+                step_down = code_bit > target;
             end
         end
 
@@ -295,13 +290,9 @@ module eye_search #(
         end
 
         always_ff @(posedge clk or negedge rst_n) begin
-            if (!rst_n) begin
-                target <= 8'd0;
-                up_dir <= 1'b0;
-            end else if (writing) begin
-                target <= write_target;
-                up_dir <= sum_up;
-            end
+            if (!rst_n)       target <= 8'd0;
+            else if (seek[pin]) target <= seek_code;
+            else if (writing)   target <= write_target;
         end
 
         always_ff @(posedge clk or negedge rst_n) begin
@@ -333,10 +324,7 @@ module eye_search #(
                 previous_rotation <= 1'b0;
                 locked[pin]       <= 1'b0;
                 fail[pin]         <= 1'b0;
-                moved[pin]        <= 1'b0;
-                off_line[pin]     <= 1'b0;
                 skipped[pin]      <= 1'b0;
-                at_end[pin]       <= 1'b0;
                 lost_low[pin]     <= 1'b0;
                 lost_high[pin]    <= 1'b0;
             end else begin
@@ -345,8 +333,6 @@ module eye_search #(
 
                 if (start_pins[pin]) begin
                     fail[pin]     <= 1'b0;
-                    moved[pin]    <= 1'b0;
-                    off_line[pin] <= 1'b0;
                 end
 
                 // ------------------------------------------------------------
@@ -423,19 +409,14 @@ module eye_search #(
                         else            lost_low[pin]  <= 1'b1;
                         if (!bounded) fail[pin] <= 1'b1;
                     end else if (clean && reach_out || !clean && first && bounded) begin
-                        if (bounded) at_end[pin] <= 1'b1;
-                        else begin
-                            fail[pin]  <= 1'b1;
-                            moved[pin] <= 1'b1;
-                        end
+                        if (!bounded) fail[pin] <= 1'b1;
                     end else if (!clean && first) begin
                         fail[pin] <= 1'b1;
                     end
                 end
 
                 if (state == PASS_END) begin
-                    at_end[pin] <= 1'b0;
-                    if (passes == 4'(PASSES) && at_end[pin] && group[pin]) fail[pin] <= 1'b1;
+                    if (passes == 4'(PASSES) && at_end && group[pin]) fail[pin] <= 1'b1;
                 end
 
                 // ------------------------------------------------------------
@@ -448,19 +429,16 @@ module eye_search #(
                 if (queued[pin] && scan == 3'(pin)) queued[pin] <= 1'b0;
                 if (writing) begin
                     job_open <= 1'b0;
-                    if (sum_job == JOB_TRACK_CENTRE && (write_off_line || sum_no_eye)) begin
-                        fail[pin]     <= 1'b1;
-                        off_line[pin] <= write_off_line;
-                    end
+                    if (sum_job == JOB_TRACK_CENTRE && (write_off_line || sum_no_eye))
+                        fail[pin] <= 1'b1;
                 end
 
-                // a seek ends any search in progress and queues the new
-                // target
+                // a seek ends any search in progress
                 if (abort) begin
                     follow      <= 1'b0;
                     sweep       <= 1'b0;
-                    job_open    <= seek[pin];
-                    queued[pin] <= seek[pin];
+                    job_open    <= 1'b0;
+                    queued[pin] <= 1'b0;
                     locked[pin] <= 1'b0;
                 end
             end
@@ -474,6 +452,10 @@ module eye_search #(
         assign sweeping[pin]       = sweep;
         assign lock_bad[pin]       = group[pin] && !fail[pin] && (bad || word_error[pin]);
         assign open_jobs[pin]      = job_open;
+        assign moved_now[pin]      = sweep && window_end && !bounded && clean && !pinned && reach_out;
+        assign at_end_now[pin]     = sweep && window_end && bounded
+                                  && (clean && !pinned && reach_out || !clean && first);
+        assign off_line_now[pin]   = writing && sum_job == JOB_TRACK_CENTRE && write_off_line;
     end
 
     // ------------------------------------------------------------------------
@@ -525,7 +507,22 @@ module eye_search #(
             coarse_quarter <= 6'd63;
             track_width    <= 8'd255;
             passes         <= 4'd0;
+            moved          <= 1'b0;
+            off_line       <= 1'b0;
+            at_end         <= 1'b0;
         end else begin
+            // Causes of the present run, for the sequencer's error code.
+            // off_line holds over both groups of a tracking.
+            if (state == IDLE && command != 3'd0) moved <= 1'b0;
+            else if (moved_now != 8'd0)           moved <= 1'b1;
+            if (state == IDLE && command != 3'd0 && command != RUN_TRACK || state == IDLE
+                && command == RUN_TRACK && pins[0])
+                off_line <= 1'b0;
+            else if (off_line_now != 8'd0)
+                off_line <= 1'b1;
+            if (state == PASS_END || state == IDLE) at_end <= 1'b0;
+            else if (at_end_now != 8'd0)            at_end <= 1'b1;
+
             // quarters of the narrowest eyes, 1100 and trained
             if (sum_valid && sum_job == JOB_COARSE && coarse_new < {1'b0, coarse_quarter})
                 coarse_quarter <= coarse_new[5:0];
@@ -664,7 +661,7 @@ module eye_search #(
 
                 // Passes repeat until no edge lies at the end of its window.
                 PASS_END: begin
-                    if ((at_end & group) == 8'd0 || (fail & group) != 8'd0) begin
+                    if (!at_end || (fail & group) != 8'd0) begin
                         state <= IDLE;
                     end else if (passes == 4'(PASSES)) begin
                         state <= IDLE;
@@ -677,10 +674,7 @@ module eye_search #(
                 default: state <= IDLE;
             endcase
 
-            if (abort) begin
-                job   <= JOB_SEEK;
-                state <= IDLE;
-            end
+            if (abort) state <= IDLE;
         end
     end
 

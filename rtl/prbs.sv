@@ -21,9 +21,10 @@ module prbs #(
     // checker predicts each word from the received bits before it, which
     // cannot see a sample that has slipped by a whole bit. Locked, it runs
     // its own copy of the sequence from the bits received when the lock
-    // began, so a slip shows as errors on about half the bits.
+    // began, so a slip shows as errors on about half the bits. Both use one
+    // history, so the first word after a lock ends is predicted from the
+    // checker's own copy.
     logic [6:0] sent_history;
-    logic [6:0] received_history;
     logic [6:0] local_history;
     logic [7:0] expected;
     logic [7:0] mismatch;
@@ -38,21 +39,19 @@ module prbs #(
                        local_history[5:0] ^ local_history[6:1]};
 
     assign mismatch = locked ? received ^ expected
-                             : received ^ {received[0], received_history}
-                                        ^ {received[1:0], received_history[6:1]};
+                             : received ^ {received[0], local_history}
+                                        ^ {received[1:0], local_history[6:1]};
 
     assign mismatch_count = 4'($countones(mismatch));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sent_history     <= SEED;
-            received_history <= 7'd0;
             local_history    <= 7'd0;
             word_error       <= 1'b0;
             error_bits       <= 4'd0;
         end else begin
             sent_history     <= pattern[7:1];
-            received_history <= received[7:1];
             local_history    <= locked ? expected[7:1] : received[7:1];
             word_error       <= |mismatch;
 

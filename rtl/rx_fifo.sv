@@ -33,7 +33,10 @@ module rx_fifo (
     logic [2:0] stage_whole, stage_early, stage_mid, stage_late, stage_entry;
     logic [2:0] check_whole, check_early, check_mid, check_late, check_entry;
     logic [2:0] sync_binary;
-    logic [2:0] ahead_whole, ahead_early, ahead_mid, ahead_late;
+    // only bit 2 of each distance is read
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [2:0] past_whole, past_early, past_mid, past_late;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [3:0] seen;
 
     logic [7:0]  read_word;
@@ -121,16 +124,14 @@ module rx_fifo (
         end
     end
 
-    // the second stage turns the Gray samples into binary distances ahead
-    // of the entry read
-    assign ahead_whole = check_whole - check_entry;
-    assign ahead_early = check_early - check_entry;
-    assign ahead_mid   = check_mid - check_entry;
-    assign ahead_late  = check_late - check_entry;
-    assign seen = {ahead_whole != 3'd0 && ahead_whole <= 3'd4,
-                   ahead_early != 3'd0 && ahead_early <= 3'd4,
-                   ahead_mid != 3'd0 && ahead_mid <= 3'd4,
-                   ahead_late != 3'd0 && ahead_late <= 3'd4};
+    // The second stage turns the Gray samples into binary distances past
+    // the entry read. A sample one to four entries ahead of it leaves a
+    // distance of 0 to 3, whose bit 2 is clear.
+    assign past_whole = check_whole - check_entry - 3'd1;
+    assign past_early = check_early - check_entry - 3'd1;
+    assign past_mid   = check_mid - check_entry - 3'd1;
+    assign past_late  = check_late - check_entry - 3'd1;
+    assign seen = ~{past_whole[2], past_early[2], past_mid[2], past_late[2]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

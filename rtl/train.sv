@@ -154,14 +154,16 @@ module train #(
     logic        odd_pins;
     logic        search_busy;
     logic [7:0]  search_fail;
-    logic [7:0]  search_moved;
-    logic [7:0]  search_off_line;
+    logic        search_moved;
+    logic        search_off_line;
     logic [3:0]  search_passes;
 
     logic [5:0]  vref_start_code;
     logic [5:0]  vref_low;
     logic [1:0]  vref_phase;
+    logic        vref_jump;
     logic [9:0]  vref_settle;
+    logic [9:0]  vref_last;
     logic [5:0]  vref_centre;
 
     logic [7:0]  marker_found;
@@ -186,6 +188,10 @@ module train #(
     assign idle_state   = state == IDLE || state == DONE || state == FAIL;
     assign timed_step   = !idle_state && state != INIT;
     assign vref_centre  = 6'(({1'b0, vref_low} + {1'b0, vref_code}) >> 1);
+    assign vref_settle  = vref_jump ? 10'(VREF_JUMP_SETTLE + PIPELINE)
+                                    : 10'(VREF_STEP_SETTLE + PIPELINE);
+    assign vref_last    = vref_jump ? 10'(VREF_JUMP_SETTLE + PIPELINE + DWELL - 1)
+                                    : 10'(VREF_STEP_SETTLE + PIPELINE + DWELL - 1);
     assign edge_step    = state == FINE || state == FINE_AGAIN || state == TRACK;
     assign search_pins  = odd_pins ? 8'hAA : 8'h55;
 
@@ -292,7 +298,7 @@ module train #(
             vref_start_code    <= VREF_START;
             vref_low           <= 6'd0;
             vref_phase         <= VREF_DOWN;
-            vref_settle        <= 10'd0;
+            vref_jump          <= 1'b0;
             marker_found       <= 8'd0;
             zq_start           <= 1'b0;
             fifo_centre        <= 8'd0;
@@ -500,7 +506,7 @@ module train #(
                                 vref_start_code <= vref_code;
                                 vref_code       <= vref_code - 6'd1;
                                 vref_phase      <= VREF_DOWN;
-                                vref_settle     <= 10'(VREF_STEP_SETTLE + PIPELINE);
+                                vref_jump       <= 1'b0;
                                 state           <= VREF;
                             end
                         end
@@ -531,7 +537,7 @@ module train #(
                                 state      <= FAIL;
                                 busy       <= 1'b0;
                                 failed     <= 1'b1;
-                                error_code <= {state, (search_moved & search_pins) != 8'd0
+                                error_code <= {state, search_moved
                                                       ? CAUSE_MOVED : CAUSE_EDGE_RANGE};
                                 error_pins <= search_fail & search_pins;
                             end else if (!odd_pins) begin
@@ -583,7 +589,7 @@ module train #(
                             state      <= FAIL;
                             busy       <= 1'b0;
                             failed     <= 1'b1;
-                            error_code <= {TRACK, search_off_line != 8'd0
+                            error_code <= {TRACK, search_off_line
                                                   ? CAUSE_EDGE_RANGE : CAUSE_NO_EYE};
                             error_pins <= search_fail;
                         end else if (timer == CHECK_START + 10'(ALIGN_CHECK)) begin
@@ -610,20 +616,20 @@ module train #(
                                 vref_low    <= vref_code;
                                 vref_code   <= vref_start_code + 6'd1;
                                 vref_phase  <= VREF_UP;
-                                vref_settle <= 10'(VREF_JUMP_SETTLE + PIPELINE);
+                                vref_jump   <= 1'b1;
                             end else begin
                                 vref_code  <= vref_centre;
                                 vref_phase <= VREF_FINAL;
                             end
-                        end else if (timer == vref_settle + 10'(DWELL - 1)) begin
+                        end else if (timer == vref_last) begin
                             timer       <= 10'd0;
-                            vref_settle <= 10'(VREF_STEP_SETTLE + PIPELINE);
+                            vref_jump   <= 1'b0;
                             if (vref_phase == VREF_DOWN) begin
                                 if (vref_code == 6'd0) begin
                                     vref_low    <= 6'd0;
                                     vref_code   <= vref_start_code + 6'd1;
                                     vref_phase  <= VREF_UP;
-                                    vref_settle <= 10'(VREF_JUMP_SETTLE + PIPELINE);
+                                    vref_jump   <= 1'b1;
                                 end else begin
                                     vref_code <= vref_code - 6'd1;
                                 end

@@ -126,7 +126,7 @@ def case_list(params_dir):
                                    "drift": drift_plan(EARLY_EDGE_SHIFT_PS,
                                                        edge_below_zero=True)}),
         ("drift_slip", {"kind": "training",
-                        "trainings": [{"params": params("tt"), "seed": 12}],
+                        "trainings": [{"params": params("ss_cold"), "seed": 12}],
                         "drift": drift_plan(SLIP_SHIFT_PS,
                                             expect_error=error_code("TRACK", "ALIGN_LOST"))}),
         ("drift_next_eye", {"kind": "training",
