@@ -222,6 +222,10 @@ presented. Writes to CONTROL are self-clearing commands, except
      - SLIP
      - R
      - word-alignment slip of pins 0 to 7, bits 2:0
+   * - 0x20
+     - TRACK_PASSES
+     - R
+     - passes of the last tracking, bits 3:0
 
 The training steps and the failure causes are coded as below.
 
@@ -243,7 +247,7 @@ The training steps and the failure causes are coded as below.
    * - 2
      - ZQ
      - 10
-     - FINE_AGAIN (within a quarter UI)
+     - FINE_AGAIN (edges again after Vref)
    * - 3
      - TERM
      - 11
@@ -275,13 +279,17 @@ The training steps and the failure causes are coded as below.
    * - 2, 3
      - ZQ code at an end of its range, or no comparator decision
    * - 4
-     - no eye found in the line's range
+     - no eye found in the line's range, or in TRACK a pass that found no
+       eye (ask for training)
    * - 5, 6
-     - no word alignment, or alignment lost after deskew
+     - no word alignment, or alignment lost after deskew or after tracking
+       (ask for training)
    * - 7
-     - an eye edge out of the line's range
+     - an eye edge out of the line's range, or in TRACK a centre that would
+       leave the line (ask for training)
    * - 8
-     - an edge search moved a code beyond its window
+     - an edge of FINE_AGAIN more than a quarter of the 1100 eye from its
+       place in FINE
    * - 9
      - FIFO marker not seen
    * - 10
@@ -571,9 +579,10 @@ the drift after training.
 ``make plots`` trains the RTL once on the model at tt in Icarus, with seed
 1, which draws the slice of the ``model`` bench's first training, and
 records the step of ``train`` and the codes applied to the model at every
-word clock. The training took 4381 word clocks from the START command and
-set the same codes as that bench (driver 33 and 32, Vref 32, deskew 82, 83,
-83, 79, 73, 73, 70 and 79). The table gives the steps in the order they ran.
+word clock. The training took 5390 word clocks from the START command on
+commit 73d46b8 and set driver codes 33 and 32, Vref 32 and deskew codes 81,
+83, 83, 79, 74, 72, 70 and 79, the lane's bit at the code of the ``model``
+bench. The table gives the steps in the order they ran.
 
 .. list-table:: Steps of one training at tt, model with logic
    :header-rows: 1
@@ -595,7 +604,7 @@ set the same codes as that bench (driver 33 and 32, Vref 32, deskew 82, 83,
      - 0
      - 32
    * - COARSE
-     - 179
+     - 194
      - 0 to 131, ends at 90
      - 32
    * - RECENTRE, ALIGN
@@ -603,20 +612,20 @@ set the same codes as that bench (driver 33 and 32, Vref 32, deskew 82, 83,
      - 90
      - 32
    * - FINE
-     - 1366
-     - 0 to 116, ends at 79
+     - 1837
+     - 0 to 117, ends at 79
      - 32
    * - RECENTRE, ALIGN
      - 63
      - 79
      - 32
    * - VREF
-     - 1350
+     - 1356
      - 79
      - 25 to 39, ends at 32
    * - FINE_AGAIN
-     - 605
-     - 42 to 117, ends at 79
+     - 1122
+     - 47 to 112, ends at 79
      - 32
    * - FIFO, DONE
      - 90

@@ -6,7 +6,9 @@ The plan of the slice was reviewed against the specification before any
 design work, and a second review of the plan added two cases (rows 1 to
 11). The first transistor lane was reviewed after it landed (rows 12 to
 15), and the plan for the logic, the model and the remaining benches
-before they were built (rows 16 to 20). The table
+before they were built (rows 16 to 20). The logic, the model and the
+corners were reviewed after the third landing (rows 21 to 26), and the plan
+that they changed was read again (rows 27 to 33). The table
 below holds each finding with its failing case, its severity, the fix that
 the design carries or the reason for none, and the test or run that covers
 it. A covering test marked pending is built with the part that it guards,
@@ -247,3 +249,124 @@ and is listed in ``signoff/pending`` until then.
        ``latency_word_clocks``. The planted fault ``fifo_read_offset`` is
        caught by the logic bench (19 of 23 cases failed in its trial run on
        the RTL of commit 795784b).
+   * - 21
+     - Yosys maps ``dq_slice`` to 19,010 generic cells, 9,040 of them in
+       eight copies of ``deskew_search``, and the kit's flow of that logic
+       takes 116 CPU minutes (41 of wall time) with four threads, more than
+       CI can hold beside the benches.
+     - fatal
+     - One eye-search engine for the byte (``rtl/eye_search.sv``), the
+       byte's PRBS errors in one counter, and receive words written into
+       the FIFO unaligned. The logic maps to 10,966 generic cells.
+     - ``make synth`` (cell count, in the README). The logic bench prints
+       the word clocks of every training (train_tt 5,390 against the 6,570
+       allowed). One flow run end to end is recorded in the note on the
+       cost of the flow bench. The flow bench in CI is pending
+       (``signoff/pending``).
+   * - 22
+     - Both neighbours on their own PRBS7 streams close the ss_cold eye over
+       0.5 UI (-64.6 mV, 0.329 UI wide), while every margin holds them
+       quiet.
+     - serious
+     - Crosstalk compensation at the slice's own pads, margins printed with
+       the neighbours quiet and switching.
+     - Pending, built with the crosstalk compensation (``signoff/pending``,
+       row ``xtalk_eye_width``).
+   * - 23
+     - A whole supply or temperature step moves the clock 29 to 48 ps, and
+       one quarter-UI tracking step leaves 0.174 UI at ss_cold.
+     - serious
+     - Tracking in passes of at most a quarter of the eye, repeated until no
+       edge lies at the end of its window, with retraining requested only
+       by the causes of findings 29 and 30.
+     - Rows ``drift_latency`` and ``drift_tracked_margin`` of the drift
+       bench at ss_cold and ff_hot. Logic bench case drift_beyond_window,
+       which held the rule of the first plan (tracking ending in 0xd8) and
+       now holds this one: a 45 ps step followed in at least two passes with
+       the latency and the FIFO offsets unchanged.
+   * - 24
+     - The model's 1.0 ps rms of jitter leaves out the clock path's supply
+       sensitivity of 4 to 6 ps for every 10 mV.
+     - serious
+     - A bounded supply-induced jitter term from the sensitivity at each
+       bit's trained code.
+     - Pending, built with the crosstalk compensation
+       (``signoff/pending``).
+   * - 25
+     - The CI run takes 75 of its 120 minutes, 46 % of it in the deskew
+       sign-off bench (20 to 25 CPU minutes a run, ten runs).
+     - serious
+     - The deskew bench within 8 CPU minutes a run with its steps within
+       0.1 ps of the 1 ps-step reference, and the whole CI within 50 minutes
+       before the flow bench joins it.
+     - The README's CPU table from the CI run, and the note on the deskew
+       line bench (agreement with the reference at ss_cold and ff_cold).
+   * - 26
+     - The transistor eye centre lies 5.37 ps after the trained instant at
+       tt and ss_cold, against the design target of 2 ps.
+     - minor
+     - The centre taken so that the residual at ss_cold is within 2 ps with
+       the compensation in place.
+     - Pending, built with the crosstalk compensation
+       (``signoff/pending``, row ``eye_centre_ss_cold``).
+   * - 27
+     - A common sweep with one word a code misplaces the edges by up to
+       3 codes, and in 15 % of start phases a bit samples more than 1.1 ps
+       early.
+     - serious
+     - The fast common sweep only locates each eye. The edges come from
+       common sweeps with the 16-word dwell from 8 codes inside each
+       located edge, in the two groups with the neighbours quiet.
+     - Logic bench trainings at tt, ss_cold and ff_cold, whose codes lie
+       within one code of those of the per-bit search (note on the
+       eye-search engine), and the model and lane benches at every corner.
+   * - 28
+     - A window of a quarter eye about a centred code holds no edge, so a
+       drift under a quarter eye is never seen.
+     - serious
+     - Each pass sweeps a quarter of the trained eye on both sides of each
+       edge.
+     - Logic bench case drift_under_quarter (12 ps at ss_cold, re-centred
+       in one pass) and drift_track (20 ps at tt).
+   * - 29
+     - The early edge of a trained eye may lie an eighth of an eye above
+       code 0, and a small drift takes it below code 0.
+     - serious
+     - Where an edge has left the line the centre comes from the other edge
+       and the trained eye width, and retraining is requested only when the
+       centre would leave the line (0xd7).
+     - Logic bench case drift_edge_below_zero (a pin whose code 0 lies
+       inside its eye after the drift, tracked to at least 0.2 UI).
+   * - 30
+     - From about 0.55 UI a held code lies in the next bit's eye, where the
+       checker locks without an error, and the FIFO-margin condition can
+       never fire.
+     - serious
+     - The aligned-word check follows every tracking and a failed check
+       requests retraining (0xd6). The FIFO condition is dropped.
+     - Logic bench cases drift_slip (0.6 UI at ss_cold) and drift_next_eye
+       (105 ps at tt), both ending in 0xd6.
+   * - 31
+     - Capacitors at both ends of the line need compensation in the DRAM,
+       and a controller pad both sends and receives.
+     - serious
+     - Compensation at the slice's own pads only, one design for both
+       directions.
+     - Pending, built with the crosstalk compensation
+       (``signoff/pending``).
+   * - 32
+     - 5 mV rms of supply noise integrated as a Gaussian to 1e-12 is 35 mV,
+       the whole supply tolerance again.
+     - minor
+     - A bounded dual-Dirac term at a stated 10 mV peak.
+     - Pending, built with the crosstalk compensation
+       (``signoff/pending``).
+   * - 33
+     - The bench budgets add up to about 47 minutes before the faults, and a
+       supply-sensitivity run in every characterisation adds about
+       2.6 CPU minutes to each of its 25 runs.
+     - minor
+     - The sensitivity in the model bench only, the drift bench from its own
+       four conditions, and CI within 50 minutes without the flow.
+     - The README's CPU table from the CI run. The sensitivity runs are
+       pending with finding 24.

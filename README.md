@@ -54,12 +54,12 @@ a file, with `dq_slice` as its top.
 | Module | Function |
 |---|---|
 | `tx_gearbox` | 8:4 transmit gearbox from the word clock to clk2 |
-| `rx_gearbox` | 4:8 receive gearbox with its bit-slip word aligner |
-| `rx_fifo` | strobe-to-word-clock FIFO with the trained read offset |
-| `prbs` | PRBS7 generator and checker, 8 bits a cycle, error counter |
+| `rx_gearbox` | 4:8 receive gearbox, words left unaligned |
+| `rx_fifo` | strobe-to-word-clock FIFO with the trained read offset and the bit-slip word aligner |
+| `prbs` | PRBS7 generator and checker, 8 bits a cycle, bit errors of each word |
 | `zq_cal` | pull-up then pull-down SAR, each run with the comparator swapped and unswapped, codes averaged and rounded, time-out and fail flag |
 | `train` | training sequencer with a time-out on every step |
-| `deskew_search` | per-bit eye search and one-step code mover |
+| `eye_search` | eye search of the byte, tracking passes and one-step code movers |
 | `regs` | register block |
 | `reset_sync` | reset release synchronised to one clock |
 | `dq_slice` | top level holding the eight bits |

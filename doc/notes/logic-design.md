@@ -22,7 +22,7 @@ The modules are listed below.
 | prbs | `rtl/prbs.sv` | PRBS7 generator and checker of one pin, 8 bits a word clock, error counter |
 | zq_cal | `rtl/zq_cal.sv` | chopped SAR of the pull-up and pull-down codes |
 | train | `rtl/train.sv` | training sequencer with a time-out on every step |
-| deskew_search | `rtl/deskew_search.sv` | eye search and one-step code mover of one pin |
+| eye_search | `rtl/eye_search.sv` | eye search of the byte and one-step code movers of its pins |
 | regs | `rtl/regs.sv` | register block |
 | reset_sync | `rtl/reset_sync.sv` | reset release synchronised to one clock |
 
@@ -106,13 +106,13 @@ started again from done or from a failure.
 | COARSE | 5 | 1100 sweep of every code from 0, to the centre of the first whole eye | 1023 |
 | RECENTRE | 6 | FIFO centred again | 255 |
 | ALIGN | 7 | slip from the rotation of 0x0F, then 16 aligned words checked | 255 |
-| FINE | 8 | PRBS sweep from code 0, eye edges with a locked checker, centre, even pins then odd pins | 4095 |
+| FINE | 8 | PRBS sweep from code 0, eye edges with locked checkers, centre, even pins then odd pins | 4095 |
 | RECENTRE, ALIGN | 6, 7 | FIFO centred and word alignment repeated | 255 each |
 | VREF | 9 | Vref steps down, then up, until errors, centre between the failing codes | 8191 |
-| FINE_AGAIN | 10 | eye edges again, centre may move at most a quarter of the 1100 eye | 4095 |
+| FINE_AGAIN | 10 | eye edges again from those of FINE, each within a quarter of the 1100 eye of its first place | 4095 |
 | FIFO | 11 | marker, read offset, 32 word clocks of latency and distance checks | 511 |
 | DONE | 12 | mission data from `tx_data`, or PRBS when `prbs_mode` is set | |
-| TRACK | 13 | from DONE on `track`: eye edges as FINE_AGAIN, centre within a quarter of the eye of the trained code | 4095 |
+| TRACK | 13 | from DONE on `track`: passes of a quarter eye about each edge until no edge lies at its window's end | 16382 |
 | TRACK_CHECK | 15 | 0x0F on every pin, 16 aligned words checked | 255 |
 | FAIL | 14 | error code and pins held until the next `start` | |
 
@@ -145,43 +145,37 @@ failures end the step. The step's 10-bit timer holds while the searches
 run, because a pass that reaches high codes can outlast it. Every other step
 keeps PRBS or its fixed word on all eight pins.
 
-The edges of the PRBS eye are found with the checker locked to its own copy
-of the sequence, so that a sample that has slipped into the next eye shows
-as errors. A walk of one step a clock stops at the first error, backs off
-most of the pipeline's overshoot and walks in again with a dwell of 16
-words at each code until a whole dwell is clean. The centre is the middle
-of the two clean edge codes, rounded down.
+One engine searches the byte (`doc/notes/logic-eye-search.md`). The PRBS
+sweep moves the codes of a group together and each bit leaves it at its
+first eye. The edges are then found with the checkers locked to their own
+copy of the sequence, so that a sample that has slipped into the next eye
+shows as errors. The codes step outward together from 8 codes inside each
+located edge with a dwell of 16 words at each code, and each bit's edge is
+its last clean dwell. The centre is the middle of the two edges, rounded
+down.
 
 The tracking step re-centres every bit after a change of supply or
 temperature. The strobe path and the deskew line are CMOS delay that the
 data path does not share, so with the codes held such a change moves each
 bit's sampling instant within its eye (`doc/notes/drift-after-training.md`).
-A write of `track` from DONE stops the mission data and runs the edge
-search of FINE_AGAIN on each pin from its present code, with PRBS on the
-searched pins, the even pins first and then the odd pins. Each search
-keeps the code that FINE_AGAIN chose as the pin's trained code, and the
-new centre must lie within a window about it. The window is the smaller of
-a quarter of the 1100 eye in trained codes and a quarter of the PRBS eye
-that the search has just found. The second bound keeps the window under a
-quarter UI when the line has slowed since training and each code spans
-more time. In the logic bench at tt the window was 15 or 16 codes, 26 to
-29 ps. The window stays about the trained code rather than the present
-one, so that repeated tracking cannot walk a bit out of its eye.
+A write of `track` from DONE stops the mission data and runs passes on each
+group of pins, the even pins first, with PRBS on the searched pins. A pass
+sweeps each code over a quarter of the trained eye width on both sides of
+each edge and moves the code to the middle of the new edges, by at most a
+quarter of the width. Passes repeat until no edge lies at the end of its
+window, so a whole step of supply or temperature is followed in several
+passes. An edge that is still clean at code 0 or 255 has left the line, and
+the centre is then taken from the other edge and the trained width, the
+narrowest of the byte.
 
-When every pin is re-centred, TRACK_CHECK sends 0x0F on every pin and
-checks 16 aligned words, because a drift near one UI can leave a bit in
-the next eye, where the search centres it without a PRBS error. A pin that
-is not aligned ends the step with error code 0xd6.
-
-When a centre lies beyond the window the code moves to the nearer end of
-the window, and when an edge search fails it returns to where it started.
-Both moves are one step a word clock. Tracking still runs both groups of
-pins, then ends in FAIL with cause 8 or 7 and the pins in ERROR_PINS,
-because the slice must then be trained again. Tracking sets no slip and
-sends no FIFO command, so the word alignment, the read offset and the
-word-clock latency stay those of the training. A move of a quarter UI
-shifts the FIFO write by about 31 ps, against the 250 ps that the FIFO
-step holds.
+After the passes TRACK_CHECK sends 0x0F on every pin and checks 16 aligned
+words, because from about 0.55 UI a held code lies in the next bit's eye,
+where the checker locks without an error. Tracking ends in FAIL, which asks
+for training, with 0xd6 when a pin is not aligned, 0xd7 when a centre would
+leave the line, and 0xd4 when a pass found no eye. Tracking sets no slip
+and sends no FIFO command, so the word alignment, the read offset and the
+word-clock latency stay those of the training. A move of a whole UI would
+shift the FIFO write by 125 ps, against about 1 ns of FIFO margin.
 
 ## 5. Impedance calibration
 
@@ -215,6 +209,7 @@ written only between trainings.
 | 0x0E, 0x0F | PRBS_ERRORS | read | checker errors of all pins, low byte first |
 | 0x10 to 0x17 | DESKEW | read, write | deskew code of pins 0 to 7 |
 | 0x18 to 0x1F | SLIP | read | bit slip of pins 0 to 7 |
+| 0x20 | TRACK_PASSES | read | passes of the last tracking |
 
 The PRBS counters run while `prbs_mode` is set after training. The checker
 is then self-synchronising, so one wrong bit counts up to three times.
@@ -228,11 +223,11 @@ The cause in the low nibble of ERROR_CODE is one of the following.
 | 1 | the step timed out |
 | 2 | calibration code at an end (with the ZQ step, after retries until the time-out) |
 | 3 | calibration comparator gave no decision |
-| 4 | no whole 1100 eye below code 255 |
+| 4 | no whole 1100 eye below code 255, or in TRACK a pass that found no eye |
 | 5 | no rotation of 0x0F received |
 | 6 | aligned words not 0x0F (in TRACK, reported from TRACK_CHECK) |
-| 7 | a PRBS eye edge out of the code range, or no clean lock |
-| 8 | the centre moved more than a quarter of the 1100 eye, or in TRACK beyond the tracking window |
+| 7 | a PRBS eye edge out of the code range, or no clean lock, or in TRACK a centre that would leave the line |
+| 8 | an edge of FINE_AGAIN more than a quarter of the 1100 eye from that of FINE |
 | 9 | no marker seen |
 | 10 | a marker late or early after the read offset was set |
 | 11 | FIFO distance below 250 ps |
@@ -241,7 +236,7 @@ The cause in the low nibble of ERROR_CODE is one of the following.
 
 `make lint` runs `verilator --lint-only -Wall` on every module with its
 submodules and reports no warning. `make synth` reads every file with Yosys
-`read_slang` and synthesises `dq_slice` to 18,259 generic cells.
+`read_slang` and synthesises `dq_slice` to 10,966 generic cells.
 
 The logic bench is the command `python3 benches/logic/bench.py`. It builds
 the RTL and `benches/logic/tb_slice.sv` in Icarus and runs each case in its
@@ -267,9 +262,12 @@ step in one word clock while DQS ran fails the case `deskew_steps`.
 | zq_rzq_open, zq_rzq_short | calibration that cannot succeed | failed, timed out, error code 0x22 |
 | retrain_1 to retrain_8 | eight trainings in one run, with other start codes, preamble, seeds and strobe-path delay from -35 to +35 ps | as train_tt |
 | track | tracking after the last retraining | as train_tt, slips unchanged |
-| drift_track | training at tt, then the strobe path made 20 ps later in 20 steps of 16 word clocks, then tracking | as train_tt after tracking, slips, FIFO offsets and latency unchanged, no FIFO command while tracking, no code moved by more than a quarter UI, the model's smallest timing margin at least 0.2 UI and higher than with the held codes |
-| drift_beyond_window | as drift_track with the strobe path 45 ps later | tracking fails with error code 0xd8, every code moved by at most a quarter UI, slips and FIFO offsets unchanged |
-| drift_next_eye | as drift_track with the strobe path 105 ps later, 20 ps before the next eye's centre | tracking fails with error code 0xd6, as drift_beyond_window otherwise |
+| drift_track | training at tt, then the strobe path made 20 ps later in 20 steps of 16 word clocks, then tracking | as train_tt after tracking, slips, FIFO offsets and latency unchanged, no FIFO command while tracking, at least one pass, the model's smallest timing margin at least 0.2 UI and higher than with the held codes |
+| drift_under_quarter | as drift_track at ss_cold with the strobe path 12 ps later, under a quarter of the eye | as drift_track |
+| drift_beyond_window | as drift_track with the strobe path 45 ps later, a whole supply or temperature step | as drift_track, with at least two passes |
+| drift_edge_below_zero | training at tt with the strobe path 50 ps later, then 45 ps more | as drift_track, and code 0 inside the eye of some pin (its early edge below code 0) |
+| drift_slip | as drift_track at ss_cold with the strobe path 75 ps (0.6 UI) later | tracking fails with error code 0xd6, slips and FIFO offsets unchanged |
+| drift_next_eye | as drift_track with the strobe path 105 ps later, 20 ps before the next eye's centre | as drift_slip |
 | reset | reset, idle, then a training with no analog side | no output bit X or Z at any word clock |
 | deskew_steps | every code change of all cases | no change larger than one step |
 
@@ -294,76 +292,75 @@ that reason and is not counted in `failures`.
 ## 9. Results
 
 The figures below come from one run of `python3 benches/logic/bench.py` on
-this machine, with the logic in Icarus and the bit-by-bit model, on the
-model and the parameter files in `model/params/` of commit 62c9f2b. They are model figures. A short run proves no low
-error rate: each training checked 16,384 PRBS bits (2,048 a pin) with the
-slice's own checker, and 192 words a pin through `tx_data` and `rx_data`.
+this machine, with the logic of commit 73d46b8 in Icarus and the bit-by-bit
+model on the parameter files of `model/params/`. They are model figures. A
+short run proves no low error rate: each training checked 16,384 PRBS bits
+(2,048 a pin) with the slice's own checker, and 192 words a pin through
+`tx_data` and `rx_data`.
 
 | Case | Word clocks | CPU s | Driver pu, pd | Vref | PRBS errors | Latency (word clocks, ns) | Smallest FIFO margin (ps) |
 |---|---|---|---|---|---|---|---|
-| train_tt | 4251 | 15.6 | 32, 32 | 31 | 0 | 5, 3.338 | 1123 |
-| train_ss_cold | 3484 | 12.6 | 41, 41 | 30 | 0 | 5, 3.334 | 1103 |
-| train_ff_cold | 5375 | 23.3 | 21, 21 | 32 | 0 | 5, 3.334 | 1116 |
-| train_ff_cold_first_eye | 5434 | 24.7 | 21, 21 | 31 | 0 | 5, 3.342 | 1115 |
-| retrain_1 to retrain_8 | 3981 to 4519 | 17.6 to 20.1 | 31, 31 | 30, 31 | 0 | 5, 3.341 | 983 |
-| track | 681 | 3.6 | 31, 31 | 31 | 0 | 5, 3.341 | 1248 |
+| train_tt | 5390 | 20.3 | 33, 32 | 32 | 0 | 5, 3.338 | 1123 |
+| train_ss_cold | 4844 | 13.5 | 41, 41 | 29 | 0 | 5, 3.334 | 1105 |
+| train_ff_cold | 6614 | 24.2 | 22, 21 | 32 | 0 | 5, 3.334 | 1117 |
+| train_ff_cold_first_eye | 6605 | 24.8 | 22, 21 | 33 | 0 | 5, 3.342 | 1116 |
+| retrain_1 to retrain_8 | 5162 to 5603 | 14.7 to 20.5 | 32, 31 or 33, 32 | 31 to 33 | 0 | 5, 3.341 | 984 |
+| track | 1557 | 4.6 | 32, 31 | 32 | 0 | 5, 3.341 | 1249 |
 
-Every case passed. Every single training and every retraining but the last
-passed over the first eye on all eight pins (EYE_SKIPPED 0xFF), and
-retrain_8 on pins 0 to 6 (0x7F). With RZQ open and with RZQ shorted,
-calibration failed with error code 0x22 and the time-out flag after 4100
-word clocks. Over all cases 97,449 deskew code changes were checked while
-DQS ran, none larger than one step. The reset test sampled all output bits
-of `dq_slice` and found none unknown. The whole bench took 432 CPU seconds.
+Every one of the 29 cases passed. Every single training and every
+retraining but the last passed over the first eye on all eight pins
+(EYE_SKIPPED 0xFF), and retrain_8 on pins 0 to 6 (0x7F). With RZQ open and
+with RZQ shorted, calibration failed with error code 0x22 and the time-out
+flag after 4100 word clocks. Over all cases 109,142 deskew code changes were
+checked while DQS ran, none larger than one step. The reset test sampled
+all output bits of `dq_slice` and found none unknown. The whole bench took
+511 CPU seconds.
 
-The drift cases trained at tt and then made the strobe path later. Their
-tracking gave the figures below, each the smallest or largest over the
-eight pins.
+The drift cases trained and then made the strobe path later. Their tracking
+gave the figures below, each the smallest over the eight pins.
 
-| Case | Strobe path later by (ps) | Timing margin held / tracked (UI) | PRBS errors held | Code moves (ps) | Tracking |
-|---|---|---|---|---|---|
-| drift_track | 20 | 0.202 / 0.344 | 0 | -24.1 to -20.0 | done, no PRBS error, latency 5 word clocks |
-| drift_beyond_window | 45 | 0.000 / 0.224 | 4515 | -29.2 to -26.4 | error code 0xd8 |
-| drift_next_eye | 105 | 0.215 / 0.367 | 0 | +19.5 to +23.8 | error code 0xd6 |
+| Case | Strobe path later by (ps) | Timing margin held / tracked (UI) | Passes | Tracking |
+|---|---|---|---|---|
+| drift_track | 20 | 0.189 / 0.321 | 1 | done, no PRBS error, latency 5 word clocks |
+| drift_under_quarter (ss_cold) | 12 | 0.263 / 0.339 | 1 | done, no PRBS error, latency 5 word clocks |
+| drift_beyond_window | 45 | 0.000 / 0.339 | 3 | done, no PRBS error, latency 5 word clocks |
+| drift_edge_below_zero | 50 at training, then 45 | 0.006 / 0.266 | 2 | done, no PRBS error, latency 5 word clocks |
+| drift_slip (ss_cold) | 75 | 0.000 / 0.000 | 1 | error code 0xd6 |
+| drift_next_eye | 105 | 0.159 / 0.322 | 2 | error code 0xd6 |
 
-In all three the slips and the FIFO offsets stayed as trained, and no FIFO
-command was given while tracking. In drift_next_eye the held codes sampled
-the next eye, so the slice's checker, which locks to what it receives, saw
-no PRBS error, while the mission words on `rx_data` matched the words
-sent at no word-clock lag. The alignment check after tracking caught it.
+In every case the slips and the FIFO offsets stayed as trained, and no FIFO
+command was given while tracking. In drift_next_eye the passes centred each
+bit in the next bit's eye without a PRBS error, and the aligned-word check
+caught it. In drift_slip no checker locked and the aligned words were
+wrong.
 
 After each single training the bench printed the model's eye centre against
 the sampling instant, pin by pin.
 
 | Case | Pin 3 | Pins 0 to 7 |
 |---|---|---|
-| train_tt | +3.29 ps | +1.34 to +3.29 ps |
-| train_ss_cold | +1.77 ps | -1.65 to +2.26 ps |
-| train_ff_cold | -0.05 ps | -1.03 to +0.92 ps |
-| train_ff_cold_first_eye | +0.92 ps | -1.03 to +1.90 ps |
+| train_tt | +2.93 ps | 0.00 to +3.41 ps |
+| train_ss_cold | +0.91 ps | +0.91 to +3.36 ps |
+| train_ff_cold | +0.82 ps | -2.11 to +1.79 ps |
+| train_ff_cold_first_eye | -0.16 ps | -1.62 to +0.33 ps |
 
 `doc/notes/logic-centring-residual.md` gives the causes of these errors.
 
 ## 10. Open items
 
+The trained instant lies up to 3.4 ps before the model's eye centre at tt,
+because the logic takes the middle code between the edges, the deskew
+line's delay per code changes across an eye, and the folded eye's centre
+lies after the middle of the decisions' window
+(`doc/notes/logic-centring-residual.md`). Every margin of this section
+holds the neighbours quiet.
+
 The model's crosstalk at ss_cold exceeded the eye with every pin running on
-the parameter files before the CTLE change. On the regenerated files
-train_ss_cold passed with no PRBS error in 16,384 bits, but the crosstalk
-table of `doc/notes/logic-ss-cold-crosstalk.md` was not recomputed for the
-mended CTLE. The trained instant lies up to 3.3 ps before the model's eye
-centre at tt, because the logic takes the middle code between the edges,
-the deskew line's delay per code changes across an eye, and the folded
-eye's centre lies after the middle of the decisions' window
-(`doc/notes/logic-centring-residual.md`).
+the parameter files before the CTLE change of the crossed corners. On the
+present files train_ss_cold passes with no PRBS error in 16,384 bits, but
+the crosstalk table of `doc/notes/logic-ss-cold-crosstalk.md` was not
+recomputed.
 
-The FIFO margin is held at training and monitored afterwards. Tracking
-moves a bit's write phase by at most a quarter UI and does not correct the
-read for it, which the margin of about 1 ns allows. Tracking ends in FAIL
-whenever the drift exceeds its window, which a whole step of supply or
-temperature does at every process in the model
-(`doc/notes/drift-after-training.md`).
-
-The OpenROAD flow of the logic is not run yet. Its SDC must state the
-hand-off from `tx_nibble` to the serialisers and the `rx_q` setup to
-`rx_clk2` as output and input delays, and the FIFO memory read and the
-write-pointer samples as crossings from each `rx_clk2` domain.
+The FIFO margin is held at training and monitored afterwards. Tracking does
+not correct the read for the moves of the write phase, which the margin of
+about 1 ns allows.
