@@ -64,6 +64,13 @@ a file, with `dq_slice` as its top.
 | `reset_sync` | reset release synchronised to one clock |
 | `dq_slice` | top level holding the eight bits |
 
+One eye-search engine serves the byte. A common sweep locates each bit's
+eye, each code walks there, and common edge sweeps with a dwell of 16 words
+find the edges, one group of pins at a time with the other group quiet
+(note on the eye-search engine). `make synth` maps `dq_slice` to 10,966
+generic Yosys cells on commit 73d46b8, against 19,010 with a search engine
+for each bit. A training at tt takes 5,390 word clocks in the logic bench.
+
 The bit-by-bit model of the eight bits is `model/slice.py`, with its eye and
 timing margin in `model/margin.py`. Its parameters come from block
 simulations of schematic transistors at the same corner
