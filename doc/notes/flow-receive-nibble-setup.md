@@ -84,3 +84,10 @@ ran on the machine's eight cores throughout, at a load of about 6 to 7.
 | Detailed routing (5,009, 344, 179, 5, 0 violations) | 34:18 | 7,821 |
 | Fill and final report | 3:22 | 240 |
 | Whole bench | 55:05 | 9,846 |
+
+## In the logic with one eye-search engine
+
+With the words written unaligned, in a `make flow`
+run of commit 73d46b8, routed and timed with the extracted parasitics, the
+worst rx_q slack at the slow corner was +66.30 ps, and the write enable
+from `gearbox.word_valid` into the memory kept +49.00 ps.
