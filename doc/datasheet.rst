@@ -712,35 +712,41 @@ is 0.836 (ss_hot), 0.820 (ss_cold), 1.348 (ff_cold) and 1.374 pJ/bit
 The logic (``dq_slice``) is taken through the kit's stock OpenROAD flow by
 ``make flow``, which synthesises at the slow corner, repairs at the slow and
 fast corners with a 5 % derate, and states the serialiser hand-off as
-output delays of ``tx_nibble`` against ``clk2``. The table gives the figures
-of a development run of the flow script, made while the RTL's timing fixes
-were being added, so the committed RTL itself has not been through the
-flow. No run has reached a routed block, so no slack after routing or
-route violation count is given, and the three flow rows of the
-specification stay open.
+output delays of ``tx_nibble`` against ``clk2``. ``make synth`` maps the
+logic to 10,966 generic cells. The table gives the figures of one whole
+run of the flow on commit 73d46b8, outside CI, from the kit's standard
+cells.
 
-.. list-table:: Logic in the flow's development runs
+.. list-table:: Logic in the flow, one run of commit 73d46b8
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Standard cells after synthesis
-     - about 20,500
-   * - Cell area after synthesis (um^2)
-     - 2,926
-   * - Cell area after global routing and repair (um^2)
-     - 3,257
-   * - Core and die area at 45 % utilisation (um^2)
-     - 6,482 and 7,163
-   * - Worst slack at the slow corner after global routing and repair (ps)
-     - -12.3 (``rx_q`` into the FIFO memory)
-   * - CPU time up to detailed routing, four threads (min)
-     - about 37
+   * - Standard cells after the flow's synthesis
+     - 12,677
+   * - Cells of the routed netlist
+     - 16,026
+   * - Core area at 45 % utilisation (um^2)
+     - 4,108.5
+   * - Route violations
+     - 0
+   * - Worst setup slack, slow corner (ps)
+     - +30.22
+   * - Worst setup / hold slack, fast corner (ps)
+     - +115.34 / +20.33
+   * - Worst setup slack of ``rx_q`` into the FIFO memory, slow corner (ps)
+     - +66.30
+   * - Wall time and CPU time, four threads (min)
+     - 44.5 and 133.8
 
-The flow needs far more time than CI can hold (about 37 CPU minutes before
-detailed routing, whose first iteration took 13 more minutes and left about
-5,200 violations), so CI does not run it. The core area of the logic is
-that of the flow's floorplan, not of a routed block.
+The flow costs more than CI can hold beside the other benches (81 % of it
+in detailed routing, on a machine shared with other runs), so CI does not
+run it yet, and the three flow rows of the specification stay open.
+
+.. figure:: plots/flow_layout.png
+   :alt: Routed logic of the slice
+
+   The routed block, drawn by ``make flow`` from the run above.
 
 13. Benches and CPU time
 ========================

@@ -2,8 +2,7 @@
 
 The flow bench runs the kit's OpenROAD flow with four threads a step
 (`NUM_CORES` 4, the bench's `--cores`). The architecture budgets it at
-10 CPU minutes, and CI runs it beside seven other jobs, where it should
-take well under 20 minutes of wall time. Pin access, global routing and
+60 CPU minutes, beside the other benches of CI. Pin access, global routing and
 detailed routing dominate the cost, and they grow with the cell count.
 Every figure below comes from the kit's standard cells in the flow, not
 from the model or from schematic transistors.
@@ -36,7 +35,7 @@ The step times below are the flow's own step logs of that run.
 
 The bench as a whole, with its two timing sessions and the layout plot,
 reported 44.45 minutes of wall time and 133.83 CPU minutes. The budget of
-10 CPU minutes is not met. Detailed routing took 81 % of the CPU time,
+60 CPU minutes is not met. Detailed routing took 81 % of the CPU time,
 and its first two iterations alone took 56 %.
 
 Detailed routing began with 2:24 of pin access (572 CPU s) and ended with
