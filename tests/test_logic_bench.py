@@ -80,6 +80,21 @@ def test_trace_path_becomes_absolute(tmp_path, monkeypatch):
     assert case["trace"] == "out/trace.csv"
 
 
+def test_drift_params_path_becomes_absolute(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    case = {"kind": "training", "trainings": [{"params": "a/params.json", "seed": 1}],
+            "drift": {"params": "b/params.json", "steps": 20}}
+    moved = simulate.absolute_case(case)
+    assert moved["drift"] == {"params": str(tmp_path / "b" / "params.json"), "steps": 20}
+    assert case["drift"]["params"] == "b/params.json"
+
+
+def test_drift_plan_without_params_is_unchanged():
+    case = {"kind": "training", "trainings": [],
+            "drift": {"strobe_shift_ps": 45.0, "steps": 20}}
+    assert simulate.absolute_case(case)["drift"] == case["drift"]
+
+
 def test_case_without_trainings_is_unchanged():
     assert simulate.absolute_case({"kind": "reset"}) == {"kind": "reset"}
 

@@ -33,6 +33,9 @@ def absolute_case(case):
         case["trainings"] = [{**spec, "params": str(Path(spec["params"]).resolve())}
                              if "params" in spec else spec
                              for spec in case["trainings"]]
+    if "params" in case.get("drift", {}):
+        case["drift"] = {**case["drift"],
+                         "params": str(Path(case["drift"]["params"]).resolve())}
     return case
 
 
