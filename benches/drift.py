@@ -21,6 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import lane, ngspice  # noqa: E402
 from benches.logic import measure, simulate  # noqa: E402
+from benches.logic.harness import error_code  # noqa: E402
 from model import characterise, margin, prbs  # noqa: E402
 from model.slice import LANE_BIT, PINS, draw_skews, load_params, strobe_table  # noqa: E402
 
@@ -35,6 +36,12 @@ TRAINING_SEED = 1
 # while the codes are held, as a slow drift would.
 DRIFT_STEPS = 20
 DRIFT_STEP_CLOCKS = 16
+
+# Tracking in passes can walk a code a whole UI onto the next bit, where
+# the model's eye, which takes the best of three lags, shows a full margin.
+# The slice's aligned-word check names such pins, and their margin counts
+# as zero.
+ALIGN_LOST = error_code("TRACK", "ALIGN_LOST")
 
 # strobe shift searched for the retraining point, ps either side
 SHIFT_REACH_PS = 80.0
@@ -219,6 +226,31 @@ def smallest_margin(params, codes, skews, strobe_shift_ps=0.0):
                for f in pin_figures(params, codes, skews, strobe_shift_ps))
 
 
+def misaligned_pins(track):
+    """Pins that the aligned-word check after tracking found off their
+    trained bit."""
+    code, pins = track.get("error_code"), track.get("error_pins")
+    if not isinstance(code, int) or not isinstance(pins, int) \
+            or isinstance(code, bool) or isinstance(pins, bool):
+        raise DriftError(f"tracking record holds error code {code!r}, pins {pins!r}")
+    if not 0 <= code <= 0xFF or not 0 <= pins < 1 << PINS:
+        raise DriftError(f"error code 0x{code:x} or pins 0x{pins:x} out of range")
+    if code != ALIGN_LOST:
+        return []
+    if pins == 0:
+        raise DriftError("the aligned-word check failed on no pin")
+    return [pin for pin in range(PINS) if pins >> pin & 1]
+
+
+def checked_margin(margins, misaligned):
+    """Smallest margin of the pins, with those off their bit at zero."""
+    if len(margins) != PINS or not all(math.isfinite(m) for m in margins):
+        raise DriftError(f"margins {margins} are not one finite value a pin")
+    if any(not 0 <= pin < PINS for pin in misaligned):
+        raise DriftError(f"pins {misaligned} out of range")
+    return min(0.0 if pin in misaligned else float(m) for pin, m in enumerate(margins))
+
+
 def crossing_shift(margin_at, limit, reach, resolution):
     """Smallest strobe shift (ps, signed as reach) at which margin_at(shift)
     falls below limit, by bisection; margin_at(0) must be at or above it.
@@ -335,7 +367,10 @@ def pair_figures(train_params, drift_params, trained, drift):
         "held_words_wrong": held.get("word_mismatches"),
         "held_words_compared": held.get("words_compared"),
         "track_error_code": track["error_code"],
+        "track_error_pins": track["error_pins"],
         "track_done": bool(track["done"]),
+        "track_passes": track.get("track_passes"),
+        "track_clocks": track.get("clocks"),
         "tracked_prbs_errors": track.get("prbs_errors"),
         "tracked_prbs_bits": track.get("prbs_bits"),
         "tracked_words_wrong": track.get("word_mismatches"),
@@ -352,7 +387,10 @@ def pair_figures(train_params, drift_params, trained, drift):
             - clock_path_ps(train_params, codes["deskew"])[side])
     tracked = dict(codes, deskew_codes=[int(c) for c in track["deskew_codes"]])
     out["tracked_codes"] = tracked["deskew_codes"]
-    out["margin_tracked_ui"] = smallest_margin(drift_params, tracked, skews)
+    margins = [f["timing_margin_ui"] for f in pin_figures(drift_params, tracked, skews)]
+    out["misaligned_pins"] = misaligned_pins(track)
+    out["margin_tracked_any_bit_ui"] = min(margins)
+    out["margin_tracked_ui"] = checked_margin(margins, out["misaligned_pins"])
     out["code_moves_ps"] = measure.code_moves_ps(drift_params["deskew"]["even_ps"],
                                                  codes["deskew_codes"],
                                                  tracked["deskew_codes"])
@@ -455,7 +493,10 @@ def describe_pair(pair):
             f"held, {pair['tracked_prbs_errors']} of {pair['tracked_prbs_bits']} tracked; "
             f"words wrong {pair['held_words_wrong']} of {pair['held_words_compared']} held, "
             f"{pair['tracked_words_wrong']} of {pair['tracked_words_compared']} tracked; "
-            f"tracking error code 0x{pair['track_error_code']:02x}, code moves "
+            f"tracking error code 0x{pair['track_error_code']:02x} after "
+            f"{pair['track_passes']} passes and {pair['track_clocks']} word clocks, "
+            f"pins off their bit {pair['misaligned_pins']} (margin "
+            f"{pair['margin_tracked_any_bit_ui']:.3f} UI on any bit), code moves "
             + " ".join(f"{m:+.1f}" for m in pair["code_moves_ps"])
             + f" ps; slips kept {pair['slips_kept']}, FIFO kept {pair['fifo_kept']}, "
             f"latency kept {pair['latency_kept']}")
@@ -479,6 +520,18 @@ def describe_training(found):
             + f"; margin reaches {RETRAIN_MARGIN_UI} UI at a strobe shift of "
             f"{shown(early, 'ps')} and {shown(late, 'ps')}, a supply change of "
             f"{shown(volts, 'mV')} or a temperature change of {shown(degrees, 'C')}")
+
+
+def most_passes(pairs):
+    """Most tracking passes of any pair; None when a record predates the
+    pass count."""
+    counts = [p.get("track_passes") for p in pairs]
+    if not counts or any(c is None for c in counts):
+        return None
+    for count in counts:
+        if not isinstance(count, int) or isinstance(count, bool) or not 1 <= count <= 15:
+            raise DriftError(f"tracking pass count {count!r} is not 1 to 15")
+    return max(counts)
 
 
 def summary(records):
@@ -510,6 +563,7 @@ def summary(records):
         "tracked_prbs_bits": sum(int(p["tracked_prbs_bits"] or 0) for p in pairs),
         "tracked_words_wrong": sum(int(p.get("tracked_words_wrong") or 0) for p in pairs),
         "tracking_failures": sum(not p["track_done"] for p in pairs),
+        "tracking_passes": most_passes(pairs),
         "latency_changes": sum(not (p["slips_kept"] and p["fifo_kept"])
                                or p["latency_kept"] is False for p in pairs),
         "code_move_ps": worst_magnitude(m for p in pairs for m in p["code_moves_ps"]),
@@ -557,7 +611,9 @@ def lane_at(process, vdd, temp, params, codes, workdir, name):
 
 def print_summary(records):
     for key, value in summary(records).items():
-        if value is None:
+        if value is None and key == "tracking_passes":
+            log(key, "no pass count in the records")
+        elif value is None:
             log(key, "not reached within the searched shifts")
         else:
             print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")

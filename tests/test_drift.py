@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
-# test_drift.py    drift coefficients, retraining point, condition headers
+# test_drift.py    conditions, drift coefficients, retraining point, tracked margin
 # ----------------------------------------------------------------------------
 
 import numpy as np
 import pytest
 
-from benches.drift import (DriftError, allowed_change, clock_path_ps,
+from benches.drift import (DriftError, allowed_change, checked_margin, clock_path_ps,
                            condition_header, condition_name, crossing_shift,
-                           retrain_changes, sensitivities)
+                           misaligned_pins, most_passes, retrain_changes,
+                           sensitivities)
 from model.characterise import CharacterisationError
 from tests.test_model_slice import synthetic_params
 
@@ -149,3 +150,72 @@ def test_allowed_change_keeps_to_the_operating_range():
     assert allowed_change(changes, 700.0, 665.0, 735.0) == -20.0
     assert allowed_change({"rise": 20.0, "fall": -30.0}, 700.0, 665.0, 735.0) == 20.0
     assert allowed_change({"rise": None, "fall": -30.0}, 665.0, 665.0, 735.0) is None
+
+
+# ----------------------------------------------------------------------------
+# Margin after tracking
+# ----------------------------------------------------------------------------
+
+MARGINS = [0.31, 0.35, 0.28, 0.33, 0.36, 0.30, 0.34, 0.32]
+
+
+def test_misaligned_pins_are_read_from_the_aligned_word_check():
+    assert misaligned_pins({"error_code": 0xd6, "error_pins": 0b00000100}) == [2]
+    assert misaligned_pins({"error_code": 0xd6, "error_pins": 0b10000001}) == [0, 7]
+
+
+@pytest.mark.parametrize("code", [0x00, 0xd4, 0xd7, 0xd8])
+def test_other_endings_leave_every_pin_on_its_bit(code):
+    assert misaligned_pins({"error_code": code, "error_pins": 0b00100010}) == []
+
+
+@pytest.mark.parametrize("track", [
+    {"error_pins": 0},
+    {"error_code": 0xd6},
+    {"error_code": None, "error_pins": 0},
+    {"error_code": 0xd6, "error_pins": "0x04"},
+    {"error_code": 0xd6, "error_pins": 0x100},
+    {"error_code": -1, "error_pins": 0},
+    {"error_code": True, "error_pins": 1},
+    {"error_code": 0xd6, "error_pins": 0},
+])
+def test_misaligned_pins_reject_a_garbled_record(track):
+    with pytest.raises(DriftError):
+        misaligned_pins(track)
+
+
+def test_checked_margin_is_the_smallest_when_every_pin_is_on_its_bit():
+    assert checked_margin(MARGINS, []) == 0.28
+    assert checked_margin(list(reversed(MARGINS)), []) == 0.28
+
+
+def test_checked_margin_zeroes_a_pin_off_its_bit():
+    # pin 4 holds the widest eye, but of the wrong bit
+    assert checked_margin(MARGINS, [4]) == 0.0
+    assert checked_margin(MARGINS, [0, 7]) == 0.0
+
+
+@pytest.mark.parametrize("margins, misaligned", [
+    (MARGINS[:7], []),
+    (MARGINS[:7] + [float("nan")], []),
+    (MARGINS, [8]),
+    (MARGINS, [-1]),
+])
+def test_checked_margin_rejects_garbled_input(margins, misaligned):
+    with pytest.raises(DriftError):
+        checked_margin(margins, misaligned)
+
+
+def test_most_passes_in_either_order():
+    assert most_passes([{"track_passes": 1}, {"track_passes": 3}, {"track_passes": 2}]) == 3
+    assert most_passes([{"track_passes": 3}, {"track_passes": 1}]) == 3
+
+
+def test_most_passes_is_none_for_records_without_a_count():
+    assert most_passes([{"track_passes": 2}, {"name": "earlier"}]) is None
+
+
+@pytest.mark.parametrize("count", [0, 16, "2", 2.0, True])
+def test_most_passes_rejects_a_garbled_count(count):
+    with pytest.raises(DriftError):
+        most_passes([{"track_passes": 2}, {"track_passes": count}])

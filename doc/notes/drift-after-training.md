@@ -44,7 +44,12 @@ that moves the clock path by the strobe shift at which the smallest
 margin of the eight pins falls to the specification's 0.2 UI (found by
 bisection to 0.25 ps on the training condition's model).
 
-## 2. Results
+## 2. Results with the earlier tracking
+
+Sections 2 to 5 are the record of the tracking step as it stood before
+commit e36704e, when each bit was searched once and its centre was held
+within a quarter of the eye about its trained code. Section 6 gives the
+tracking in passes.
 
 The figures in this section come from the model with the logic in
 Icarus, on parameter files characterised from schematic transistors of the
@@ -180,7 +185,7 @@ The transistor eye centre moved as the model's did. At the worst pair it
 lies 72.8 ps after the sampling instant, against 68.8 ps in the model, and
 at the supply step 40.5 ps against 34.7 ps.
 
-## 3. Cost and sign-off
+## 3. Cost and sign-off with the earlier tracking
 
 The characterisation of one condition took 2.40 to 4.39 CPU minutes
 (37.9 for the twelve), on a machine shared with other jobs at a load of 3
@@ -228,7 +233,7 @@ characterisations) and 20 minutes of wall time, and again printed the
 model run's figures for ff trained at 0.735 V and 125 C. The two corners
 together add 36 CPU minutes to a whole sign-off run.
 
-## 4. Attempts at the tracked margin
+## 4. Attempts at the tracked margin with the earlier tracking
 
 ### 4.1 What a whole step needs
 
@@ -334,7 +339,7 @@ not remove retraining. At a whole temperature step at ss it still ends
 with 0xd8, and a change of supply and temperature in opposite senses still
 needs retraining.
 
-## 5. Problems met
+## 5. Problems met with the earlier tracking
 
 Two faults of the run itself were met and mended before the runs above.
 The faults of the tracking step that the first runs showed are in
@@ -352,3 +357,260 @@ The faults of the tracking step that the first runs showed are in
    clock before its read, so the writes lay next to the sample and a few
    tens of ps moved them across it. The pointers are now read half a word
    clock after the edge, and no pair of the runs above shows a change.
+
+## 6. Tracking in passes
+
+### 6.1 Tracking step
+
+Tracking now runs in passes. Each pass sweeps every bit's code over a
+quarter of the trained eye on both sides of each edge and moves the code
+to the new centre. The trained eye is the narrowest of the byte. Passes
+repeat until no edge lies at the end of its window, up to eight. Where an
+edge has left the line, the centre is taken from the other edge and the
+trained eye width. The aligned-word check runs after the passes, whether
+they ended clean or not. The register TRACK_PASSES (0x20) holds the passes
+of the last tracking. Tracking asks for retraining with the error codes
+below.
+
+| Error code | Cause |
+|---|---|
+| 0xd4 | a pass found no eye (no clean lock, both edges lost, or eight passes without settling) |
+| 0xd6 | the aligned-word check failed, reported ahead of any other cause |
+| 0xd7 | a centre would leave the line |
+
+No window about the trained code remains, so a code can move by more than
+a quarter UI over several passes and is bounded only by the eye in which
+its checker locks.
+
+### 6.2 Runs
+
+The figures of this section come from the model with the logic in Icarus,
+on parameter files characterised in each run from schematic transistors of
+the cells in `spice/`. Three runs were made, one at a time, each held to
+two cores of the shared machine with `taskset`, so the four conditions that
+a run characterises side by side shared those two cores.
+
+1. `signoff sim signoff/lane.toml drift --corner ss_cold` on commit
+   73d46b8.
+2. `signoff sim signoff/lane.toml drift --corner ff_hot` on commit 73d46b8.
+3. `make drift` on commit 9eaa8c8, which is 73d46b8 with the fix of
+   section 6.6.
+
+The two sign-off runs gave the same codes, word clocks and margins for
+their six pairs as `make drift` gave for the same pairs.
+
+### 6.3 Sign-off bench
+
+The table gives the figures that the drift bench printed in runs 1 and 2.
+Both rows are met, drift_tracked_margin (at least 0.2 UI) and
+drift_latency (0).
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| supply_ps_per_10mv | -5.203 | -5.095 |
+| temperature_ps_per_10c | 2.601 | 2.38 |
+| retrain_supply_mv | 34.69 | -41.91 |
+| retrain_temperature_c | 94.54 | -101.4 |
+| margin_held_ui | 0 | 0.01863 |
+| margin_tracked_ui | 0.3247 | 0.3567 |
+| held_prbs_errors | 4,350 | 3,315 |
+| tracked_prbs_errors / tracked_prbs_bits | 0 / 49,152 | 0 / 49,152 |
+| tracked_words_wrong | 0 | 0 |
+| tracking_failures | 0 | 0 |
+| latency_changes | 0 | 0 |
+| code_move_ps | -47.58 | -40.08 |
+| characterisation_cpu_minutes | 12.74 | 16.22 |
+| bench_cpu_minutes | 15.85 | 20.09 |
+| Wall time (min) | 9.9 | 12.4 |
+
+Tracking ended in DONE at all six extremes, in 1 pass for the combined
+step of supply and temperature and in 2 or 3 passes for the whole supply
+and temperature steps (TRACK_PASSES read from the runs' logic records). The
+temperature step at ss_cold, which ended with 0xd8 and 0.174 UI in the CI
+run of d6eb052 under the earlier rule, is now re-centred with code moves
+of -41.7 to -47.6 ps and a margin of 0.343 UI. The per-condition figures
+are those of the six matching rows of the table in section 6.4.
+
+### 6.4 Every pair of extremes
+
+The table gives every pair of training and run condition from run 3. The
+columns are those of section 2.2, with the passes and word clocks of the
+tracking added. A tracked margin is taken at zero for a pin that the
+aligned-word check found off its trained bit (section 6.5).
+
+| Process | Trained at | Run at | Clock move (ps) | Margin trained / held / tracked (UI) | PRBS errors held | Tracking | Passes | Word clocks | Code moves (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | 0.665 V, -40 C | 0.665 V, 125 C | +41.3 | 0.346 / 0.000 / 0.343 | 4,002 | done | 3 | 3,357 | -47.6 to -41.7 |
+| ss | 0.665 V, -40 C | 0.735 V, -40 C | -36.4 | 0.346 / 0.064 / 0.327 | 348 | done | 2 | 2,435 | +30.8 to +34.7 |
+| ss | 0.665 V, -40 C | 0.735 V, 125 C | +6.5 | 0.346 / 0.241 / 0.325 | 0 | done | 1 | 1,316 | -11.2 to -8.6 |
+| ss | 0.665 V, 125 C | 0.665 V, -40 C | -36.8 | 0.347 / 0.000 / 0.000 | 2,928 | 0xd6 | 1 | 270 | +0.0 to +0.0 |
+| ss | 0.665 V, 125 C | 0.735 V, -40 C | -67.3 | 0.347 / 0.000 / 0.000 | 3,743 | 0xd6 | 1 | 270 | +0.0 to +0.0 |
+| ss | 0.665 V, 125 C | 0.735 V, 125 C | -29.6 | 0.347 / 0.004 / 0.356 | 1,637 | done | 3 | 3,246 | +30.7 to +47.6 |
+| ss | 0.735 V, -40 C | 0.665 V, -40 C | +41.7 | 0.341 / 0.069 / 0.357 | 2,814 | done | 2 | 2,323 | -38.9 to -35.9 |
+| ss | 0.735 V, -40 C | 0.665 V, 125 C | +87.4 | 0.341 / 0.048 / 0.000 | 1,061 | 0xd6 | 3 | 2,518 | +34.0 to +36.4 |
+| ss | 0.735 V, -40 C | 0.735 V, 125 C | +47.5 | 0.341 / 0.000 / 0.000 | 4,309 | 0xd4 | 3 | 1,944 | -49.0 to +0.0 |
+| ss | 0.735 V, 125 C | 0.665 V, -40 C | -6.7 | 0.353 / 0.247 / 0.300 | 57 | done | 1 | 1,109 | +6.5 to +11.0 |
+| ss | 0.735 V, 125 C | 0.665 V, 125 C | +33.5 | 0.353 / 0.053 / 0.326 | 1,958 | done | 2 | 2,140 | -37.0 to -32.0 |
+| ss | 0.735 V, 125 C | 0.735 V, -40 C | -41.4 | 0.353 / 0.000 / 0.291 | 3,328 | done | 3 | 3,370 | +36.6 to +41.7 |
+| tt | 0.665 V, -40 C | 0.665 V, 125 C | +38.8 | 0.364 / 0.030 / 0.342 | 3,155 | done | 2 | 2,781 | -47.2 to -38.8 |
+| tt | 0.665 V, -40 C | 0.735 V, -40 C | -37.2 | 0.364 / 0.052 / 0.332 | 708 | done | 2 | 3,095 | +38.2 to +41.5 |
+| tt | 0.665 V, -40 C | 0.735 V, 125 C | +5.3 | 0.364 / 0.302 / 0.342 | 0 | done | 1 | 1,581 | -9.4 to -5.4 |
+| tt | 0.665 V, 125 C | 0.665 V, -40 C | -34.3 | 0.342 / 0.048 / 0.364 | 747 | done | 2 | 2,882 | +34.3 to +42.2 |
+| tt | 0.665 V, 125 C | 0.735 V, -40 C | -66.3 | 0.342 / 0.000 / 0.000 | 5,020 | 0xd6 | 1 | 270 | +0.0 to +0.0 |
+| tt | 0.665 V, 125 C | 0.735 V, 125 C | -28.7 | 0.342 / 0.098 / 0.330 | 246 | done | 2 | 2,939 | +25.2 to +33.7 |
+| tt | 0.735 V, -40 C | 0.665 V, -40 C | +44.1 | 0.350 / 0.000 / 0.334 | 4,047 | done | 2 | 3,047 | -51.8 to -42.8 |
+| tt | 0.735 V, -40 C | 0.665 V, 125 C | +88.8 | 0.350 / 0.085 / 0.000 | 639 | 0xd6 | 2 | 2,786 | +31.0 to +41.2 |
+| tt | 0.735 V, -40 C | 0.735 V, 125 C | +48.6 | 0.350 / 0.000 / 0.352 | 4,937 | done | 3 | 4,690 | -54.8 to -51.2 |
+| tt | 0.735 V, 125 C | 0.665 V, -40 C | -5.3 | 0.329 / 0.291 / 0.364 | 0 | done | 1 | 1,527 | +5.6 to +9.6 |
+| tt | 0.735 V, 125 C | 0.665 V, 125 C | +32.8 | 0.329 / 0.098 / 0.342 | 1,415 | done | 2 | 2,724 | -39.0 to -28.4 |
+| tt | 0.735 V, 125 C | 0.735 V, -40 C | -41.8 | 0.329 / 0.000 / 0.331 | 2,820 | done | 3 | 4,328 | +44.5 to +48.2 |
+| ff | 0.665 V, -40 C | 0.665 V, 125 C | +38.9 | 0.355 / 0.000 / 0.350 | 3,776 | done | 2 | 3,748 | -45.5 to -41.8 |
+| ff | 0.665 V, -40 C | 0.735 V, -40 C | -36.2 | 0.355 / 0.115 / 0.388 | 114 | done | 2 | 4,358 | +32.6 to +35.4 |
+| ff | 0.665 V, -40 C | 0.735 V, 125 C | +3.6 | 0.355 / 0.321 / 0.369 | 0 | done | 1 | 2,084 | -6.3 to -2.5 |
+| ff | 0.665 V, 125 C | 0.665 V, -40 C | -34.4 | 0.357 / 0.075 / 0.373 | 480 | done | 3 | 5,525 | +38.0 to +42.3 |
+| ff | 0.665 V, 125 C | 0.735 V, -40 C | -65.5 | 0.357 / 0.000 / 0.000 | 5,319 | 0xd6 | 1 | 270 | +0.0 to +0.0 |
+| ff | 0.665 V, 125 C | 0.735 V, 125 C | -30.1 | 0.357 / 0.112 / 0.359 | 93 | done | 2 | 3,836 | +32.7 to +35.3 |
+| ff | 0.735 V, -40 C | 0.665 V, -40 C | +41.5 | 0.370 / 0.025 / 0.354 | 3,209 | done | 2 | 3,915 | -39.7 to -37.3 |
+| ff | 0.735 V, -40 C | 0.665 V, 125 C | +84.6 | 0.370 / 0.063 / 0.000 | 543 | 0xd6 | 2 | 3,486 | +33.0 to +37.2 |
+| ff | 0.735 V, -40 C | 0.735 V, 125 C | +44.7 | 0.370 / 0.000 / 0.350 | 3,988 | done | 2 | 3,964 | -44.4 to -42.9 |
+| ff | 0.735 V, 125 C | 0.665 V, -40 C | -3.6 | 0.363 / 0.363 / 0.362 | 0 | done | 1 | 1,991 | +3.7 to +7.7 |
+| ff | 0.735 V, 125 C | 0.665 V, 125 C | +34.8 | 0.363 / 0.019 / 0.357 | 3,012 | done | 2 | 3,560 | -40.1 to -37.4 |
+| ff | 0.735 V, 125 C | 0.735 V, -40 C | -39.3 | 0.363 / 0.080 / 0.380 | 303 | done | 3 | 5,210 | +36.7 to +39.8 |
+
+Tracking recovered 28 of the 36 pairs. In each of them it ended in DONE,
+kept the slips, the FIFO offsets and the latency of 5 word clocks, counted
+no PRBS error in 16,384 bits and no wrong word in 200 words a pin, and left
+a smallest margin of 0.291 to 0.388 UI. The smallest is that of ss trained
+at 0.735 V and 125 C and run at 0.735 V and -40 C. The 28 pairs are the six
+combined steps of supply and temperature in the same sense, each in 1 pass
+of 1,109 to 2,084 word clocks, and 22 of the 24 whole supply or
+temperature steps, each in 2 or 3 passes of 2,140 to 5,525 word clocks.
+Their codes moved by up to 54.8 ps, 0.44 UI. Under the earlier rule only
+the six combined steps were recovered.
+
+The other 8 pairs ended in FAIL, which asks for retraining. Their causes
+are given below, with each pin's model eye at the recorded codes where a
+pin matters.
+
+1. Trained at 0.665 V and 125 C and run at 0.735 V and -40 C (ss, tt and
+   ff). The clock moved 65.5 to 67.3 ps earlier. In the model, pins of
+   both groups then held their codes 48.8 to 61.9 ps from an eye centre,
+   at or beyond the eye's edge with no margin. The lock of each group
+   failed after its four attempts, so tracking stopped after 270 word
+   clocks with every code held, and the aligned-word check at the held
+   codes failed on every pin (0xd6).
+2. Trained at 0.735 V and -40 C and run at 0.665 V and 125 C (ss, tt and
+   ff). The clock moved 84.6 to 88.8 ps later, 0.68 to 0.71 UI, so the held
+   codes lay in the next bit's eye. Two or three passes centred them there
+   with moves of +31.0 to +41.2 ps, and the aligned-word check failed on
+   every pin (0xd6). The model's margin at these codes is 0.315 (ss),
+   0.350 (tt) and 0.328 UI (ff), but on the wrong bit.
+3. ss trained at 0.665 V and 125 C and run at 0.665 V and -40 C, a
+   temperature step that moved the lane bit's clock 36.8 ps earlier. The
+   training had placed pins 4 to 6 on an eye one bit later than the other
+   pins, at codes 70 to 72 against 28 to 31, with a slip of 7 against 6. Their
+   clock paths hold about 42 more codes of line, which drift 11.5 ps more
+   over the step. Their eye centres lay 52.2 to 54.1 ps after the sampling
+   instant, beyond half their eye widths of 0.758 to 0.789 UI, while those
+   of the other pins lay 41.0 to 41.9 ps after it with 0.008 to 0.041 UI of
+   margin. The lock of each group failed, as it must with pins 4 and 6 in
+   the even group and pin 5 in the odd group outside their eyes. A pin
+   whose lock fails after four attempts ends the search of its whole group
+   (the LOCK step of the eye search), so no code moved, and tracking
+   stopped after 270 word clocks. The aligned-word check at the held codes
+   then failed on pins 1 to 6 (0xd6), which hides the cause 0xd4.
+4. ss trained at 0.735 V and -40 C and run at 0.735 V and 125 C, a
+   temperature step that moved the lane bit's clock 47.5 ps later. The
+   held codes lay 44.5 to 47.4 ps before their eye centres, 4.8 to 9.7 ps
+   inside the eye edges, with no margin. The even group locked and was centred in
+   3 passes (0.298 to 0.357 UI). Pin 1 failed the lock of the odd group, so
+   pins 1, 3, 5 and 7 kept their held codes at 0 UI. The aligned-word check
+   passed, and tracking ended with 0xd4 naming pin 1.
+
+No pair reached eight passes or a centre off the line, so 0xd7 and the
+eighth pass were not exercised. With the codes held, the slice must be
+trained again after a supply change of 31.4 to 50.3 mV or a temperature
+change of 65.7 to 103.8 C from its training condition, in the direction
+that the operating range allows. The smallest of these, 31.4 mV and
+65.7 C, are at tt trained at 0.735 V and -40 C and at tt trained at
+0.735 V and 125 C. The table gives the twelve trainings.
+
+| Process | Trained at | Code | Supply at -40 C / 125 C (ps/10 mV) | Temperature at 0.665 V / 0.735 V (ps/10 C) | Tolerated shift (ps) | Retrain after (mV) | Retrain after (C) |
+|---|---|---|---|---|---|---|---|
+| ss | 0.665 V, -40 C | 47 | -5.20 / -4.97 | +2.50 / +2.60 | -18.0 to +23.7 | +34.7 | +94.5 |
+| ss | 0.665 V, 125 C | 28 | -4.35 / -4.23 | +2.23 / +2.28 | -18.2 to +21.0 | +43.1 | -81.7 |
+| ss | 0.735 V, -40 C | 64 | -5.96 / -5.70 | +2.77 / +2.88 | -18.2 to +24.0 | -40.3 | +83.3 |
+| ss | 0.735 V, 125 C | 42 | -4.96 / -4.79 | +2.44 / +2.51 | -19.0 to +21.2 | -44.2 | -75.6 |
+| tt | 0.665 V, -40 C | 79 | -5.32 / -4.79 | +2.35 / +2.58 | -21.2 to +21.6 | +39.8 | +91.9 |
+| tt | 0.665 V, 125 C | 57 | -4.58 / -4.09 | +2.08 / +2.28 | -17.6 to +23.4 | +42.9 | -84.6 |
+| tt | 0.735 V, -40 C | 106 | -6.29 / -5.75 | +2.71 / +2.94 | -22.9 to +19.8 | -31.4 | +67.2 |
+| tt | 0.735 V, 125 C | 76 | -5.22 / -4.69 | +2.31 / +2.53 | -16.6 to +20.7 | -44.1 | -65.7 |
+| ff | 0.665 V, -40 C | 132 | -5.17 / -5.04 | +2.35 / +2.41 | -24.9 to +19.8 | +48.2 | +83.9 |
+| ff | 0.665 V, 125 C | 102 | -4.44 / -4.30 | +2.09 / +2.14 | -21.6 to +18.2 | +50.3 | -103.8 |
+| ff | 0.735 V, -40 C | 164 | -5.92 / -5.71 | +2.62 / +2.71 | -20.9 to +21.6 | -36.5 | +79.9 |
+| ff | 0.735 V, 125 C | 129 | -5.10 / -4.98 | +2.33 / +2.38 | -24.1 to +20.9 | -41.9 | -101.4 |
+
+`make drift` printed the summary below over the 36 pairs. The bench
+counts a pair whose tracking failed with its tracked margin, so
+margin_tracked_ui reads 0 from the pairs of items 1, 3 and 4 above.
+
+| Figure | Value |
+|---|---|
+| supply_ps_per_10mv | -6.295 |
+| temperature_ps_per_10c | 2.943 |
+| retrain_supply_mv | -31.4 |
+| retrain_temperature_c | -65.66 |
+| margin_held_ui / margin_tracked_ui | 0 / 0 |
+| held_prbs_errors | 70,756 |
+| tracked_prbs_errors / tracked_prbs_bits | 0 / 458,752 |
+| tracked_words_wrong | 0 |
+| tracking_failures | 8 |
+| latency_changes | 0 |
+| code_move_ps | -54.75 |
+
+### 6.5 Margin of a pin off its bit
+
+The model's eye finds its truth from the PRBS lock of the decisions with
+the neighbouring lags tried, so a pin that samples the next bit shows the
+margin of that bit. Under the earlier rule tracking moved a code by at most
+28.7 ps, and a tracked margin could be read without asking which bit was
+sampled. Passes have no such bound, and in the pairs of item 2 of
+section 6.4 they centred every pin on the next bit, where the model read
+0.315 to 0.350 UI. The drift bench now takes the margin of every pin that
+the aligned-word check names (0xd6 and its ERROR_PINS) as zero, and keeps
+the model's smallest margin on any bit as margin_tracked_any_bit_ui in its
+records. The pair figures of all 36 pairs were computed again by the
+changed bench from the logic records of run 3 (2.3 CPU minutes). Only the
+three pairs of item 2 changed, from 0.315, 0.350 and 0.328 UI to zero, and
+the summary stayed as printed, with tracking_passes added. No pair of runs 1 and 2 ended in 0xd6, so
+their figures stand. The records and the log line of each pair now also
+hold the passes and word clocks of the tracking, and the summary gives
+tracking_passes, the most passes of any pair, which is 3 in run 3.
+
+No other part of `benches/drift.py` assumed the earlier rule. It checks no
+error code and no bound on code moves, and code_move_ps reports the largest
+move as found.
+
+### 6.6 Problems met
+
+The first `make drift` stopped at its first pair, because the logic
+simulation runs in its own folder and made the trainings' parameter paths
+absolute but not the drift plan's, and `make drift` passes the relative
+folder `build/drift`. The sign-off bench was not affected, because the
+sign-off gives it an absolute folder. The drift plan's parameter path is
+now made absolute as well.
+
+### 6.7 Cost
+
+The table gives the cost of the three runs, each held to two cores on a
+machine shared with other jobs.
+
+| Run | CPU min | Of which characterisation | Wall time (min) |
+|---|---|---|---|
+| 1, drift bench at ss_cold | 15.85 | 12.74 | 9.9 |
+| 2, drift bench at ff_hot | 20.09 | 16.22 | 12.4 |
+| 3, `make drift` | 77.58 | 40.79 | 58.8 |
+
+The rest of `make drift`, 36 trainings with their drift, tracking and
+margins, took 36.8 CPU minutes against 26.4 under the earlier rule,
+because a tracking in passes takes up to 5,525 word clocks.
