@@ -560,18 +560,20 @@ other extremes of the same process.
      - 0.000
      - 0.019
    * - Smallest timing margin after tracking (UI)
-     - 0.174
-     - 0.245
+     - 0.325
+     - 0.357
    * - Tracking runs that moved the alignment, FIFO offset or latency
      - 0
      - 0
 
-Tracking holds each code within a quarter UI of its trained value, and a
-whole supply or temperature step moved the clock by 29 to 48 ps in
-``make drift``, so a slice
-that meets such a step must be trained again. ``make drift`` covers ss, tt
-and ff from every extreme (36 pairs) and is recorded in the design note on
-the drift after training.
+Tracking runs in passes of at most a quarter of the trained eye about each
+edge until no edge lies at the end of its window, so a whole supply or
+temperature step is followed in two or three passes. ``make drift`` covers
+ss, tt and ff from every extreme (36 pairs): tracking recovered 28 of them
+with at least 0.291 UI of margin, and the other 8, mostly steps of supply
+and temperature in opposite senses, ended in an error code that asks for
+retraining. The design note on the drift after training records every
+pair.
 
 9. Training
 ===========

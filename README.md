@@ -195,17 +195,17 @@ are those of the run above. The clock path of the lane's bit drifts by
 held, the slice must be trained again after a supply change of 35 mV or a
 temperature change of 93 C from ss_cold, and 41 mV or 101 C from ff_hot.
 
-Tracking re-centres each bit within a quarter UI of its trained code and
-changed no word alignment, FIFO offset or latency in any run. A whole supply
-or temperature step moved the clock by 29 to 48 ps in `make drift`, beyond
-that window, so
-tracking ends in its error code with the codes at the window's edge, and
-the smallest margin after tracking is 0.174 UI at ss_cold and 0.245 UI at
-ff_hot against the stretch row's 0.2. Only the combined step of supply and
-temperature in the same sense is recovered in full. `make drift` repeats
-this at ss, tt and ff from every extreme, and its figures are in the note on
-the drift after training (the slice must retrain after 32 to 55 mV or 69 to
-114 C over the 36 pairs).
+Tracking runs in passes of at most a quarter of the trained eye about each
+edge, repeated until no edge lies at the end of its window, and changed no
+word alignment, FIFO offset or latency in any run. In the drift bench runs
+of commit 73d46b8 outside CI (model with the logic in Icarus) the smallest
+margin after tracking was 0.325 UI at ss_cold and 0.357 UI at ff_hot
+against the stretch row's 0.2, each extreme followed in 1 to 3 passes.
+`make drift` repeats this at ss, tt and ff from every extreme: tracking
+recovered 28 of its 36 pairs, among them every whole supply or temperature
+step but two, with a smallest margin of 0.291 UI. The other 8 asked for
+retraining, 6 of them steps of supply and temperature in opposite senses
+that move the clock by 65 to 89 ps (note on the drift after training).
 
 ### Logic flow
 

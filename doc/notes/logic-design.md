@@ -361,6 +361,13 @@ present files train_ss_cold passes with no PRBS error in 16,384 bits, but
 the crosstalk table of `doc/notes/logic-ss-cold-crosstalk.md` was not
 recomputed.
 
+A pin whose checker does not lock in four tries ends the pass of its whole
+group, so the other pins of the group keep their held codes, and the
+aligned-word check reports a slip ahead of a failed lock. Either way
+tracking asks for training, but in `make drift` a temperature step at ss
+ended with 0xd4 on one pin where the rest of the byte could have been
+re-centred (note on the drift after training, section 6).
+
 The FIFO margin is held at training and monitored afterwards. Tracking does
 not correct the read for the moves of the write phase, which the margin of
 about 1 ns allows.
