@@ -42,9 +42,9 @@ LAST_NODE = 33              # n0 to n33 in the deskew cell
 LOADED_NODES = 32           # n1 to n32 carry plates
 STAGES = 37                 # n0 to n33 and three stages of the output split
 
-# A 2 ps step ceiling moved the steps between codes by up to 0.2 ps at
-# ss_cold, against 1 ps, and saved only a third of the CPU time.
-CEILING = 1e-12
+# The step noise between codes rises steeply with the ceiling, 0.011 ps
+# rms at 1 ps, 0.022 at 1.25 and 0.045 at 1.5 against 0.5 ps at ss_cold.
+CEILING = 1.25e-12
 
 # After the sweep, which ends at code 128, the code moves one step at a
 # time across the carry into bit 7, as training moves it, and then jumps
@@ -223,8 +223,7 @@ def run_deck(name, header, netlist, changes, measures, stop, workdir, nodes=()):
     probes = ["v(in)", "v(ck_even)", "v(ck_odd)"] + [f"v(xdsk.n{n})" for n in nodes]
     deck = deck_text(header, netlist, changes, measures, stop, data.name, probes)
     text = ngspice.run(deck, workdir, name)
-    points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", text, re.MULTILINE)
-    log(f"{name}_time_points", points[0] if points else "not reported")
+    log(f"{name}_solver", ngspice.solver_text(ngspice.solver_counts(text)))
     keys = ["time", "in", "ck_even", "ck_odd"] + [f"n{n}" for n in nodes]
     return text, distinct_times(ngspice.read_wrdata(data, keys))
 

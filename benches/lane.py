@@ -10,7 +10,6 @@ Figures go to stdout as `name = number`. Diagnostics go to stderr as
 import argparse
 import math
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -429,35 +428,12 @@ def deck_text(header, netlist, channel_text, codes, vdd, timing, corner,
     return "\n".join(lines) + "\n", names, sent
 
 
-SOLVER_COUNTS = {"time_points": "Transient timepoints",
-                 "rejected_points": "Rejected timepoints",
-                 "newton_iterations": "Transient iterations",
-                 "device_load_seconds": "Transient load time"}
-
-
-def solver_counts(log_text):
-    """Time points, Newton iterations and device load time of the transient
-    from ngspice's `rusage all` report."""
-    counts = {}
-    for key, label in SOLVER_COUNTS.items():
-        found = re.findall(rf"^{label}\s*=\s*([-+0-9.eE]+)\s*$", log_text, re.M)
-        if len(found) != 1:
-            raise ngspice.SimulationError(f"the lane log holds {len(found)} "
-                                          f"lines of {label!r}, one is needed")
-        counts[key] = float(found[0])
-    return counts
-
-
 def run_lane(header, netlist, channel_text, codes, vdd, timing, corner,
              vref_level, workdir, name="lane", neighbours=None):
     deck, names, sent = deck_text(header, netlist, channel_text, codes, vdd,
                                   timing, corner, vref_level, neighbours)
     text = ngspice.run(deck, workdir, name)
-    counts = solver_counts(text)
-    log("lane_solver", f"{counts['time_points']:.0f} time points "
-        f"({counts['rejected_points']:.0f} rejected), "
-        f"{counts['newton_iterations']:.0f} Newton iterations, "
-        f"{counts['device_load_seconds']:.0f} s of device load")
+    log("lane_solver", ngspice.solver_text(ngspice.solver_counts(text)))
     wave = ngspice.read_wrdata(Path(workdir) / "lane.txt", names)
     os.replace(Path(workdir) / "lane.txt", Path(workdir) / f"{name}.txt")
     return wave, sent

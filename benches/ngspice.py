@@ -330,6 +330,32 @@ def read_wrdata(path, names):
 # CPU time
 # ----------------------------------------------------------------------------
 
+SOLVER_COUNTS = {"time_points": "Transient timepoints",
+                 "rejected_points": "Rejected timepoints",
+                 "newton_iterations": "Transient iterations",
+                 "device_load_seconds": "Transient load time"}
+
+
+def solver_counts(log_text):
+    """Time points, Newton iterations and device load time of the transient
+    from ngspice's `rusage all` report."""
+    counts = {}
+    for key, label in SOLVER_COUNTS.items():
+        found = re.findall(rf"^{label}\s*=\s*([-+0-9.eE]+)\s*$", log_text, re.M)
+        if len(found) != 1:
+            raise SimulationError(f"the log holds {len(found)} lines of {label!r}, "
+                                  "one is needed")
+        counts[key] = float(found[0])
+    return counts
+
+
+def solver_text(counts):
+    return (f"{counts['time_points']:.0f} time points "
+            f"({counts['rejected_points']:.0f} rejected), "
+            f"{counts['newton_iterations']:.0f} Newton iterations, "
+            f"{counts['device_load_seconds']:.0f} s of device load")
+
+
 def cpu_seconds():
     """CPU seconds of this process and of the simulations it has waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -144,27 +144,3 @@ def test_clock_pwl_is_high_for_half_a_word():
 def test_generator_is_a_b_source_of_time():
     line = lane.generator("ck0_src", "ck0_src", "0 0 3.0e-10 0.7")
     assert line == "Bck0_src ck0_src 0 v=pwl(time, 0, 0, 3.0e-10, 0.7)"
-
-
-RUSAGE = """Total iterations = 14873
-Transient iterations = 14873
-Transient timepoints = 3708
-Accepted timepoints = 3708
-Rejected timepoints = 2
-Transient load time = 187.016
-Transient iterations for the last time point = 0
-"""
-
-
-def test_solver_counts_from_rusage():
-    counts = lane.solver_counts(RUSAGE)
-    assert counts == {"time_points": 3708, "rejected_points": 2,
-                      "newton_iterations": 14873,
-                      "device_load_seconds": pytest.approx(187.016)}
-
-
-def test_solver_counts_need_the_report():
-    with pytest.raises(SimulationError, match="Transient timepoints"):
-        lane.solver_counts(RUSAGE.replace("Transient timepoints = 3708\n", ""))
-    with pytest.raises(SimulationError, match="2 lines"):
-        lane.solver_counts(RUSAGE + "Transient load time = 1.0\n")

@@ -145,3 +145,37 @@ def test_run_main_passes_other_faults_on():
         raise KeyError("figure")
     with pytest.raises(KeyError):
         ngspice.run_main(main, "block_bench", 3)
+
+
+# ----------------------------------------------------------------------------
+# Solver report
+# ----------------------------------------------------------------------------
+
+RUSAGE = """Total iterations = 14873
+Transient iterations = 14873
+Transient timepoints = 3708
+Accepted timepoints = 3708
+Rejected timepoints = 2
+Transient load time = 187.016
+Transient iterations for the last time point = 0
+"""
+
+
+def test_solver_counts_from_rusage():
+    counts = ngspice.solver_counts(RUSAGE)
+    assert counts == {"time_points": 3708, "rejected_points": 2,
+                      "newton_iterations": 14873,
+                      "device_load_seconds": pytest.approx(187.016)}
+    assert ngspice.solver_text(counts) == ("3708 time points (2 rejected), "
+                                           "14873 Newton iterations, "
+                                           "187 s of device load")
+
+
+def test_solver_counts_need_the_report():
+    with pytest.raises(ngspice.SimulationError, match="Transient timepoints"):
+        ngspice.solver_counts(RUSAGE.replace("Transient timepoints = 3708\n", ""))
+    with pytest.raises(ngspice.SimulationError, match="2 lines"):
+        ngspice.solver_counts(RUSAGE + "Transient load time = 1.0\n")
+    with pytest.raises(ngspice.SimulationError, match="Transient iterations"):
+        ngspice.solver_counts(RUSAGE.replace("= 14873\nTransient timepoints",
+                                             "= 1x873\nTransient timepoints"))
