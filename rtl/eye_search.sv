@@ -267,7 +267,7 @@ module eye_search #(
         // edge sweep decisions at the end of each window
         assign clean       = !bad && !word_error[pin];
         assign at_line_end = right_side ? code_bit == 8'd255 : code_bit == 8'd0;
-        assign window_edge = window_end && sweep && (clean || first && bounded);
+        assign window_edge = window_end && sweep && (clean || first);
 
         // one step a clock: with the sweep, across an edge sweep, or to the
         // target
@@ -382,8 +382,10 @@ module eye_search #(
                 // judged one step later and every edge is recorded one step
                 // outward of the last clean code. Both edges carry the same
                 // offset, which the centre and the width cancel. A first
-                // window that is not clean ends a training search, and
-                // tracking takes the end of its window as the edge instead.
+                // window that is not clean is taken as the edge, so that a
+                // located edge more than the margin off still leaves the
+                // bit inside its eye; in tracking that edge lies at the end
+                // of its window, and a later pass goes on from there.
                 if (state == LOCK && timer == 6'd0 || sweep_start[pin])
                     bad <= 1'b0;
                 else if (sweep && window_open)
@@ -410,8 +412,6 @@ module eye_search #(
                         if (!bounded) fail[pin] <= 1'b1;
                     end else if (clean && reach_out || !clean && first && bounded) begin
                         if (!bounded) fail[pin] <= 1'b1;
-                    end else if (!clean && first) begin
-                        fail[pin] <= 1'b1;
                     end
                 end
 
