@@ -410,8 +410,8 @@ module eye_search #(
                         if (right_side) lost_high[pin] <= 1'b1;
                         else            lost_low[pin]  <= 1'b1;
                         if (!bounded) fail[pin] <= 1'b1;
-                    end else if (clean && reach_out || !clean && first && bounded) begin
-                        if (!bounded) fail[pin] <= 1'b1;
+                    end else if (clean && reach_out && !bounded) begin
+                        fail[pin] <= 1'b1;
                     end
                 end
 
