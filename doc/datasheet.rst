@@ -715,7 +715,7 @@ The logic (``dq_slice``) is taken through the kit's stock OpenROAD flow by
 ``make flow``, which synthesises at the slow corner, repairs at the slow and
 fast corners with a 5 % derate, and states the serialiser hand-off as
 output delays of ``tx_nibble`` against ``clk2``. ``make synth`` maps the
-logic to 10,966 generic cells. The table gives the figures of one whole
+logic to 10,987 generic cells. The table gives the figures of one whole
 run of the flow on commit 73d46b8, outside CI, from the kit's standard
 cells.
 

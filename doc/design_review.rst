@@ -257,7 +257,7 @@ and is listed in ``signoff/pending`` until then.
      - fatal
      - One eye-search engine for the byte (``rtl/eye_search.sv``), the
        byte's PRBS errors in one counter, and receive words written into
-       the FIFO unaligned. The logic maps to 10,966 generic cells.
+       the FIFO unaligned. The logic maps to 10,987 generic cells.
      - ``make synth`` (cell count, in the README). The logic bench prints
        the word clocks of every training (train_tt 5,390 against the 6,570
        allowed). One flow run end to end is recorded in the note on the

@@ -67,8 +67,8 @@ a file, with `dq_slice` as its top.
 One eye-search engine serves the byte. A common sweep locates each bit's
 eye, each code walks there, and common edge sweeps with a dwell of 16 words
 find the edges, one group of pins at a time with the other group quiet
-(note on the eye-search engine). `make synth` maps `dq_slice` to 10,966
-generic Yosys cells on commit 73d46b8, against 19,010 with a search engine
+(note on the eye-search engine). `make synth` maps `dq_slice` to 10,987
+generic Yosys cells on commit 76ea321, against 19,010 with a search engine
 for each bit. A training at tt takes 5,390 word clocks in the logic bench.
 
 The bit-by-bit model of the eight bits is `model/slice.py`, with its eye and
@@ -153,7 +153,7 @@ at tt, 195 to 199 ps at ss_cold and 132 to 133 ps at ff_cold over its two
 edges, in the characterisation of the run of 4a40c7c, against the 90 ps of the first plan, and enters the
 model's latency through the parameter files.
 
-The logic bench ran 23 cases in 325 CPU s, and every case passed, with no
+The logic bench ran 29 cases in 526 CPU s, and every case passed, with no
 output unknown after reset. The drift run and the tracking step follow
 below.
 
@@ -224,37 +224,43 @@ stay open in `signoff/pending` (note on the cost of the flow bench).
 
 ### CPU time
 
-The table gives each bench's CPU minutes a corner in the same run, with
-48 bench runs on eight cores. The lane, crosstalk and drift benches repeat
-the model bench's characterisation and training, and the drift bench
-characterises its four conditions side by side.
+The table gives each bench's CPU minutes a corner in the CI run of
+e0614bc, with 48 bench runs on eight cores. The lane, crosstalk and drift
+benches repeat the model bench's characterisation and training, and the
+drift bench characterises its four conditions side by side.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Characterisation inside the lane / model bench | 3.0 / 2.6 | 2.5 / 2.6 | 3.3 / 3.1 | 3.9 / 3.0 | 3.4 / 2.4 |
-| `model`, wire 1 / 2 | 5.0 / 2.9 | 4.8 / 2.9 | 5.2 / 3.5 | 6.9 / 4.3 | 6.2 / 3.7 |
-| `lane`, transistor lane alone | 8.3 | 9.3 | 9.8 | 13.3 | 9.9 |
-| `lane`, whole | 11.8 | 12.1 | 13.4 | 17.5 | 13.6 |
-| `xtalk` | 14.1 | | 16.0 | | |
-| `deskew`, wire 1 / 2 | 21.8 / 21.9 | 23.2 / 24.6 | 23.0 / 23.0 | 21.7 / 20.6 | 20.4 / 20.1 |
-| `slicer` | 6.8 | 8.5 | 7.6 | 9.4 | 7.7 |
-| `drift` | | | 15.2 | | 17.0 |
-| `logic` (no corner) | 6.8 | | | | |
+| Characterisation inside the lane / model bench | 2.5 / 2.7 | 2.5 / 2.9 | 3.0 / 3.1 | 4.5 / 4.5 | 3.2 / 3.2 |
+| `model`, wire 1 / 2 | 6.4 / 3.4 | 6.2 / 3.3 | 6.2 / 3.9 | 8.6 / 4.4 | 7.0 / 3.5 |
+| `lane`, transistor lane alone | 9.8 | 10.6 | 10.8 | 14.6 | 10.4 |
+| `lane`, whole | 12.7 | 13.6 | 14.3 | 19.7 | 14.1 |
+| `xtalk` | 14.7 | | 16.0 | | |
+| `deskew`, wire 1 / 2 | 16.7 / 16.4 | 17.6 / 17.7 | 17.4 / 17.7 | 16.2 / 15.9 | 15.7 / 16.0 |
+| `slicer` | 7.2 | 7.5 | 7.7 | 9.2 | 7.5 |
+| `drift` | | | 13.3 | | 15.9 |
+| `logic` (no corner) | 8.8 | | | | |
 
-The whole `.ci/run` took 75 minutes on the eight cores (483 CPU minutes):
-59 minutes for the 48 bench runs and 15 minutes for the three planted
-faults, which `signoff run` reruns on two cores after them. The
-specification's aim of 30 minutes is missed.
-Three benches cost more than their plan (`signoff/pending`, row
-`bench_cpu`): the deskew bench needs at least 128 ns of transient at a 1 ps
-step for its 256 codes (note on the deskew line bench), the crosstalk bench
-repeats the lane bench, and the characterisation is held to 3 CPU minutes a
-corner and misses it at ss_cold, ff_cold and ff_hot on a loaded machine
-(note on the model's characterisation). As a benchmark, the transistor lane
-at tt took 499 CPU s for 160 bit times, 3.12 CPU s a bit, in this run, and
-473 CPU s, 2.96 CPU s a bit, in the `make lane` run that drew the eye above,
-alone on the machine (note on the lane simulation cost), against a target
-of 3.
+The whole `.ci/run` took 75 minutes on the eight cores (452 CPU minutes):
+54 minutes for the 48 bench runs and 20 minutes for the three planted
+faults, which `signoff run` reruns after them. The aim of 50 minutes and
+the specification's aim of 30 are missed. The deskew bench now runs at a
+1.25 ps step ceiling and took 10.8 to 12.6 CPU minutes a run alone on the
+machine, but 15.7 to 17.7 in CI, against the architecture's 8 (note on the
+deskew line bench). Training takes 5,390 word clocks at tt in place of
+4,381, which lengthens every bench that trains. The benches over their
+plan stand in `signoff/pending`, row `bench_cpu`. As a benchmark, the
+transistor lane at tt took 587 CPU s for 160 bit times, 3.67 CPU s a bit, in
+this run, against a target of 3.
+
+In that run the planted zq fault was not caught: at ff_hot the faulty
+replica calibrated the pull-up to 43.8 ohm, and the model bench's sixth
+retraining ended FINE_AGAIN with 0xa7, because the eye search then failed
+a bit whose first edge window was not clean. The search now takes that
+window as the edge (commit e5b2bc5). On it the fault's model bench at ff_hot,
+run alone, ended all nine trainings in done and read the pull-up at
+43.8 ohm against its row's 46.8, so the fault is caught there; the whole
+CI was not rerun.
 
 ## 3. Use
 

@@ -236,7 +236,7 @@ The cause in the low nibble of ERROR_CODE is one of the following.
 
 `make lint` runs `verilator --lint-only -Wall` on every module with its
 submodules and reports no warning. `make synth` reads every file with Yosys
-`read_slang` and synthesises `dq_slice` to 10,966 generic cells.
+`read_slang` and synthesises `dq_slice` to 10,987 generic cells.
 
 The logic bench is the command `python3 benches/logic/bench.py`. It builds
 the RTL and `benches/logic/tb_slice.sv` in Icarus and runs each case in its

@@ -39,7 +39,7 @@ code reach the search 7 clocks after it changes. A window is judged one
 step after its code, so every edge is recorded one step outward of the last
 clean code. Both edges carry the same offset, which cancels in the centre
 and in the centre taken from one edge and the width. A first window that is
-not clean ends a training search (cause 7).
+not clean is taken as the edge.
 
 ## 2. Tracking in passes
 
@@ -75,7 +75,7 @@ train_ff_cold, seeds 1, 2 and 3; the earlier figures come from
 
 | Figure | Before | After |
 |---|---|---|
-| Generic cells of `dq_slice` | 19,010 | 10,966 |
+| Generic cells of `dq_slice` | 19,010 | 10,966 (10,987 on commit 76ea321) |
 | Search logic (per module, with hierarchy) | 8 x 1,146 in `deskew_search` | 3,701 in `eye_search` |
 | `train` | 2,147 | 1,839 |
 | Training at tt (word clocks) | 4,381 | 5,390 |
@@ -119,3 +119,10 @@ fails now and then is placed one code further in.
   tracking ended with 0xd4. At ss_cold, where the eye is wider, 75 ps
   (0.6 UI) puts the codes in the next bit's eye and the aligned-word check
   ends tracking with 0xd6, which the case holds.
+- In the CI run of commit e0614bc the planted zq fault (the replica's
+  reference divider without the corner's resistor spread) calibrated the
+  pull-up to 43.8 ohm at ff_hot, and the sixth retraining of the model
+  bench ended FINE_AGAIN with 0xa7, because a bit's first edge window, 8
+  codes inside the edge found by FINE, was not clean. The search then ended
+  a training search there. It now takes that window as the edge, which
+  leaves the bit inside its eye, a little off its centre.
