@@ -10,9 +10,11 @@ Progress and the figures of each case go to stderr as `name: value`.
 """
 
 import argparse
+import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -56,6 +58,10 @@ DRIFT_STEPS = 20
 DRIFT_STEP_CLOCKS = 16
 STEP_MIN_PASSES = 2
 TRACKED_MARGIN_UI = 0.2
+
+# Each case is its own Icarus process. Four at a time leave the other cores
+# to the benches that sign-off runs beside this one.
+JOBS = max(1, min(4, os.cpu_count() or 1))
 
 
 def log(name, value):
@@ -384,6 +390,8 @@ def main(argv=None):
     parser.add_argument("--params-dir", default=str(ROOT / "model" / "params"))
     parser.add_argument("--workdir", default=str(ROOT / "build" / "logic"))
     parser.add_argument("--case", action="append", help="run only these cases")
+    parser.add_argument("--jobs", type=int, default=JOBS,
+                        help="cases simulated at a time")
     args = parser.parse_args(argv)
 
     start = time.time()
@@ -393,20 +401,29 @@ def main(argv=None):
         cases = [(n, c) for n, c in cases if n in args.case]
     runner = simulate.build(workdir)
 
-    results = {}
-    verdicts = []
+    absent = {}
     for name, case in cases:
         missing = sorted({spec["params"] for spec in case.get("trainings", [])
                           if not Path(spec["params"]).is_file()})
         if missing:
-            log("case", f"{name} not run, no parameter file {', '.join(missing)}")
-            results[name] = None
-            verdicts += judge(name, case, None, f"no parameter file {', '.join(missing)}")
-            continue
+            absent[name] = f"no parameter file {', '.join(missing)}"
+            log("case", f"{name} not run, {absent[name]}")
+    runnable = [(name, case) for name, case in cases if name not in absent]
+
+    def run_case(item):
+        name, case = item
         log("case", name)
-        results[name] = simulate.run(runner, workdir, name, case)
-        verdicts += judge(name, case, results[name],
-                          f"simulation gave no result, see {workdir / (name + '.log')}")
+        return simulate.run(simulate.copy_of(runner), workdir, name, case)
+
+    results = dict.fromkeys(absent)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for (name, _), result in zip(runnable, pool.map(run_case, runnable)):
+            results[name] = result
+
+    verdicts = []
+    for name, case in cases:
+        reason = absent.get(name, f"simulation gave no result, see {workdir / (name + '.log')}")
+        verdicts += judge(name, case, results[name], reason)
 
     deskew_changes = sum(r["deskew_changes"] for r in results.values()
                          if r is not None and "trainings" in r)

@@ -2,6 +2,7 @@
 # simulate.py    Icarus build and one cocotb run of the logic
 # ----------------------------------------------------------------------------
 
+import copy
 import json
 from pathlib import Path
 
@@ -11,6 +12,12 @@ ROOT = Path(__file__).resolve().parents[2]
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 WRAPPER = ROOT / "benches" / "logic" / "tb_slice.sv"
 TOP = "tb_slice"
+
+
+def copy_of(runner):
+    """A copy of a built runner for one simulation, because a runner keeps
+    the state of its last test and cannot serve two threads."""
+    return copy.copy(runner)
 
 
 def build(workdir):
