@@ -8,9 +8,12 @@ Figures go to stdout as `name = number`. Diagnostics go to stderr as
 """
 
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import resource
+import shutil
 import sys
 from pathlib import Path
 
@@ -105,13 +108,57 @@ TRAINING_FIELDS = ("drv_pu", "drv_pd", "vref_code", "deskew_codes",
 # Characterisation and training
 # ----------------------------------------------------------------------------
 
-def characterise_corner(corner, workdir, command):
+# The lane, model and crosstalk benches of a corner characterise the same
+# netlist under the same header, so the first to start keeps its parameter
+# file under a digest of everything the characterisation reads, and the
+# others wait for it and copy it.
+CACHE = ROOT / "build" / "characterisation"
+CACHE_INPUTS = ("model", "benches", "spice")
+
+
+def characterisation_key(corner, header, netlist, root=ROOT):
+    """Digest of the corner, its header and netlist and every source file
+    that the characterisation may read."""
+    digest = hashlib.sha256()
+    for part in (corner, header, netlist):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    files = sorted(path for folder in CACHE_INPUTS
+                   for path in (Path(root) / folder).rglob("*")
+                   if path.is_file() and "__pycache__" not in path.parts)
+    if not files:
+        raise BenchError(f"no source file found under {root}")
+    for path in files:
+        digest.update(str(path.relative_to(root)).encode())
+        digest.update(b"\0")
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def characterise_corner(corner, workdir, command, cache=CACHE):
     """Writes the corner's parameter file in the run folder; returns its
-    path, the parameters and the characterisation's CPU minutes."""
+    path, the parameters and the characterisation's CPU minutes, which are
+    those of the run that characterised when the file came from the cache."""
     path = Path(workdir) / "params.json"
-    seconds = characterise.write_params(corner, path, command,
-                                        Path(workdir) / "characterise")
-    return path, load_params(path), seconds / 60
+    path.parent.mkdir(parents=True, exist_ok=True)
+    header, netlist = ngspice.environment_inputs(corner)
+    folder = Path(cache) / characterisation_key(corner, header, netlist)
+    folder.mkdir(parents=True, exist_ok=True)
+    stored = folder / "params.json"
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            shutil.copyfile(stored, path)
+            log("characterisation", f"copied from {stored}, written by an earlier "
+                                    "run with the same inputs")
+        else:
+            characterise.write_params(corner, path, command,
+                                      Path(workdir) / "characterise")
+            partial = folder / "params.json.partial"
+            shutil.copyfile(path, partial)
+            os.replace(partial, stored)
+    params = load_params(path)
+    return path, params, params["cpu_seconds"]["total"] / 60
 
 
 def first_spec(params_path):
