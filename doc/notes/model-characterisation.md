@@ -170,6 +170,26 @@ delay 1.2 to 1.3 ps later at a 1.5 ps ceiling than at 1 ps, and stopped at
 2 ps. A coarser ceiling thus moves the timing parameters by more than a
 picosecond, and the ff corners keep 1 ps.
 
+### One characterisation for the benches of a corner
+
+The lane, model and crosstalk benches each characterised their corner in
+full, although they run the same netlist under the same header, so a CI
+run characterised tt and ss_cold four times and the other corners three
+times. The bench that reaches a corner first now keeps its parameter file
+under a digest of the corner, the header, the netlist and every file
+under `model/`, `benches/` and `spice/`. The others wait on a lock for it
+and copy it, and log that they did. A changed cell, such as a planted
+fault's patch, changes the digest, so it is characterised afresh. The
+model bench at wire 2 characterises its own loads, and the drift bench
+its own conditions, so neither shares a file with the others.
+
+Two model-bench runs at tt on commit 2ba6adc, one after the other on a
+quiet machine, printed the same figures. The first characterised in
+1.83 CPU minutes and took 3.70 in all, and the second copied its file and
+took 1.84. The figures also equal those of a run before the change.
+`characterisation_cpu_minutes` then states the CPU time of the run that
+characterised.
+
 ## 3. Figures at tt
 
 The figures below are from `model/params/tt.json`, made from schematic
