@@ -111,8 +111,54 @@ The other changes tried gave the findings below. Unless stated, each was a devel
 | clock with smooth edges | a tanh edge in place of the trapezoid left the swing of a held code unchanged |
 | short steps forced through the output edges | a B source driving 1 pF with a steep tanh of each output, whose truncation error under `trtol=2` cuts the step at every output edge, gave 0.043 ps rms at 1.5 ps for 52,340 iterations, worse than 1.25 ps alone |
 
+### Cubic crossings
+
+The third attempt took each crossing from the saved time points with a cubic through the four points about it, in place of the linear interpolation of `.meas`, so that a 1.5 to 2 ps ceiling might leave no more than 0.03 ps rms of step noise. A cubic removes the error of the linear interpolation between two points, but not an error in the points themselves, so the held code was examined first.
+
+The runs were made with the study script at commit 95e74d0 on schematic transistors, one thread each. It runs the bench's deck and schedule cut to codes 0 to 31 (`sweep`), or code 0 from rest with the clock period set to 250.37 ps and every line node saved (`held`). The schedule of a corner comes once from probes at 1.25 ps (`schedule`), so that every ceiling runs the same code changes. The linear crossings of the script agree with the `.meas` results within 0.05 fs. The runs at ss_cold were made as below, with `sweep` at 0.5, 1, 1.25, 1.5 and 2 ps and `held` at 0.5, 1.25 and 2 ps. The sweeps at ff_cold were made in the same way, with 0.25 ps as reference.
+
+```
+python3 benches/deskew_step_study.py schedule --corner ss_cold
+python3 benches/deskew_step_study.py sweep --corner ss_cold --ceiling 1.25
+python3 benches/deskew_step_study.py held --corner ss_cold --ceiling 1.25
+python3 benches/deskew_step_study.py compare --corner ss_cold --reference 0.5 1 1.25 1.5 2
+python3 benches/deskew_step_study.py nodes --corner ss_cold --reference 0.5 1.25 2
+```
+
+The table below gives, for the held code at ss_cold, how far each crossing lies behind that of the 0.5 ps run and how much it swings over the 22 edges of each direction after 1.5 ns. Each range spans the rising and falling edges. The last column gives how far the two computed points about each crossing lag the 0.5 ps edge at their own voltages.
+
+| Node | Ceiling (ps) | Lag of the crossing (ps) | Swing, rms (ps) | Linear minus cubic, rms (ps) | Lag of the points (ps) |
+|---|---|---|---|---|---|
+| n1 | 1.25 | 0.047 to 0.058 | 0.003 to 0.004 | 0.004 to 0.005 | 0.049 to 0.052 |
+| n16 | 1.25 | 0.35 to 0.37 | 0.011 to 0.017 | 0.005 to 0.007 | 0.35 to 0.36 |
+| n32 | 1.25 | 0.68 to 0.69 | 0.022 to 0.028 | 0.005 to 0.006 | 0.68 to 0.69 |
+| ck_even, ck_odd | 1.25 | 0.74 to 0.76 | 0.024 to 0.029 | 0.008 to 0.009 | 0.74 to 0.76 |
+| n1 | 2 | 0.13 to 0.17 | 0.009 to 0.016 | 0.012 to 0.014 | 0.14 to 0.15 |
+| n16 | 2 | 1.00 to 1.05 | 0.010 to 0.023 | 0.015 | 1.00 to 1.02 |
+| n32 | 2 | 1.92 to 1.97 | 0.014 to 0.019 | 0.015 | 1.92 to 1.94 |
+| ck_even, ck_odd | 2 | 2.10 to 2.15 | 0.023 to 0.070 | 0.017 to 0.018 | 2.07 to 2.12 |
+
+The swing is an integration error, not an interpolation error. The linear and cubic crossings of one run differ by a fraction of the swing, while the computed points already lag by as much as the crossing does. At 1.25 ps the cubic crossing at the outputs follows the lag of its own points within 0.011 to 0.014 ps rms. The lag builds up stage by stage along the line, whose edges take 3.5 ps from 20 to 80 %, by about 0.02 ps a stage at 1.25 ps and 0.06 ps at 2 ps. At 1.25 ps its swing grows along the line with it. The outputs (2.0 to 2.1 ps edges) add most of the swing only at 2 ps, and even then the line alone carries 0.014 to 0.019 ps rms at n32.
+
+The sweeps of codes 0 to 31 then gave the step noise below, against the same steps of the reference run taken with cubic crossings.
+
+| Corner | Ceiling (ps) | Step difference, linear, rms / largest (ps) | Step difference, cubic, rms / largest (ps) | Newton iterations a simulated ps |
+|---|---|---|---|---|
+| ss_cold | 1 | 0.019 / 0.063 | 0.018 / 0.055 | 3.12 |
+| ss_cold | 1.25 | 0.031 / 0.093 | 0.032 / 0.099 | 2.64 |
+| ss_cold | 1.5 | 0.056 / 0.190 | 0.049 / 0.164 | 2.31 |
+| ss_cold | 2 | 0.117 / 0.311 | 0.104 / 0.303 | 1.93 |
+| ff_cold | 1 | 0.068 / 0.200 | 0.063 / 0.190 | 3.26 |
+| ff_cold | 1.25 | 0.063 / 0.204 | 0.056 / 0.208 | 2.81 |
+| ff_cold | 1.5 | 0.095 / 0.319 | 0.092 / 0.304 | 2.53 |
+| ff_cold | 2 | 0.304 / 0.926 | 0.304 / 0.905 | 2.01 |
+
+The cubic crossings cut the noise by 13 % at most and raised it at 1.25 ps at ss_cold. At 1.5 ps they leave 0.049 ps rms at ss_cold and 0.092 ps at ff_cold, and at 2 ps 0.10 and 0.30 ps, against the 0.03 ps that keeps both figures within 0.1 ps. The whole bench was therefore not run with them, and the bench keeps its `.meas` crossings and the 1.25 ps ceiling. The study took 23.7 CPU minutes in all.
+
+The 0.5 ps reference at ss_cold moves by 0.009 ps rms in its steps (0.025 ps at most) between `reltol` 3e-3 and 1e-3 (`sweep` with `--reltol 1e-3`), so figures near 0.01 ps rms lie at the floor of the comparison. At 1.25 ps the two settings differ by 0.0025 ps rms in the cubic steps. With linear crossings the noise of these runs is 1.15 to 1.73 times that of the table in the section on the step ceiling at the same ceilings (for example 0.031 against 0.022 ps rms at 1.25 ps at ss_cold, 0.063 against 0.046 at ff_cold). The difference does not come from `reltol`, and its cause was not found. It does not change the finding.
+
 ### Outcome
 
 Against the repeated 1 ps run at ss_cold, the committed bench takes 19 % fewer Newton iterations (431,211 against 534,752) for the same schedule, and its figures stay within 0.1 ps of the 1 ps runs at ss_cold and ff_cold. At a device load of about 1.5 ms an iteration it took 10.8 to 12.6 CPU minutes, and 19 to 21 minutes while other simulations loaded the machine to 2.6 ms an iteration.
 
-The bench thus still takes more than 8 CPU minutes a run. At 1.5 ms an iteration, 8 minutes allow about 320,000 iterations. The 127.5 ns floor of the sweep alone needs about 345,000 at 1.25 ps, and the 2 ps ceiling that would meet 8 minutes moved steps by up to 0.26 ps. Further savings must come from fewer transistors in the deck or from fewer runs of the bench.
+The bench thus still takes more than 8 CPU minutes a run, after three attempts (the step ceiling, the candidates above and the cubic crossings). At 1.5 ms an iteration, 8 minutes allow about 320,000 iterations. The 127.5 ns floor of the sweep alone needs about 345,000 at 1.25 ps, and the 2 ps ceiling that would meet 8 minutes moved steps by up to 0.26 ps. The step noise lies in the computed points of every stage of the line, so no measurement of the saved points can remove it, and ngspice integrates at second order at most. Further savings must come from fewer transistors in the deck or from fewer runs of the bench.
