@@ -18,7 +18,7 @@ RTL_MODULES := reset_sync tx_gearbox rx_gearbox rx_fifo prbs zq_cal \
                eye_search train regs dq_slice
 RTL         := $(RTL_MODULES:%=rtl/%.sv)
 
-.PHONY: setup lane channel drift mismatch plots blocks area flow lint synth test unit signoff clean
+.PHONY: setup lane channel drift mismatch plots blocks area flow flow-tree lint synth test unit signoff clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -122,6 +122,12 @@ flow:
 	mkdir -p $(BUILD)/flow
 	$(PYTHON) benches/flow.py --workdir $(BUILD)/flow --png doc/plots/flow_layout.png \
 	    | tee $(BUILD)/flow/figures.txt
+
+# Short run up to the clock tree, for slips in the constraints
+flow-tree:
+	mkdir -p $(BUILD)/flow-tree
+	$(PYTHON) benches/flow.py --tree --workdir $(BUILD)/flow-tree \
+	    | tee $(BUILD)/flow-tree/figures.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

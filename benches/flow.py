@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # flow.py    OpenROAD flow of the slice logic, timing and layout plot
 # ----------------------------------------------------------------------------
-"""Runs the kit's OpenROAD flow on the slice logic and times the routed block.
+"""Runs the kit's OpenROAD flow on the slice logic and times the routed block,
+or with --tree the block with its clock tree before routing.
 
 Figures go to stdout as `name = number`. Diagnostics go to stderr as
 `name: value`.
@@ -125,11 +126,14 @@ def flow_paths(workdir):
     return {kind: workdir / kind / tail for kind in ("results", "logs", "reports")}
 
 
-def run_flow(workdir, cores):
-    """The stock flow up to the final report. The flow's own LVS step is
-    left out, because it fails as installed."""
+def run_flow(workdir, cores, target="finish"):
+    """The stock flow up to the target, the final report by default. The
+    flow's own LVS step is left out, because it fails as installed."""
+    # signoff runs a bench command with OMP_NUM_THREADS at 1, so the flow's
+    # thread count is passed to OpenMP again.
+    environment = os.environ | {"OMP_NUM_THREADS": str(cores)}
     with open(workdir / "flow.log", "w") as output:
-        status = subprocess.run(make_command(workdir, cores, "finish"),
+        status = subprocess.run(make_command(workdir, cores, target), env=environment,
                                 stdout=output, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise FlowError(f"the flow stopped with status {status}, see {workdir / 'flow.log'}")
@@ -175,6 +179,12 @@ puts "unannotated loaded drivers $loaded"
 """
 
 
+REPORTS = ["report_checks -path_delay max -digits 2",
+           "report_checks -path_delay min -digits 2",
+           "report_worst_slack -max -digits 2",
+           "report_worst_slack -min -digits 2"]
+
+
 def timing_script(libraries, netlist, spef):
     lines = [f"read_liberty {path}" for path in libraries]
     lines += [f"read_verilog {netlist}",
@@ -185,26 +195,49 @@ def timing_script(libraries, netlist, spef):
               "report_units",
               'puts "logic cells [llength [get_cells *]]"',
               ANNOTATION_CHECK,
-              "report_checks -path_delay max -digits 2",
-              "report_checks -path_delay min -digits 2",
-              "report_worst_slack -max -digits 2",
-              "report_worst_slack -min -digits 2"]
+              *REPORTS]
     return "\n".join(lines) + "\n"
+
+
+def tree_script(libraries, odb):
+    """The clock tree propagated, and wires estimated from the placement
+    with the kit's layer RC."""
+    lines = [f"read_liberty {path}" for path in libraries]
+    lines += [f"read_db {odb}",
+              f"read_sdc {SDC}",
+              "set_propagated_clock [all_clocks]",
+              f"source {FLOW_HOME / 'platforms' / 'asap7' / 'setRC.tcl'}",
+              "estimate_parasitics -placement",
+              "report_units",
+              *REPORTS]
+    return "\n".join(lines) + "\n"
+
+
+def run_timing(tool, name, text, workdir):
+    """One timing session of OpenSTA or OpenROAD, logged in the workdir."""
+    script = workdir / f"{name}.tcl"
+    script.write_text(text)
+    result = subprocess.run([tool, "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    report = workdir / f"{name}.log"
+    report.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise FlowError(f"{tool} stopped in {name} with status {result.returncode}, see {report}")
+    return result.stdout
 
 
 def time_corner(corner, libraries, results, workdir):
     """OpenSTA with this corner's Liberty alone, the derated SDC and the
     flow's extracted parasitics."""
-    script = workdir / f"timing_{corner}.tcl"
-    script.write_text(timing_script(libraries, results / "6_final.v",
-                                    results / "6_final.spef"))
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True)
-    report = workdir / f"timing_{corner}.log"
-    report.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise FlowError(f"OpenSTA stopped at {corner} with status {result.returncode}, see {report}")
-    return result.stdout
+    text = timing_script(libraries, results / "6_final.v", results / "6_final.spef")
+    return run_timing("sta", f"timing_{corner}", text, workdir)
+
+
+def tree_misses(slacks):
+    """One line naming every check with a negative worst slack, or None."""
+    missed = [f"{check} at the {corner} corner ({slack:.2f} ps)"
+              for (check, corner), slack in slacks.items() if slack < 0]
+    return "block with its clock tree misses " + ", ".join(missed) if missed else None
 
 
 # ----------------------------------------------------------------------------
@@ -253,14 +286,41 @@ def draw_layout(gds, png, workdir):
 # Bench
 # ----------------------------------------------------------------------------
 
-def bench(workdir, cores, png):
-    # The flow's make skips steps whose outputs exist, so an earlier run's
-    # folders are cleared to avoid timing a stale layout.
+def clear(workdir):
+    """The flow's make skips steps whose outputs exist, so an earlier run's
+    folders are cleared to avoid timing a stale layout."""
     workdir.mkdir(parents=True, exist_ok=True)
     for kind in ("objects", "results", "logs", "reports"):
         shutil.rmtree(workdir / kind, ignore_errors=True)
-    paths = flow_paths(workdir)
+    return flow_paths(workdir)
 
+
+def tree_bench(workdir, cores):
+    """The flow up to the clock tree and its repair, timed before routing.
+    Returns False when a worst slack is negative."""
+    paths = clear(workdir)
+    run_flow(workdir, cores, "cts")
+    libraries = library_files(workdir, cores)
+    odb = paths["results"] / "4_cts.odb"
+    if not odb.is_file():
+        raise FlowError("the flow wrote no 4_cts.odb")
+
+    slacks = {}
+    for corner in CORNERS:
+        text = run_timing("openroad", f"tree_{corner}",
+                          tree_script(libraries[corner], odb), workdir)
+        slacks["setup", corner], slacks["hold", corner] = worst_slacks(text)
+    for (check, corner), slack in slacks.items():
+        print(f"tree_{check}_slack_{corner}_ps = {slack:.2f}")
+
+    missed = tree_misses(slacks)
+    if missed:
+        print(missed)
+    return missed is None
+
+
+def bench(workdir, cores, png):
+    paths = clear(workdir)
     run_flow(workdir, cores)
     libraries = library_files(workdir, cores)
     for name in ("6_final.v", "6_final.spef", "6_final.gds"):
@@ -306,16 +366,22 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=CORES,
                         help="threads of each flow step")
     parser.add_argument("--png", help="write a plot of the routed block here")
+    parser.add_argument("--tree", action="store_true",
+                        help="stop after the clock tree and its repair, and time that block")
     args = parser.parse_args(argv)
+    if args.tree and args.png:
+        parser.error("--png needs the routed block, which --tree does not reach")
+    workdir = Path(args.workdir).resolve()
     start = time.monotonic()
     try:
-        bench(Path(args.workdir).resolve(), args.cores,
-              Path(args.png).resolve() if args.png else None)
+        if args.tree:
+            status = 0 if tree_bench(workdir, args.cores) else 1
+        else:
+            bench(workdir, args.cores, Path(args.png).resolve() if args.png else None)
+            status = 0
     except FlowError as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         status = 1
-    else:
-        status = 0
     print(f"bench_cpu_minutes = {ngspice.cpu_seconds() / 60:.2f}")
     print(f"bench_wall_minutes = {(time.monotonic() - start) / 60:.2f}")
     return status

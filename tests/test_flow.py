@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from benches.flow import (FlowError, cell_count, core_area, corner_slack,
-                          route_violations, unannotated_nets, worst_slacks)
+                          route_violations, tree_misses, tree_script,
+                          unannotated_nets, worst_slacks)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -61,6 +62,47 @@ def test_missing_annotation_count_fails():
     text = case("flow_timing_setup_worse.log").replace("loaded drivers 0", "loaded drivers none")
     with pytest.raises(FlowError):
         unannotated_nets(text)
+
+
+# ----------------------------------------------------------------------------
+# Block with its clock tree
+# ----------------------------------------------------------------------------
+
+def test_tree_report_slacks():
+    assert worst_slacks(case("flow_tree_slow.log")) == (12.66, 48.08)
+
+
+def test_tree_report_cut_short_fails():
+    text = case("flow_tree_slow.log").split("worst slack max")[0]
+    with pytest.raises(FlowError):
+        worst_slacks(text)
+
+
+def test_tree_script_propagates_after_sdc():
+    lines = tree_script(["slow.lib"], "4_cts.odb").splitlines()
+    sdc = next(index for index, line in enumerate(lines) if line.startswith("read_sdc "))
+    assert (sdc < lines.index("set_propagated_clock [all_clocks]")
+            < lines.index("estimate_parasitics -placement"))
+
+
+def test_tree_met_names_nothing():
+    slacks = {("setup", "slow"): 12.66, ("hold", "slow"): 0.0,
+              ("setup", "fast"): 116.2, ("hold", "fast"): 20.61}
+    assert tree_misses(slacks) is None
+
+
+def test_tree_setup_miss_named():
+    slacks = {("setup", "slow"): -222.94, ("hold", "slow"): 48.08,
+              ("setup", "fast"): 3.5, ("hold", "fast"): 20.61}
+    assert tree_misses(slacks) == ("block with its clock tree misses setup at the "
+                                   "slow corner (-222.94 ps)")
+
+
+def test_tree_every_miss_named_in_order():
+    slacks = {("setup", "slow"): 5.0, ("hold", "slow"): -1.25,
+              ("setup", "fast"): -40.0, ("hold", "fast"): 20.61}
+    assert tree_misses(slacks) == ("block with its clock tree misses hold at the slow "
+                                   "corner (-1.25 ps), setup at the fast corner (-40.00 ps)")
 
 
 # ----------------------------------------------------------------------------
