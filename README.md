@@ -213,14 +213,18 @@ that move the clock by 65 to 89 ps (note on the drift after training).
 
 `benches/flow.py` takes `dq_slice` through the kit's OpenROAD flow and times
 the routed block at the slow and fast Liberty corners alone, with 5 %
-derate. Its one whole run, of commit 73d46b8 outside CI on a shared
-machine, routed 12,677 cells (16,026 with the flow's buffers) in a core of
-4,108.5 um2 to zero violations, with +30.22 ps of setup slack at the slow
-corner and +20.33 ps of hold slack at the fast corner. It took 134 CPU
-minutes and 44 minutes of wall time with four threads, 81 % of it in
-detailed routing, against the architecture's 60 CPU minutes, so it is not
-listed in `signoff/lane.toml` yet, and its three rows and the layout fault
-stay open in `signoff/pending` (note on the cost of the flow bench).
+derate, and it is listed as the bench `flow` in `signoff/lane.toml`. A run
+of `python3 benches/flow.py` on the flow settings of commit a875a68 (run B
+of the note on the cost of the flow bench, outside CI on a shared machine)
+routed 12,713 cells (16,084 with the flow's buffers) in a core of
+4,115.4 um2 to zero violations, with +12.87 ps of setup slack at the slow
+corner and +20.15 ps of hold slack at the fast corner. It took 79 CPU
+minutes and 32 minutes of wall time with four threads, 79 % of it in
+detailed routing, against the architecture's 60 CPU minutes. The run of
+commit 900345c beside it (run A) gave +11.91 ps, +19.76 ps and zero
+violations in 87 CPU minutes. `make flow-tree` stops after the clock tree
+and times that block, in about 6 CPU minutes, and serves as the command of
+the planted layout fault.
 
 ### CPU time
 
@@ -315,9 +319,10 @@ benches against their budgets at the crossed corners (`BLOCKS` and
 its own). `make area` writes the area estimate of the analog blocks,
 `doc/area.rst`, from their netlists. `make flow` runs the flow script
 into `build/flow` and draws the routed block into
-`doc/plots/flow_layout.png`, outside CI.
+`doc/plots/flow_layout.png`, outside CI. `make flow-tree` runs the flow up
+to the clock tree and its repair and times that block at both corners.
 
-Three faults are planted by `signoff run`, each as a patch in
+Four faults are planted by `signoff run`, each as a patch in
 `tests/faults/` applied to a copy of the project. Each patch begins by
 saying that it is a deliberate test bug.
 
@@ -326,9 +331,7 @@ saying that it is a deliberate test bug.
 | `zq_reference_ratio` | the lower resistor of the zq_replica reference divider drawn without the corner's resistor spread | row `driver_pullup` of the `model` bench |
 | `serialiser_capture_phase` | the capture flip-flop of d3 clocked on ck180 in place of ck0 | the serialiser block bench at ss_cold against its 400 ps window (`make blocks BLOCKS=serialiser BLOCK_CASES=ss_cold`) |
 | `fifo_read_offset` | the marker's pipeline counted as one word clock where it is two in the FIFO step | row `logic_failures` of the `logic` bench |
-
-The fourth, a slip in the flow's constraints, waits for the flow bench to
-run in CI (`signoff/pending`).
+| `handoff_window_end` | the serialiser hand-off's setup output delay stated as 450 ps, the end of its window, in place of 50 ps | the flow up to the clock tree (`make flow-tree`), which then misses setup at the slow corner |
 
 ## 4. Packages
 
