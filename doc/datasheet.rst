@@ -712,43 +712,46 @@ is 0.836 (ss_hot), 0.820 (ss_cold), 1.348 (ff_cold) and 1.374 pJ/bit
 ========================
 
 The logic (``dq_slice``) is taken through the kit's stock OpenROAD flow by
-``make flow``, which synthesises at the slow corner, repairs at the slow and
-fast corners with a 5 % derate, and states the serialiser hand-off as
-output delays of ``tx_nibble`` against ``clk2``. ``make synth`` maps the
-logic to 10,987 generic cells. The table gives the figures of one whole
-run of the flow on commit 73d46b8, outside CI, from the kit's standard
-cells.
+the ``flow`` bench of the sign-off (``make flow`` outside it), which
+synthesises at the slow corner, repairs at the slow and fast corners with
+a 5 % derate, and states the serialiser hand-off as output delays of
+``tx_nibble`` against ``clk2``. ``make synth`` maps the logic to 10,987
+generic cells. The table gives the figures of one whole run of the flow
+settings of commit a875a68 (run B of the note on the cost of the flow
+bench), outside CI on a shared machine, from the kit's standard cells.
 
-.. list-table:: Logic in the flow, one run of commit 73d46b8
+.. list-table:: Logic in the flow, run B of commit a875a68's settings
    :header-rows: 1
 
    * - Figure
      - Value
    * - Standard cells after the flow's synthesis
-     - 12,677
+     - 12,713
    * - Cells of the routed netlist
-     - 16,026
+     - 16,084
    * - Core area at 45 % utilisation (um^2)
-     - 4,108.5
+     - 4,115.4
    * - Route violations
      - 0
-   * - Worst setup slack, slow corner (ps)
-     - +30.22
+   * - Worst setup / hold slack, slow corner (ps)
+     - +12.87 / +46.53
    * - Worst setup / hold slack, fast corner (ps)
-     - +115.34 / +20.33
-   * - Worst setup slack of ``rx_q`` into the FIFO memory, slow corner (ps)
-     - +66.30
+     - +114.33 / +20.15
    * - Wall time and CPU time, four threads (min)
-     - 44.5 and 133.8
+     - 31.9 and 79.2
 
-The flow costs more than CI can hold beside the other benches (81 % of it
-in detailed routing, on a machine shared with other runs), so CI does not
-run it yet, and the three flow rows of the specification stay open.
+The run costs more than the architecture's 60 CPU minutes, 79 % of it in
+detailed routing. ``make flow-tree`` stops after the clock tree and its
+repair and times that block at both corners in about 6 CPU minutes
+(+12.66 ps of setup slack at the slow corner), and it is the command of
+the planted layout fault.
 
 .. figure:: plots/flow_layout.png
    :alt: Routed logic of the slice
 
-   The routed block, drawn by ``make flow`` from the run above.
+   The routed block, drawn by ``make flow`` from a run of commit 73d46b8,
+   before the last change of the eye search and the flow's global-routing
+   setting of the run above.
 
 13. Benches and CPU time
 ========================
