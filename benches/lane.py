@@ -116,11 +116,18 @@ CACHE = ROOT / "build" / "characterisation"
 CACHE_INPUTS = ("model", "benches", "spice")
 
 
+def without_comments(netlist):
+    """The netlist without its comment lines, because the sign-off's copy
+    for each bench names that bench in its first line."""
+    return "\n".join(line for line in netlist.splitlines()
+                     if not line.lstrip().startswith("*"))
+
+
 def characterisation_key(corner, header, netlist, root=ROOT):
     """Digest of the corner, its header and netlist and every source file
     that the characterisation may read."""
     digest = hashlib.sha256()
-    for part in (corner, header, netlist):
+    for part in (corner, header, without_comments(netlist)):
         digest.update(part.encode())
         digest.update(b"\0")
     files = sorted(path for folder in CACHE_INPUTS

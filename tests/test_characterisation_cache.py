@@ -50,7 +50,11 @@ def test_key_follows_every_input(tmp_path):
     assert key == lane.characterisation_key("tt", HEADER, NETLIST, root)
     assert key != lane.characterisation_key("ss_cold", HEADER, NETLIST, root)
     assert key != lane.characterisation_key("tt", HEADER + "*\n", NETLIST, root)
-    assert key != lane.characterisation_key("tt", HEADER, NETLIST + "*\n", root)
+    assert key != lane.characterisation_key("tt", HEADER, NETLIST + "R1 a b 1k\n", root)
+    assert key == lane.characterisation_key(
+        "tt", HEADER, "* The cells of bench model\n" + NETLIST, root)
+    assert key != lane.characterisation_key(
+        "tt", HEADER, NETLIST.replace("a b", "a  b"), root)
     (root / "spice" / "a.py").write_text("# changed\n")
     assert key != lane.characterisation_key("tt", HEADER, NETLIST, root)
 

@@ -176,8 +176,10 @@ The lane, model and crosstalk benches each characterised their corner in
 full, although they run the same netlist under the same header, so a CI
 run characterised tt and ss_cold four times and the other corners three
 times. The bench that reaches a corner first now keeps its parameter file
-under a digest of the corner, the header, the netlist and every file
-under `model/`, `benches/` and `spice/`. The others wait on a lock for it
+under a digest of the corner, the header, the netlist without its
+comment lines and every file under `model/`, `benches/` and `spice/`. The
+sign-off's netlist of each bench names that bench in its first comment
+line, which is why comments are left out. The others wait on a lock for it
 and copy it, and log that they did. A changed cell, such as a planted
 fault's patch, changes the digest, so it is characterised afresh. The
 model bench at wire 2 characterises its own loads, and the drift bench
