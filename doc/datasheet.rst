@@ -740,8 +740,10 @@ bench), outside CI on a shared machine, from the kit's standard cells.
    * - Wall time and CPU time, four threads (min)
      - 31.9 and 79.2
 
-The run costs more than the architecture's 60 CPU minutes, 79 % of it in
-detailed routing. ``make flow-tree`` stops after the clock tree and its
+The ``flow`` bench of the CI run of commit 8916444 gave the same
+figures in 86.0 CPU minutes and 31.8 minutes of wall time. Both runs cost
+more than the architecture's 60 CPU minutes, 79 % of it in detailed
+routing. ``make flow-tree`` stops after the clock tree and its
 repair and times that block at both corners in about 6 CPU minutes
 (+12.66 ps of setup slack at the slow corner), and it is the command of
 the planted layout fault.
@@ -757,12 +759,13 @@ the planted layout fault.
 ========================
 
 The table gives the CPU minutes of every bench of the sign-off at each
-corner in the CI run, where 48 bench runs shared eight cores. The model
-bench runs again at every corner with every wire load doubled, where it
-trains once. The lane, crosstalk and drift benches repeat the model bench's
-characterisation and training.
+corner in the CI run of commit 8916444, where 49 bench runs shared eight
+cores. The lane, model and crosstalk benches of a corner share one
+characterisation, which the bench that reached the corner first made and
+counts. The model bench runs again at every corner with every wire load
+doubled, where it characterises its own loads and trains once.
 
-.. list-table:: CPU minutes a corner in the CI run
+.. list-table:: CPU minutes a corner in the CI run of 8916444
    :header-rows: 1
 
    * - Bench
@@ -771,56 +774,69 @@ characterisation and training.
      - ss_cold
      - ff_cold
      - ff_hot
+   * - Characterisation, wire 1 / 2
+     - 1.73 / 1.90
+     - 1.65 / 1.82
+     - 2.01 / 2.24
+     - 2.51 / 2.90
+     - 2.02 / 2.31
    * - ``model``, wire 1 / 2
-     - 5.0 / 2.9
-     - 4.8 / 2.9
-     - 5.2 / 3.5
-     - 6.9 / 4.3
-     - 6.2 / 3.7
+     - 1.70 / 2.15
+     - 3.19 / 2.05
+     - 1.57 / 2.48
+     - 2.08 / 3.22
+     - 1.97 / 2.60
    * - ``lane``
-     - 11.8
-     - 12.1
-     - 13.4
-     - 17.5
-     - 13.6
+     - 8.31
+     - 6.92
+     - 9.28
+     - 12.10
+     - 9.22
    * - ``xtalk``
-     - 14.1
+     - 8.70
      -
-     - 16.0
+     - 9.53
      -
      -
    * - ``deskew``, wire 1 / 2
-     - 21.8 / 21.9
-     - 23.2 / 24.6
-     - 23.0 / 23.0
-     - 21.7 / 20.6
-     - 20.4 / 20.1
+     - 11.03 / 10.94
+     - 11.57 / 11.77
+     - 11.54 / 11.77
+     - 10.79 / 11.23
+     - 10.54 / 11.12
    * - ``slicer``
-     - 6.8
-     - 8.5
-     - 7.6
-     - 9.4
-     - 7.7
+     - 5.14
+     - 5.32
+     - 5.39
+     - 6.45
+     - 5.21
    * - ``drift``
      -
      -
-     - 15.2
+     - 10.40
      -
-     - 17.0
+     - 12.01
    * - ``logic`` (no corner)
-     - 6.8
+     - 5.64
+     -
+     -
+     -
+     -
+   * - ``flow`` (no corner)
+     - 86.02
      -
      -
      -
      -
 
-The whole ``.ci/run`` took 75 minutes of wall time and 483 CPU minutes on
-eight cores. Of that, the 48 bench runs took 59 minutes and the three
-planted faults 15 minutes. Each fault reruns its row or its own test in a
-patched copy of the slice: the zq_replica reference slip read the pull-up
-at 43.8 to 60.9 ohm against 46.8 to 57.2 ohm (51.2 ohm at tt, where the
-slip has no effect), the serialiser capture slip gave 13 wrong PRBS bits and a 230 ps
-window against 400 ps in the serialiser block bench at ss_cold, and the FIFO offset slip failed 19 of
-the logic bench's 23 cases. The flow of the logic is not in the sign-off
-(section 12), so its bench is not listed.
-
+The whole ``.ci/run`` took 71.9 minutes of wall time on eight cores. The
+bench runs took 59.6 minutes and 341 CPU minutes by their own counts, the
+last 14 minutes with the flow bench alone, which the sign-off starts last.
+The four planted faults took 11.8 minutes side by side and 43 CPU minutes.
+Each fault reruns its row or its own test in a patched copy of the slice:
+the zq_replica reference slip read the pull-up at 43.76 to 60.92 ohm
+against 46.8 to 57.2 ohm (51.17 ohm at tt, where the slip has no effect),
+the serialiser capture slip missed the serialiser block bench at ss_cold,
+the FIFO offset slip failed 25 of the logic bench's 29 cases, and the
+hand-off window slip left the block with its clock tree 233.23 ps short of
+setup at the slow corner.

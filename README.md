@@ -81,15 +81,14 @@ is an estimate, stated with the slicer noise and the jitter it assumes.
 ## 2. Results
 
 The figures below come from one `.ci/run` in a fresh clone of commit
-e0614bc, whose `signoff run` ran every bench of `signoff/lane.toml` at its
-corners, 48 bench runs sharing eight cores, and its three planted faults,
-and ended SIGNOFF OPEN. The lane figures come from schematic transistors of
-every block. The codes come from the RTL trained on the bit-by-bit model at
-the same corner, and the model figures come from the model and the RTL in
-Icarus. Against the earlier run of fca496c, which had a search engine for
-each bit, only the codes and figures at ff_hot and a few model figures
-moved, by the last code of the search, and the deskew bench's figures by
-its coarser time step (note on the deskew line bench).
+8916444, whose `signoff run` ran every bench of `signoff/lane.toml` at its
+corners, 49 bench runs sharing eight cores with the flow bench among them,
+and its four planted faults, and ended SIGNOFF PASS. The lane figures come
+from schematic transistors of every block. The codes come from the RTL
+trained on the bit-by-bit model at the same corner, and the model figures
+come from the model and the RTL in Icarus. Every figure of the table
+equals that of the earlier CI run of e0614bc, so the eye search's change
+to its first edge window (commit e5b2bc5) moved no clean training.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Specification |
 |---|---|---|---|---|---|---|
@@ -153,8 +152,8 @@ at tt, 195 to 199 ps at ss_cold and 132 to 133 ps at ff_cold over its two
 edges, in the characterisation of the run of 4a40c7c, against the 90 ps of the first plan, and enters the
 model's latency through the parameter files.
 
-The logic bench ran 29 cases in 526 CPU s, and every case passed, with no
-output unknown after reset. The drift run and the tracking step follow
+The logic bench ran 29 cases in 338 CPU s, four simulations at a time,
+and every case passed, with no output unknown after reset. The drift run and the tracking step follow
 below.
 
 The energy counts the DQ serialiser, driver, termination, CTLE, deskew line,
@@ -213,58 +212,61 @@ that move the clock by 65 to 89 ps (note on the drift after training).
 
 `benches/flow.py` takes `dq_slice` through the kit's OpenROAD flow and times
 the routed block at the slow and fast Liberty corners alone, with 5 %
-derate, and it is listed as the bench `flow` in `signoff/lane.toml`. A run
-of `python3 benches/flow.py` on the flow settings of commit a875a68 (run B
-of the note on the cost of the flow bench, outside CI on a shared machine)
+derate, as the bench `flow` of `signoff/lane.toml`. In the run above it
 routed 12,713 cells (16,084 with the flow's buffers) in a core of
 4,115.4 um2 to zero violations, with +12.87 ps of setup slack at the slow
-corner and +20.15 ps of hold slack at the fast corner. It took 79 CPU
-minutes and 32 minutes of wall time with four threads, 79 % of it in
-detailed routing, against the architecture's 60 CPU minutes. The run of
-commit 900345c beside it (run A) gave +11.91 ps, +19.76 ps and zero
-violations in 87 CPU minutes. `make flow-tree` stops after the clock tree
-and times that block, in about 6 CPU minutes, and serves as the command of
-the planted layout fault.
+corner and +20.15 ps of hold slack at the fast corner, the figures of run
+B of the note on the cost of the flow bench. It took 86.0 CPU minutes and
+31.8 minutes of wall time with four threads, against the architecture's
+60 CPU minutes. `make flow-tree` stops after the clock tree and times that
+block, in about 6 CPU minutes, and serves as the command of the planted
+layout fault.
 
 ### CPU time
 
-The table gives each bench's CPU minutes a corner in the CI run of
-e0614bc, with 48 bench runs on eight cores. The lane, crosstalk and drift
-benches repeat the model bench's characterisation and training, and the
-drift bench characterises its four conditions side by side.
+The table gives each bench's CPU minutes a corner in the CI run above,
+with 49 bench runs on eight cores. The lane, model and crosstalk benches
+of a corner share one characterisation: the first to reach the corner
+keeps its parameter file under a digest of its inputs, and the others copy
+it (note on the model's characterisation). The bench that characterised
+counts that time, and the model bench at wire 2 characterises its own
+loads. The drift bench characterises its four conditions side by side.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Characterisation inside the lane / model bench | 2.5 / 2.7 | 2.5 / 2.9 | 3.0 / 3.1 | 4.5 / 4.5 | 3.2 / 3.2 |
-| `model`, wire 1 / 2 | 6.4 / 3.4 | 6.2 / 3.3 | 6.2 / 3.9 | 8.6 / 4.4 | 7.0 / 3.5 |
-| `lane`, transistor lane alone | 9.8 | 10.6 | 10.8 | 14.6 | 10.4 |
-| `lane`, whole | 12.7 | 13.6 | 14.3 | 19.7 | 14.1 |
-| `xtalk` | 14.7 | | 16.0 | | |
-| `deskew`, wire 1 / 2 | 16.7 / 16.4 | 17.6 / 17.7 | 17.4 / 17.7 | 16.2 / 15.9 | 15.7 / 16.0 |
-| `slicer` | 7.2 | 7.5 | 7.7 | 9.2 | 7.5 |
-| `drift` | | | 13.3 | | 15.9 |
-| `logic` (no corner) | 8.8 | | | | |
+| Characterisation, wire 1 / 2 | 1.73 / 1.90 | 1.65 / 1.82 | 2.01 / 2.24 | 2.51 / 2.90 | 2.02 / 2.31 |
+| `model`, wire 1 / 2 | 1.70 / 2.15 | 3.19 / 2.05 | 1.57 / 2.48 | 2.08 / 3.22 | 1.97 / 2.60 |
+| `lane`, transistor lane alone | 6.39 | 6.74 | 7.08 | 9.32 | 6.96 |
+| `lane`, whole | 8.31 | 6.92 | 9.28 | 12.10 | 9.22 |
+| `xtalk` | 8.70 | | 9.53 | | |
+| `deskew`, wire 1 / 2 | 11.03 / 10.94 | 11.57 / 11.77 | 11.54 / 11.77 | 10.79 / 11.23 | 10.54 / 11.12 |
+| `slicer` | 5.14 | 5.32 | 5.39 | 6.45 | 5.21 |
+| `drift` | | | 10.40 | | 12.01 |
+| `logic` (no corner) | 5.64 | | | | |
+| `flow` (no corner) | 86.02 | | | | |
 
-The whole `.ci/run` took 75 minutes on the eight cores (452 CPU minutes):
-54 minutes for the 48 bench runs and 20 minutes for the three planted
-faults, which `signoff run` reruns after them. The aim of 50 minutes and
-the specification's aim of 30 are missed. The deskew bench now runs at a
-1.25 ps step ceiling and took 10.8 to 12.6 CPU minutes a run alone on the
-machine, but 15.7 to 17.7 in CI, against the architecture's 8 (note on the
-deskew line bench). Training takes 5,390 word clocks at tt in place of
-4,381, which lengthens every bench that trains. The benches over their
-plan stand in `signoff/pending`, row `bench_cpu`. As a benchmark, the
-transistor lane at tt took 587 CPU s for 160 bit times, 3.67 CPU s a bit, in
-this run, against a target of 3.
+The whole `.ci/run` took 71.9 minutes on the eight cores. The bench runs
+took 59.6 minutes and 341 CPU minutes by their own counts. `signoff run`
+starts the flow bench last, at 28 minutes, so its 31.8 minutes ran on four
+otherwise idle cores for the last 14. The four planted faults then took
+11.8 minutes side by side and 43 CPU minutes, with the clean runs of the
+two that have commands of their own. The aim of 50 minutes and the
+specification's aim of 30 are missed, and so is the architecture's
+70 minutes with the flow and four faults. The deskew bench
+takes 10.5 to 11.8 CPU minutes a run against the architecture's 8 after
+three recorded attempts (note on the deskew line bench), and the flow
+86.0 against 60 (note on the cost of the flow bench). Both stand in
+`signoff/pending`. As a benchmark, the transistor lane at tt took 383 CPU s
+for 160 bit times in this run, 2.40 CPU s a bit, against a target of 3.
 
-In that run the planted zq fault was not caught: at ff_hot the faulty
-replica calibrated the pull-up to 43.8 ohm, and the model bench's sixth
-retraining ended FINE_AGAIN with 0xa7, because the eye search then failed
-a bit whose first edge window was not clean. The search now takes that
-window as the edge (commit e5b2bc5). On it the fault's model bench at ff_hot,
-run alone, ended all nine trainings in done and read the pull-up at
-43.8 ohm against its row's 46.8, so the fault is caught there; the whole
-CI was not rerun.
+The planted faults were caught as below in this run.
+
+| Fault | What its run gave |
+|---|---|
+| `zq_reference_ratio` | pull-up of 44.10, 43.76, 59.66 and 60.92 ohm at ff_cold, ff_hot, ss_cold and ss_hot against 46.8 to 57.2 (51.17 at tt, where the slip has no effect) |
+| `serialiser_capture_phase` | the serialiser block bench MISSED at ss_cold |
+| `fifo_read_offset` | 25 of the logic bench's 29 cases failed |
+| `handoff_window_end` | the block with its clock tree missed setup by 233.23 ps at the slow corner and 112.67 ps at the fast one, where the clean copy kept +12.66 and +116.20 ps |
 
 ## 3. Use
 
