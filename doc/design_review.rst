@@ -236,8 +236,8 @@ and is listed in ``signoff/pending`` until then.
        transient runs for the comparator, one stepped transient for the
        deskew codes, at most 3 CPU minutes a corner.
      - The model and lane benches print ``characterisation_cpu_minutes`` at
-       every corner, listed in the README, and ``signoff/pending`` lists the
-       corners where it is missed.
+       every corner, listed in the README. In the CI run of 8916444 it was at
+       most 2.51 CPU minutes at wire 1 and 2.90 at wire 2 (ff_cold).
    * - 20
      - Reading the FIFO one word late keeps the latency spread at zero and
        passes the checks wherever the latency is below 4 ns.
@@ -261,8 +261,10 @@ and is listed in ``signoff/pending`` until then.
      - ``make synth`` (cell count, in the README). The logic bench prints
        the word clocks of every training (train_tt 5,390 against the 6,570
        allowed). One flow run end to end is recorded in the note on the
-       cost of the flow bench. The flow bench in CI is pending
-       (``signoff/pending``).
+       cost of the flow bench. The ``flow`` bench of the sign-off holds rows
+       ``flow_slack_slow``, ``flow_slack_fast`` and ``flow_violations``, and
+       the planted fault ``handoff_window_end`` is caught by the flow up to
+       the clock tree (``make flow-tree``).
    * - 22
      - Both neighbours on their own PRBS7 streams close the ss_cold eye over
        0.5 UI (-64.6 mV, 0.329 UI wide), while every margin holds them
@@ -298,9 +300,16 @@ and is listed in ``signoff/pending`` until then.
      - serious
      - The deskew bench within 8 CPU minutes a run with its steps within
        0.1 ps of the 1 ps-step reference, and the whole CI within 50 minutes
-       before the flow bench joins it.
+       before the flow bench joins it. The deskew bench runs at a 1.25 ps
+       step ceiling, the lane, model and crosstalk benches of a corner share
+       one characterisation, and the logic bench runs four simulations at a
+       time.
      - The README's CPU table from the CI run, and the note on the deskew
-       line bench (agreement with the reference at ss_cold and ff_cold).
+       line bench (agreement with the reference at ss_cold and ff_cold, and
+       three recorded attempts at its CPU time). In the CI run of 8916444
+       the deskew bench took 10.5 to 11.8 CPU minutes a run and the whole
+       CI 71.9 minutes with the flow bench and four faults, both pending
+       (``signoff/pending``, row ``bench_cpu``).
    * - 26
      - The transistor eye centre lies 5.37 ps after the trained instant at
        tt and ss_cold, against the design target of 2 ps.
