@@ -73,8 +73,8 @@ The columns headed "Original" in the later tables repeat them.
 
 The figures of this slice name their source in the same way. "Architecture"
 means the architecture of the slice, whose figures are hand estimates and
-budgets. "CI run" means the run of CI on commit d6eb052 in a fresh clone,
-which ended SIGNOFF OPEN, and every figure taken from it came from
+budgets. "CI run" means the run of CI on commit 8916444 in a fresh clone,
+which ended SIGNOFF PASS, and every figure taken from it came from
 schematic transistors. "Channel model" means the project's model of the
 coupled microstrip as ``make channel`` prints it, not transistors. "Hand"
 marks arithmetic on the figures beside it.
@@ -400,7 +400,7 @@ changes.
      - architecture, sections 1 and 8
    * - Deskew step and range
      -
-     - largest step 3.62 ps (ss_hot), smallest range 273.9 ps (ff_cold)
+     - largest step 3.63 ps (ss_hot), smallest range 273.5 ps (ff_cold)
      - CI run
 
 The paper's example budget for a read sums to 1,000 ps of data uncertainty
