@@ -194,7 +194,7 @@ are those of the run above. The clock path of the lane's bit drifts by
 -5.2 ps per 10 mV and +2.6 ps per 10 C at ss_cold (trained code 47), and by
 -5.1 ps per 10 mV and +2.4 ps per 10 C at ff_hot (code 129). With the codes
 held, the slice must be trained again after a supply change of 35 mV or a
-temperature change of 93 C from ss_cold, and 41 mV or 101 C from ff_hot.
+temperature change of 95 C from ss_cold, and 42 mV or 101 C from ff_hot.
 
 Tracking runs in passes of at most a quarter of the trained eye about each
 edge, repeated until no edge lies at the end of its window, and changed no
