@@ -28,7 +28,9 @@ CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 DESIGN = "dq_slice"
 CORNERS = ("slow", "fast")
-CORES = 4
+# The sign-off starts this bench after the others, so it runs its last part
+# alone and takes every core there is, up to eight.
+CORES = max(1, min(8, os.cpu_count() or 1))
 IMAGE_PIXELS = 900
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

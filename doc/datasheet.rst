@@ -746,7 +746,10 @@ bench), outside CI on a shared machine, from the kit's standard cells.
      - 31.9 and 79.2
 
 The ``flow`` bench of the CI run of commit 8916444 gave the same
-figures in 86.0 CPU minutes and 31.8 minutes of wall time. Both runs cost
+figures in 86.0 CPU minutes and 31.8 minutes of wall time, and a run with
+eight threads alone on the machine gave them in 82.3 CPU minutes and 18.8
+minutes of wall time. The bench now takes a thread for every core, up to
+eight. Both runs cost
 more than the architecture's 60 CPU minutes, 79 % of it in detailed
 routing. ``make flow-tree`` stops after the clock tree and its
 repair and times that block at both corners in about 6 CPU minutes

@@ -218,7 +218,10 @@ routed 12,713 cells (16,084 with the flow's buffers) in a core of
 corner and +20.15 ps of hold slack at the fast corner, the figures of run
 B of the note on the cost of the flow bench. It took 86.0 CPU minutes and
 31.8 minutes of wall time with four threads, against the architecture's
-60 CPU minutes. `make flow-tree` stops after the clock tree and times that
+60 CPU minutes. The sign-off starts it last, so the bench now takes a
+thread for every core, up to eight. Alone on the eight cores it printed
+the same figures in 18.8 minutes of wall time and 82.3 CPU minutes (note on
+the cost of the flow bench). No whole CI run has been made with it. `make flow-tree` stops after the clock tree and times that
 block, in about 6 CPU minutes, and serves as the command of the planted
 layout fault.
 

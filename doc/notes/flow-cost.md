@@ -1,13 +1,27 @@
 # Cost of the flow bench
 
-The flow bench runs the kit's OpenROAD flow with four threads a step
-(`NUM_CORES` 4, the bench's `--cores`). The architecture budgets it at
+The flow bench runs the kit's OpenROAD flow with a thread for every core
+of the machine, up to eight (`NUM_CORES`, the bench's `--cores`). The runs
+below used four, as the bench did until commit 8916444. The architecture budgets it at
 60 CPU minutes, beside the other benches of CI. Pin access, global routing and
 detailed routing dominate the cost, and they grow with the cell count.
 Every figure below comes from the kit's standard cells in the flow, not
 from the model or from schematic transistors.
 
-## 1. Global routing with half of every layer in reserve
+## 1. Threads
+
+In the CI run of 8916444 the sign-off started the flow bench last, 28
+minutes into the run, and the bench ran alone on four threads for its last
+14 minutes while four cores stood idle. A whole run of `python3
+benches/flow.py --cores 8` with the logic and flow settings of commit
+8916444, alone on the eight cores,
+printed the same figures as run B below (`slack_slow_ps` 12.87,
+`slack_fast_ps` 20.15, `route_violations` 0, 16,084 cells, 4,115.4 um²)
+in 18.8 minutes of wall time and 82.3 CPU minutes, against 31.9 and 79.2
+with four threads. The bench therefore takes a thread for every core, up
+to eight.
+
+## 2. Global routing with half of every layer in reserve
 
 Two whole runs of `python3 benches/flow.py` (four threads a step, outside
 signoff) were started together on the shared machine, and their figures
@@ -87,7 +101,7 @@ the fast corner delays it past the capture clock's tree latency with its
 distance pipeline (`gray_meta` into `stage_whole`), at the margin of the
 repair.
 
-These figures differ from the run of 73d46b8 in section 2. The slow-corner
+These figures differ from the run of 73d46b8 in section 3. The slow-corner
 setup slack fell from 30.22 to 11.91 ps, and its worst path moved from the
 eye search's adder to the `zq_out` input above. The bench took 87 in place
 of 134 CPU minutes, and iteration 0 of detailed routing 1,501 in place of
@@ -96,7 +110,7 @@ synthesis) under a similar load. Only `rtl/eye_search.sv` changed between
 the two commits (commits e5b2bc5 and 76ea321). The cause of the difference
 in cost was not isolated.
 
-## 2. Logic with one eye search for the byte
+## 3. Logic with one eye search for the byte
 
 The figures of this section come from one `make flow` run of commit
 73d46b8, routed to the end with four threads a step, outside CI. The
@@ -163,7 +177,7 @@ The receive nibbles kept 66.30 ps of slack in their 150 ps window (pin 7,
 the worst of the eight). The serialiser hand-off (`tx_nibble`, `dqs_run`)
 kept 177.06 ps of setup and 146.38 ps of hold slack in its 400 ps window.
 
-## 3. Earlier logic with per-bit searches
+## 4. Earlier logic with per-bit searches
 
 The table gives the steps of a `signoff sim signoff/lane.toml flow` run of
 the earlier logic, which had one eye search a bit and mapped to about
@@ -189,7 +203,7 @@ which saved about a minute, because it ran before any buffering and could
 not help. The cost was not met and stands in `signoff/pending`. Less of it
 needs less logic (the flip-flops alone were about 2,800 cells).
 
-## 4. Short run up to the clock tree
+## 5. Short run up to the clock tree
 
 `make flow-tree` (`python3 benches/flow.py --tree`) runs the flow to the
 clock tree and its repair in `flow/post_cts.tcl`, and times the block in
