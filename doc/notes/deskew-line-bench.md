@@ -115,7 +115,7 @@ The other changes tried gave the findings below. Unless stated, each was a devel
 
 The third attempt took each crossing from the saved time points with a cubic through the four points about it, in place of the linear interpolation of `.meas`, so that a 1.5 to 2 ps ceiling might leave no more than 0.03 ps rms of step noise. A cubic removes the error of the linear interpolation between two points, but not an error in the points themselves, so the held code was examined first.
 
-The runs were made with the study script at commit 95e74d0 on schematic transistors, one thread each. It runs the bench's deck and schedule cut to codes 0 to 31 (`sweep`), or code 0 from rest with the clock period set to 250.37 ps and every line node saved (`held`). The schedule of a corner comes once from probes at 1.25 ps (`schedule`), so that every ceiling runs the same code changes. The linear crossings of the script agree with the `.meas` results within 0.05 fs. The runs at ss_cold were made as below, with `sweep` at 0.5, 1, 1.25, 1.5 and 2 ps and `held` at 0.5, 1.25 and 2 ps. The sweeps at ff_cold were made in the same way, with 0.25 ps as reference.
+The runs were made on schematic transistors, one thread each, with a study script, `benches/deskew_step_study.py` of commit 95e74d0, which the project no longer carries because the bench itself did not change; the commands below run it in a checkout of that commit. It runs the bench's deck and schedule cut to codes 0 to 31 (`sweep`), or code 0 from rest with the clock period set to 250.37 ps and every line node saved (`held`). The schedule of a corner comes once from probes at 1.25 ps (`schedule`), so that every ceiling runs the same code changes. The linear crossings of the script agree with the `.meas` results within 0.05 fs. The runs at ss_cold were made as below, with `sweep` at 0.5, 1, 1.25, 1.5 and 2 ps and `held` at 0.5, 1.25 and 2 ps. The sweeps at ff_cold were made in the same way, with 0.25 ps as reference.
 
 ```
 python3 benches/deskew_step_study.py schedule --corner ss_cold
