@@ -153,8 +153,8 @@ edges, in the characterisation of the run of 4a40c7c, against the 90 ps of the f
 model's latency through the parameter files.
 
 The logic bench ran 29 cases in 338 CPU s, four simulations at a time,
-and every case passed, with no output unknown after reset. The drift run and the tracking step follow
-below.
+and every case passed, with no output unknown after reset. The drift run
+and the tracking step follow below.
 
 The energy counts the DQ serialiser, driver, termination, CTLE, deskew line,
 slicers and demux, one eighth of vref_dac, and one eighth of the strobe
@@ -212,18 +212,19 @@ that move the clock by 65 to 89 ps (note on the drift after training).
 
 `benches/flow.py` takes `dq_slice` through the kit's OpenROAD flow and times
 the routed block at the slow and fast Liberty corners alone, with 5 %
-derate, as the bench `flow` of `signoff/lane.toml`. In the run above it
-routed 12,713 cells (16,084 with the flow's buffers) in a core of
-4,115.4 um2 to zero violations, with +12.87 ps of setup slack at the slow
-corner and +20.15 ps of hold slack at the fast corner, the figures of run
-B of the note on the cost of the flow bench. It took 86.0 CPU minutes and
-31.8 minutes of wall time with four threads, against the architecture's
-60 CPU minutes. The sign-off starts it last, so the bench now takes a
-thread for every core, up to eight. Alone on the eight cores it printed
-the same figures in 18.8 minutes of wall time and 82.3 CPU minutes (note on
-the cost of the flow bench). No whole CI run has been made with it. `make flow-tree` stops after the clock tree and times that
-block, in about 6 CPU minutes, and serves as the command of the planted
-layout fault.
+derate, as the bench `flow` of `signoff/lane.toml`. Its figures come from
+the kit's standard cells, not from the model or from schematic transistors.
+In the run above it routed 12,713 cells (16,084 with the flow's buffers) in
+a core of 4,115.4 um2 to zero violations, with +12.87 ps of setup slack at
+the slow corner and +20.15 ps of hold slack at the fast corner, the figures
+of run B of the note on the cost of the flow bench. It took 86.0 CPU
+minutes and 31.8 minutes of wall time with four threads, against the
+architecture's 60 CPU minutes. The sign-off starts it last, so the bench
+now takes a thread for every core, up to eight. Alone on the eight cores it
+printed the same figures in 18.8 minutes of wall time and 82.3 CPU minutes
+(note on the cost of the flow bench). No whole CI run has been made with
+it. `make flow-tree` stops after the clock tree and times that block, in
+about 6 CPU minutes, and serves as the command of the planted layout fault.
 
 ### CPU time
 
@@ -255,10 +256,10 @@ otherwise idle cores for the last 14. The four planted faults then took
 11.8 minutes side by side and 43 CPU minutes, with the clean runs of the
 two that have commands of their own. The aim of 50 minutes and the
 specification's aim of 30 are missed, and so is the architecture's
-70 minutes with the flow and four faults. The deskew bench
-takes 10.5 to 11.8 CPU minutes a run against the architecture's 8 after
-three recorded attempts (note on the deskew line bench), and the flow
-86.0 against 60 (note on the cost of the flow bench). Both stand in
+70 minutes with the flow and four faults. The deskew bench takes 10.5 to
+11.8 CPU minutes a run against the architecture's 8 after three recorded
+attempts (note on the deskew line bench), and the flow 86.0 against 60
+(note on the cost of the flow bench). Both stand in
 `signoff/pending`. As a benchmark, the transistor lane at tt took 383 CPU s
 for 160 bit times in this run, 2.40 CPU s a bit, against a target of 3.
 
