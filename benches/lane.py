@@ -92,6 +92,11 @@ STEP_CEILING = {"default": 2e-12, "tt": 2.25e-12, "ff_cold": 1.5e-12}
 # unrelated over the compared bits.
 NEIGHBOUR_SHIFTS = {"n0": 42, "n2": 85}
 NEIGHBOUR_PADS = {"n0": "tx_pad0", "n2": "tx_pad2"}
+
+# The model gives every pin the lane bit's neighbours, tx_pad0 below and
+# tx_pad2 above. Because 42 + 85 = 127, that is one bus, on which pin k
+# sends the PRBS7 advanced by 85 k bits.
+MODEL_NEIGHBOURS = {-1: NEIGHBOUR_SHIFTS["n0"], 1: NEIGHBOUR_SHIFTS["n2"]}
 WIDTH_POINTS = 513
 
 # first training and retrainings
@@ -348,15 +353,27 @@ def worst_pin(values):
     return pin, values[pin]
 
 
-def model_margins(params, codes, skews, noise_mv, jitter_ps):
-    """The model's eye of every pin at the trained codes, with its skew."""
+def model_margins(params, codes, skews, noise_mv, jitter_ps, neighbours=None):
+    """The model's eye of every pin at the trained codes, with its skew,
+    and with its neighbours quiet unless neighbours gives their advances."""
     figures = []
     for pin in range(PINS):
         figures.append(margin.lane_eye(
             params, codes["pu"], codes["pd"], codes["vref"],
             codes["deskew_codes"][pin], pin=pin, skew_ps=float(skews[pin]),
-            noise_mv=noise_mv, jitter_ps=jitter_ps, seed=FIRST_SEED))
+            noise_mv=noise_mv, jitter_ps=jitter_ps, seed=FIRST_SEED,
+            neighbours=neighbours))
     return figures
+
+
+def log_pins(prefix, codes, skews, pins):
+    for pin, f in enumerate(pins):
+        log(f"{prefix}_{pin}", f"deskew {codes['deskew_codes'][pin]}, skew "
+            f"{skews[pin]:+.2f} ps, timing margin {f['timing_margin_ui']:.4f} UI, "
+            f"height {f['eye_height_mv']:.2f} mV, width {f['eye_width_ui']:.4f} UI, "
+            f"centre {f['eye_centre_from_sampling_ps']:+.2f} ps after the "
+            f"sampling instant, {f['bits']} bits, "
+            f"{f['bit_errors_noise_free']} noise-free errors")
 
 
 # ----------------------------------------------------------------------------
@@ -607,6 +624,39 @@ def model_eye(params, codes):
     return figures
 
 
+def model_xtalk_width(params, codes, neighbours=None):
+    """The model's eye width about the trained instant of the lane bit,
+    measured as the crosstalk bench measures the transistor eye.
+
+    The model folds two whole periods of its streams. The neighbours'
+    streams hold the period of the lane bit's, so that every compared bit
+    of the transistor lane, a run of more than a period, meets the same
+    neighbours' bits in the model.
+    """
+    neighbours = MODEL_NEIGHBOURS if neighbours is None else neighbours
+    time, level, clocks, decided, _, aperture, truth, _ = margin.pin_samples(
+        params, codes["pu"], codes["pd"], codes["vref"], codes["deskew"],
+        neighbours=neighbours)
+    width = width_about_instant(1e-12 * time, level, 1e-12 * (clocks + aperture),
+                                truth, UI)
+    width["bits"] = int(clocks.size)
+    width["bit_errors_noise_free"] = int(np.sum(decided != truth))
+    return width
+
+
+def width_error(transistor_ui, model_ui):
+    """Model less transistor eye width in % of the transistor width, as its
+    magnitude and signed."""
+    ours, theirs = float(transistor_ui), float(model_ui)
+    if not (math.isfinite(ours) and math.isfinite(theirs)) or theirs < 0:
+        raise BenchError(f"eye widths {ours} and {theirs} cannot be compared")
+    if ours <= 0:
+        raise BenchError(f"the transistor eye width is {ours:.4g} UI, so the "
+                         "model cannot be compared with it")
+    signed = 100.0 * (theirs - ours) / ours
+    return abs(signed), signed
+
+
 def agreement(transistor, model):
     """Model against transistors, in % of the transistor figure.
 
@@ -787,12 +837,7 @@ def bench_model(args, header, netlist, params_path, params, workdir):
     jitter_ps = float(params["jitter_ps"])
     skews = draw_skews(FIRST_SEED)
     pins = model_margins(params, codes, skews, noise_mv, jitter_ps)
-    for pin, f in enumerate(pins):
-        log(f"model_pin_{pin}", f"deskew {codes['deskew_codes'][pin]}, skew "
-            f"{skews[pin]:+.2f} ps, timing margin {f['timing_margin_ui']:.4f} UI, "
-            f"height {f['eye_height_mv']:.2f} mV, width {f['eye_width_ui']:.4f} UI, "
-            f"centre {f['eye_centre_from_sampling_ps']:+.2f} ps after the "
-            f"sampling instant, {f['bits']} bits")
+    log_pins("model_pin", codes, skews, pins)
     margin_pin, timing_margin = worst_pin([f["timing_margin_ui"] for f in pins])
     height_pin, height = worst_pin([f["eye_height_mv"] for f in pins])
     log("timing_margin_assumes", f"slicer noise {noise_mv} mV rms, jitter "
@@ -801,6 +846,22 @@ def bench_model(args, header, netlist, params_path, params, workdir):
     log("eye_height_smallest_pin", height_pin)
     print(f"timing_margin_ui = {timing_margin:.4f}")
     print(f"eye_height_mv = {height:.3f}")
+
+    # the same with both neighbours switching
+    before = resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    pins = model_margins(params, codes, skews, noise_mv, jitter_ps,
+                         neighbours=MODEL_NEIGHBOURS)
+    log("model_xtalk_cpu_seconds",
+        f"{resource.getrusage(resource.RUSAGE_SELF).ru_utime - before:.2f}")
+    log_pins("model_xtalk_pin", codes, skews, pins)
+    margin_pin, timing_margin = worst_pin([f["timing_margin_ui"] for f in pins])
+    height_pin, height = worst_pin([f["eye_height_mv"] for f in pins])
+    log("xtalk_neighbours", "each pin's PRBS7 advanced by "
+        f"{MODEL_NEIGHBOURS[-1]} bits on the pin below and {MODEL_NEIGHBOURS[1]} "
+        "on the pin above, the same noise and jitter; smallest margin at pin "
+        f"{margin_pin}, smallest height at pin {height_pin}")
+    print(f"timing_margin_xtalk_ui = {timing_margin:.4f}")
+    print(f"eye_height_xtalk_mv = {height:.3f}")
 
     if wire != 1:
         log("retrainings", f"none at wire = {wire:g}, where only the margins are judged")
@@ -940,6 +1001,20 @@ def bench_xtalk(args, header, netlist, params_path, params, workdir):
     if args.plot:
         plot_eye(wave["time"], diff, instants, truth, transistor, args.corner,
                  args.plot)
+
+    # the model's width with the same neighbours
+    if instants.size < prbs.PERIOD:
+        raise BenchError(f"{instants.size} bits folded, so they hold less than "
+                         "the period of the streams that the model folds")
+    model = model_xtalk_width(params, codes)
+    print(f"model_eye_width_ui = {model['eye_width_ui']:.4f}")
+    edges = "closed at the trained instant" if model["left_ps"] is None else (
+        f"{model['left_ps']:+.2f} to {model['right_ps']:+.2f} ps")
+    log("model_eye_width_about_instant", f"{edges}, {model['bits']} bits, "
+        f"{model['bit_errors_noise_free']} noise-free errors")
+    size, signed = width_error(width["eye_width_ui"], model["eye_width_ui"])
+    log("model_width_error", f"model less transistor {signed:+.2f} %")
+    print(f"model_width_error_pct = {size:.2f}")
 
 
 def plot_eye(time, diff, instants, truth, figures, corner, path):

@@ -31,19 +31,39 @@ def pin_mismatch(params, seed, pin):
     return {key: float(drawn[key][pin]) for key in NOMINAL}
 
 
+def neighbour_advances(pin, neighbours):
+    """Advances (bits) of the pin's neighbours present on the bus, from a
+    table of side (-1 below, +1 above) to advance. None leaves them quiet."""
+    if neighbours is None:
+        return []
+    if not isinstance(neighbours, dict) or not set(neighbours) <= {-1, 1}:
+        raise MarginError(f"neighbours must map the sides -1 and +1 to "
+                          f"advances, got {neighbours!r}")
+    return [neighbours[side] for side in sorted(neighbours)
+            if 0 <= pin + side < PINS]
+
+
 def pin_waveform(params, pu, pd, vref, deskew, periods=2, skew_ps=0.0,
-                 strobe_shift_ps=0.0, step_ps=1.0, mismatch=None):
-    """Slicer input of one pin sending PRBS7 with quiet neighbours.
+                 strobe_shift_ps=0.0, step_ps=1.0, mismatch=None, aggressors=()):
+    """Slicer input of one pin sending PRBS7, its neighbours quiet unless
+    given.
 
     Returns the time grid (ps), the differential slicer input with the
     CTLE's curve and offset and the kickback, the slicer clock crossings of
     the measured bits, the noise-free decisions there, and the decision
     threshold of each crossing. Times are data-relative, so the static skew
     moves the clocks. mismatch holds the pin's drawn offsets and duty-cycle
-    error (see pin_mismatch), none by default.
+    error (see pin_mismatch), none by default. aggressors holds one advance
+    (bits) for each switching neighbour, which sends the pin's PRBS7 that
+    many bits ahead at the same driver codes and launch times.
     """
     mismatch = dict(NOMINAL, **(mismatch or {}))
     check_params(params)
+    for advance in aggressors:
+        if isinstance(advance, (bool, np.bool_)) \
+                or not isinstance(advance, (int, np.integer)):
+            raise MarginError(f"a neighbour's advance must be a whole number "
+                              f"of bits, got {advance!r}")
     for name, value, top in (("pu", pu, 63), ("pd", pd, 63), ("vref", vref, 63)):
         if not 0 <= int(value) <= top:
             raise MarginError(f"{name} = {value} outside 0..{top}")
@@ -76,6 +96,22 @@ def pin_waveform(params, pu, pd, vref, deskew, periods=2, skew_ps=0.0,
     cursors = responses.folded_at(responses.folded_through, x - newest * UI)
     signal = np.einsum("ij,ij->i", np.where(valid, swing[np.clip(slots, 0, count - 1)],
                                             0.0), cursors)
+
+    # switching neighbours through the crosstalk response
+    if len(aggressors):
+        x = time - tx_delay - responses.neighbour_start
+        newest = np.floor(x / UI).astype(np.int64)
+        slots = newest[:, None] - np.arange(responses.neighbour_cursors)[None, :]
+        valid = (slots >= 0) & (slots < count)
+        slots = np.clip(slots, 0, count - 1)
+        cursors = responses.folded_at(responses.folded_neighbour, x - newest * UI)
+        for advance in aggressors:
+            shift = int(advance) % prbs.PERIOD
+            stream = prbs.prbs7(count + shift)[shift:]
+            aggressor = np.where(stream == 1, high, low)
+            signal += np.einsum("ij,ij->i", np.where(valid, aggressor[slots], 0.0),
+                                cursors)
+
     signal += responses.rest - vref_level
     level = responses.static(signal - 1e-3 * mismatch["ctle_mv"]) + offset
 
@@ -215,24 +251,27 @@ def split_eye(time, level, clocks, truth, levels):
 
 
 def pin_samples(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
-                strobe_shift_ps=0.0, periods=2, seed=1):
+                strobe_shift_ps=0.0, periods=2, seed=1, neighbours=None):
     """Slicer input, clock crossings, decisions, thresholds, aperture and
-    true bits of one pin of the slice of this seed, with its mismatch."""
+    true bits of one pin of the slice of this seed, with its mismatch.
+    neighbours maps a side (-1, +1) to the advance of that neighbour's
+    PRBS7 (see neighbour_advances), and an edge pin has one neighbour."""
     if not 0 <= int(pin) < PINS:
         raise MarginError(f"pin {pin} outside 0..{PINS - 1}")
     if pin == LANE_BIT and skew_ps:
         raise MarginError(f"pin {LANE_BIT} carries no static skew in the model")
+    aggressors = neighbour_advances(pin, neighbours)
     mismatch = pin_mismatch(params, seed, pin)
     time, level, clocks, decided, threshold, aperture = pin_waveform(
         params, pu, pd, vref, deskew, periods, skew_ps, strobe_shift_ps,
-        mismatch=mismatch)
+        mismatch=mismatch, aggressors=aggressors)
     truth = truth_bits(time, level, clocks, decided)
     return time, level, clocks, decided, threshold, aperture, truth, mismatch
 
 
 def pin_bathtub(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
                 strobe_shift_ps=0.0, noise_mv=1.0, jitter_ps=1.0, periods=2,
-                seed=1):
+                seed=1, neighbours=None):
     """The bathtub from which lane_eye takes the pin's timing margin.
 
     Returns the phases from the sampling instant (ps), the log10 of the
@@ -240,14 +279,15 @@ def pin_bathtub(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
     """
     time, level, clocks, _, threshold, aperture, truth, _ = pin_samples(
         params, pu, pd, vref, deskew, pin, skew_ps, strobe_shift_ps, periods,
-        seed)
+        seed, neighbours)
     phases, log_rate = bathtub(time, level, clocks + aperture, truth, threshold,
                                noise_mv, jitter_ps)
     return phases, log_rate, int(clocks.size)
 
 
 def lane_eye(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
-             strobe_shift_ps=0.0, noise_mv=1.0, jitter_ps=1.0, periods=2, seed=1):
+             strobe_shift_ps=0.0, noise_mv=1.0, jitter_ps=1.0, periods=2, seed=1,
+             neighbours=None):
     """The model's eye of one pin at these codes, as the lane bench
     measures the transistor eye, and its timing margin.
 
@@ -259,11 +299,12 @@ def lane_eye(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
     against the clock crossing and against the sampling instant (the
     crossing plus the slicer aperture). The timing margin is the nearer
     wall of the bathtub at an estimated 1e-12 from the sampling instant,
-    with the stated noise and jitter.
+    with the stated noise and jitter. The neighbours are quiet unless
+    neighbours gives their advances (see pin_samples).
     """
     time, level, clocks, decided, threshold, aperture, truth, mismatch = \
         pin_samples(params, pu, pd, vref, deskew, pin, skew_ps, strobe_shift_ps,
-                    periods, seed)
+                    periods, seed, neighbours)
     drawn = threshold - 1e-3 * float(params["slicer"]["offset_mv"])
     figures, centre = split_eye(time, level, clocks, truth, drawn)
     phases, log_rate = bathtub(time, level, clocks + aperture, truth, threshold,

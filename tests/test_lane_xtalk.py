@@ -6,7 +6,10 @@ import numpy as np
 import pytest
 
 from benches import lane
-from model import eye, prbs
+from model import eye, margin, prbs
+from model.slice import PINS
+
+from tests.test_model_slice import synthetic_params
 
 UI = lane.UI
 VDD = 0.7
@@ -217,6 +220,72 @@ def test_pad_check_needs_the_probes_and_enough_bits():
         lane.check_neighbours(wave, VDD, 3.5e-9, 21e-9)
     with pytest.raises(lane.BenchError, match="127 are needed"):
         lane.check_neighbours(pad_wave(stated_pads()), VDD, 10e-9, 21e-9)
+
+
+# ----------------------------------------------------------------------------
+# The model with the bench's neighbours
+# ----------------------------------------------------------------------------
+
+MODEL_CODES = {"pu": 32, "pd": 32, "vref": 32, "deskew": 0}
+MODEL_SWING = 0.35 * 28 / 100
+RAMP = np.convolve(np.ones(125), np.ones(20) / 20)
+
+
+def test_model_bus_gives_every_pin_the_lane_bits_neighbours():
+    # pin k sending the PRBS7 advanced by 85 k bits
+    assert lane.MODEL_NEIGHBOURS == {-1: 42, 1: 85}
+    for pin in range(1, PINS - 1):
+        for side, advance in lane.MODEL_NEIGHBOURS.items():
+            assert (85 * (pin + side) - 85 * pin) % prbs.PERIOD == advance
+
+
+@pytest.mark.parametrize("coupling", [0.0, 0.25])
+def test_model_width_of_an_offset_ramp_eye(coupling):
+    # 20 ps ramps of +-A through a CTLE offset u narrow every zero by
+    # 10 ps u / A at each end; neighbours in step make A (1 + 2 k) times
+    # the pin's swing
+    params = synthetic_params(RAMP)
+    params["response"]["neighbour"] = list(coupling * RAMP)
+    params["ctle"]["offset_mv"] = 40.0
+    width = lane.model_xtalk_width(params, MODEL_CODES, neighbours={-1: 0, 1: 0})
+    swing = MODEL_SWING * (1 + 2 * coupling)
+    assert width["eye_width_ui"] == pytest.approx(1 - 20.0 * 0.040 / swing / 125.0,
+                                                  abs=1e-3)
+    assert width["right_ps"] - width["left_ps"] == pytest.approx(
+        125.0 * width["eye_width_ui"])
+    assert width["bits"] >= 2 * prbs.PERIOD
+    assert width["bit_errors_noise_free"] == 0
+
+
+def test_model_width_takes_the_bench_neighbours_by_default():
+    params = synthetic_params(RAMP)
+    params["response"]["neighbour"] = list(0.3 * np.ones(125)) + [0.0] * 19
+    quiet = lane.model_xtalk_width(params, MODEL_CODES, neighbours={})
+    switching = lane.model_xtalk_width(params, MODEL_CODES)
+    assert switching == lane.model_xtalk_width(params, MODEL_CODES,
+                                               neighbours={-1: 42, 1: 85})
+    assert quiet["eye_width_ui"] > 0.99
+    assert 0.5 < switching["eye_width_ui"] < quiet["eye_width_ui"] - 0.05
+
+
+def test_model_width_fails_on_garbled_input():
+    with pytest.raises(margin.MarginError):
+        lane.model_xtalk_width(synthetic_params(), MODEL_CODES, neighbours=[42, 85])
+    with pytest.raises(KeyError):
+        lane.model_xtalk_width(synthetic_params(), {"pu": 32, "pd": 32, "vref": 32})
+
+
+def test_width_error_is_taken_against_the_transistor_width():
+    assert lane.width_error(0.40, 0.44) == (pytest.approx(10.0), pytest.approx(10.0))
+    assert lane.width_error(0.44, 0.40) == (pytest.approx(100 * 0.04 / 0.44),
+                                            pytest.approx(-100 * 0.04 / 0.44))
+
+
+@pytest.mark.parametrize("widths", [(0.0, 0.44), (-0.1, 0.44), (float("nan"), 0.4),
+                                    (0.4, float("nan")), (0.4, -0.1)])
+def test_width_error_needs_two_widths_and_an_open_transistor_eye(widths):
+    with pytest.raises(lane.BenchError):
+        lane.width_error(*widths)
 
 
 # ----------------------------------------------------------------------------
