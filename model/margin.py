@@ -59,6 +59,7 @@ def pin_waveform(params, pu, pd, vref, deskew, periods=2, skew_ps=0.0,
     """
     mismatch = dict(NOMINAL, **(mismatch or {}))
     check_params(params)
+    aggressors = () if aggressors is None else tuple(aggressors)
     for advance in aggressors:
         if isinstance(advance, (bool, np.bool_)) \
                 or not isinstance(advance, (int, np.integer)):
