@@ -14,7 +14,7 @@ The neighbours send the DQ bit's PRBS7 advanced by a fixed number of bits, so th
 
 The bench reads the three TX pads once a UI and stops with an error unless each neighbour matches its PRBS7 with no error at its stated advance, so that a quiet or stuck aggressor cannot pass as crosstalk. The lane bench's deck is unchanged. Its text, with the top file expanded, was compared before and after the change at tt and ss_cold and was identical.
 
-The eye width is measured on the differential CTLE output (`eye_p - eye_n`) at the slicer input, folded on the trained sampling instants of every compared bit (the slicer clock crossings plus the characterised aperture). It is the span of sampling phases, contiguous with the trained instant, over which every '1' lies above 0 V and every '0' below it. The fold steps 2 UI / 512 (0.488 ps), and each edge is interpolated where the worst bit crosses 0 V. An eye closed at the trained instant has no width. The bench prints the width as `eye_width_ui` and, as figures of its own, the bit errors and bits compared at the demux outputs and the eye over 0.5 UI about the trained instant. The bench runs the lane bench's 40 words and compares its 140 bits, so that the switching and quiet eyes are folded on the same bits of the DQ stream.
+The eye width is measured on the differential CTLE output (`eye_p - eye_n`) at the slicer input, folded on the trained sampling instants of every compared bit (the slicer clock crossings plus the characterised aperture). It is the span of sampling phases, contiguous with the trained instant, over which every '1' lies above 0 V and every '0' below it. The fold steps 2 UI / 512 (0.488 ps), and each edge is interpolated where the worst bit crosses 0 V. An eye closed at the trained instant has no width. The bench prints the width as `eye_width_ui` and, as figures of its own, the bit errors and bits compared at the demux outputs and the eye over 0.5 UI about the trained instant. The bench runs the lane bench's 40 words and compares its 140 bits, so that the switching and quiet eyes are folded on the same bits of the DQ stream. It also prints the model's width about the trained instant (`model_eye_width_ui`), measured in the same way on the lane bit's model waveform with the same neighbours' streams, and the model's error against the transistor width in percent (`model_width_error_pct`). The model folds two whole periods of the three streams, which meet every pattern of the 140 compared bits, because those are more than a period long.
 
 ## 2. Runs
 
