@@ -5,7 +5,7 @@
 module eye_search #(
     parameter int PIPELINE = 7,    // clocks from a code step to the search seeing its words
     parameter int DWELL    = 16,   // words observed at one code near an eye edge
-    parameter int MIN_EYE  = 8,    // shortest run of clean codes taken as an eye
+    parameter int MIN_EYE  = 8,    // shortest run of clean codes taken as an eye, a power of two
     parameter int MARGIN   = 8,    // codes inside a located edge where its sweep starts
     parameter int PASSES   = 8     // tracking passes before the eye counts as lost
 ) (
@@ -198,7 +198,10 @@ module eye_search #(
             second_term = 8'd0;
         else
             second_term = bounded ? {2'b00, track_quarter} : 8'(MARGIN);
-        total = {2'b00, first_term} + (negate ? -{2'b00, second_term} : {2'b00, second_term});
+        // The carry completes a negated term, and in a centre it rounds the
+        // half code up.
+        total = {2'b00, first_term} + ({2'b00, second_term} ^ {10{negate}})
+              + {9'd0, negate || centre_job};
     end
 
     // bit 9 marks a sum below code 0, bit 8 one above code 255
@@ -248,7 +251,8 @@ module eye_search #(
         logic       sweep, pinned, first, bad, job_open;
         logic [1:0] previous_index;
         logic       previous_rotation;
-        logic [MIN_EYE-1:0] run_fill;
+        logic [$clog2(MIN_EYE):0] run_fill;
+        logic       run_long;
 
         // A 1100 word is good when it is a rotation of the pattern equal to
         // the word before it; the two low bits tell the rotations apart.
@@ -262,7 +266,8 @@ module eye_search #(
 
         // sweep from code 0
         assign run_start = follow && observing && good && seen_bad && !in_run;
-        assign found     = follow && observing && !good && in_run && run_fill[MIN_EYE-1] && !early;
+        assign run_long  = run_fill[$clog2(MIN_EYE)];
+        assign found     = follow && observing && !good && in_run && run_long && !early;
 
         // edge sweep decisions at the end of each window
         assign clean       = !bad && !word_error[pin];
@@ -352,14 +357,14 @@ module eye_search #(
                     if (run_start) begin
                         in_run     <= 1'b1;
                         early      <= observed_early;
-                        run_fill   <= {{(MIN_EYE - 1){1'b0}}, step_now};
-                    end else if (good && in_run && step_now) begin
-                        run_fill   <= {run_fill[MIN_EYE-2:0], 1'b1};
+                        run_fill   <= {{$clog2(MIN_EYE){1'b0}}, step_now};
+                    end else if (good && in_run && step_now && !run_long) begin
+                        run_fill   <= run_fill + 1'b1;
                     end
                     if (!good) begin
                         seen_bad <= 1'b1;
                         in_run   <= 1'b0;
-                        if (!seen_bad && observed != 8'd0 || in_run && run_fill[MIN_EYE-1] && early)
+                        if (!seen_bad && observed != 8'd0 || in_run && run_long && early)
                             skipped[pin] <= 1'b1;
                     end
                     if (found || sweep_end) follow <= 1'b0;
