@@ -7,7 +7,8 @@ module eye_search #(
     parameter int DWELL    = 16,   // words observed at one code near an eye edge
     parameter int MIN_EYE  = 8,    // shortest run of clean codes taken as an eye, a power of two
     parameter int MARGIN   = 8,    // codes inside a located edge where its sweep starts
-    parameter int PASSES   = 8     // tracking passes before the eye counts as lost
+    parameter int PASSES   = 8,    // tracking passes before the eye counts as lost
+    parameter int STRADDLE = 6     // codes an eye spans on each side of the bit-6 carry to move up a code
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -163,6 +164,7 @@ module eye_search #(
     logic [2:0]  scan;
     logic [7:0]  read_low, read_high;
     logic        centre_job;
+    logic        across;
     logic        from_high;
     logic        negate;
     logic [7:0]  first_term;
@@ -176,6 +178,7 @@ module eye_search #(
     logic [9:0]  sum_value;
     logic [7:0]  sum_width;
     logic        sum_no_eye;
+    logic        sum_across;
     logic [6:0]  coarse_new;
     logic [7:0]  write_target;
     logic        write_off_line;
@@ -183,6 +186,11 @@ module eye_search #(
     assign read_low        = low_all[scan];
     assign read_high       = high_all[scan];
     assign value           = centre_job ? {1'b0, total[9:1]} : total;
+
+    // The delay step rises by about a sixth at the carry into bit 6, so an
+    // eye that spans it has its middle in time above its middle code.
+    assign across          = centre_job && read_low <= 8'(64 - STRADDLE)
+                          && read_high >= 8'(64 + STRADDLE);
 
     always_comb begin
         centre_job  = job == JOB_COARSE || job == JOB_CENTRE
@@ -206,8 +214,9 @@ module eye_search #(
 
     // bit 9 marks a sum below code 0, bit 8 one above code 255
     assign write_off_line = sum_value[9] || sum_value[8];
-    assign write_target   = sum_value[9] ? 8'd0 : sum_value[8] ? 8'd255 : sum_value[7:0];
-    assign coarse_new     = 7'(({1'b0, sum_width} + 9'd1) >> 2);
+    assign write_target   = sum_value[9] ? 8'd0 : sum_value[8] ? 8'd255
+                          : sum_value[7:0] + {7'd0, sum_across};
+    assign coarse_new     = 7'(sum_width >> 2);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -216,6 +225,7 @@ module eye_search #(
             sum_pin    <= 3'd0;
             sum_job    <= JOB_CENTRE;
             sum_value  <= 10'd0;
+            sum_across <= 1'b0;
             sum_width  <= 8'd0;
             sum_no_eye <= 1'b0;
         end else begin
@@ -224,6 +234,7 @@ module eye_search #(
             sum_pin    <= scan;
             sum_job    <= job;
             sum_value  <= value;
+            sum_across <= across;
             sum_width  <= read_high - read_low;
             sum_no_eye <= job == JOB_TRACK_CENTRE && lost_low[scan] && lost_high[scan];
         end
