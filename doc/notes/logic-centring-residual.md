@@ -1,71 +1,155 @@
 # Trained instant against the eye centre
 
-The PRBS deskew finds the two edges of a bit's eye in deskew codes and
-takes the middle code, rounded down. The model bench prints the model's eye
-centre at the trained codes, folded on the slicer clocks as the lane bench
-folds the transistor eye, against the trained sampling instant. With the
-present cells it lies after the instant at every corner.
+## 1. Design
 
-| Corner | Run | Pin 3 | Pins 0 to 7 |
-|---|---|---|---|
-| tt | model bench | +4.01 ps | +1.08 to +5.96 ps |
-| ss_cold | model bench | +2.76 ps | +0.80 to +3.73 ps |
-| ff_cold | model bench | +1.41 ps | -0.05 to +1.41 ps |
+The PRBS deskew finds the two edges of a bit's eye in deskew codes, and the
+shared adder of the eye search takes their middle, with a half code rounded
+up. An eye whose low edge lies at code 58 or below and whose high edge at code
+70 or above (STRADDLE, six codes on each side of code 64, the carry into
+bit 6) is then centred one code higher. The deskew line's step
+above code 63 is 1.16 to 1.18 times its step below it at tt, ss_cold and
+ff_cold (mean steps of codes 64 to 127 against codes 0 to 63 in the deskew
+tables of the committed parameter files), so the middle in time of such an
+eye lies above its middle code. For a step ratio r and an eye reaching
+n codes past the carry on its shorter side, the middle in time lies about
+n(r - 1)/2r to n(r - 1)/2 codes above the middle code, which reaches half a
+code at about six codes. Every centre taken from two edges (the 1100 sweep,
+the PRBS search and tracking) follows the same rule.
 
-Each row is one run of `python3 benches/lane.py --bench model --corner
-CORNER` (fresh characterisation, first training, model figures with quiet
-neighbours). The architecture's design target is 2 ps at ss_cold for pin 3,
-the lane's bit, so it is missed by 0.76 ps there in the model.
+The lane bench prints the transistor eye centre, the middle of the eye's
+width at the decision level folded on the slicer clocks, against the
+trained sampling instant (`eye_centre_error_ps`, positive when the centre
+is later), and the model's eye centre at the same codes. The architecture's
+design target is 2 ps at ss_cold.
 
-## Causes
+## 2. Results
 
-The edges themselves are found where the noise-free model puts them. For
-pin 3 in the tt run, the sweep of the model's decisions over the deskew
-codes at the trained Vref, with the true bits known, is clean from
-code 49 to code 108, and FINE_AGAIN found exactly 49 and 108. The other
-seven pins' edges came within one code of the same sweep.
+Each run below is `signoff sim signoff/lane.toml lane --corner ss_cold` (one
+thread; lane figures from schematic transistors, model figures from the
+model at the trained codes). The runs with compensation were made in a
+merge of the logic named with commit 4cf5141, which places 800 fF between
+adjacent DQ RX pads in the lane top files and in the model. Run A3 carried a
+copy of commit 9c762c8 whose centres were one code later still, and was
+measured only. Every run compared 140 bits without a bit error.
 
-Three parts make up the rest, shown here for pin 3.
+| Run | Logic | Compensation | Vref / deskew code of pin 3 | Transistor centre after the instant (ps) | Model centre (ps) | Eye over 0.5 UI, transistor / model (mV) | Eye height (mV) | Eye width (UI) | Bench CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| B0 | 9575a88, middle rounded down | none | 31 / 47 | +5.37 | +1.46 | 98.34 / 79.80 | 175.35 | 0.8828 | 7.23 |
+| A1 | 8b51622, half code up | none | 30 / 47 | +6.35 | +1.46 | 98.54 / 80.96 | 175.39 | 0.8828 | 5.99 |
+| A2 | 9c762c8, bit-6 carry | none | 32 / 48 | +2.44 | -1.95 | 90.93 / 70.13 | 174.95 | 0.8516 | 6.50 |
+| A3 | one code later than A2 | none | 31 / 49 | +0.98 | -3.42 | 83.63 / 65.14 | 175.13 | 0.8750 | 5.86 |
+| C0 | 9575a88 | 4cf5141 | 32 / 55 | +7.81 | +6.35 | 86.49 / 101.39 | 160.38 | 0.8594 | 7.60 |
+| C2 | 9c762c8 | 4cf5141 | 32 / 57 | +3.42 | +1.46 | 103.89 / 98.40 | 158.15 | 0.8516 | 7.65 |
+| C3 | one code later than A2 | 4cf5141 | 32 / 58 | +0.98 | -0.98 | 107.82 / 93.07 | 157.57 | 0.8594 | 5.93 |
 
-| Part | Pin 3, tt | Pin 3, ss_cold |
+The cell counts of `make synth` and the training time of train_tt in
+`python3 benches/logic/bench.py` are given below for each logic. The logic
+bench counted 0 failures in 29 cases for A1 and A2 and was not run for A3.
+
+| Logic | Cells | train_tt word clocks |
 |---|---|---|
-| Middle code rounded down (78.5 to 78) | +0.8 ps | 0 |
-| Delay per code not constant over the eye | +1.9 ps | +1.0 ps |
-| Folded eye against the decisions' window | +1.3 ps | +1.8 ps |
-| Total | +4.0 ps | +2.8 ps |
+| 9575a88 | 10,987 | 5,390 |
+| A1 | 10,979 | 5,456 |
+| A2 | 10,981 | 5,615 |
+| A3 | 11,020 | not run |
 
-The deskew line's step at tt is 1.40 to 1.82 ps below code 64 and 1.65 to
-2.11 ps above it, once bit 6 is set. The window from code 49 to 108 spans
-that carry, so its middle in time (127.8 ps above code 0) lies at code 79.5,
-not at the middle code 78.5. Over every window of 59
-codes, the width of a tt eye, the middle code rounded down lies 5.0 ps
-before to 0.4 ps after the middle in time, 1.6 ps before it on average. At
-ss_cold, with windows of 40 codes, the same figures are 4.1 ps before to
-1.3 ps after, 0.4 ps before on average.
+The logic bench printed the model's eye centres of the eight pins with the
+committed parameter files (without compensation) as follows.
 
-The decisions' window is the span of sampling instants at which every bit
-of two PRBS7 periods decides right, with the clocks shifted together and no
-noise. The folded eye is the span of phases about the same clocks over
-which every one is above zero and every zero below it. The kickback moves
-with the clocks, so it enters a decision only at its own instant but
-enters the folded eye at every phase. With the kickback tables of the
-parameter file set to zero, the folded eye's centre lay 0.7 ps (tt) and
-1.7 ps (ss_cold) before the decisions' middle instead of after it.
+| Case | 9575a88 | A1 | A2 |
+|---|---|---|---|
+| train_tt | 0.00 to +3.41 ps | 0.00 to +2.44 ps | -1.96 to +1.46 ps |
+| train_ss_cold | +0.91 to +3.36 ps | -1.04 to +2.87 ps | -2.02 to +0.91 ps |
+| train_ff_cold | -2.11 to +1.79 ps | -3.09 to +0.82 ps | -3.09 to +0.82 ps |
 
-Both spans move with Vref, and not together. For pin 3 at ss_cold at code
-47, Vref codes 30, 32 and 34 put the decisions' middle at +4.0, +1.0 and
--1.5 ps and the folded eye's centre at +0.3, +2.8 and -0.2 ps. A comparison
-at the 2 ps level therefore holds only at the trained Vref code, which the
-model bench and the lane bench share. The parameter files generated from the
-same cells differ from the model bench's own by at most 0.08 ps in the
-deskew table at tt, yet the logic bench's train_tt on them trained Vref code
-31 and put pin 3 at code 79, where its eye centre lay 0.59 ps after the
-instant.
+In the merge with commit 4cf5141, whose parameter files carry the
+compensation, the logic bench with the logic of A2 counted 0 failures in 29
+cases, train_tt took 5,917 word clocks, and the model's eye centres of the
+eight pins lay at -2.43 to +0.50 ps (train_tt), -0.57 to +3.82 ps
+(train_ss_cold) and -0.65 to +1.79 ps (train_ff_cold).
 
-## Status
+Two runs at tt of the logic of commit 9c762c8 (`signoff sim
+signoff/lane.toml lane --corner tt`, the second in the merge with commit
+4cf5141) gave the figures below. The CI run of commit 8916444 put the
+transistor centre at tt 5.37 ps after the instant, at deskew code 79, with
+96.3 mV over 0.5 UI.
 
-The logic sees only decisions, counted in codes. It cannot take the middle
-in time without a table of the line's delay for each code, and it never
-sees the folded eye. A line whose step changes less across an eye would
-bring the middle code close to the middle in time. Neither exists yet, so
-the design target of 2 ps at ss_cold stays unmet in the model.
+| Compensation | Vref / deskew code of pin 3 | Transistor centre after the instant (ps) | Model centre (ps) | Eye over 0.5 UI, transistor / model (mV) | Eye height (mV) | Eye width (UI) | Bench CPU minutes |
+|---|---|---|---|---|---|---|---|
+| none | 32 / 80 | +4.39 | +0.49 | 90.20 / 75.09 | 177.73 | 0.8984 | 7.31 |
+| 4cf5141 | 31 / 92 | 0.00 | -0.98 | 109.15 / 98.16 | 158.37 | 0.9219 | 7.28 |
+
+## 3. Attempts
+
+### 3.1 Half code rounded up
+
+The adder's carry input, which already completes a negated term, adds one
+to every centre, so a middle that falls between two codes takes the later
+one. Counting the run of clean codes of the sweep in four bits instead of an
+eight-bit shift register pays for it. At ss_cold the edges of pin 3 summed
+to an even number, so its code stayed 47, but the other pins moved and the
+Vref search took code 30 in place of 31. The transistor centre moved from
++5.37 ps to +6.35 ps at the same deskew code while the model's stayed at
++1.46 ps.
+
+### 3.2 Middle in time across the bit-6 carry
+
+The noise-free decisions of pin 3 were swept over the deskew codes in the
+model with a development script that the project does not carry
+(`margin.pin_waveform` and `model_eye` of `benches/lane.py` at each code, on
+the parameter files of runs B0 and C2 at their trained driver and Vref
+codes). Without compensation (Vref code 31) the eye is clean from code 24
+to code 70 and its middle in time lies at code 47.6. With compensation
+(Vref code 32) it is clean from code 33 to code 79, its middle in time lies
+at code 57.4, and the model's centre lies +1.46 ps after the instant at
+code 57 and -0.98 ps at code 58.
+
+The rule of section 1 moved pin 3 from code 47 to code 48 without
+compensation, and the Vref search took code 32. The transistor centre fell
+to +2.44 ps, but the eye over 0.5 UI fell by 7.4 mV, and the model's by
+9.7 mV to 70.13 mV. Run A3 at code 49 lost more (83.63 mV), so without
+compensation the opening about the instant shrinks as the instant moves
+later. With compensation the rule moved the code from 55 to 57, the
+transistor centre from +7.81 ps to +3.42 ps and the eye over 0.5 UI from
+86.49 mV to 103.89 mV. This rule is kept. The quarter of the narrowest 1100
+eye, which bounds the second search and guards the PRBS sweep at code 0, is
+now rounded down, which pays for the rule.
+
+The other carries change the step less (codes 128 to 191 step about 5 %
+less than codes 64 to 127, and codes 192 to 255 about 6 % more), and an
+eye would need to reach about 17 codes past the bit-6 carry on both sides
+before its middle in time lay one and a half codes up. Neither pin 3 eye
+above comes near that, and a second step of one code at 18 codes did not fit
+the cell limit (11,002 cells).
+
+### 3.3 One code later
+
+Centring every eye one code after the rule of section 1 put the
+transistor centre at +0.98 ps both without and with compensation. It is not
+kept. The one code stands in for the difference between the transistor
+lane and the model, which the logic cannot see, and it places the instant
+after the model's own centre (-3.42 and -0.98 ps). Without compensation it
+lowered the eye over 0.5 UI to 83.63 mV on transistors and to 65.14 mV in
+the model. Its adder also took the logic to 11,020 cells.
+
+Balancing the error counts at equal offsets about the centre was not built.
+It balances in codes, so with the edges of a noise-free eye it finds the
+same middle code as the edges, and it needs an error counter for each pin,
+which the 19 cells left under the limit cannot hold.
+
+## 4. Remaining residual
+
+At the same codes, the transistor eye centre lies 3.91 ps (B0), 4.89 ps
+(A1), 4.39 ps (A2) and 4.40 ps (A3) after the model's without compensation,
+and 1.46 ps (C0), 1.96 ps (C2) and 1.96 ps (C3) with it. In this bench the
+logic trains on the model's decisions, so this part reaches the figure
+whatever the logic does, and it changes with Vref on transistors (runs B0
+and A1 share the deskew code) but not in the model. The line's step of 2.0
+to 2.6 ps at ss_cold adds up to about 1.3 ps either way, because a code can
+only be chosen whole.
+
+The best figure of a kept logic is 3.42 ps with compensation (run C2) and
+2.44 ps without (run A2). The design target of 2 ps at ss_cold is missed by
+1.42 ps with compensation. Reaching it with this rule needs a model whose eye
+timing against the slicer clocks agrees with the transistor lane within
+about 0.7 ps at ss_cold.
