@@ -5,9 +5,10 @@
 module eye_search #(
     parameter int PIPELINE = 7,    // clocks from a code step to the search seeing its words
     parameter int DWELL    = 16,   // words observed at one code near an eye edge
-    parameter int MIN_EYE  = 8,    // shortest run of clean codes taken as an eye
+    parameter int MIN_EYE  = 8,    // shortest run of clean codes taken as an eye, a power of two
     parameter int MARGIN   = 8,    // codes inside a located edge where its sweep starts
-    parameter int PASSES   = 8     // tracking passes before the eye counts as lost
+    parameter int PASSES   = 8,    // tracking passes before the eye counts as lost
+    parameter int STRADDLE = 6     // codes an eye spans on each side of the bit-6 carry to move up a code
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -163,6 +164,7 @@ module eye_search #(
     logic [2:0]  scan;
     logic [7:0]  read_low, read_high;
     logic        centre_job;
+    logic        across;
     logic        from_high;
     logic        negate;
     logic [7:0]  first_term;
@@ -176,6 +178,7 @@ module eye_search #(
     logic [9:0]  sum_value;
     logic [7:0]  sum_width;
     logic        sum_no_eye;
+    logic        sum_across;
     logic [6:0]  coarse_new;
     logic [7:0]  write_target;
     logic        write_off_line;
@@ -183,6 +186,11 @@ module eye_search #(
     assign read_low        = low_all[scan];
     assign read_high       = high_all[scan];
     assign value           = centre_job ? {1'b0, total[9:1]} : total;
+
+    // The delay step rises by about a sixth at the carry into bit 6, so an
+    // eye that spans it has its middle in time above its middle code.
+    assign across          = centre_job && read_low <= 8'(64 - STRADDLE)
+                          && read_high >= 8'(64 + STRADDLE);
 
     always_comb begin
         centre_job  = job == JOB_COARSE || job == JOB_CENTRE
@@ -198,13 +206,17 @@ module eye_search #(
             second_term = 8'd0;
         else
             second_term = bounded ? {2'b00, track_quarter} : 8'(MARGIN);
-        total = {2'b00, first_term} + (negate ? -{2'b00, second_term} : {2'b00, second_term});
+        // The carry completes a negated term, and in a centre it rounds the
+        // half code up.
+        total = {2'b00, first_term} + ({2'b00, second_term} ^ {10{negate}})
+              + {9'd0, negate || centre_job};
     end
 
     // bit 9 marks a sum below code 0, bit 8 one above code 255
     assign write_off_line = sum_value[9] || sum_value[8];
-    assign write_target   = sum_value[9] ? 8'd0 : sum_value[8] ? 8'd255 : sum_value[7:0];
-    assign coarse_new     = 7'(({1'b0, sum_width} + 9'd1) >> 2);
+    assign write_target   = sum_value[9] ? 8'd0 : sum_value[8] ? 8'd255
+                          : sum_value[7:0] + {7'd0, sum_across};
+    assign coarse_new     = 7'(sum_width >> 2);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -213,6 +225,7 @@ module eye_search #(
             sum_pin    <= 3'd0;
             sum_job    <= JOB_CENTRE;
             sum_value  <= 10'd0;
+            sum_across <= 1'b0;
             sum_width  <= 8'd0;
             sum_no_eye <= 1'b0;
         end else begin
@@ -221,6 +234,7 @@ module eye_search #(
             sum_pin    <= scan;
             sum_job    <= job;
             sum_value  <= value;
+            sum_across <= across;
             sum_width  <= read_high - read_low;
             sum_no_eye <= job == JOB_TRACK_CENTRE && lost_low[scan] && lost_high[scan];
         end
@@ -248,7 +262,8 @@ module eye_search #(
         logic       sweep, pinned, first, bad, job_open;
         logic [1:0] previous_index;
         logic       previous_rotation;
-        logic [MIN_EYE-1:0] run_fill;
+        logic [$clog2(MIN_EYE):0] run_fill;
+        logic       run_long;
 
         // A 1100 word is good when it is a rotation of the pattern equal to
         // the word before it; the two low bits tell the rotations apart.
@@ -262,7 +277,8 @@ module eye_search #(
 
         // sweep from code 0
         assign run_start = follow && observing && good && seen_bad && !in_run;
-        assign found     = follow && observing && !good && in_run && run_fill[MIN_EYE-1] && !early;
+        assign run_long  = run_fill[$clog2(MIN_EYE)];
+        assign found     = follow && observing && !good && in_run && run_long && !early;
 
         // edge sweep decisions at the end of each window
         assign clean       = !bad && !word_error[pin];
@@ -352,14 +368,14 @@ module eye_search #(
                     if (run_start) begin
                         in_run     <= 1'b1;
                         early      <= observed_early;
-                        run_fill   <= {{(MIN_EYE - 1){1'b0}}, step_now};
-                    end else if (good && in_run && step_now) begin
-                        run_fill   <= {run_fill[MIN_EYE-2:0], 1'b1};
+                        run_fill   <= {{$clog2(MIN_EYE){1'b0}}, step_now};
+                    end else if (good && in_run && step_now && !run_long) begin
+                        run_fill   <= run_fill + 1'b1;
                     end
                     if (!good) begin
                         seen_bad <= 1'b1;
                         in_run   <= 1'b0;
-                        if (!seen_bad && observed != 8'd0 || in_run && run_fill[MIN_EYE-1] && early)
+                        if (!seen_bad && observed != 8'd0 || in_run && run_long && early)
                             skipped[pin] <= 1'b1;
                     end
                     if (found || sweep_end) follow <= 1'b0;
