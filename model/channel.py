@@ -368,6 +368,7 @@ class Terminations:
     stub_resistor: float = 20.0
     termination: float = 28.0
     pad: float = 200e-15
+    rx_coupling: float = 0.0        # between adjacent RX pads
 
 
 def pad_responses(bus, f, terminations=Terminations(), driven=None,
@@ -376,9 +377,10 @@ def pad_responses(bus, f, terminations=Terminations(), driven=None,
 
     The driver's 52 ohm feeds the TX pad capacitor, then the 20 ohm stub
     resistor reaches the channel's tx node. Each RX pad carries its
-    capacitor and the 28 ohm Thevenin termination to an AC ground. Every
-    strip is terminated alike, and only `driven` (the middle strip by
-    default) has a source. `channel` replaces the exact channel admittance
+    capacitor and the 28 ohm Thevenin termination to an AC ground, and
+    adjacent RX pads are joined by the rx_coupling capacitor. Every strip
+    is terminated alike, and only `driven` (the middle strip by default)
+    has a source. `channel` replaces the exact channel admittance
     (by a fitted one, for instance). Returns (tx_pad, rx_pad), each
     (len(f), n).
     """
@@ -401,6 +403,12 @@ def pad_responses(bus, f, terminations=Terminations(), driven=None,
     total[:, tx, pad] -= g_stub
     total[:, rx, rx] += 1 / terminations.termination \
         + 1j * omega[:, None] * terminations.pad
+    coupling = 1j * omega * terminations.rx_coupling
+    for near, far in zip(rx[:-1], rx[1:]):
+        total[:, near, near] += coupling
+        total[:, far, far] += coupling
+        total[:, near, far] -= coupling
+        total[:, far, near] -= coupling
     current = np.zeros((len(f), size), dtype=complex)
     current[:, driven] = 1 / terminations.driver
     voltage = np.linalg.solve(total, current[:, :, None])[:, :, 0]

@@ -15,6 +15,7 @@ import os
 import re
 import resource
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,7 @@ RZQ_OHM = 208.0                 # off-chip, 1 %, no corner spread
 STUB_OHM = 20.0                 # off-chip, 1 %, no corner spread
 TERMINATION_OHM = 28.0          # Thevenin of two 56 ohm legs, times rscale
 PAD_FARAD = 200e-15             # pad and ESD, times cscale
+RX_COUPLING_FARAD = 800e-15     # between adjacent DQ RX pads, times cscale
 HIGH_FRACTION = 0.518 / 0.700   # pull-up output level over vdd
 LOW_FRACTION = 0.182 / 0.700    # pull-down output level over vdd
 NOISE_MV = 1.0                  # slicer noise, stated
@@ -373,12 +375,14 @@ def channel_steps(driver_ohm, rscale, cscale):
     SOURCE_START and crosses mid-level SOURCE_START + 10 ps later, the
     launch time of the responses. through is the middle strip's own pad,
     neighbour the middle pad when an outer strip steps, strobe_self and
-    strobe_other the pads of the pair when strip 0 steps.
+    strobe_other the pads of the pair when strip 0 steps. The DQ RX pads
+    carry the crosstalk compensation capacitors and the strobe pads none.
     """
     dq, dqs = channel.design()
-    terms = channel.Terminations(driver=driver_ohm, stub_resistor=STUB_OHM,
-                                 termination=TERMINATION_OHM * rscale,
-                                 pad=PAD_FARAD * cscale)
+    strobe_terms = channel.Terminations(driver=driver_ohm, stub_resistor=STUB_OHM,
+                                        termination=TERMINATION_OHM * rscale,
+                                        pad=PAD_FARAD * cscale)
+    data_terms = replace(strobe_terms, rx_coupling=RX_COUPLING_FARAD * cscale)
     width = CHANNEL_SPAN / 2
     pulse = channel.Pulse(amplitude=1.0, start=SOURCE_START, width=width,
                           edge=SOURCE_EDGE)
@@ -386,10 +390,11 @@ def channel_steps(driver_ohm, rscale, cscale):
     out = {"launch_ps": (SOURCE_START + SOURCE_EDGE / 2) * 1e12,
            "strip_impedance_ohm": channel.strip_impedance(dq),
            "length_mm": dq.length * 1e3}
-    for name, bus, driven, listen in (("through", dq, 1, 1),
-                                      ("neighbour", dq, 0, 1),
-                                      ("strobe_self", dqs, 0, 0),
-                                      ("strobe_other", dqs, 0, 1)):
+    for name, bus, driven, listen, terms in (
+            ("through", dq, 1, 1, data_terms),
+            ("neighbour", dq, 0, 1, data_terms),
+            ("strobe_self", dqs, 0, 0, strobe_terms),
+            ("strobe_other", dqs, 0, 1, strobe_terms)):
         _, rx_gain = channel.pad_responses(bus, [0.0], terms)
         gain = float(abs(rx_gain[0, bus.lines // 2]))
         _, _, rx = channel.exact_pulse_response(
@@ -1577,7 +1582,8 @@ def characterise(corner, workdir, log=print):
                    "termination_ohm": TERMINATION_OHM * rscale, "stub_ohm": STUB_OHM},
         "channel": {"driver_ohm": round(float(driver_ohm), 3),
                     "length_mm": round(steps["length_mm"], 3),
-                    "strip_impedance_ohm": round(steps["strip_impedance_ohm"], 3)},
+                    "strip_impedance_ohm": round(steps["strip_impedance_ohm"], 3),
+                    "rx_coupling_ff": round(RX_COUPLING_FARAD * cscale * 1e15, 3)},
         "response": {"start_ps": float(start), "through": rounded(through, 7),
                      "neighbour": rounded(neighbour, 7),
                      "pad_crossing_ps": round(float(pad_crossing), 3)},
