@@ -109,6 +109,58 @@ def test_pad_to_pad_loss_is_five_db_at_4ghz(buses):
 
 
 # ----------------------------------------------------------------------------
+# Compensation between RX pads
+# ----------------------------------------------------------------------------
+
+def shorted_strips(lines, f, siemens=1e6):
+    """Channel admittance of strips that join each tx node to its rx node
+    without loss or coupling."""
+    total = np.zeros((len(f), 2 * lines, 2 * lines), dtype=complex)
+    for k in range(lines):
+        for a, b, sign in ((k, k, 1), (k + lines, k + lines, 1),
+                           (k, k + lines, -1), (k + lines, k, -1)):
+            total[:, a, b] = sign * siemens
+    return total
+
+
+def test_rx_coupling_known_answer():
+    # No pad capacitance: the driven strip reaches its RX pad through
+    # 72 ohm, the quiet one sees 72 ohm || 28 ohm = 20.16 ohm, and the
+    # coupling capacitor's reactance equals that at the chosen frequency.
+    quiet = 72.0 * 28.0 / 100.0
+    farad = 1e-12
+    f = [1 / (2 * math.pi * quiet * farad)]
+    bus = channel.Bus(lines=2)
+    terms = channel.Terminations(pad=0.0, rx_coupling=farad)
+    _, rx = channel.pad_responses(bus, f, terms, driven=0,
+                                  channel=shorted_strips(2, f))
+    series = 1 / (quiet - 1j * quiet)
+    driven = (1 / 72.0) / (1 / 72.0 + 1 / 28.0 + series)
+    assert rx[0, 0] == pytest.approx(driven, rel=1e-5)
+    assert rx[0, 1] == pytest.approx(driven * quiet / (quiet - 1j * quiet),
+                                     rel=1e-5)
+    # the quiet pad leads the driven one, as through a capacitor
+    assert np.angle(rx[0, 1] / rx[0, 0], deg=True) == pytest.approx(45.0, abs=1e-3)
+
+    _, apart = channel.pad_responses(bus, f, channel.Terminations(pad=0.0),
+                                     driven=0, channel=shorted_strips(2, f))
+    assert abs(apart[0, 1]) < 1e-5
+    assert apart[0, 0] == pytest.approx(28.0 / 100.0, rel=1e-5)
+
+
+def test_rx_coupling_cuts_the_far_end_crosstalk(buses):
+    dq = buses[0]
+    f = [2e9, 4e9]
+    _, bare = channel.pad_responses(dq, f, driven=0)
+    _, joined = channel.pad_responses(
+        dq, f, channel.Terminations(rx_coupling=800e-15), driven=0)
+    for k in range(len(f)):
+        assert abs(joined[k, 1]) < 0.6 * abs(bare[k, 1])
+    # the length is still set without it
+    assert channel.pad_loss_db(dq) == pytest.approx(5.0, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
 # Per-unit-length matrices
 # ----------------------------------------------------------------------------
 

@@ -162,6 +162,22 @@ def test_step_and_pulse_of_a_known_ramp():
     assert ch.crossing_time(step, 0.5) == pytest.approx(50.0)
 
 
+def test_channel_steps_carry_the_compensation_on_the_data_pads_only(monkeypatch):
+    joined = ch.channel_steps(52.0, 1.0, 1.0)
+    monkeypatch.setattr(ch, "RX_COUPLING_FARAD", 0.0)
+    bare = ch.channel_steps(52.0, 1.0, 1.0)
+    crosstalk = [np.abs(ch.pulse_from_step(s["neighbour"])).max()
+                 for s in (joined, bare)]
+    assert crosstalk[0] < 0.6 * crosstalk[1]
+    for name in ("through", "strobe_self"):
+        assert joined[name][-1] == pytest.approx(1.0, abs=0.01)
+    # the victim's own edge is slowed, the strobe pair's is not
+    assert ch.crossing_time(joined["through"], 0.5) \
+        > ch.crossing_time(bare["through"], 0.5) + 10
+    for name in ("strobe_self", "strobe_other"):
+        assert np.array_equal(joined[name], bare[name])
+
+
 def test_pad_waveform_superposes_steps():
     step = np.clip(np.arange(300) / 20.0, 0, 1)
     time = np.arange(0.0, 600.0)
