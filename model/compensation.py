@@ -10,9 +10,7 @@ neighbour's CTLE pad-branch output into the bit's own CTLE reference node.
 
 import argparse
 import json
-import math
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np

@@ -7,7 +7,7 @@ import json
 import numpy as np
 import pytest
 
-from model import characterise, compensation as comp, prbs
+from model import characterise, compensation as comp
 
 UI = comp.UI
 

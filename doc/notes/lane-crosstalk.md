@@ -167,6 +167,85 @@ The second table gives the lane bench with quiet neighbours, with the figures of
 
 The width with both neighbours switching rose by 0.42 UI at ss_cold and by 0.39 UI at tt, and meets the stretch row at both corners. The quiet eye over 0.5 UI keeps its row at both slow corners and rises by 32 mV at ff_hot, where it had missed the design target of 70 mV. At ss_cold it is 23 mV lower, with the eye centre 9.3 ps after the trained instant. The model places the centre 7.3 ps after the instant in the same run, so part of that loss is the logic's centring residual (the note on the logic's centring residual), which the capacitors widen. Run T1 took 16.36 CPU minutes in the lane (6.14 CPU s a bit) with 10,172 time points and 41,161 Newton iterations against 10,172 and 41,348 in run X1, so the capacitors add no solver work.
 
-## 9. Status
+## 9. Compensation at the RX pads
 
-The stretch row is missed in the CI run of d6eb052, at 0.329 UI at ss_cold and 0.361 UI at tt. Three attempts are recorded: the CTLE variants A and B of section 4, which narrowed the eye, and the pad capacitors of section 8, which reached 0.7582 UI at ss_cold (run T1) and 0.7793 UI at tt (run T2). The capacitors are not committed. The lane at ff_cold, the model, drift and mismatch benches and the whole CI run have not been run with them, and the model's parameter files and the datasheet would change with them.
+The lane carries 800 fF between adjacent DQ RX pads (`Crx_c01` and `Crx_c12`, times cscale), in both lane top files, and nothing at the TX pads or on the strobe pair. The model's channel carries the same capacitors (`rx_coupling` of the channel terminations in `model/channel.py`), which `channel_steps` of `model/characterise.py` places on the DQ bus only, so the characterisation, the training and every bench that trains carry them. The bus length is still solved without them. The model's `neighbour` response is the victim's slicer input for one neighbour's pad pulse through the coupled bus with the capacitors in place. The model uses the middle pin's responses for every pin, so an edge pin of the byte, which has one neighbour and one capacitor, is given the middle pin's own response with one neighbour's crosstalk.
+
+### 9.1 Choice
+
+Two candidates were compared on the model at ss_cold and tt: capacitors between adjacent RX pads, and a capacitor from each neighbour's CTLE pad-branch output (`outn`) into the bit's own CTLE reference input, made a local node fed from vref through a resistor. The figures come from `python3 -m model.compensation --corner CORNER` at commit dcae305, with the parameter files characterised without compensation, of which only the CTLE's response and curve and the calibrated driver are used. The channel is recomputed for each candidate. For the reference-node candidate, a small-signal run of three transistor CTLEs with both slicers on each (victim and two neighbours, each reference node fed through the resistor, the four coupling capacitors in place) gives the victim's reference node per volt on a neighbour's pad and the change of the victim's own response. The victim's input is its pad less its reference node, and the CTLE's two branches are matched, so the pickup is subtracted from the channel's crosstalk before the characterised CTLE.
+
+The quiet eye over 0.5 UI is taken at its best window, and the width with both neighbours switching about that window's centre, on the crosstalk bench's streams (PRBS7 with the neighbours 42 and 85 bits ahead, 140 bits). The worst width over the four pairs of advances of section 5 is given beside it. The crosstalk figure is one neighbour's worst-case contribution at the slicer input. The first table gives ss_cold.
+
+| Candidate | Quiet eye over 0.5 UI (mV) | Quiet height (mV) | Crosstalk of one neighbour (mV) | Width, both switching (UI) | Worst of four advances (UI) |
+|---|---|---|---|---|---|
+| none | 109.3 | 169.9 | 35.0 | 0.440 | 0.432 |
+| RX pads, 300 fF | 118.9 | 155.5 | 22.4 | 0.512 | 0.504 |
+| RX pads, 500 fF | 113.1 | 149.2 | 16.8 | 0.592 | 0.592 |
+| RX pads, 600 fF | 109.8 | 147.6 | 15.2 | 0.648 | 0.648 |
+| RX pads, 800 fF | 104.0 | 146.4 | 13.8 | 0.736 | 0.736 |
+| RX pads, 1 pF | 98.4 | 145.6 | 13.8 | 0.768 | 0.768 |
+| reference, 10 fF and 1 kohm | 108.0 | 168.7 | 23.2 | 0.568 | 0.568 |
+| reference, 15 fF and 500 ohm | 106.0 | 168.3 | 21.1 | 0.560 | 0.560 |
+| reference, 20 fF and 500 ohm | 104.5 | 165.6 | 21.3 | 0.568 | 0.568 |
+| reference, 30 fF and 350 ohm | 100.9 | 161.0 | 20.4 | 0.576 | 0.568 |
+
+The second table gives tt.
+
+| Candidate | Quiet eye over 0.5 UI (mV) | Quiet height (mV) | Crosstalk of one neighbour (mV) | Width, both switching (UI) | Worst of four advances (UI) |
+|---|---|---|---|---|---|
+| none | 113.0 | 171.3 | 30.7 | 0.448 | 0.424 |
+| RX pads, 500 fF | 113.5 | 151.7 | 16.5 | 0.568 | 0.568 |
+| RX pads, 600 fF | 110.5 | 150.6 | 14.7 | 0.608 | 0.608 |
+| RX pads, 800 fF | 107.1 | 149.5 | 12.4 | 0.696 | 0.696 |
+| RX pads, 1 pF | 103.6 | 148.6 | 11.6 | 0.784 | 0.784 |
+| reference, 10 fF and 1 kohm | 110.1 | 170.6 | 19.3 | 0.568 | 0.568 |
+| reference, 20 fF and 500 ohm | 106.9 | 168.1 | 17.7 | 0.576 | 0.576 |
+| reference, 30 fF and 350 ohm | 102.6 | 164.9 | 17.1 | 0.576 | 0.576 |
+
+The reference-node candidate stays below 0.58 UI on the model, which reads wider than the transistor lane (section 7), so it cannot reach 0.6 UI on transistors. At ss_cold and 4 GHz the far-end crosstalk is 0.47 of the neighbour's own RX pad signal at -97 degrees. The neighbour's `outn` carries only about 1.35 of its pad there, because part of the CTLE's peaking appears on `outp` through the degeneration across the branches. The reference node holds the capacitors of both neighbours and the gate of its 312-fin transistor (about 36 fF in all with 10 fF capacitors), so a pickup large enough to cancel puts the node's pole near 4 GHz. With the four pairs of the tables the pickup at 3.9 GHz was 0.23 to 0.29 of the neighbour's pad, lagging the crosstalk by 30 to 42 degrees, and the capacitors on every `outn` took the victim's own response there down to 0.75 to 0.90 of its value.
+
+The capacitors at the RX pads alone were judged against the design review's figures. For a 0.7 V source pulse of one UI behind 52 ohm with nominal passives the model gives a far-end pulse at the RX pad of 31.4 mV without them, 20.0 mV with 500 fF and 12.9 mV with 1 pF, as the review states, and 12.8 mV with 800 fF. From about 600 fF the pulse is halved, so the model does not confirm the review's reason against this option. The quiet eye over 0.5 UI falls little on the model, because the capacitors lower the eye's peak but flatten its top, while the height at the best phase falls by about 22 mV.
+
+The value of 800 fF leaves about 0.1 UI of model width above 0.6 UI at both corners, which is the model's excess over the transistor lane at ss_cold without compensation (0.440 against 0.335 UI), for 5 mV of the model's quiet eye over 0.5 UI at ss_cold. 1 pF adds 0.03 UI at ss_cold for another 6 mV. The capacitors are on-die and spread with cscale like the pads.
+
+### 9.2 Runs
+
+Every run below is on schematic transistors of the cells in `spice/`, with `signoff sim signoff/lane.toml BENCH --corner CORNER -j 1`, 140 bits compared and no bit error. Runs C1 to C3 were made at commit d757cfa, C4 and C5 at dcae305 (the same circuit and model), and C6 to C8 at 4cf5141, which holds the regenerated parameter files that no bench reads. The codes are the first training's on the model with the compensation.
+
+| Run | Bench | Corner | Pull-up / pull-down / Vref / deskew | Width about the instant (UI) | Its edges (ps) | Eye over 0.5 UI (mV) | Without compensation (UI) |
+|---|---|---|---|---|---|---|---|
+| C1 | xtalk | ss_cold | 41 / 41 / 32 / 55 | 0.6524 | -31.95 to +49.60 | 34.88 | 0.3347 (X1) |
+| C2 | xtalk | tt | 33 / 32 / 30 / 91 | 0.6910 | -41.29 to +45.09 | 43.17 | 0.3926 (X2) |
+
+The width with both neighbours switching meets the stretch row of 0.6 UI at both corners. The study of section 9.1 read 0.736 and 0.696 UI, 0.084 and 0.005 UI wider than the lane. The best-phase height was 148.32 mV at ss_cold and 144.63 mV at tt.
+
+The second table gives the lane bench with quiet neighbours, with the figures of the CI run of 8916444, without compensation, in parentheses.
+
+| Run | Corner | Trained codes | Eye over 0.5 UI (mV) | Eye height, best phase (mV) | Width, best phase (UI) | Eye centre after the instant (ps) | Model against transistors, height / width (%) | Energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|
+| C3 | ss_cold | 41 / 41 / 32 / 55 | 86.49 (98.3) | 160.38 (175.4) | 0.8594 (0.883) | 7.81 (5.37) | 11.06 / 0.91 | 0.8229 (0.820) |
+| C4 | ss_hot | 44 / 43 / 32 / 38 | 104.73 (88.3) | 156.30 (175.6) | 0.8750 (0.844) | 3.91 (1.95) | 6.90 / 3.57 | 0.8375 (0.836) |
+| C5 | tt | 33 / 32 / 30 / 91 | 107.40 (96.3) | 159.15 (177.6) | 0.8984 (0.898) | 1.46 (5.37) | 5.98 / 0.87 | 1.0512 (1.050) |
+RUNS_FAST
+
+Every row that the lane bench prints stays met at these corners. The quiet eye over 0.5 UI at ss_cold fell by 11.8 mV against the study's 5.3 mV, and its centre moved 2.4 ps later. The model placed the centre 6.35 ps after the trained instant in run C3 (101.39 mV over 0.5 UI, height 142.64 mV), so the logic's centring residual (the note on the logic's centring residual) takes part of the loss, as in section 8. At ss_hot and tt the eye over 0.5 UI rose by 16.4 and 11.1 mV and the centre error was smaller than in the CI run.
+
+### 9.3 CPU time
+
+The characterisation's channel step (the coupled bus with the capacitors) took 0.8 to 1.7 CPU s. The table gives the characterisation and the lane of each run, on one core of the shared 8-core machine with two other runs beside it.
+
+| Run | Characterisation (CPU min) | Lane (CPU min) | CPU s a bit time | Time points, Newton iterations | Whole bench (CPU min) |
+|---|---|---|---|---|---|
+| C1, xtalk, ss_cold | 1.90 | 7.69 | 2.88 | 10,172, 41,417 | 9.79 |
+| C2, xtalk, tt | 1.62 | 6.88 | 2.58 | 9,044, 37,618 | 8.74 |
+| C3, lane, ss_cold | 1.90 (shared with C1) | 6.28 | 2.35 | 10,172, 41,183 | 6.50 |
+| C4, lane, ss_hot | 1.36 | 5.96 | 2.23 | 10,172, 39,640 | 7.54 |
+| C5, lane, tt | 1.48 | 5.65 | 2.12 | 9,044, 37,600 | 7.37 |
+CPU_FAST
+
+The capacitors left the time points as they were at ss_cold and tt and the Newton iterations within 0.7 % of runs X1, X2 and L1, so they add no solver work. The parameter files in `model/params/` were regenerated with `python3 -m model.characterise --params` (1.73, 2.02 and 2.20 CPU minutes at tt, ss_cold and ff_cold).
+
+## 10. Status
+
+The compensation of section 9 is committed. With it the width with both neighbours switching is 0.6524 UI at ss_cold and 0.6910 UI at tt (runs C1 and C2), against the stretch row's 0.6 UI, and the quiet eye over 0.5 UI is 86.49 mV at ss_cold and 104.73 mV at ss_hot against the 70 mV row. The earlier attempts stay recorded: the CTLE variants of section 4, which narrowed the eye, and the capacitors at both ends of section 8, which a DRAM end cannot carry. STATUS_REST
