@@ -211,7 +211,7 @@ The value of 800 fF leaves about 0.1 UI of model width above 0.6 UI at both corn
 
 ### 9.2 Runs
 
-Every run below is on schematic transistors of the cells in `spice/`, with `signoff sim signoff/lane.toml BENCH --corner CORNER -j 1`, 140 bits compared and no bit error. Runs C1 to C3 were made at commit d757cfa, C4 and C5 at dcae305 (the same circuit and model), and C6 to C8 at 4cf5141, which holds the regenerated parameter files that no bench reads. The codes are the first training's on the model with the compensation.
+Every run below is on schematic transistors of the cells in `spice/`, with `signoff sim signoff/lane.toml BENCH --corner CORNER -j 1`, 140 bits compared and no bit error. Runs C1 to C3 were made at commit d757cfa, C4 and C5 at dcae305 (the same circuit and model), and C6 to C8 at 4cf5141, which adds the regenerated parameter files that the lane and model benches do not read. The codes are the first training's on the model with the compensation.
 
 | Run | Bench | Corner | Pull-up / pull-down / Vref / deskew | Width about the instant (UI) | Its edges (ps) | Eye over 0.5 UI (mV) | Without compensation (UI) |
 |---|---|---|---|---|---|---|---|
@@ -227,13 +227,17 @@ The second table gives the lane bench with quiet neighbours, with the figures of
 | C3 | ss_cold | 41 / 41 / 32 / 55 | 86.49 (98.3) | 160.38 (175.4) | 0.8594 (0.883) | 7.81 (5.37) | 11.06 / 0.91 | 0.8229 (0.820) |
 | C4 | ss_hot | 44 / 43 / 32 / 38 | 104.73 (88.3) | 156.30 (175.6) | 0.8750 (0.844) | 3.91 (1.95) | 6.90 / 3.57 | 0.8375 (0.836) |
 | C5 | tt | 33 / 32 / 30 / 91 | 107.40 (96.3) | 159.15 (177.6) | 0.8984 (0.898) | 1.46 (5.37) | 5.98 / 0.87 | 1.0512 (1.050) |
-RUNS_FAST
+| C6 | ff_hot | 23 / 22 / 32 / 142 | 97.56 (64.5) | 145.33 (159.1) | 0.9375 (0.930) | 0.00 (0.49) | 7.79 / 0.83 | 1.3760 (1.372) |
+| C7 | ff_cold | 21 / 20 / 32 / 179 | 106.34 (72.3) | 156.43 (171.3) | 0.9375 (0.898) | 0.98 (0.49) | 7.79 / 0 | 1.3503 (1.348) |
 
-Every row that the lane bench prints stays met at these corners. The quiet eye over 0.5 UI at ss_cold fell by 11.8 mV against the study's 5.3 mV, and its centre moved 2.4 ps later. The model placed the centre 6.35 ps after the trained instant in run C3 (101.39 mV over 0.5 UI, height 142.64 mV), so the logic's centring residual (the note on the logic's centring residual) takes part of the loss, as in section 8. At ss_hot and tt the eye over 0.5 UI rose by 16.4 and 11.1 mV and the centre error was smaller than in the CI run.
+Every row that the lane bench prints stays met at these corners. The quiet eye over 0.5 UI at ss_cold fell by 11.8 mV against the study's 5.3 mV, and its centre moved 2.4 ps later. The model placed the centre 6.35 ps after the trained instant in run C3 (101.39 mV over 0.5 UI, height 142.64 mV), so the logic's centring residual (the note on the logic's centring residual) takes part of the loss, as in section 8. At the other four corners the eye over 0.5 UI rose, by 11.1 mV at tt, 16.4 mV at ss_hot and 33 to 34 mV at the fast corners, which now meet the design target of 70 mV as well. The trained deskew code rose by 8 to 15 codes at every corner, because the capacitors delay the pad's crossing, and the line's 256 codes still hold it (179 at ff_cold). The lane energy moved by at most 0.004 pJ/bit.
+
+Run C8, the model bench at ss_cold (`signoff sim signoff/lane.toml model --corner ss_cold -j 1` at 4cf5141), met every row it prints. It gave a timing margin of 0.3460 UI (0.346 in the CI run), an eye height of 134.41 mV (160.8), driver resistances of 52.299 and 52.165 ohm, latency 3.3035 ns in 5 word clocks with no slip over nine trainings, a FIFO margin of 969 ps, no PRBS error in 147,456 bits and no word mismatch. At wire 2 it gave a timing margin of 0.3562 UI and an eye height of 136.13 mV, and it took 3.15 and 1.98 CPU minutes. The logic bench (`signoff sim signoff/lane.toml logic -j 1` at 7681262, 4.7 CPU minutes), which trains on the regenerated parameter files, passed its 29 cases with no failure and no unknown output after reset.
+
 
 ### 9.3 CPU time
 
-The characterisation's channel step (the coupled bus with the capacitors) took 0.8 to 1.7 CPU s. The table gives the characterisation and the lane of each run, on one core of the shared 8-core machine with two other runs beside it.
+The characterisation's channel step (the coupled bus with the capacitors) took 0.7 to 1.7 CPU s in these runs and those of the parameter files. The table gives the characterisation and the lane of each run, on one core of the shared 8-core machine with two other runs beside it.
 
 | Run | Characterisation (CPU min) | Lane (CPU min) | CPU s a bit time | Time points, Newton iterations | Whole bench (CPU min) |
 |---|---|---|---|---|---|
@@ -242,10 +246,12 @@ The characterisation's channel step (the coupled bus with the capacitors) took 0
 | C3, lane, ss_cold | 1.90 (shared with C1) | 6.28 | 2.35 | 10,172, 41,183 | 6.50 |
 | C4, lane, ss_hot | 1.36 | 5.96 | 2.23 | 10,172, 39,640 | 7.54 |
 | C5, lane, tt | 1.48 | 5.65 | 2.12 | 9,044, 37,600 | 7.37 |
-CPU_FAST
+| C6, lane, ff_hot | 1.64 | 5.60 | 2.10 | 10,172, 40,255 | 7.45 |
+| C7, lane, ff_cold | 2.00 | 7.50 | 2.81 | 13,554, 52,335 | 9.74 |
+| C8, model, ss_cold | 1.66 | | | | 3.15 |
 
 The capacitors left the time points as they were at ss_cold and tt and the Newton iterations within 0.7 % of runs X1, X2 and L1, so they add no solver work. The parameter files in `model/params/` were regenerated with `python3 -m model.characterise --params` (1.73, 2.02 and 2.20 CPU minutes at tt, ss_cold and ff_cold).
 
 ## 10. Status
 
-The compensation of section 9 is committed. With it the width with both neighbours switching is 0.6524 UI at ss_cold and 0.6910 UI at tt (runs C1 and C2), against the stretch row's 0.6 UI, and the quiet eye over 0.5 UI is 86.49 mV at ss_cold and 104.73 mV at ss_hot against the 70 mV row. The earlier attempts stay recorded: the CTLE variants of section 4, which narrowed the eye, and the capacitors at both ends of section 8, which a DRAM end cannot carry. STATUS_REST
+The compensation of section 9 is committed. With it the width with both neighbours switching is 0.6524 UI at ss_cold and 0.6910 UI at tt (runs C1 and C2), against the stretch row's 0.6 UI, and the quiet eye over 0.5 UI is 86.49 mV at ss_cold and 104.73 mV at ss_hot against the 70 mV row (runs C3 and C4). Every row that the lane bench prints was met at all five corners. The earlier attempts stay recorded: the CTLE variants of section 4, which narrowed the eye, and the capacitors at both ends of section 8, which a DRAM end cannot carry. The drift, mismatch and slicer benches and the whole CI run have not been run with the compensation, and the README and the datasheet still give the figures without it.
