@@ -232,7 +232,14 @@ The second table gives the lane bench with quiet neighbours, with the figures of
 
 Every row that the lane bench prints stays met at these corners. The quiet eye over 0.5 UI at ss_cold fell by 11.8 mV against the study's 5.3 mV, and its centre moved 2.4 ps later. The model placed the centre 6.35 ps after the trained instant in run C3 (101.39 mV over 0.5 UI, height 142.64 mV), so the logic's centring residual (the note on the logic's centring residual) takes part of the loss, as in section 8. At the other four corners the eye over 0.5 UI rose, by 11.1 mV at tt, 16.4 mV at ss_hot and 33 to 34 mV at the fast corners, which now meet the design target of 70 mV as well. The trained deskew code rose by 8 to 15 codes at every corner, because the capacitors delay the pad's crossing, and the line's 256 codes still hold it (179 at ff_cold). The lane energy moved by at most 0.004 pJ/bit.
 
-Run C8, the model bench at ss_cold (`signoff sim signoff/lane.toml model --corner ss_cold -j 1` at 4cf5141), met every row it prints. It gave a timing margin of 0.3460 UI (0.346 in the CI run), an eye height of 134.41 mV (160.8), driver resistances of 52.299 and 52.165 ohm, latency 3.3035 ns in 5 word clocks with no slip over nine trainings, a FIFO margin of 969 ps, no PRBS error in 147,456 bits and no word mismatch. At wire 2 it gave a timing margin of 0.3562 UI and an eye height of 136.13 mV, and it took 3.15 and 1.98 CPU minutes. The logic bench (`signoff sim signoff/lane.toml logic -j 1` at 7681262, 4.7 CPU minutes), which trains on the regenerated parameter files, passed its 29 cases with no failure and no unknown output after reset.
+Run C8, the model bench at ss_cold (`signoff sim signoff/lane.toml model --corner ss_cold -j 1` at 4cf5141), met every row it prints. It gave a timing margin of 0.3460 UI (0.346 in the CI run), an eye height of 134.41 mV (160.8), driver resistances of 52.299 and 52.165 ohm, latency 3.3035 ns in 5 word clocks with no slip over nine trainings, a FIFO margin of 969 ps, no PRBS error in 147,456 bits and no word mismatch. At wire 2 it gave a timing margin of 0.3562 UI and an eye height of 136.13 mV, and it took 3.15 and 1.98 CPU minutes. Runs C9 and C10, the model bench at tt and ss_hot at 7681262, met every row as well, with the figures of the CI run in parentheses.
+
+| Run | Corner | Timing margin (UI) | Eye height (mV) | Driver, pull-up / pull-down (ohm) | Latency (ns) | Smallest FIFO margin (ps) | At wire 2, timing margin (UI) / eye height (mV) | CPU minutes, wire 1 / 2 |
+|---|---|---|---|---|---|---|---|---|
+| C9 | tt | 0.3640 (0.353) | 141.19 (163.1) | 51.173 / 51.919 | 3.3094 | 976 (996) | 0.3659 / 139.27 | 3.48 / 1.85 |
+| C10 | ss_hot | 0.3631 (0.346) | 134.19 (159.1) | 52.123 / 52.438 | 3.3035 | 966 (989) | 0.3357 / 135.10 | 3.27 / 1.77 |
+
+Both benches trained in 5 word clocks with no latency slip over nine trainings, no PRBS error in 147,456 bits and no word mismatch. The model's eye height at the best phase falls by 22 to 26 mV with the capacitors, as the transistor lane's does, while its timing margins with the neighbours quiet are unchanged or wider. The logic bench (`signoff sim signoff/lane.toml logic -j 1` at 7681262, 4.7 CPU minutes), which trains on the regenerated parameter files, passed its 29 cases with no failure and no unknown output after reset.
 
 
 ### 9.3 CPU time
@@ -249,6 +256,8 @@ The characterisation's channel step (the coupled bus with the capacitors) took 0
 | C6, lane, ff_hot | 1.64 | 5.60 | 2.10 | 10,172, 40,255 | 7.45 |
 | C7, lane, ff_cold | 2.00 | 7.50 | 2.81 | 13,554, 52,335 | 9.74 |
 | C8, model, ss_cold | 1.66 | | | | 3.15 |
+| C9, model, tt | 1.67 | | | | 3.48 |
+| C10, model, ss_hot | 1.58 | | | | 3.27 |
 
 The capacitors left the time points as they were at ss_cold and tt and the Newton iterations within 0.7 % of runs X1, X2 and L1, so they add no solver work. The parameter files in `model/params/` were regenerated with `python3 -m model.characterise --params` (1.73, 2.02 and 2.20 CPU minutes at tt, ss_cold and ff_cold).
 
