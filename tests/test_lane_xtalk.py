@@ -276,3 +276,21 @@ def test_top_files_differ_only_in_the_neighbours():
     xtalk = (folder / "lane_top_xtalk.sp").read_text()
     assert "Xser_nb0  n0d0 n0d1 n0d2 n0d3 ck0" in xtalk
     assert "Xser_nb2  n2d0 n2d1 n2d2 n2d3 ck0" in xtalk
+
+
+def test_top_files_carry_the_model_s_compensation():
+    from model import characterise
+
+    folder = lane.ROOT / "benches"
+    farad = f"{{{characterise.RX_COUPLING_FARAD * 1e15:.0f}f*cscale}}"
+    for name in ("lane_top.sp", "lane_top_xtalk.sp"):
+        lines = [l.split() for l in (folder / name).read_text().splitlines()
+                 if l.startswith("Crx_c")]
+        assert sorted(lines) == [["Crx_c01", "rx_pad0", "rx_pad1", farad],
+                                 ["Crx_c12", "rx_pad1", "rx_pad2", farad]]
+        # no capacitor joins the TX pads or the strobe pads
+        text = (folder / name).read_text()
+        assert not any(l.startswith("C") and "tx_pad0" in l and "tx_pad1" in l
+                       for l in text.splitlines())
+        assert not any(l.startswith("C") and "rx_padp" in l and "rx_padn" in l
+                       for l in text.splitlines())
