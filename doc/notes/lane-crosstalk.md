@@ -205,7 +205,7 @@ The second table gives tt.
 
 The reference-node candidate stays below 0.58 UI on the model, which reads wider than the transistor lane (section 7), so it cannot reach 0.6 UI on transistors. At ss_cold and 4 GHz the far-end crosstalk is 0.47 of the neighbour's own RX pad signal at -97 degrees. The neighbour's `outn` carries only about 1.35 of its pad there, because part of the CTLE's peaking appears on `outp` through the degeneration across the branches. The reference node holds the capacitors of both neighbours and the gate of its 312-fin transistor (about 36 fF in all with 10 fF capacitors), so a pickup large enough to cancel puts the node's pole near 4 GHz. With the four pairs of the tables the pickup at 3.9 GHz was 0.23 to 0.29 of the neighbour's pad, lagging the crosstalk by 30 to 42 degrees, and the capacitors on every `outn` took the victim's own response there down to 0.75 to 0.90 of its value.
 
-The capacitors at the RX pads alone were judged against the design review's figures. For a 0.7 V source pulse of one UI behind 52 ohm with nominal passives the model gives a far-end pulse at the RX pad of 31.4 mV without them, 20.0 mV with 500 fF and 12.9 mV with 1 pF, as the review states, and 12.8 mV with 800 fF. From about 600 fF the pulse is halved, so the model does not confirm the review's reason against this option. The quiet eye over 0.5 UI falls little on the model, because the capacitors lower the eye's peak but flatten its top, while the height at the best phase falls by about 22 mV.
+The capacitors at the RX pads alone were judged against the design review's figures. For a 0.7 V source pulse of one UI behind 52 ohm with nominal passives the model gives a far-end pulse at the RX pad of 31.4 mV without them, 20.0 mV with 500 fF and 12.9 mV with 1 pF, as the review states, and 12.8 mV with 800 fF. The pulse falls below half between 600 and 800 fF, so the model does not confirm the review's reason against this option. The quiet eye over 0.5 UI falls little on the model, because the capacitors lower the eye's peak but flatten its top, while the height at the best phase falls by about 22 mV.
 
 The value of 800 fF leaves about 0.1 UI of model width above 0.6 UI at both corners, which is the model's excess over the transistor lane at ss_cold without compensation (0.440 against 0.335 UI), for 5 mV of the model's quiet eye over 0.5 UI at ss_cold. 1 pF adds 0.03 UI at ss_cold for another 6 mV. The capacitors are on-die and spread with cscale like the pads.
 
