@@ -220,6 +220,16 @@ Every run below is on schematic transistors of the cells in `spice/`, with `sign
 
 The width with both neighbours switching meets the stretch row of 0.6 UI at both corners. The study of section 9.1 read 0.736 and 0.696 UI, 0.084 and 0.005 UI wider than the lane. The best-phase height was 148.32 mV at ss_cold and 144.63 mV at tt.
 
+Two more runs at ss_cold, C11 and C12, used the other advances of section 5 in a copy of the tree of a2fa78e with only `NEIGHBOUR_SHIFTS` of `benches/lane.py` changed. Both trained the codes of run C1 and made no bit error.
+
+| Run | Advance of tx_pad0 / tx_pad2 (bits) | Width about the instant (UI) | Its edges (ps) | Eye over 0.5 UI (mV) | Without compensation (UI) |
+|---|---|---|---|---|---|
+| C1 | 42 / 85 | 0.6524 | -31.95 to +49.60 | 34.88 | 0.3347 (X1) |
+| C11 | 21 / 106 | 0.7252 | -35.63 to +55.01 | 43.85 | 0.4111 (S1) |
+| C12 | 16 / 64 | 0.7569 | -43.36 to +51.26 | 63.56 | 0.3961 (S2) |
+
+The bench's own advances again gave the narrowest eye.
+
 The second table gives the lane bench with quiet neighbours, with the figures of the CI run of 8916444, without compensation, in parentheses.
 
 | Run | Corner | Trained codes | Eye over 0.5 UI (mV) | Eye height, best phase (mV) | Width, best phase (UI) | Eye centre after the instant (ps) | Model against transistors, height / width (%) | Energy (pJ/bit) |
@@ -258,6 +268,8 @@ The characterisation's channel step (the coupled bus with the capacitors) took 0
 | C8, model, ss_cold | 1.66 | | | | 3.15 |
 | C9, model, tt | 1.67 | | | | 3.48 |
 | C10, model, ss_hot | 1.58 | | | | 3.27 |
+| C11, xtalk, ss_cold | 1.85 | 7.86 | 2.95 | 10,172, 41,468 | 9.91 |
+| C12, xtalk, ss_cold | 1.84 | 7.82 | 2.93 | 10,172, 41,409 | 9.87 |
 
 The capacitors left the time points as they were at ss_cold and tt and the Newton iterations within 0.7 % of runs X1, X2 and L1, so they add no solver work. The parameter files in `model/params/` were regenerated with `python3 -m model.characterise --params` (1.73, 2.02 and 2.20 CPU minutes at tt, ss_cold and ff_cold).
 
