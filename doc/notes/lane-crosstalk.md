@@ -220,7 +220,7 @@ Every run below is on schematic transistors of the cells in `spice/`, with `sign
 
 The width with both neighbours switching meets the stretch row of 0.6 UI at both corners. The study of section 9.1 read 0.736 and 0.696 UI, 0.084 and 0.005 UI wider than the lane. The best-phase height was 148.32 mV at ss_cold and 144.63 mV at tt.
 
-Two more runs at ss_cold, C11 and C12, used the other advances of section 5 in a copy of the tree of a2fa78e with only `NEIGHBOUR_SHIFTS` of `benches/lane.py` changed. Both trained the codes of run C1 and made no bit error.
+Two more runs at ss_cold, C11 and C12, used the other advances of section 5 in a copy of the tree of 1ff4a68 with only `NEIGHBOUR_SHIFTS` of `benches/lane.py` changed. Both trained the codes of run C1 and made no bit error.
 
 | Run | Advance of tx_pad0 / tx_pad2 (bits) | Width about the instant (UI) | Its edges (ps) | Eye over 0.5 UI (mV) | Without compensation (UI) |
 |---|---|---|---|---|---|
@@ -230,7 +230,7 @@ Two more runs at ss_cold, C11 and C12, used the other advances of section 5 in a
 
 The bench's own advances again gave the narrowest eye.
 
-The second table gives the lane bench with quiet neighbours, with the figures of the CI run of 8916444, without compensation, in parentheses.
+The next table gives the lane bench with quiet neighbours, with the figures of the CI run of 8916444, without compensation, in parentheses.
 
 | Run | Corner | Trained codes | Eye over 0.5 UI (mV) | Eye height, best phase (mV) | Width, best phase (UI) | Eye centre after the instant (ps) | Model against transistors, height / width (%) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
