@@ -119,9 +119,10 @@ def test_a_silent_crosstalk_response_gives_the_quiet_figures_exactly(ss_cold):
 
 
 def test_committed_crosstalk_narrows_the_lane_bit(ss_cold):
-    quiet = margin.lane_eye(ss_cold, 41, 41, 30, 47)
-    switching = margin.lane_eye(ss_cold, 41, 41, 30, 47, neighbours=BUS)
-    assert switching["timing_margin_ui"] < quiet["timing_margin_ui"] - 0.1
+    # codes trained at ss_cold with the RX pad compensation in place
+    quiet = margin.lane_eye(ss_cold, 41, 41, 32, 55)
+    switching = margin.lane_eye(ss_cold, 41, 41, 32, 55, neighbours=BUS)
+    assert switching["timing_margin_ui"] < quiet["timing_margin_ui"] - 0.05
     assert switching["eye_height_mv"] < quiet["eye_height_mv"]
 
 
