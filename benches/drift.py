@@ -184,6 +184,45 @@ def clock_path_ps(params, code):
     return {"strobe_ps": strobe, "line_ps": line, "total_ps": strobe + line}
 
 
+def clock_edges_ps(params, code):
+    """Launch-to-clock delays (ps) of the even and the odd slicer clock at
+    a deskew code."""
+    steady = strobe_table(params)[-1]
+    even = np.asarray(params["deskew"]["even_ps"], dtype=float)
+    odd = np.asarray(params["deskew"]["odd_ps"], dtype=float)
+    if not 0 <= code < even.size:
+        raise DriftError(f"deskew code {code} outside 0..{even.size - 1}")
+    return (float(steady[0] + even[code] - even[0]),
+            float(steady[1] + odd[code] - odd[0]))
+
+
+def supply_sensitivities(conditions, temp, deskew_codes):
+    """Clock path supply sensitivity (ps per 10 mV) of each pin at its
+    code, from the two supply extremes at the temperature nearest temp,
+    with no simulation of its own. Each pin takes the larger in magnitude
+    of its two edges, positive when the clock is later at the lower
+    supply. conditions maps (vdd, temp) to parameters."""
+    nearest = min(TEMPERATURES_C, key=lambda t: abs(t - temp))
+    low, high = SUPPLIES_V
+    missing = [key for key in ((low, nearest), (high, nearest)) if key not in conditions]
+    if missing:
+        raise DriftError(f"no parameters at {missing} for the supply sensitivity")
+    span = 1000.0 * (high - low) / 10.0
+    out = []
+    for code in deskew_codes:
+        slow = clock_edges_ps(conditions[(low, nearest)], int(code))
+        fast = clock_edges_ps(conditions[(high, nearest)], int(code))
+        out.append(max(((a - b) / span for a, b in zip(slow, fast)), key=abs))
+    return out
+
+
+def supply_terms(conditions, params, deskew_codes):
+    """Supply term (ps) of each pin's bathtub at one condition."""
+    found = supply_sensitivities(conditions, float(params["corner"]["temp"]),
+                                 deskew_codes)
+    return [margin.supply_offset_ps(s) for s in found]
+
+
 def sensitivities(delays):
     """Drift coefficients from the clock-path delay at the four extremes.
 
@@ -207,23 +246,26 @@ def sensitivities(delays):
 # Margins
 # ----------------------------------------------------------------------------
 
-def pin_figures(params, codes, skews, strobe_shift_ps=0.0):
+def pin_figures(conditions, params, codes, skews, strobe_shift_ps=0.0):
     """The model's eye of every pin at the codes, with the parameter
-    file's noise and jitter."""
+    file's noise and jitter and each pin's supply term from the
+    conditions of its process."""
     noise_mv = float(params["slicer"]["noise_mv"])
     jitter_ps = float(params["jitter_ps"])
+    supply_ps = supply_terms(conditions, params, codes["deskew_codes"])
     figures = []
     for pin in range(PINS):
         figures.append(margin.lane_eye(
             params, codes["pu"], codes["pd"], codes["vref"], codes["deskew_codes"][pin],
             pin=pin, skew_ps=float(skews[pin]), strobe_shift_ps=strobe_shift_ps,
-            noise_mv=noise_mv, jitter_ps=jitter_ps, seed=TRAINING_SEED))
+            noise_mv=noise_mv, jitter_ps=jitter_ps, seed=TRAINING_SEED,
+            supply_ps=supply_ps[pin]))
     return figures
 
 
-def smallest_margin(params, codes, skews, strobe_shift_ps=0.0):
+def smallest_margin(conditions, params, codes, skews, strobe_shift_ps=0.0):
     return min(f["timing_margin_ui"]
-               for f in pin_figures(params, codes, skews, strobe_shift_ps))
+               for f in pin_figures(conditions, params, codes, skews, strobe_shift_ps))
 
 
 def misaligned_pins(track):
@@ -347,15 +389,16 @@ def run_drift(runner, workdir, name, train_path, drift_path):
     return trained, result["drift"]
 
 
-def pair_figures(train_params, drift_params, trained, drift):
-    """Figures of one training condition against one drift condition."""
+def pair_figures(conditions, train_params, drift_params, trained, drift):
+    """Figures of one training condition against one drift condition;
+    conditions holds the parameters of the process's four extremes."""
     codes = lane.trained_codes(trained)
     skews = draw_skews(TRAINING_SEED)
     held, track = drift["held"], drift["track"]
     if held["deskew_codes"] != codes["deskew_codes"]:
         raise DriftError("the codes moved while they were held")
-    at_training = pin_figures(train_params, codes, skews)
-    at_drift = pin_figures(drift_params, codes, skews)
+    at_training = pin_figures(conditions, train_params, codes, skews)
+    at_drift = pin_figures(conditions, drift_params, codes, skews)
     out = {
         "codes": codes,
         "margin_trained_ui": min(f["timing_margin_ui"] for f in at_training),
@@ -387,7 +430,10 @@ def pair_figures(train_params, drift_params, trained, drift):
             - clock_path_ps(train_params, codes["deskew"])[side])
     tracked = dict(codes, deskew_codes=[int(c) for c in track["deskew_codes"]])
     out["tracked_codes"] = tracked["deskew_codes"]
-    margins = [f["timing_margin_ui"] for f in pin_figures(drift_params, tracked, skews)]
+    out["supply_tracked_ps"] = supply_terms(conditions, drift_params,
+                                            tracked["deskew_codes"])
+    margins = [f["timing_margin_ui"]
+               for f in pin_figures(conditions, drift_params, tracked, skews)]
     out["misaligned_pins"] = misaligned_pins(track)
     out["margin_tracked_any_bit_ui"] = min(margins)
     out["margin_tracked_ui"] = checked_margin(margins, out["misaligned_pins"])
@@ -434,7 +480,8 @@ def training_figures(params, at, codes):
         delays = {key: clock_path_ps(params[key], codes["deskew"])[part]
                   for key in extremes_of(at_process(params[at]))}
         out[part] = sensitivities(delays)
-    shifts = tuple(crossing_shift(lambda shift: smallest_margin(params[at], codes, skews, shift),
+    shifts = tuple(crossing_shift(lambda shift: smallest_margin(params, params[at], codes,
+                                                                skews, shift),
                                   RETRAIN_MARGIN_UI, reach, SHIFT_RESOLUTION_PS)
                    for reach in (-SHIFT_REACH_PS, SHIFT_REACH_PS))
     out["shifts_ps"] = shifts
@@ -470,7 +517,7 @@ def run_process(process, workdir, trainings, characterise_missing):
             name = (f"{condition_name(process, *at)}_to_"
                     f"{condition_name(process, *to)}")
             trained, drifted = run_drift(runner, logic_dir, name, paths[at], paths[to])
-            pair = pair_figures(params[at], params[to], trained, drifted)
+            pair = pair_figures(params, params[at], params[to], trained, drifted)
             pair.update({"process": process, "trained_at": at, "checked_at": to,
                          "name": name})
             records.append(pair)
@@ -495,6 +542,8 @@ def describe_pair(pair):
             f"{pair['tracked_words_wrong']} of {pair['tracked_words_compared']} tracked; "
             f"tracking error code 0x{pair['track_error_code']:02x} after "
             f"{pair['track_passes']} passes and {pair['track_clocks']} word clocks, "
+            f"supply term +-" + "/".join(f"{p:.2f}" for p in pair["supply_tracked_ps"])
+            + f" ps at the tracked codes ({margin.SUPPLY_NOISE_MV:g} mV peak), "
             f"pins off their bit {pair['misaligned_pins']} (margin "
             f"{pair['margin_tracked_any_bit_ui']:.3f} UI on any bit), code moves "
             + " ".join(f"{m:+.1f}" for m in pair["code_moves_ps"])
@@ -683,6 +732,12 @@ def main(argv=None):
                 Path(args.json).write_text(json.dumps(records, indent=1, default=str) + "\n")
             print(f"characterisation_cpu_minutes = {minutes:.2f}")
             print_summary(records)
+            print(f"supply_noise_peak_mv = {margin.SUPPLY_NOISE_MV:.1f}")
+            log("margins_assume", "slicer noise and random jitter of the parameter "
+                "files and a supply term of plus and minus each pin's clock path "
+                f"sensitivity times {margin.SUPPLY_NOISE_MV:g} mV peak, the sensitivity "
+                "taken from the two supply extremes at the condition's temperature; "
+                "estimated at 1e-12")
         elif args.command == "summary":
             records = []
             for path in args.records:

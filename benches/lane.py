@@ -23,7 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import ngspice  # noqa: E402
 from benches.logic import simulate  # noqa: E402
-from model import channel, characterise, eye, margin, prbs  # noqa: E402
+from model import channel, characterise, eye, margin, prbs, supply  # noqa: E402
 from model.slice import LANE_BIT, PINS, draw_skews, load_params  # noqa: E402
 
 ROOT = ngspice.ROOT
@@ -348,15 +348,58 @@ def worst_pin(values):
     return pin, values[pin]
 
 
-def model_margins(params, codes, skews, noise_mv, jitter_ps):
-    """The model's eye of every pin at the trained codes, with its skew."""
+def supply_offsets(sensitivities, noise_mv=margin.SUPPLY_NOISE_MV):
+    """Supply term of each pin (ps) from its clock path sensitivity."""
+    if not isinstance(sensitivities, (list, tuple)) or len(sensitivities) != PINS:
+        raise BenchError(f"expected a supply sensitivity for each of the {PINS} "
+                         f"pins, got {sensitivities!r}")
+    return [margin.supply_offset_ps(s, noise_mv) for s in sensitivities]
+
+
+def model_margins(params, codes, skews, noise_mv, jitter_ps, supply_ps):
+    """The model's eye of every pin at the trained codes, with its skew
+    and its supply term."""
+    if len(supply_ps) != PINS:
+        raise BenchError(f"expected {PINS} supply terms, got {len(supply_ps)}")
     figures = []
     for pin in range(PINS):
         figures.append(margin.lane_eye(
             params, codes["pu"], codes["pd"], codes["vref"],
             codes["deskew_codes"][pin], pin=pin, skew_ps=float(skews[pin]),
-            noise_mv=noise_mv, jitter_ps=jitter_ps, seed=FIRST_SEED))
+            noise_mv=noise_mv, jitter_ps=jitter_ps, seed=FIRST_SEED,
+            supply_ps=supply_ps[pin]))
     return figures
+
+
+def clock_supply(header, netlist, params, codes, workdir):
+    """The clock path's supply sensitivity at every pin's trained code,
+    printed, and the supply term of each pin's bathtub."""
+    before = ngspice.cpu_seconds()
+    found = supply.measure(header, netlist, params, codes["deskew_codes"], workdir)
+    spent = ngspice.cpu_seconds() - before
+    pins = found["pin_ps_per_10mv"]
+    table = params["strobe"]["pad_to_clock_ps"]
+    even = params["deskew"]["even_ps"]
+    odd = params["deskew"]["odd_ps"]
+    for pin, code in enumerate(codes["deskew_codes"]):
+        log(f"clock_supply_pin_{pin}", f"code {code}, even {found['even_ps_per_10mv'][pin]:+.3f}, "
+            f"odd {found['odd_ps_per_10mv'][pin]:+.3f} ps per 10 mV; pad to clock "
+            f"{found['nominal_even_ps'][pin]:.1f} and {found['nominal_odd_ps'][pin]:.1f} ps, "
+            f"{found['nominal_even_ps'][pin] - table[0] - even[code] + even[0]:+.2f} and "
+            f"{found['nominal_odd_ps'][pin] - table[1] - odd[code] + odd[0]:+.2f} "
+            "ps against the characterisation")
+    log("clock_supply_strobe_path", f"{found['strobe_ps_per_10mv']:+.3f} ps per 10 mV, "
+        "pads to strobe tree; the rest is the deskew line")
+    log("clock_supply_method", f"strobe receiver, tree and eight deskew lines at vdd "
+        f"-{found['step_mv']:g} and +{found['step_mv']:g} mV, schematic transistors, "
+        "positive when the clock is later at the lower supply; each pin takes the "
+        "larger of its two edges")
+    for pin, value in enumerate(pins):
+        print(f"clock_supply_pin{pin}_ps_per_10mv = {value:.3f}")
+    print(f"clock_supply_ps_per_10mv = {pins[LANE_BIT]:.3f}")
+    print(f"supply_noise_peak_mv = {margin.SUPPLY_NOISE_MV:.1f}")
+    print(f"supply_cpu_minutes = {spent / 60:.2f}")
+    return supply_offsets(pins)
 
 
 # ----------------------------------------------------------------------------
@@ -782,22 +825,29 @@ def bench_model(args, header, netlist, params_path, params, workdir):
     print(f"driver_pullup_ohm = {up:.4f}")
     print(f"driver_pulldown_ohm = {down:.4f}")
 
+    # clock path against its supply
+    supply_ps = clock_supply(header, netlist, params, codes, workdir / "supply")
+
     # model eye and margin of every pin
     noise_mv = float(params["slicer"]["noise_mv"])
     jitter_ps = float(params["jitter_ps"])
     skews = draw_skews(FIRST_SEED)
-    pins = model_margins(params, codes, skews, noise_mv, jitter_ps)
+    pins = model_margins(params, codes, skews, noise_mv, jitter_ps, supply_ps)
+    quiet = model_margins(params, codes, skews, noise_mv, jitter_ps, [0.0] * PINS)
     for pin, f in enumerate(pins):
         log(f"model_pin_{pin}", f"deskew {codes['deskew_codes'][pin]}, skew "
-            f"{skews[pin]:+.2f} ps, timing margin {f['timing_margin_ui']:.4f} UI, "
+            f"{skews[pin]:+.2f} ps, supply term +-{supply_ps[pin]:.2f} ps, timing "
+            f"margin {f['timing_margin_ui']:.4f} UI "
+            f"({quiet[pin]['timing_margin_ui']:.4f} without the supply term), "
             f"height {f['eye_height_mv']:.2f} mV, width {f['eye_width_ui']:.4f} UI, "
             f"centre {f['eye_centre_from_sampling_ps']:+.2f} ps after the "
             f"sampling instant, {f['bits']} bits")
     margin_pin, timing_margin = worst_pin([f["timing_margin_ui"] for f in pins])
     height_pin, height = worst_pin([f["eye_height_mv"] for f in pins])
-    log("timing_margin_assumes", f"slicer noise {noise_mv} mV rms, jitter "
-        f"{jitter_ps} ps rms between strobe and data, estimated at 1e-12; "
-        f"smallest at pin {margin_pin}")
+    log("timing_margin_assumes", f"slicer noise {noise_mv} mV rms, random jitter "
+        f"{jitter_ps} ps rms between strobe and data and a supply term of plus and "
+        f"minus each pin's clock path sensitivity times {margin.SUPPLY_NOISE_MV:g} mV "
+        f"peak, half weight each, estimated at 1e-12; smallest at pin {margin_pin}")
     log("eye_height_smallest_pin", height_pin)
     print(f"timing_margin_ui = {timing_margin:.4f}")
     print(f"eye_height_mv = {height:.3f}")
@@ -971,7 +1021,8 @@ BENCHES = {"model": bench_model, "lane": bench_lane, "xtalk": bench_xtalk}
 
 # failures that end a bench with a message rather than a traceback
 BENCH_ERRORS = (BenchError, ngspice.SimulationError, characterise.CharacterisationError,
-                channel.ChannelError, margin.MarginError, eye.EyeError, prbs.CompareError)
+                channel.ChannelError, margin.MarginError, eye.EyeError, prbs.CompareError,
+                supply.SupplyError)
 
 
 def main(argv=None):

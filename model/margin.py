@@ -17,6 +17,7 @@ from model.slice import (LANE_BIT, PINS, UI, Kickback, Responses, check_params,
 TARGET_BER = 1e-12
 WARM_UI = 64                    # bits sent before the measured ones
 JITTER_SPAN = 8.0               # jitter integrated over +-8 sigma
+SUPPLY_NOISE_MV = 10.0          # peak supply noise on the clock path, stated
 NOMINAL = {"slicer_even_mv": 0.0, "slicer_odd_mv": 0.0, "ctle_mv": 0.0,
            "duty_error_ps": 0.0}
 
@@ -134,30 +135,51 @@ def truth_bits(time, level, clocks, decided):
     return best[1]
 
 
+def supply_offset_ps(ps_per_10mv, noise_mv=SUPPLY_NOISE_MV):
+    """Half the spacing (ps) of the dual-Dirac supply term: the clock
+    path's sensitivity times the peak supply noise. The sign of the
+    sensitivity does not matter, because the noise swings both ways."""
+    for name, value in (("sensitivity", ps_per_10mv), ("supply noise", noise_mv)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                or not np.isfinite(value):
+            raise MarginError(f"the {name} {value!r} is not a finite number")
+    if noise_mv < 0:
+        raise MarginError(f"the supply noise {noise_mv} mV is negative")
+    return abs(float(ps_per_10mv)) * float(noise_mv) / 10.0
+
+
 def bathtub(time, level, instants, truth, threshold, noise_mv, jitter_ps,
-            span_ps=None, step_ps=0.25):
+            span_ps=None, step_ps=0.25, supply_ps=0.0):
     """Estimated error rate against phase from the sampling instants.
 
     Each bit's margin at phase tau is its distance from the threshold (one
     for all instants, or one each) on its own side. The noise is Gaussian
-    in volts, so a bit errs at tau with the noise's tail beyond its margin,
-    and the jitter, Gaussian in time, spreads that over neighbouring
-    phases. The rate is the mean over the bits. Returns the phases (ps)
-    and the log10 of the rate.
+    in volts, so a bit errs at tau with the noise's tail beyond its margin.
+    The supply term moves every instant by plus or minus supply_ps with
+    half weight each, and the random jitter, Gaussian in time, spreads
+    that over neighbouring phases. The rate is the mean over the bits.
+    Returns the phases (ps) and the log10 of the rate.
     """
     if noise_mv <= 0 or jitter_ps < 0:
         raise MarginError("the bathtub needs positive noise and non-negative "
                           "jitter")
+    if isinstance(supply_ps, bool) or not isinstance(supply_ps, (int, float, np.floating)) \
+            or not np.isfinite(supply_ps):
+        raise MarginError(f"the supply term {supply_ps!r} ps is not a finite number")
+    offset = abs(float(supply_ps))
     span_ps = UI if span_ps is None else span_ps
     reach = int(np.ceil(JITTER_SPAN * jitter_ps / step_ps))
     grid = np.arange(-span_ps - reach * step_ps,
                      span_ps + (reach + 0.5) * step_ps, step_ps)
     sign = np.where(np.asarray(truth) == 1, 1.0, -1.0)
-    at = np.asarray(instants, dtype=float)[:, None] + grid[None, :]
     limit = np.broadcast_to(np.asarray(threshold, dtype=float), sign.shape)
-    margins = (np.interp(at, time, level) - limit[:, None]) * sign[:, None]
-    tails = np.exp(log_ndtr(-margins / (noise_mv * 1e-3)))
-    rate = tails.mean(axis=0)
+
+    def rate_at(shift):
+        at = np.asarray(instants, dtype=float)[:, None] + grid[None, :] + shift
+        margins = (np.interp(at, time, level) - limit[:, None]) * sign[:, None]
+        return np.exp(log_ndtr(-margins / (noise_mv * 1e-3))).mean(axis=0)
+
+    rate = rate_at(0.0) if offset == 0 else 0.5 * (rate_at(-offset) + rate_at(offset))
     if reach:
         offsets = np.arange(-reach, reach + 1) * step_ps / jitter_ps
         kernel = np.exp(-0.5 * offsets ** 2)
@@ -232,8 +254,9 @@ def pin_samples(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
 
 def pin_bathtub(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
                 strobe_shift_ps=0.0, noise_mv=1.0, jitter_ps=1.0, periods=2,
-                seed=1):
-    """The bathtub from which lane_eye takes the pin's timing margin.
+                seed=1, supply_ps=0.0):
+    """The bathtub from which lane_eye takes the pin's timing margin, with
+    the supply term supply_ps (see supply_offset_ps).
 
     Returns the phases from the sampling instant (ps), the log10 of the
     estimated error rate there and the number of bits it is taken over.
@@ -242,12 +265,13 @@ def pin_bathtub(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
         params, pu, pd, vref, deskew, pin, skew_ps, strobe_shift_ps, periods,
         seed)
     phases, log_rate = bathtub(time, level, clocks + aperture, truth, threshold,
-                               noise_mv, jitter_ps)
+                               noise_mv, jitter_ps, supply_ps=supply_ps)
     return phases, log_rate, int(clocks.size)
 
 
 def lane_eye(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
-             strobe_shift_ps=0.0, noise_mv=1.0, jitter_ps=1.0, periods=2, seed=1):
+             strobe_shift_ps=0.0, noise_mv=1.0, jitter_ps=1.0, periods=2, seed=1,
+             supply_ps=0.0):
     """The model's eye of one pin at these codes, as the lane bench
     measures the transistor eye, and its timing margin.
 
@@ -259,7 +283,8 @@ def lane_eye(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
     against the clock crossing and against the sampling instant (the
     crossing plus the slicer aperture). The timing margin is the nearer
     wall of the bathtub at an estimated 1e-12 from the sampling instant,
-    with the stated noise and jitter.
+    with the stated noise and jitter: the random jitter and the supply
+    term of plus and minus supply_ps.
     """
     time, level, clocks, decided, threshold, aperture, truth, mismatch = \
         pin_samples(params, pu, pd, vref, deskew, pin, skew_ps, strobe_shift_ps,
@@ -267,7 +292,7 @@ def lane_eye(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
     drawn = threshold - 1e-3 * float(params["slicer"]["offset_mv"])
     figures, centre = split_eye(time, level, clocks, truth, drawn)
     phases, log_rate = bathtub(time, level, clocks + aperture, truth, threshold,
-                               noise_mv, jitter_ps)
+                               noise_mv, jitter_ps, supply_ps=supply_ps)
     left, right = margin_at(phases, log_rate)
     figures.update({
         "eye_centre_from_clock_ps": float(centre),
@@ -277,6 +302,7 @@ def lane_eye(params, pu, pd, vref, deskew, pin=LANE_BIT, skew_ps=0.0,
         "bits": int(clocks.size),
         "bit_errors_noise_free": int(np.sum(decided != truth)),
         "noise_mv": float(noise_mv), "jitter_ps": float(jitter_ps),
+        "supply_ps": abs(float(supply_ps)),
         **{f"mismatch_{key}": value for key, value in mismatch.items()},
     })
     return figures
