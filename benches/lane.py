@@ -390,7 +390,8 @@ def clock_supply(header, netlist, params, codes, workdir):
             "ps against the characterisation")
     log("clock_supply_strobe_path", f"{found['strobe_ps_per_10mv']:+.3f} ps per 10 mV, "
         "pads to strobe tree; the rest is the deskew line")
-    log("clock_supply_method", f"strobe receiver, tree and eight deskew lines at vdd "
+    log("clock_supply_method", f"strobe receiver, tree and {found['lines']} deskew "
+        f"lines, one for each distinct code, at vdd "
         f"-{found['step_mv']:g} and +{found['step_mv']:g} mV, schematic transistors, "
         "positive when the clock is later at the lower supply; each pin takes the "
         "larger of its two edges")

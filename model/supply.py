@@ -222,25 +222,40 @@ def longest_clock_ps(params, codes):
     return steady + max(max(even[c] - even[0], odd[c] - odd[0]) for c in codes)
 
 
+def per_pin(found, lines, codes):
+    """Figures of the simulated lines, one for each distinct code, spread
+    to the bits at those codes."""
+    missing = sorted(set(codes) - set(lines))
+    if missing:
+        raise SupplyError(f"no line was simulated at codes {missing}")
+    index = [lines.index(code) for code in codes]
+    out = {key: [value[k] for k in index] if isinstance(value, list) else value
+           for key, value in found.items()}
+    out.update({"codes": list(codes), "lines": len(lines)})
+    return out
+
+
 def measure(header, cells, params, codes, workdir):
     """Clock path supply sensitivity at each bit's deskew code: two runs,
-    at the corner's supply less and plus STEP_MV."""
+    at the corner's supply less and plus STEP_MV, with one deskew line for
+    each distinct code."""
     codes = [int(c) for c in codes]
     if not codes:
         raise SupplyError("no deskew code given")
+    lines = sorted(set(codes))
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     conditions = ch.header_conditions(header)
     sources, source_ohm = stimulus(params, conditions)
     last_pad = RUN["first_pad_ps"] + (2 * RUN["pairs"] - 1) * ch.UI_PS
     due_by = last_pad + 1.0
-    stop = last_pad + 1.1 * longest_clock_ps(params, codes) + TAIL_PS
-    names = ["time"] + clock_probes(len(codes))
+    stop = last_pad + 1.1 * longest_clock_ps(params, lines) + TAIL_PS
+    names = ["time"] + clock_probes(len(lines))
     delays = {}
     for step_mv in (-STEP_MV, STEP_MV):
         name = f"supply_{'low' if step_mv < 0 else 'high'}"
         path = workdir / f"{name}.txt"
-        deck = sensitivity_deck(header, cells, codes, sources, source_ohm, step_mv,
+        deck = sensitivity_deck(header, cells, lines, sources, source_ohm, step_mv,
                                 stop, path.name)
         # the ff strobe run stopped at every ceiling above 1 ps
         if conditions["process"] == "ff":
@@ -248,7 +263,7 @@ def measure(header, cells, params, codes, workdir):
         ch.run_transient(deck, workdir, name)
         wave = ngspice.read_wrdata(path, names)
         delays[step_mv] = run_delays(wave, conditions["vdd"] + 1e-3 * step_mv,
-                                     len(codes), due_by)
+                                     len(lines), due_by)
     found = sensitivities(delays[-STEP_MV], delays[STEP_MV])
-    found.update({"codes": codes, "step_mv": STEP_MV})
-    return found
+    found["step_mv"] = STEP_MV
+    return per_pin(found, lines, codes)

@@ -189,3 +189,13 @@ def test_drift_sensitivity_needs_both_extremes():
         drift.supply_sensitivities(conditions, -40.0, [10])
     with pytest.raises(drift.DriftError, match="outside"):
         drift.supply_sensitivities(four(*[condition(200.0, 3.0)] * 4), -40.0, [256])
+
+
+def test_bits_at_one_code_share_its_line():
+    found = {"strobe_ps_per_10mv": 0.4, "pin_ps_per_10mv": [5.0, 6.0, 7.0],
+             "even_ps_per_10mv": [5.0, 6.0, 7.0], "step_mv": 10.0}
+    out = supply.per_pin(found, [40, 47, 49], [49, 47, 47, 40])
+    assert out["pin_ps_per_10mv"] == [7.0, 6.0, 6.0, 5.0]
+    assert out["strobe_ps_per_10mv"] == 0.4 and out["lines"] == 3
+    with pytest.raises(supply.SupplyError, match="no line"):
+        supply.per_pin(found, [40, 47, 49], [50])
