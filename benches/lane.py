@@ -392,7 +392,8 @@ def clock_supply(header, netlist, params, codes, workdir):
         "pads to strobe tree; the rest is the deskew line")
     log("clock_supply_method", f"strobe receiver, tree and {found['lines']} deskew "
         f"lines, one for each distinct code, at vdd "
-        f"-{found['step_mv']:g} and +{found['step_mv']:g} mV, schematic transistors, "
+        f"-{found['step_mv']:g} and +{found['step_mv']:g} mV, both at a "
+        f"{found['ceiling_ps']:g} ps step ceiling, schematic transistors, "
         "positive when the clock is later at the lower supply; each pin takes the "
         "larger of its two edges")
     for pin, value in enumerate(pins):

@@ -21,11 +21,20 @@ PER_MV = 10.0                   # sensitivities are stated in ps per 10 mV
 STEADY_PAIRS = 2                # last strobe pairs of the burst, averaged
 TAIL_PS = 150.0                 # simulated after the slowest clock is due
 
-# burst of the strobe pair and the step ceiling
+# burst of the strobe pair
 # The burst starts 500 ps into the run, as the characterisation's strobe run
 # does: from 300 ps the sensitivities came out about 10 % higher at ss_cold.
-# Four pairs read within 0.1 ps per 10 mV of six at half the cost.
-RUN = {"first_pad_ps": 500.0, "pairs": 4, "tail_ps": 200.0, "ceiling_ps": 2.0}
+# At ss_cold four pairs read within 0.1 ps per 10 mV of six, for half the
+# CPU time.
+RUN = {"first_pad_ps": 500.0, "pairs": 4, "tail_ps": 200.0}
+
+# step ceilings, tried in turn
+# Both runs must share one ceiling. At ss_cold the delays at 1.75 ps lay
+# about 1 ps above those at 1 ps, so a pair of runs at 2 and 1 ps read
+# 0.6 ps per 10 mV high; at 1.5 and 1 ps the pairs agreed within 0.05. When
+# either run stops with "timestep too small", both run again at the next
+# ceiling. The ff strobe runs stopped at every ceiling above 1 ps.
+CEILINGS_PS = {"default": (2.0, 1.5, 1.0), "ff": (1.0,)}
 PROBES = ["pad_p", "pad_n", "strobe_tree"]
 
 
@@ -43,7 +52,7 @@ def clock_probes(pins):
 
 
 def sensitivity_deck(header, cells, codes, sources, source_ohm, step_mv, stop_ps,
-                     data_path):
+                     data_path, ceiling_ps=2.0):
     """Strobe receiver, tree and one deskew line a bit at its code, on a
     clock supply moved by step_mv; the pads' terminations stay on the
     corner's supply, so that both runs see the same pad waveforms."""
@@ -78,7 +87,7 @@ def sensitivity_deck(header, cells, codes, sources, source_ohm, step_mv, stop_ps
                   f"Cw_even{pin} ck_even{pin} 0 {{wire*0.5f}}",
                   f"Cw_odd{pin} ck_odd{pin} 0 {{wire*0.5f}}",
                   f"Xdm{pin} ck_even{pin} dm{pin} vdd_ck 0 model_gate"]
-    lines += [f".tran 1p {stop_ps * 1e-12:.5e} 0 {RUN['ceiling_ps']:g}p uic", f".save {probes}",
+    lines += [f".tran 1p {stop_ps * 1e-12:.5e} 0 {ceiling_ps:g}p uic", f".save {probes}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data_path} {probes}",
               f"echo {ngspice.DONE_MARK}", ".endc", ".end"]
@@ -251,19 +260,34 @@ def measure(header, cells, params, codes, workdir):
     due_by = last_pad + 1.0
     stop = last_pad + 1.1 * longest_clock_ps(params, lines) + TAIL_PS
     names = ["time"] + clock_probes(len(lines))
-    delays = {}
-    for step_mv in (-STEP_MV, STEP_MV):
-        name = f"supply_{'low' if step_mv < 0 else 'high'}"
-        path = workdir / f"{name}.txt"
-        deck = sensitivity_deck(header, cells, lines, sources, source_ohm, step_mv,
-                                stop, path.name)
-        # the ff strobe run stopped at every ceiling above 1 ps
-        if conditions["process"] == "ff":
-            deck = ch.at_1ps(deck, name)
-        ch.run_transient(deck, workdir, name)
-        wave = ngspice.read_wrdata(path, names)
-        delays[step_mv] = run_delays(wave, conditions["vdd"] + 1e-3 * step_mv,
-                                     len(lines), due_by)
+    ceilings = CEILINGS_PS.get(conditions["process"], CEILINGS_PS["default"])
+
+    def both_runs(attempt):
+        ceiling = ceilings[attempt]
+        delays = {}
+        for step_mv in (-STEP_MV, STEP_MV):
+            name = f"supply_{'low' if step_mv < 0 else 'high'}"
+            name += f"_{ceiling:g}p" if attempt else ""
+            path = workdir / f"{name}.txt"
+            deck = sensitivity_deck(header, cells, lines, sources, source_ohm,
+                                    step_mv, stop, path.name, ceiling)
+            try:
+                ngspice.run(deck, workdir, name)
+            except ngspice.SimulationError:
+                log = workdir / f"{name}.log"
+                if attempt + 1 < len(ceilings) and log.is_file() \
+                        and "timestep too small" in log.read_text().lower():
+                    return None
+                raise
+            wave = ngspice.read_wrdata(path, names)
+            delays[step_mv] = run_delays(wave, conditions["vdd"] + 1e-3 * step_mv,
+                                         len(lines), due_by)
+        return delays
+
+    for attempt, ceiling in enumerate(ceilings):
+        delays = both_runs(attempt)
+        if delays is not None:
+            break
     found = sensitivities(delays[-STEP_MV], delays[STEP_MV])
-    found["step_mv"] = STEP_MV
+    found.update({"step_mv": STEP_MV, "ceiling_ps": ceiling})
     return per_pin(found, lines, codes)

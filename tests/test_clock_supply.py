@@ -199,3 +199,69 @@ def test_bits_at_one_code_share_its_line():
     assert out["strobe_ps_per_10mv"] == 0.4 and out["lines"] == 3
     with pytest.raises(supply.SupplyError, match="no line"):
         supply.per_pin(found, [40, 47, 49], [50])
+
+
+# ----------------------------------------------------------------------------
+# Both runs share one step ceiling
+# ----------------------------------------------------------------------------
+
+HEADER = """* ss_cold
+.include /nowhere/7nm_SS.pm
+.temp -40
+.param vdd=0.665
+.param rscale=1.15
+.param cscale=1.1
+.param wire=1
+"""
+CELLS = ".subckt deskew in c0 c1 c2 c3 c4 c5 c6 c7 ck_even ck_odd vdd vss\n.ends\n"
+PARAMS = {"strobe": {"pad_to_clock_ps": [150.0, 152.0]},
+          "deskew": {"even_ps": list(np.arange(256.0)), "odd_ps": list(np.arange(256.0))}}
+
+
+def fake_runs(monkeypatch, fail):
+    """ngspice replaced: a run named in fail stops with "timestep too
+    small"; the others leave waves whose clocks move 6 ps per 10 mV, plus
+    0.5 ps for every ps of step ceiling."""
+    runs = []
+
+    def run(deck, workdir, name):
+        ceiling = float(deck.split(".tran 1p ")[1].split()[2].rstrip("p"))
+        runs.append((name, ceiling))
+        if name in fail:
+            (workdir / f"{name}.log").write_text("Timestep too small; time = 8e-10\n")
+            raise supply.ngspice.SimulationError(f"{name} failed")
+        step = -10.0 if "low" in name else 10.0
+        delay = 300.0 - 0.6 * step + 0.5 * ceiling
+        waves[f"{name}.txt"] = clock_run([delay, delay + 20], [delay, delay + 20],
+                                         vdd=VDD + 1e-3 * step)
+
+    waves = {}
+    monkeypatch.setattr(supply, "stimulus", lambda params, conditions: ({"p": "", "n": ""},
+                                                                        66.0))
+    monkeypatch.setattr(supply.ngspice, "run", run)
+    monkeypatch.setattr(supply.ngspice, "read_wrdata",
+                        lambda path, names: waves[path.name])
+    return runs
+
+
+def test_a_stopped_run_sends_both_to_the_next_ceiling(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, {"supply_high"})
+    found = supply.measure(HEADER, CELLS, PARAMS, [40, 60, 40], tmp_path)
+    assert runs == [("supply_low", 2.0), ("supply_high", 2.0),
+                    ("supply_low_1.5p", 1.5), ("supply_high_1.5p", 1.5)]
+    assert found["ceiling_ps"] == 1.5
+    assert found["pin_ps_per_10mv"] == pytest.approx([6.0, 6.0, 6.0], abs=0.01)
+    assert found["lines"] == 2
+
+
+def test_no_ceiling_left_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, {"supply_low", "supply_low_1.5p", "supply_low_1p"})
+    with pytest.raises(supply.ngspice.SimulationError, match="supply_low_1p"):
+        supply.measure(HEADER, CELLS, PARAMS, [40], tmp_path)
+
+
+def test_ff_starts_at_one_picosecond(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, set())
+    header = HEADER.replace("7nm_SS", "7nm_FF")
+    supply.measure(header, CELLS, PARAMS, [40], tmp_path)
+    assert runs == [("supply_low", 1.0), ("supply_high", 1.0)]
