@@ -262,10 +262,11 @@ def measure(header, cells, params, codes, workdir):
     names = ["time"] + clock_probes(len(lines))
     ceilings = CEILINGS_PS.get(conditions["process"], CEILINGS_PS["default"])
 
+    # the higher supply first, because only its run has stopped so far
     def both_runs(attempt):
         ceiling = ceilings[attempt]
         delays = {}
-        for step_mv in (-STEP_MV, STEP_MV):
+        for step_mv in (STEP_MV, -STEP_MV):
             name = f"supply_{'low' if step_mv < 0 else 'high'}"
             name += f"_{ceiling:g}p" if attempt else ""
             path = workdir / f"{name}.txt"

@@ -244,11 +244,15 @@ def fake_runs(monkeypatch, fail):
     return runs
 
 
-def test_a_stopped_run_sends_both_to_the_next_ceiling(monkeypatch, tmp_path):
-    runs = fake_runs(monkeypatch, {"supply_high"})
+@pytest.mark.parametrize("stopped, first", [
+    ("supply_high", [("supply_high", 2.0)]),
+    ("supply_low", [("supply_high", 2.0), ("supply_low", 2.0)]),
+])
+def test_a_stopped_run_sends_both_to_the_next_ceiling(monkeypatch, tmp_path, stopped,
+                                                      first):
+    runs = fake_runs(monkeypatch, {stopped})
     found = supply.measure(HEADER, CELLS, PARAMS, [40, 60, 40], tmp_path)
-    assert runs == [("supply_low", 2.0), ("supply_high", 2.0),
-                    ("supply_low_1.5p", 1.5), ("supply_high_1.5p", 1.5)]
+    assert runs == first + [("supply_high_1.5p", 1.5), ("supply_low_1.5p", 1.5)]
     assert found["ceiling_ps"] == 1.5
     assert found["pin_ps_per_10mv"] == pytest.approx([6.0, 6.0, 6.0], abs=0.01)
     assert found["lines"] == 2
@@ -264,4 +268,4 @@ def test_ff_starts_at_one_picosecond(monkeypatch, tmp_path):
     runs = fake_runs(monkeypatch, set())
     header = HEADER.replace("7nm_SS", "7nm_FF")
     supply.measure(header, CELLS, PARAMS, [40], tmp_path)
-    assert runs == [("supply_low", 1.0), ("supply_high", 1.0)]
+    assert runs == [("supply_high", 1.0), ("supply_low", 1.0)]
