@@ -251,6 +251,9 @@ def measure(header, cells, params, codes, workdir):
     codes = [int(c) for c in codes]
     if not codes:
         raise SupplyError("no deskew code given")
+    top = len(params["deskew"]["even_ps"]) - 1
+    if any(not 0 <= code <= top for code in codes):
+        raise SupplyError(f"deskew codes {codes} outside 0..{top}")
     lines = sorted(set(codes))
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)

@@ -269,3 +269,11 @@ def test_ff_starts_at_one_picosecond(monkeypatch, tmp_path):
     header = HEADER.replace("7nm_SS", "7nm_FF")
     supply.measure(header, CELLS, PARAMS, [40], tmp_path)
     assert runs == [("supply_high", 1.0), ("supply_low", 1.0)]
+
+
+@pytest.mark.parametrize("codes", [[40, -1], [256], []])
+def test_codes_off_the_line_fail(monkeypatch, tmp_path, codes):
+    runs = fake_runs(monkeypatch, set())
+    with pytest.raises(supply.SupplyError):
+        supply.measure(HEADER, CELLS, PARAMS, codes, tmp_path)
+    assert runs == []
