@@ -11,8 +11,9 @@ corners were reviewed after the third landing (rows 21 to 26), and the plan
 that they changed was read again (rows 27 to 33). The table
 below holds each finding with its failing case, its severity, the fix that
 the design carries or the reason for none, and the test or run that covers
-it. A covering test marked pending is built with the part that it guards,
-and is listed in ``signoff/pending`` until then.
+it. Each figure of a covering run names the run that gave it, most of
+them the CI run of 8283970. An item whose figure is still missed is listed
+in ``signoff/pending`` with its reason.
 
 .. list-table:: Findings and their covering tests
    :header-rows: 1
@@ -39,8 +40,9 @@ and is listed in ``signoff/pending`` until then.
      - Six binary legs, series resistor at least 80 % of each leg, chopped
        SAR rounded to half a code.
      - ``benches/blocks/driver_bench.py`` (resistance against every code at
-       both output levels). Rows ``driver_pullup`` and ``driver_pulldown``
-       pending until the model bench measures the trained driver.
+       both output levels), and rows ``driver_pullup`` and
+       ``driver_pulldown`` of the model bench, which measures the transistor
+       driver at the trained codes.
    * - 3
      - 64 codes held to 3.5 ps at ss reach only 69 to 97 ps at ff_cold, so a
        bit 15 ps ahead of the strobe is sampled 0.2 UI off centre.
@@ -95,9 +97,9 @@ and is listed in ``signoff/pending`` until then.
      - ``benches/blocks/serialiser_bench.py`` moves the data edge across the
        window, and the planted fault ``serialiser_capture_phase`` (d3 taken
        on ck180) fails that bench's 400 ps budget at ss_cold. The flow's
-       SDC states the window as output delays of ``tx_nibble``. Rows
-       ``flow_slack_slow`` and ``flow_slack_fast`` stay pending, because
-       the flow is not yet run by CI.
+       SDC states the window as output delays of ``tx_nibble``, held by
+       rows ``flow_slack_slow`` and ``flow_slack_fast`` of the ``flow``
+       bench.
    * - 8
      - A 64-fin strobe input pair gives 3 to 4.5 ps of duty-cycle error
        sigma at a 2 to 3 mV/ps crossing slope.
@@ -115,8 +117,8 @@ and is listed in ``signoff/pending`` until then.
      - minor
      - A budget for every bench, and the crosstalk run as its own bench at
        tt and ss_cold.
-     - The CI run time recorded in the datasheet, pending until every bench
-       exists.
+     - The CI run time and every bench's CPU time in the README, from the
+       CI run of 8283970 (finding 25).
    * - 10
      - Pull-down calibration with RZQ still on the zq pin balances only when
        the pull-down conductance is zero, so the search ends at the lowest
@@ -236,8 +238,8 @@ and is listed in ``signoff/pending`` until then.
        transient runs for the comparator, one stepped transient for the
        deskew codes, at most 3 CPU minutes a corner.
      - The model and lane benches print ``characterisation_cpu_minutes`` at
-       every corner, listed in the README. In the CI run of 8916444 it was at
-       most 2.51 CPU minutes at wire 1 and 2.90 at wire 2 (ff_cold).
+       every corner, listed in the README. In the CI run of 8283970 it was at
+       most 2.68 CPU minutes at wire 1 and 2.44 at wire 2 (ff_cold).
    * - 20
      - Reading the FIFO one word late keeps the latency spread at zero and
        passes the checks wherever the latency is below 4 ns.
@@ -247,8 +249,8 @@ and is listed in ``signoff/pending`` until then.
      - Logic bench training and retraining cases (each fails on a latency
        other than 5 word clocks) and the model bench's
        ``latency_word_clocks``. The planted fault ``fifo_read_offset`` is
-       caught by the logic bench (19 of 23 cases failed in its trial run on
-       the RTL of commit 795784b).
+       caught by the logic bench (25 of 29 cases failed in the CI run of
+       8283970).
    * - 21
      - Yosys maps ``dq_slice`` to 19,010 generic cells, 9,040 of them in
        eight copies of ``deskew_search``, and the kit's flow of that logic
@@ -257,23 +259,40 @@ and is listed in ``signoff/pending`` until then.
      - fatal
      - One eye-search engine for the byte (``rtl/eye_search.sv``), the
        byte's PRBS errors in one counter, and receive words written into
-       the FIFO unaligned. The logic maps to 10,987 generic cells.
+       the FIFO unaligned. The logic maps to 10,981 generic cells on commit
+       8283970.
      - ``make synth`` (cell count, in the README). The logic bench prints
-       the word clocks of every training (train_tt 5,390 against the 6,570
-       allowed). One flow run end to end is recorded in the note on the
+       the word clocks of every training (train_tt 5,917 against the 6,570
+       allowed in the CI run of 8283970, model with the logic in
+       Icarus). One flow run end to end is recorded in the note on the
        cost of the flow bench. The ``flow`` bench of the sign-off holds rows
-       ``flow_slack_slow``, ``flow_slack_fast`` and ``flow_violations``, and
-       the planted fault ``handoff_window_end`` is caught by the flow up to
-       the clock tree (``make flow-tree``).
+       ``flow_slack_slow``, ``flow_slack_fast`` and ``flow_violations``,
+       met in the CI run of 8283970 (+30.97 ps of setup slack at the slow
+       corner, +18.17 ps of hold slack at the fast one, kit's standard
+       cells) in 94.6 CPU minutes, pending (``signoff/pending``, row
+       ``flow_cost``). The planted fault ``handoff_window_end`` is aimed
+       at the flow up to the clock tree (``make flow-tree``), whose clean
+       copy missed setup at the slow corner by 8.79 ps in that run, so the
+       fault was not judged and the run ended SIGNOFF FAIL.
    * - 22
      - Both neighbours on their own PRBS7 streams close the ss_cold eye over
        0.5 UI (-64.6 mV, 0.329 UI wide), while every margin holds them
        quiet.
      - serious
-     - Crosstalk compensation at the slice's own pads, margins printed with
-       the neighbours quiet and switching.
-     - Pending, built with the crosstalk compensation (``signoff/pending``,
-       row ``xtalk_eye_width``).
+     - 800 fF times cscale between adjacent DQ RX pads (``Crx_c01`` and
+       ``Crx_c12`` in both lane top files), the same capacitors in the
+       model's channel (``rx_coupling``). The model bench prints its timing
+       margin and eye height with the neighbours quiet and with both
+       switching (``timing_margin_xtalk_ui``, ``eye_height_xtalk_mv``), and
+       the crosstalk bench the model's width against the transistor lane's
+       (``model_eye_width_ui``, ``model_width_error_pct``).
+     - Row ``xtalk_eye_width`` of the ``xtalk`` bench, met in the CI run of
+       8283970 at tt (0.696 UI) and ss_cold (0.649 UI), schematic
+       transistors. In the same run the model bench's smallest timing margin
+       was 0.306 to 0.361 UI with the neighbours quiet and 0.162 to
+       0.227 UI with both switching. The smallest, 0.162 UI at ff_cold, is
+       held by no row. ``tests/test_lane_xtalk.py`` and
+       ``tests/test_model_neighbours.py``.
    * - 23
      - A whole supply or temperature step moves the clock 29 to 48 ps, and
        one quarter-UI tracking step leaves 0.174 UI at ss_cold.
@@ -290,10 +309,17 @@ and is listed in ``signoff/pending`` until then.
      - The model's 1.0 ps rms of jitter leaves out the clock path's supply
        sensitivity of 4 to 6 ps for every 10 mV.
      - serious
-     - A bounded supply-induced jitter term from the sensitivity at each
-       bit's trained code.
-     - Pending, built with the crosstalk compensation
-       (``signoff/pending``).
+     - The model bench measures the clock path's supply sensitivity at each
+       bit's trained code (strobe path and deskew line at VDD less and plus
+       10 mV, schematic transistors), and the model adds a dual-Dirac term of
+       plus and minus the sensitivity times 10 mV peak beside the 1.0 ps rms
+       random jitter. The drift bench takes the sensitivity from its four
+       conditions.
+     - ``tests/test_supply_jitter.py`` and ``tests/test_clock_supply.py``,
+       and row ``timing_margin`` of the model bench, which holds the term.
+       In the CI run of 8283970 the pins' sensitivities were 4.25 to
+       7.20 ps per 10 mV at wire 1 and the smallest margin 0.306 UI
+       (ss_cold).
    * - 25
      - The CI run takes 75 of its 120 minutes, 46 % of it in the deskew
        sign-off bench (20 to 25 CPU minutes a run, ten runs).
@@ -306,18 +332,24 @@ and is listed in ``signoff/pending`` until then.
        time.
      - The README's CPU table from the CI run, and the note on the deskew
        line bench (agreement with the reference at ss_cold and ff_cold, and
-       three recorded attempts at its CPU time). In the CI run of 8916444
-       the deskew bench took 10.5 to 11.8 CPU minutes a run and the whole
-       CI 71.9 minutes with the flow bench and four faults, both pending
-       (``signoff/pending``, row ``bench_cpu``).
+       three recorded attempts at its CPU time). In the CI run of 8283970
+       the deskew bench took 10.7 to 12.3 CPU minutes a run and the whole
+       CI 74.4 minutes with the flow bench and four faults, both
+       pending (``signoff/pending``, row ``bench_cpu``).
    * - 26
      - The transistor eye centre lies 5.37 ps after the trained instant at
        tt and ss_cold, against the design target of 2 ps.
      - minor
-     - The centre taken so that the residual at ss_cold is within 2 ps with
-       the compensation in place.
-     - Pending, built with the crosstalk compensation
-       (``signoff/pending``, row ``eye_centre_ss_cold``).
+     - The centre rounds a half code up, and an eye that spans the carry
+       into bit 6 by at least six codes on each side is centred one code
+       higher (``rtl/eye_search.sv``). Three attempts and the residual that
+       the logic cannot remove, the model's strobe-to-data timing against
+       the transistor lane, are recorded in the note on the logic's
+       centring residual.
+     - The lane bench's ``eye_centre_error_ps``: 3.42 ps at ss_cold in the
+       CI run of 8283970 (schematic transistors), still above 2 ps, so the
+       item stays pending (``signoff/pending``, row
+       ``eye_centre_ss_cold``).
    * - 27
      - A common sweep with one word a code misplaces the edges by up to
        3 codes, and in 15 % of start phases a bit samples more than 1.1 ps
@@ -359,17 +391,28 @@ and is listed in ``signoff/pending`` until then.
      - Capacitors at both ends of the line need compensation in the DRAM,
        and a controller pad both sends and receives.
      - serious
-     - Compensation at the slice's own pads only, one design for both
-       directions.
-     - Pending, built with the crosstalk compensation
-       (``signoff/pending``).
+     - Capacitors between adjacent DQ RX pads only, none at the TX pads or
+       on the strobe pair, chosen on the model against a capacitor from
+       each neighbour's CTLE output into the bit's own CTLE reference
+       node, which stayed below 0.58 UI (note on the lane crosstalk,
+       sections 9 and 10). In the write direction the same capacitors sit
+       at the controller's transmitting pads, and that direction has not
+       been evaluated.
+     - ``tests/test_lane_xtalk.py`` (both lane top files carry the
+       model's capacitors and none at the TX pads or on the strobe pair)
+       and ``tests/test_model_characterise.py`` (the data pads only), and
+       row ``xtalk_eye_width`` as for finding 22.
    * - 32
      - 5 mV rms of supply noise integrated as a Gaussian to 1e-12 is 35 mV,
        the whole supply tolerance again.
      - minor
-     - A bounded dual-Dirac term at a stated 10 mV peak.
-     - Pending, built with the crosstalk compensation
-       (``signoff/pending``).
+     - A bounded dual-Dirac term of plus and minus the sensitivity times
+       10 mV peak, half weight on each side, printed by the model and drift
+       benches as ``supply_noise_peak_mv``.
+     - ``tests/test_supply_jitter.py`` and ``tests/test_clock_supply.py``,
+       and the model bench's ``timing_margin``, as for finding 24. In the
+       CI run of 8283970 the term took 0.036 to 0.056 UI from the smallest
+       margin of each corner.
    * - 33
      - The bench budgets add up to about 47 minutes before the faults, and a
        supply-sensitivity run in every characterisation adds about
@@ -377,5 +420,9 @@ and is listed in ``signoff/pending`` until then.
      - minor
      - The sensitivity in the model bench only, the drift bench from its own
        four conditions, and CI within 50 minutes without the flow.
-     - The README's CPU table from the CI run. The sensitivity runs are
-       pending with finding 24.
+     - The README's CPU table from the CI run of 8283970: the sensitivity
+       took 0.76 to 2.51 CPU minutes a model bench run, and the
+       characterisation at most 2.68. That run took 74.4 minutes with
+       the flow and four faults, 58.7 of them for the bench runs, against
+       70 with the flow. No run without the flow was made, and the item
+       stays pending (``signoff/pending``, row ``bench_cpu``).

@@ -253,3 +253,36 @@ clean copy and on the planted one, so it costs about 11.5 CPU minutes. The
 same two runs on commit 900345c, at a load average of 0.8 to 3.5, gave the
 same slacks in 5.56 (clean) and 5.73 (planted) minutes of wall time and
 7.12 and 7.32 CPU minutes.
+
+## 6. CI run of 8283970
+
+In the CI run of 8283970 the sign-off started the flow bench last, about
+36 minutes into the bench runs, and the bench ran with eight threads. It
+printed `slack_slow_ps` 30.97, `slack_fast_ps` 18.17, `route_violations` 0,
+15,960 cells and 4,105.1 um² (12,674 cells after the flow's synthesis) in
+22.19 minutes of wall time and 94.60 CPU minutes, and ran alone for its
+last 14 minutes. The table gives the step times from the flow's own step
+logs.
+
+| Step | Wall (min:s) | CPU (s) |
+|---|---|---|
+| Synthesis | 0:51 | 49 |
+| Floorplan | 1:02 | 49 |
+| Placement | 5:04 | 727 |
+| Clock tree and its repair | 1:01 | 109 |
+| Pin access, global routing and its repair | 1:49 | 494 |
+| Detailed routing with its own pin access | 10:20 | 4,111 |
+| Fill, merge and final report | 1:24 | 100 |
+| Whole flow | 21:30 | 5,639 |
+
+Detailed routing took 73 % of the flow's CPU time, and its memory peaked at
+8.2 GB.
+
+The fault check of `handoff_window_end` ran `make flow-tree` on a clean
+copy beside the other faults. It took 15.13 CPU minutes and 6.76 minutes of
+wall time and printed `tree_setup_slack_slow_ps` -8.79,
+`tree_hold_slack_slow_ps` 47.81, `tree_setup_slack_fast_ps` 116.81 and
+`tree_hold_slack_fast_ps` 19.72, so the command failed without the fault,
+the planted copy was not judged, and the sign-off ended SIGNOFF FAIL. The
+copy's work folder was removed with it, so the failing path is not in the
+run's logs.

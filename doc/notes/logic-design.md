@@ -151,8 +151,14 @@ first eye. The edges are then found with the checkers locked to their own
 copy of the sequence, so that a sample that has slipped into the next eye
 shows as errors. The codes step outward together from 8 codes inside each
 located edge with a dwell of 16 words at each code, and each bit's edge is
-its last clean dwell. The centre is the middle of the two edges, rounded
-down.
+its last clean dwell. The centre is the middle of the two edges, with a
+half code rounded up. An eye whose low edge lies at code 58 or below and
+whose high edge at code 70 or above, six codes on each side of the carry
+into bit 6, is centred one code higher, because the line's step above code
+63 is about a sixth longer than below it and the middle of such an eye in
+time lies above its middle code. Every centre taken from two edges follows
+this rule: the 1100 sweep, the PRBS search and tracking
+(`doc/notes/logic-centring-residual.md`).
 
 The tracking step re-centres every bit after a change of supply or
 temperature. The strobe path and the deskew line are CMOS delay that the
@@ -236,7 +242,8 @@ The cause in the low nibble of ERROR_CODE is one of the following.
 
 `make lint` runs `verilator --lint-only -Wall` on every module with its
 submodules and reports no warning. `make synth` reads every file with Yosys
-`read_slang` and synthesises `dq_slice` to 10,987 generic cells.
+`read_slang` and synthesises `dq_slice` to 10,981 generic cells on commit
+8283970.
 
 The logic bench is the command `python3 benches/logic/bench.py`. It builds
 the RTL and `benches/logic/tb_slice.sv` in Icarus and runs each case in its
@@ -335,23 +342,24 @@ caught it. In drift_slip no checker locked and the aligned words were
 wrong.
 
 After each single training the bench printed the model's eye centre against
-the sampling instant, pin by pin.
-
-| Case | Pin 3 | Pins 0 to 7 |
-|---|---|---|
-| train_tt | +2.93 ps | 0.00 to +3.41 ps |
-| train_ss_cold | +0.91 ps | +0.91 to +3.36 ps |
-| train_ff_cold | +0.82 ps | -2.11 to +1.79 ps |
-| train_ff_cold_first_eye | -0.16 ps | -1.62 to +0.33 ps |
-
-`doc/notes/logic-centring-residual.md` gives the causes of these errors.
+the sampling instant, pin by pin. Those figures of the run above predate the
+present centring rule of section 4 and the RX pad compensation, and are not
+repeated here. With the logic of commit 9c762c8 and the parameter files of
+commit 4cf5141, which carry the compensation, the logic bench put the
+model's eye centres of the eight pins at -2.43 to +0.50 ps (train_tt),
+-0.57 to +3.82 ps (train_ss_cold) and -0.65 to +1.79 ps (train_ff_cold)
+after the trained instant (`doc/notes/logic-centring-residual.md`,
+section 2, which also gives the causes of these errors). The logic bench of
+the CI run of 8283970 printed the same ranges, and -1.14 to +0.82 ps for
+train_ff_cold_first_eye.
 
 ## 10. Open items
 
-The trained instant lies up to 3.4 ps before the model's eye centre at tt,
-because the logic takes the middle code between the edges, the deskew
-line's delay per code changes across an eye, and the folded eye's centre
-lies after the middle of the decisions' window
+The model's eye centre lies up to 3.8 ps after the trained instant
+(train_ss_cold) and up to 2.4 ps before it (train_tt) with the present
+centring rule. A code can only be chosen whole, which leaves up to about
+1.3 ps either way at ss_cold, and the step also changes at the line's other
+carries, which the rule leaves alone
 (`doc/notes/logic-centring-residual.md`). Every margin of this section
 holds the neighbours quiet.
 

@@ -20,13 +20,13 @@ runs as follows.
 | Lock | the checkers lock at the present codes and must stay clean for 16 words, up to four tries |
 | Left edge | each code walks to its located left edge plus 8 codes, then the codes step outward together, one step a dwell of 16 words, until each bit's window is not clean |
 | Right edge | the same from the located right edge minus 8 codes, stepping up |
-| Centre | the adder takes the middle of the two edges and each code walks there |
+| Centre | the adder takes the middle of the two edges, a half code rounded up and one code more for an eye across the bit-6 carry, and each code walks there |
 
 The 1100 sweep of COARSE is the same sweep on all eight pins at once, one
 step a clock, with a word taken as clean when it is a rotation of 0x33 equal
-to the word before it. It sets the quarter of the narrowest 1100 eye, half
-of which guards the PRBS sweep against an eye that starts at code 0 (note on
-the eye edge at code 0).
+to the word before it. It sets the quarter of the narrowest 1100 eye,
+rounded down, half of which guards the PRBS sweep against an eye that
+starts at code 0 (note on the eye edge at code 0).
 
 FINE_AGAIN runs the lock and the two edge sweeps from the edges of FINE, with
 each edge held within a quarter of the 1100 eye of its first place (cause 8
@@ -40,6 +40,16 @@ step after its code, so every edge is recorded one step outward of the last
 clean code. Both edges carry the same offset, which cancels in the centre
 and in the centre taken from one edge and the width. A first window that is
 not clean is taken as the edge.
+
+The adder's carry input, which completes a negated term, adds one to every
+centre taken from two edges, so a middle that falls between two codes takes
+the later one. An eye whose low edge lies at code 58 or below and whose
+high edge at code 70 or above (parameter STRADDLE, six codes on each side of
+code 64) is centred one code higher still, because the line's step above
+code 63 is about a sixth longer than below it. The 1100 sweep, the PRBS
+search and tracking follow the same rule. A centre taken from one edge and
+the trained width takes neither correction. The rule and its runs are in
+the note on the logic's centring residual.
 
 ## 2. Tracking in passes
 
@@ -75,7 +85,7 @@ train_ff_cold, seeds 1, 2 and 3; the earlier figures come from
 
 | Figure | Before | After |
 |---|---|---|
-| Generic cells of `dq_slice` | 19,010 | 10,966 (10,987 on commit 76ea321) |
+| Generic cells of `dq_slice` | 19,010 | 10,966 (10,987 on commit 76ea321, 10,981 on commit 8283970) |
 | Search logic (per module, with hierarchy) | 8 x 1,146 in `deskew_search` | 3,701 in `eye_search` |
 | `train` | 2,147 | 1,839 |
 | Training at tt (word clocks) | 4,381 | 5,390 |
