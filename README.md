@@ -118,7 +118,7 @@ The figures below come from the CI run of 8283970: one `.ci/run` in a fresh
 clone of commit 8283970, whose `signoff run` ran every bench of
 `signoff/lane.toml` at its corners, 36 bench runs sharing eight cores with
 the flow bench among them, and its four planted faults, and ended SIGNOFF
-FAIL. Every specification row passed (26 of 26), and three of the four
+FAIL. Its spec check passed all 26 of its items, and three of the four
 planted faults were caught. The check of the fourth, `handoff_window_end`,
 ended in an error, because its command `make flow-tree` failed on the clean
 copy: the block with its clock tree missed setup by 8.79 ps at the slow

@@ -285,4 +285,13 @@ wall time and printed `tree_setup_slack_slow_ps` -8.79,
 `tree_hold_slack_fast_ps` 19.72, so the command failed without the fault,
 the planted copy was not judged, and the sign-off ended SIGNOFF FAIL. The
 copy's work folder was removed with it, so the failing path is not in the
-run's logs.
+run's logs. `python3 benches/flow.py --tree --cores 2` on commit 8283970,
+run afterwards on the shared machine, printed the same four slacks in 6.51
+CPU minutes and 5.13 minutes of wall time. Its worst setup path at the slow
+corner runs from `transmit.word_toggle` (clk) into `transmit.nibble[18]`
+(clk2), the one-clk2-period select path of the note on the word paths from
+clk into tx_gearbox. The clk tree reaches the launch 210.70 ps after the
+clock pin and the clk2 tree the capture 97.87 ps after it, so the path
+keeps 500 ps less 112.83 ps of skew, and its 370.95 ps of launch, logic
+and buffering plus 25.01 ps of setup time leave -8.79 ps. The routed block
+of the flow bench met setup at the slow corner with +30.97 ps.
