@@ -101,9 +101,25 @@ def step_spans(clocks, steps):
 # Bathtubs at the trained codes
 # ----------------------------------------------------------------------------
 
-def bathtubs(params, record):
+def supply_sensitivities(text):
+    """Clock path supply sensitivities (ps per 10 mV) from one value for
+    every pin or one for each pin, comma-separated, pin 0 first."""
+    try:
+        values = [float(item) for item in text.split(",")]
+    except ValueError:
+        raise PlotError(f"supply sensitivity {text!r} is not a list of numbers") from None
+    if len(values) == 1:
+        values *= PINS
+    if len(values) != PINS or not all(math.isfinite(v) for v in values):
+        raise PlotError(f"expected one supply sensitivity or {PINS}, got {text!r}")
+    return values
+
+
+def bathtubs(params, record, sensitivities=None):
     """Bathtub and walls at 1e-12 of every pin, as the model bench finds its
-    timing margins."""
+    timing margins. Without sensitivities the bathtubs carry no supply term."""
+    supply_ps = [0.0] * PINS if sensitivities is None else \
+        [margin.supply_offset_ps(s) for s in sensitivities]
     seed = int(record["seed"])
     skews = draw_skews(seed)
     noise_mv = float(params["slicer"]["noise_mv"])
@@ -114,10 +130,11 @@ def bathtubs(params, record):
             params, int(record["drv_pu"]), int(record["drv_pd"]),
             int(record["vref_code"]), int(record["deskew_codes"][pin]), pin=pin,
             skew_ps=float(skews[pin]), noise_mv=noise_mv, jitter_ps=jitter_ps,
-            seed=seed)
+            seed=seed, supply_ps=supply_ps[pin])
         left, right = margin.margin_at(phases, log_rate)
         pins.append({"phases": phases, "log_rate": log_rate, "bits": bits,
-                     "left": left, "right": right, "margin_ui": min(left, right) / UI})
+                     "left": left, "right": right, "margin_ui": min(left, right) / UI,
+                     "supply_ps": supply_ps[pin]})
     return pins, noise_mv, jitter_ps
 
 
@@ -155,9 +172,12 @@ def plot_bathtub(pins, worst, corner, noise_mv, jitter_ps, path):
     axes.set_ylim(FLOOR, 0.5)
     axes.set_xlabel("offset from the trained sampling instant (UI)")
     axes.set_ylabel("log10 estimated error rate")
+    supply = ", ".join(f"pin {pin} +-{pins[pin]['supply_ps']:.2f} ps" for pin, *_ in shown)
+    supply = f"supply term {supply}" if any(p["supply_ps"] for p in pins) \
+        else "no supply term"
     axes.set_title(f"{GENERATED}, {corner}\nbathtub at the trained codes, "
-                   f"slicer noise {noise_mv:.1f} mV rms, jitter {jitter_ps:.1f} ps rms, "
-                   f"{bath['bits']} bits a pin", fontsize=8)
+                   f"slicer noise {noise_mv:.1f} mV rms, jitter {jitter_ps:.1f} ps rms,\n"
+                   f"{supply}, {bath['bits']} bits a pin", fontsize=8)
     axes.legend(loc="upper center", fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -230,15 +250,20 @@ def main(argv=None):
     parser.add_argument("--bathtub", required=True, help="bathtub plot (PNG)")
     parser.add_argument("--training-plot", required=True,
                         help="training trace plot (PNG)")
+    parser.add_argument("--supply-ps-per-10mv",
+                        help="clock path supply sensitivity, one for every pin or "
+                        "one a pin, comma-separated; no supply term without it")
     args = parser.parse_args(argv)
     try:
+        sensitivities = None if args.supply_ps_per_10mv is None else \
+            supply_sensitivities(args.supply_ps_per_10mv)
         record = read_training(args.training)
         trace = read_trace(args.trace)
         if int(trace["word_clock"][-1]) != int(record["training_word_clocks"]):
             raise PlotError(f"the trace ends at word clock {trace['word_clock'][-1]}, "
                             f"the training at {record['training_word_clocks']}")
         params = load_params(record["params"])
-        pins, noise_mv, jitter_ps = bathtubs(params, record)
+        pins, noise_mv, jitter_ps = bathtubs(params, record, sensitivities)
         worst, timing_margin = worst_pin([p["margin_ui"] for p in pins])
         plot_bathtub(pins, worst, args.corner, noise_mv, jitter_ps, args.bathtub)
         plot_training(trace, record, args.corner, LANE_BIT, args.training_plot)
@@ -249,7 +274,8 @@ def main(argv=None):
     for pin, bath in enumerate(pins):
         print(f"model_pin_{pin}: deskew {record['deskew_codes'][pin]}, timing margin "
               f"{bath['margin_ui']:.4f} UI, walls -{bath['left']:.2f} and "
-              f"+{bath['right']:.2f} ps, {bath['bits']} bits", file=sys.stderr)
+              f"+{bath['right']:.2f} ps, supply term +-{bath['supply_ps']:.2f} ps, "
+              f"{bath['bits']} bits", file=sys.stderr)
     print(f"timing_margin_ui = {timing_margin:.4f}")
     print(f"timing_margin_pin = {worst}")
     print(f"lane_bit_timing_margin_ui = {pins[LANE_BIT]['margin_ui']:.4f}")

@@ -128,3 +128,56 @@ def test_trace_columns_hold_every_pin():
     assert [c for c in cocotb_slice.TRACE_COLUMNS if c.startswith("deskew_")] \
         == [f"deskew_{pin}" for pin in range(8)]
     assert np.all(np.isin(plots.TRACE_CODES, cocotb_slice.TRACE_COLUMNS))
+
+
+# ----------------------------------------------------------------------------
+# Supply term of the bathtub
+# ----------------------------------------------------------------------------
+
+def test_one_sensitivity_serves_every_pin():
+    assert plots.supply_sensitivities("6.4") == [6.4] * 8
+
+
+def test_sensitivities_keep_the_pin_order():
+    text = "6.1,6.2,6.3,6.4,6.5,6.6,6.7,6.8"
+    assert plots.supply_sensitivities(text) == [6.1, 6.2, 6.3, 6.4, 6.5, 6.6, 6.7, 6.8]
+
+
+@pytest.mark.parametrize("text", ["", "6.4,", "6.4,6.5", "a", "nan", "1,2,3,4,5,6,7,8,9"])
+def test_garbled_sensitivities_fail(text):
+    with pytest.raises(plots.PlotError):
+        plots.supply_sensitivities(text)
+
+
+def test_each_pin_takes_its_own_supply_term(monkeypatch, tmp_path):
+    taken = {}
+
+    def fake_bathtub(params, pu, pd, vref, deskew, pin, supply_ps, **options):
+        taken[pin] = supply_ps
+        phases = np.arange(-60.0, 60.25, 0.25)
+        return phases, np.where(np.abs(phases) < 40.0 - supply_ps, -20.0, 0.0), 254
+
+    monkeypatch.setattr(plots.margin, "pin_bathtub", fake_bathtub)
+    params = {"slicer": {"noise_mv": 1.0}, "jitter_ps": 1.0}
+    record = plots.read_training(training_file(tmp_path / "r.json"))
+    pins, _, _ = plots.bathtubs(params, record, [8.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 1.0])
+    # 10 mV of peak noise: the term equals the sensitivity in ps
+    assert [taken[pin] for pin in range(8)] == [8.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 1.0]
+    assert [p["supply_ps"] for p in pins] == [8.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 1.0]
+    # the wall at 1e-12 lies 0.4 of a step past the last -20 point
+    assert pins[0]["right"] == pytest.approx(31.85)
+    assert pins[7]["right"] == pytest.approx(38.85)
+    plain, _, _ = plots.bathtubs(params, record)
+    assert [taken[pin] for pin in range(8)] == [0.0] * 8
+    assert all(p["supply_ps"] == 0.0 for p in plain)
+
+
+def test_bad_sensitivity_fails_before_any_plot(tmp_path):
+    training = training_file(tmp_path / "r.json", training_word_clocks=7)
+    trace = trace_file(tmp_path / "t.csv", [1, 2, 2, 9, 12, 12])
+    bathtub, training_plot = tmp_path / "b.png", tmp_path / "t.png"
+    status = plots.main(["--corner", "tt", "--training", str(training), "--trace",
+                         str(trace), "--bathtub", str(bathtub), "--training-plot",
+                         str(training_plot), "--supply-ps-per-10mv", "6.4,6.5"])
+    assert status == 1
+    assert not bathtub.exists() and not training_plot.exists()
