@@ -74,6 +74,12 @@ mismatch: $(MISMATCH_CORNERS:%=$(BUILD)/mismatch/%.json)
 # ----------------------------------------------------------------------------
 PLOTS := $(BUILD)/plots/$(CORNER)
 
+# Clock path supply sensitivities (ps per 10 mV, pin 0 first) that the model
+# bench measured at tt in the CI run of 8283970. The bathtub takes them as its
+# supply term; at another corner it has none unless they are given.
+SUPPLY_PS_PER_10MV_tt := 5.805,5.799,5.805,5.664,5.372,5.352,5.271,5.664
+SUPPLY_PS_PER_10MV    ?= $(SUPPLY_PS_PER_10MV_$(CORNER))
+
 # seed 1 draws the slice of the model bench's first training
 plots: setup
 	mkdir -p $(PLOTS)
@@ -82,7 +88,9 @@ plots: setup
 	    --workdir $(PLOTS)/logic
 	$(PYTHON) benches/plots.py --corner $(CORNER) --training $(PLOTS)/training.json \
 	    --trace $(PLOTS)/training.csv --bathtub doc/plots/bathtub_$(CORNER).png \
-	    --training-plot doc/plots/training_$(CORNER).png | tee $(PLOTS)/figures.txt
+	    --training-plot doc/plots/training_$(CORNER).png \
+	    $(if $(SUPPLY_PS_PER_10MV),--supply-ps-per-10mv $(SUPPLY_PS_PER_10MV)) \
+	    | tee $(PLOTS)/figures.txt
 
 # ----------------------------------------------------------------------------
 # Block benches against their budgets, at crossed or named corners

@@ -11,19 +11,25 @@ own deskew line in its sampling-clock path, a pseudo-differential CTLE
 referenced to the trained Vref, and an even and an odd StrongARM slicer. The
 training logic sets the driver codes, Vref, each bit's deskew code, the word
 alignment and the receive FIFO offset, and a tracking step re-centres each
-bit's deskew code on command.
+bit's deskew code on command. A capacitor between each pair of adjacent DQ
+RX pads cancels most of the far-end crosstalk of the unshielded bus
+(section 5.1).
 
 The analog blocks are not drawn. In place of a layout, the deskew line and
 the slicers are run again with every wire load doubled (``wire`` = 2), and
 the model is characterised and trained again at ``wire`` = 2. The logic's
 OpenROAD flow runs as the ``flow`` bench of the sign-off, which routed the
 block with no route violations in the CI run (section 12). Every figure
-below names its run and says whether it came from schematic transistors or
-from the bit-by-bit model. "CI run" means the ``.ci/run`` of commit 8916444
-in a fresh clone, which ended SIGNOFF PASS with all 26 specification items
-met and the four planted faults caught. Against the earlier CI run of
-commit fca496c, the transistor lane's figures quoted here moved only at
-ff_hot, and the slicer and crosstalk figures did not move.
+below names its run and says whether it came from schematic transistors,
+from the bit-by-bit model or from the kit's standard cells in the flow.
+"CI run" means the ``.ci/run`` of commit 8283970 in a fresh clone. It met
+all 26 specification items and the goal and caught three of the four
+planted faults, and it ended SIGNOFF FAIL, because the command of the
+fourth fault failed on the unpatched slice (section 13). Against the CI run of commit 8916444, the design adds the RX pad
+compensation, a supply term in the model's timing margin and a new
+centring rule of the eye search, so the figures of the lane, the model and
+the logic have moved. The deskew and slicer benches gave the same figures
+as in that run.
 
 2. Ports
 ========
@@ -350,20 +356,163 @@ stated wire load by ``wire``.
 5. Eye and timing margins
 =========================
 
-The table below gives the eye and the timing margin at every corner with
-the estimated wire loads (``wire`` = 1) and with every wire load doubled
-(``wire`` = 2). The model figures are the smallest of the eight pins, from
-the ``model`` bench of the CI run. At each wire setting the blocks were
-characterised from schematic transistors, the RTL was trained on the model
-in Icarus, and the margins were taken at the trained codes with each pin's
-static skew and its drawn slicer, CTLE and duty-cycle offsets. The timing
-margin is the model's at an estimated bit error rate of 1e-12 and assumes
-1.0 mV rms of slicer noise and 1.0 ps rms of jitter between strobe and
-data, with quiet neighbours. The transistor figures come from the ``lane``
-bench of the CI run, one pin and 140 bits at ``wire`` = 1. No transistor
-lane was run at ``wire`` = 2.
+5.1 Crosstalk compensation
+--------------------------
 
-.. list-table:: Margins at wire 1 and 2
+The DQ bus is unshielded and couples more by inductance than by
+capacitance, so each neighbour's edge reaches the RX pad as an inverted
+far-end pulse at the victim's own bit boundaries, and the CTLE lifts it
+with the data. Without compensation the transistor lane's eye width with
+both neighbours switching was 0.329 UI at ss_cold and 0.361 UI at tt (the
+``xtalk`` bench of the CI run of commit 8916444), against the
+specification's stretch figure of 0.6 UI. The bus's spacing, length and
+loss are the specification's, so the slice adds the capacitive coupling
+that the bus lacks. A capacitor is placed between each pair of adjacent DQ
+RX pads, and none at the TX pads or on the strobe pair. The table gives the
+compensation.
+
+.. list-table:: Crosstalk compensation
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Source
+   * - Capacitor between adjacent DQ RX pads
+     - 800 fF x cscale (720 to 880 fF over the corners)
+     - design
+   * - Capacitors in a byte
+     - 7
+     - design
+   * - Capacitors at the TX pads or on the strobe pair
+     - none
+     - design
+   * - Far-end pulse at the RX pad from one neighbour's one-UI pulse, 0.7 V
+       source behind 52 ohm, without / with
+     - 31.4 / 12.8 mV
+     - model
+   * - Crosstalk of one neighbour at the slicer input, worst case, ss_cold,
+       without / with
+     - 35.0 / 13.8 mV
+     - model
+   * - Area at the area estimate's assumed 2.0 fF/um^2
+     - about 400 um^2 each, 2,800 um^2 a byte, not counted in section 11
+     - hand
+
+In the lane benches the capacitors are ``Crx_c01`` and ``Crx_c12`` of both
+lane top files. The model's channel carries the same capacitors on the DQ
+bus (``rx_coupling`` in ``model/channel.py``, ``RX_COUPLING_FARAD`` in
+``model/characterise.py``), so every characterisation and every training on
+the model includes them. The value was chosen on the model at ss_cold and
+tt among RX pad capacitors of 300 fF to 1 pF. A second candidate, a
+capacitor from each neighbour's CTLE output into the bit's own CTLE
+reference node, left less than 0.58 UI of model width with both neighbours
+switching and was not kept. 800 fF leaves about 0.1 UI of model width above
+0.6 UI at both corners, which is the model's excess over the transistor
+lane at ss_cold without compensation, and costs about 22 mV of eye height
+at the best phase. The capacitors delay the pad crossing, and
+the training takes it up with deskew codes 8 to 15 higher (the note on lane
+crosstalk and the CTLE's gain above 4 GHz, section 9).
+
+In the write direction the slice transmits, and the same capacitors sit at
+its transmitting pads, at the near end of the bus, while the memory's
+receiving pads carry none. That direction was not evaluated, on the model
+or on transistors.
+
+5.2 Noise and jitter
+--------------------
+
+The model's timing margin is the nearer wall of the bathtub, from the
+trained sampling instant, at an estimated bit error rate of 1e-12. The
+bathtub holds three terms between strobe and data, which the table lists.
+
+.. list-table:: Noise and jitter of the timing margin
+   :header-rows: 1
+
+   * - Term
+     - Value
+     - Distribution
+   * - Slicer noise
+     - 1.0 mV rms
+     - Gaussian
+   * - Random jitter
+     - 1.0 ps rms
+     - Gaussian
+   * - Supply noise on the clock path
+     - 10 mV peak
+     - dual Dirac at plus and minus the bit's clock path sensitivity times
+       10 mV, half weight each
+
+The strobe receiver, the strobe tree and the deskew line are CMOS delay
+that the data path does not share, so supply noise moves the slicer clocks
+against the data. After its first training the model bench runs the strobe
+path and one deskew line for each distinct trained code at the corner's
+supply less and plus 10 mV, on schematic transistors, and takes each bit's
+sensitivity from the larger of its two edges. A positive figure means that
+the clock comes later at the lower supply. The table gives the sensitivities
+of the CI run and the smallest timing margin of the eight pins with and
+without the supply term.
+
+.. list-table:: Clock path supply sensitivity, model bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Source
+   * - Lane's bit (pin 3), wire 1 / 2 (ps per 10 mV)
+     - 5.66 / 5.50
+     - 5.52 / 8.07
+     - 7.00 / 6.88
+     - 5.12 / 5.13
+     - 4.53 / 4.46
+     - transistors
+   * - Range over the eight pins, wire 1 (ps per 10 mV)
+     - 5.27 to 5.81
+     - 5.27 to 5.73
+     - 6.58 to 7.20
+     - 4.83 to 5.22
+     - 4.25 to 4.61
+     - transistors
+   * - Strobe path alone, pads to tree, wire 1 (ps per 10 mV)
+     - 0.36
+     - 0.46
+     - 0.42
+     - 0.26
+     - 0.28
+     - transistors
+   * - Smallest timing margin without / with the supply term, wire 1 (UI)
+     - 0.379 / 0.333
+     - 0.362 / 0.318
+     - 0.363 / 0.306
+     - 0.388 / 0.347
+     - 0.397 / 0.361
+     - model
+
+The supply term takes 0.036 to 0.056 UI from the smallest margin. The
+deskew line carries most of the sensitivity, which grows with the trained
+code at each corner. The drift bench of section 8 takes its own
+sensitivity from the parameter files of its four conditions.
+
+5.3 Neighbours quiet
+--------------------
+
+The table below gives the eye and the timing margin at every corner with
+the neighbours quiet, with the estimated wire loads (``wire`` = 1) and with
+every wire load doubled (``wire`` = 2). The model figures are the smallest
+of the eight pins, from the ``model`` bench of the CI run. At each wire
+setting the blocks were characterised from schematic transistors, the RTL
+was trained on the model in Icarus, and the margins were taken at the
+trained codes with each pin's static skew, its drawn slicer, CTLE and
+duty-cycle offsets and the noise and jitter of section 5.2. The transistor
+figures come from the ``lane`` bench of the CI run, one pin and 140 bits
+compared at ``wire`` = 1, with no bit error at any corner. The eye centre is
+the middle of the transistor eye's width at the decision level, less the
+trained sampling instant. No transistor lane was run at ``wire`` = 2.
+
+.. list-table:: Margins with the neighbours quiet, wire 1 and 2
    :header-rows: 1
 
    * - Figure
@@ -374,69 +523,188 @@ lane was run at ``wire`` = 2.
      - ff_hot
      - Source
    * - Eye height, wire 1 / 2 (mV)
-     - 163.1 / 163.6
-     - 159.1 / 161.0
-     - 160.8 / 155.3
-     - 152.2 / 152.4
-     - 140.6 / 142.0
+     - 139.5 / 139.3
+     - 134.1 / 134.2
+     - 134.5 / 136.1
+     - 137.3 / 136.3
+     - 125.5 / 125.8
      - model
    * - Timing margin at 1e-12, wire 1 / 2 (UI)
-     - 0.353 / 0.343
-     - 0.346 / 0.325
-     - 0.346 / 0.339
-     - 0.370 / 0.372
-     - 0.359 / 0.363
+     - 0.333 / 0.342
+     - 0.318 / 0.295
+     - 0.306 / 0.319
+     - 0.347 / 0.356
+     - 0.361 / 0.338
      - model
    * - Trained deskew code of the lane's bit, wire 1 / 2
-     - 79 / 64
-     - 28 / 61
-     - 47 / 83
-     - 164 / 151
-     - 128 / 111
+     - 92 / 76
+     - 38 / 72
+     - 57 / 42
+     - 179 / 167
+     - 143 / 126
      - model with logic
    * - Eye over 0.5 UI about the trained instant, wire 1 (mV)
-     - 96.3
-     - 88.3
-     - 98.3
-     - 72.3
-     - 64.5
+     - 109.1
+     - 104.7
+     - 103.9
+     - 106.1
+     - 95.1
+     - transistors
+   * - Eye height at the best phase, wire 1 (mV)
+     - 158.4
+     - 156.3
+     - 158.1
+     - 156.4
+     - 145.0
      - transistors
    * - Eye width at the decision level, wire 1 (UI)
-     - 0.898
-     - 0.844
-     - 0.883
-     - 0.898
-     - 0.930
+     - 0.922
+     - 0.875
+     - 0.852
+     - 0.922
+     - 0.945
+     - transistors
+   * - Eye centre after the trained instant, wire 1 (ps)
+     - 0.00
+     - +3.91
+     - +3.42
+     - 0.00
+     - -1.46
+     - transistors
+   * - Model less transistors, eye height / width, wire 1 (%)
+     - -6.29 / +1.69
+     - -6.90 / +3.57
+     - -10.03 / +1.83
+     - -7.03 / +3.39
+     - -7.52 / +0.83
+     - model and transistors
+
+Every figure meets its specification row: the eye over 0.5 UI at the slow
+corners against 70 mV, the model's timing margin at both wire settings
+against 0.2 UI, its eye height at ``wire`` = 2 against 70 mV, and the
+model's agreement with the transistor lane against 20 % either way. The eye
+over 0.5 UI also meets the design target of 70 mV at the fast corners. The
+eye centre at ss_cold lies 3.42 ps after the trained instant, against the
+architecture's design target of 2 ps. In the same run the model placed its
+own centre 1.46 ps after the instant, so 1.96 ps lies between the
+transistor eye and the model at the same codes, which the logic cannot see
+because it trains on the model (the note on the trained instant against the
+eye centre, section 4).
+
+Doubling every wire load moves the model's eye height by -1.0 to +1.6 mV
+and its timing margin by -0.023 to +0.013 UI. The largest
+losses are at ss_hot, from 0.318 to 0.295 UI, where the training put the
+lane's bit 34 codes later on the line and every pin's supply sensitivity
+rose to 7.7 to 8.2 ps per 10 mV, and at ff_hot, from 0.361 to 0.338 UI. The
+trained deskew code of the lane's bit changes by 12 to 34 codes between the
+two settings, so each pair of figures is taken at its own trained instant.
+
+5.4 Both neighbours switching
+-----------------------------
+
+With both neighbours switching, each pin's neighbours send its own PRBS7
+advanced by 42 bits on the pin below and by 85 bits on the pin above. These
+are the streams of the ``xtalk`` bench, which runs the lane bench's
+transistor lane at the trained codes with both neighbours driven by their
+own serialisers and drivers. The model bench takes the margins of all eight
+pins with the same streams and the same noise, jitter and supply term as in
+section 5.3. The eye width is taken about the trained instant, at the
+decision level, folded on the compared bits. The table gives the figures of
+the CI run.
+
+.. list-table:: Margins with both neighbours switching
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Source
+   * - Eye height, wire 1 / 2 (mV)
+     - 132.5 / 132.7
+     - 126.1 / 125.8
+     - 129.0 / 130.8
+     - 125.5 / 124.0
+     - 116.4 / 114.4
+     - model
+   * - Timing margin at 1e-12, wire 1 / 2 (UI)
+     - 0.203 / 0.215
+     - 0.227 / 0.193
+     - 0.208 / 0.221
+     - 0.162 / 0.176
+     - 0.190 / 0.161
+     - model
+   * - Eye width about the trained instant, wire 1 (UI)
+     - 0.696
+     -
+     - 0.649
+     -
+     -
+     - transistors
+   * - Eye width about the trained instant, wire 1 (UI)
+     - 0.706
+     -
+     - 0.683
+     -
+     -
+     - model
+   * - Model width against transistors (%)
+     - 1.47
+     -
+     - 5.19
+     -
+     -
+     - model and transistors
+   * - Eye over 0.5 UI about the trained instant, wire 1 (mV)
+     - 47.1
+     -
+     - 59.7
+     -
+     -
      - transistors
 
-Doubling every wire load moves the model's eye height by -5.5 to +1.9 mV and
-its timing margin by -0.021 to +0.004 UI. The largest loss is at ss_hot,
-where the margin falls from 0.346 to 0.325 UI. The trained deskew code of
-the lane's bit changes by 13 to 36 codes between the two settings, so each
-pair of figures is taken at its own trained instant. Every model figure
-stays above the specification's 70 mV and 0.2 UI at both settings.
+The transistor lane made no bit error in 140 bits at either corner, and its
+eye width meets the specification's stretch figure of 0.6 UI at both. The
+model reads 1.5 % wider at tt and 5.2 % wider at ss_cold. The transistor
+lane with both neighbours switching runs at tt and ss_cold only, so the
+fast corners have no transistor figure.
 
-With both neighbours switching on their own PRBS7 streams (``xtalk`` bench
-of the CI run, transistors, 140 bits, no bit error), the eye width about the
-trained instant is 0.361 UI at tt and 0.329 UI at ss_cold, against about 0.9
-UI with quiet neighbours, and misses the specification's stretch figure of
-0.6 UI.
+With both neighbours switching, the model's timing margin is 0.09 to 0.19
+UI smaller than with them quiet. It lies below 0.2 UI at ff_cold and
+ff_hot at both wire settings and at ss_hot with every wire load doubled,
+and is 0.161 UI at the least (ff_hot, wire 2). The specification's timing
+margin rows of 0.2 UI judge the margin with the neighbours quiet, and no
+row judges it with the neighbours switching, so these figures are given
+here and are not signed off.
 
-The bathtub below is the model's at tt at the codes of the first training,
-for the lane's bit (pin 3) and for pin 0, which has the smallest timing
-margin of the eight. Each curve is the error rate estimated from 260 bits a
-pin, with the slicer noise and the jitter above taken as Gaussian tails, so
-it is an extrapolation and not a count of errors. Its walls at 1e-12 give
-0.377 UI for the lane's bit and the table's 0.353 UI for pin 0, the same
-figures as the ``model`` bench of the CI run, which trained to the same
-codes at tt. In that bench pin 7 has the smallest eye height of the eight
-(the table's 163.1 mV) and a timing margin of 0.355 UI.
+5.5 Bathtub
+-----------
+
+The bathtub below is the model's at tt at the codes of the training of
+section 9, for the lane's bit (pin 3) and for pin 1, which has the smallest
+timing margin of the eight. Each curve is the error rate estimated from 260
+bits a pin with the slicer noise, the random jitter and the supply term of
+section 5.2, the noise and jitter taken as Gaussian tails, so it is an
+extrapolation and not a count of errors. The supply term of each pin is
+the sensitivity that the ``model`` bench measured at tt in the CI run,
+5.66 ps per 10 mV for pin 3 and 5.80 for pin 1. The walls at 1e-12 give
+0.372 UI for the lane's bit and 0.333 UI for pin 1, the figures of the
+``model`` bench at tt with the neighbours quiet, which trained to the same
+codes, and the other six pins agree with that bench within 0.0001 UI. In
+that bench pin 7 has the smallest eye height of the eight (the 139.5 mV of
+section 5.3). ``make plots`` passes the sensitivities to
+``benches/plots.py`` from ``SUPPLY_PS_PER_10MV_tt`` in the Makefile. At
+another corner the bathtub has no supply term unless they are given, and
+its title says which it carries.
 
 .. figure:: plots/bathtub_tt.png
-   :alt: Bathtub of the lane's bit and of pin 0 at tt
+   :alt: Bathtub of the lane's bit and of pin 1 at tt
 
    Bathtub at tt, generated by ``make plots`` from the model at the codes
-   of the RTL trained on the model.
+   of the RTL trained on the model, with the supply sensitivities of the
+   ``model`` bench of the CI run.
 
 6. Deskew line
 ==============
@@ -540,8 +808,10 @@ the margins of section 5 include them.
 The clock path (strobe receiver and deskew line) is CMOS delay that the data
 path does not share, so the sampling instant moves when the supply or the
 temperature changes after training. The ``drift`` bench of the CI run
-trained on the model at ss_cold and at ff_hot and held the codes at the
-other extremes of the same process.
+characterised the four supply and temperature extremes of the process from
+schematic transistors, trained on the model at ss_cold and at ff_hot, and
+held the codes at the other extremes of the same process. The table gives
+its figures.
 
 .. list-table:: Drift of the lane's bit, model with logic
    :header-rows: 1
@@ -550,35 +820,51 @@ other extremes of the same process.
      - ss_cold
      - ff_hot
    * - Drift of the clock path (ps per 10 mV)
-     - -5.2
-     - -5.1
+     - -5.7
+     - -5.4
    * - Drift of the clock path (ps per 10 C)
-     - +2.6
-     - +2.4
+     - +2.8
+     - +2.5
    * - Supply change at which the slice must retrain (mV)
-     - 35
-     - 42
+     - +25
+     - -33
    * - Temperature change at which the slice must retrain (C)
-     - 95
-     - 101
+     - +71
+     - -79
    * - Smallest timing margin with held codes (UI)
      - 0.000
-     - 0.019
+     - 0.030
    * - Smallest timing margin after tracking (UI)
-     - 0.325
-     - 0.357
+     - 0.324
+     - 0.318
+   * - Tracking passes, largest
+     - 2
+     - 2
    * - Tracking runs that moved the alignment, FIFO offset or latency
      - 0
      - 0
 
+A negative drift means that the clock comes earlier at the higher supply.
+The retraining points are the smallest changes, in the direction that the
+operating range allows, at which the smallest margin of the eight pins
+falls to 0.2 UI. Every margin of the drift bench holds the supply term of
+section 5.2, with each pin's sensitivity taken as the secant between the
+parameter files of 0.665 V and 0.735 V at the condition's temperature.
+That secant lies below the local slope at the low supply, 5.7 against the
+model bench's 7.0 ps per 10 mV for the lane's bit at ss_cold. Without the
+supply term and the compensation, the CI run of commit 8916444 put the
+retraining points at 35 and 42 mV and at 95 and 101 C.
+
 Tracking runs in passes of at most a quarter of the trained eye about each
 edge until no edge lies at the end of its window, so a whole supply or
-temperature step is followed in two or three passes. ``make drift`` covers
-ss, tt and ff from every extreme (36 pairs): tracking recovered 28 of them
-with at least 0.291 UI of margin, and the other 8, mostly steps of supply
-and temperature in opposite senses, ended in an error code that asks for
-retraining. The design note on the drift after training records every
-pair.
+temperature step is followed in two passes in the CI run. ``make drift``
+covers ss, tt and ff from every extreme (36 pairs). In its run on commit
+9eaa8c8, before the compensation and the supply term, tracking recovered 28
+of them with at least 0.291 UI of margin, and the other 8, mostly steps of
+supply and temperature in opposite senses, ended in an error code that asks
+for retraining. The design note on the drift after training records every
+pair. ``make drift`` was not run again with the compensation and the supply
+term.
 
 9. Training
 ===========
@@ -586,10 +872,11 @@ pair.
 ``make plots`` trains the RTL once on the model at tt in Icarus, with seed
 1, which draws the slice of the ``model`` bench's first training, and
 records the step of ``train`` and the codes applied to the model at every
-word clock. The training took 5390 word clocks from the START command on
-commit 73d46b8 and set driver codes 33 and 32, Vref 32 and deskew codes 81,
-83, 83, 79, 74, 72, 70 and 79, the lane's bit at the code of the ``model``
-bench. The table gives the steps in the order they ran.
+word clock. Its run on commit 8283970 with the committed parameter files
+took 5,917 word clocks from the START command and set driver codes 33 and
+32, Vref 31 and deskew codes 95, 96, 95, 92, 87, 85, 83 and 92, the codes of
+the first training of the ``model`` bench at tt in the CI run. The table
+gives the steps in the order they ran.
 
 .. list-table:: Steps of one training at tt, model with logic
    :header-rows: 1
@@ -612,38 +899,99 @@ bench. The table gives the steps in the order they ran.
      - 32
    * - COARSE
      - 194
-     - 0 to 131, ends at 90
+     - 0 to 131, ends at 91
      - 32
    * - RECENTRE, ALIGN
      - 63
-     - 90
+     - 91
      - 32
    * - FINE
-     - 1837
-     - 0 to 117, ends at 79
+     - 1889
+     - 0 to 127, ends at 91
      - 32
    * - RECENTRE, ALIGN
      - 63
-     - 79
+     - 91
      - 32
    * - VREF
-     - 1356
-     - 79
-     - 25 to 39, ends at 32
+     - 1850
+     - 91
+     - 20 to 43, ends at 31
    * - FINE_AGAIN
-     - 1122
-     - 47 to 112, ends at 79
-     - 32
+     - 1103
+     - 59 to 124, ends at 92
+     - 31
    * - FIFO, DONE
      - 90
-     - 79
-     - 32
+     - 92
+     - 31
 
 .. figure:: plots/training_tt.png
    :alt: Training step, deskew code of the lane's bit and Vref code at tt
 
-   Training at tt, generated by ``make plots`` from the RTL trained on the
-   model.
+   Training at tt, generated by ``make plots`` on commit 8283970 from the
+   RTL trained on the model.
+
+At every corner the ``model`` bench of the CI run trains the RTL once and
+retrains it eight times, each time from other start codes, preamble phase,
+noise seed and strobe-path shift. After each training it checks the link
+with the slice's PRBS checker and with mission words on ``rx_data``. The
+trainings took 5,165 to 7,179 word clocks. The table gives the figures over
+the nine trainings, from the model with the logic in Icarus, and the driver
+at the first training's codes, from schematic transistors.
+
+.. list-table:: Latency and link after training, model with logic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Specification
+   * - Latency from the RX pad to ``rx_data``, largest (ns)
+     - 3.309
+     - 3.304
+     - 3.304
+     - 3.316
+     - 3.316
+     - at most 4.0
+   * - Latency from ``tx_data`` to ``rx_data`` (word clocks)
+     - 5
+     - 5
+     - 5
+     - 5
+     - 5
+     - the same at every corner
+   * - Latency slips over the retrainings
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Smallest FIFO write-to-read margin (ps)
+     - 976
+     - 961
+     - 965
+     - 988
+     - 981
+     - at least 250
+   * - PRBS errors in 147,456 bits, word mismatches
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     -
+   * - Driver pull-up / pull-down at the trained codes (ohm, transistors)
+     - 51.17 / 51.92
+     - 52.12 / 52.44
+     - 52.30 / 52.17
+     - 52.42 / 53.64
+     - 51.70 / 53.20
+     - 46.8 to 57.2
 
 10. Energy
 ==========
@@ -665,7 +1013,7 @@ CI run, from schematic transistors.
      - Energy (pJ/bit)
    * - DQ transmit
      - serialiser, driver
-     - 1.165
+     - 1.166
      - 1
      - 0.146
    * - DQ termination
@@ -675,9 +1023,9 @@ CI run, from schematic transistors.
      - 0.553
    * - DQ receive
      - CTLE, deskew line, slicers, demux
-     - 1.077
+     - 1.094
      - 1
-     - 0.135
+     - 0.137
    * - Vref
      - vref_dac
      - 0.021
@@ -695,21 +1043,23 @@ CI run, from schematic transistors.
      - 0.136
    * - Strobe receive
      - strobe_rx and strobe tree
-     - 2.123
+     - 2.124
      - 1/8
      - 0.033
    * - Lane
      -
      -
      -
-     - 1.050
+     - 1.052
 
 The DQ line's transmit and termination groups together take 0.699 pJ/bit,
 the architecture's DC figure of 0.70 pJ/bit, because the terminated line
-draws about 8 mA whatever the data. The receive blocks take 0.135 pJ/bit
+draws about 8 mA whatever the data. The receive blocks take 0.137 pJ/bit
 and the strobe's share 0.216 pJ/bit. At the other corners the lane energy
-is 0.836 (ss_hot), 0.820 (ss_cold), 1.348 (ff_cold) and 1.372 pJ/bit
-(ff_hot), against the specification's 2.5 pJ/bit at typical.
+is 0.838 (ss_hot), 0.823 (ss_cold), 1.349 (ff_cold) and 1.376 pJ/bit
+(ff_hot), against the specification's 2.5 pJ/bit at typical. The
+compensation capacitors draw no standing current, and the lane energy is
+within 0.005 pJ/bit of the CI run of commit 8916444 at every corner.
 
 .. include:: area.rst
 
@@ -720,60 +1070,58 @@ The logic (``dq_slice``) is taken through the kit's stock OpenROAD flow by
 the ``flow`` bench of the sign-off (``make flow`` outside it), which
 synthesises at the slow corner, repairs at the slow and fast corners with
 a 5 % derate, and states the serialiser hand-off as output delays of
-``tx_nibble`` against ``clk2``. ``make synth`` maps the logic to 10,987
-generic cells. The table gives the figures of one whole run of the flow
-settings of commit a875a68 (run B of the note on the cost of the flow
-bench), outside CI on a shared machine, from the kit's standard cells.
+``tx_nibble`` against ``clk2``. ``make synth`` maps the logic to 10,981
+generic cells in the CI run. The table gives the figures of the ``flow``
+bench of the CI run, from the kit's standard cells.
 
-.. list-table:: Logic in the flow, run B of commit a875a68's settings
+.. list-table:: Logic in the flow, CI run of 8283970
    :header-rows: 1
 
    * - Figure
      - Value
    * - Standard cells after the flow's synthesis
-     - 12,713
+     - 12,674
    * - Cells of the routed netlist
-     - 16,084
+     - 15,960
    * - Core area at 45 % utilisation (um^2)
-     - 4,115.4
+     - 4,105.1
    * - Route violations
      - 0
    * - Worst setup / hold slack, slow corner (ps)
-     - +12.87 / +46.53
+     - +30.97 / +45.99
    * - Worst setup / hold slack, fast corner (ps)
-     - +114.33 / +20.15
-   * - Wall time and CPU time, four threads (min)
-     - 31.9 and 79.2
+     - +115.46 / +18.17
+   * - Wall time and CPU time, eight threads (min)
+     - 22.2 and 94.6
 
-The ``flow`` bench of the CI run of commit 8916444 gave the same
-figures in 86.0 CPU minutes and 31.8 minutes of wall time, and a run with
-eight threads alone on the machine gave them in 82.3 CPU minutes and 18.8
-minutes of wall time. The bench now takes a thread for every core, up to
-eight. Both runs cost
-more than the architecture's 60 CPU minutes, 79 % of it in detailed
-routing. ``make flow-tree`` stops after the clock tree and its
-repair and times that block at both corners in about 6 CPU minutes
-(+12.66 ps of setup slack at the slow corner), and it is the command of
-the planted layout fault.
+The bench takes a thread for every core, up to eight, and ran beside the
+other benches of the CI run for part of its time. It costs more than the
+architecture's 60 CPU minutes, most of it in detailed routing (79 % in run B
+of the note on the cost of the flow bench). ``make flow-tree`` stops after
+the clock tree and its repair and times that block at both corners, and it
+is the command of the planted layout fault. In the CI run it took 15.13 CPU
+minutes on the unpatched slice and missed setup at the slow corner by
+8.79 ps, so the fault could not be judged (section 13).
 
 .. figure:: plots/flow_layout.png
    :alt: Routed logic of the slice
 
    The routed block, drawn by ``make flow`` from a run of commit 73d46b8,
-   before the last change of the eye search and the flow's global-routing
-   setting of the run above.
+   before the last changes of the eye search and the flow's present
+   global-routing setting. It was not drawn again from the CI run.
 
 13. Benches and CPU time
 ========================
 
 The table gives the CPU minutes of every bench of the sign-off at each
-corner in the CI run of commit 8916444, where 49 bench runs shared eight
-cores. The lane, model and crosstalk benches of a corner share one
-characterisation, which the bench that reached the corner first made and
-counts. The model bench runs again at every corner with every wire load
-doubled, where it characterises its own loads and trains once.
+corner in the CI run, where 36 bench runs shared eight cores, as each bench
+printed them (``bench_cpu_minutes``, and ``cpu_s`` of the logic bench). The
+lane, model and crosstalk benches of a corner share one characterisation,
+which the lane bench made and counts in this run. The model bench runs again
+at every corner with every wire load doubled, where it characterises its own
+loads and trains once.
 
-.. list-table:: CPU minutes a corner in the CI run of 8916444
+.. list-table:: CPU minutes a corner in the CI run of 8283970
    :header-rows: 1
 
    * - Bench
@@ -783,68 +1131,87 @@ doubled, where it characterises its own loads and trains once.
      - ff_cold
      - ff_hot
    * - Characterisation, wire 1 / 2
-     - 1.73 / 1.90
-     - 1.65 / 1.82
-     - 2.01 / 2.24
-     - 2.51 / 2.90
-     - 2.02 / 2.31
+     - 1.81 / 1.88
+     - 1.70 / 1.78
+     - 2.10 / 1.98
+     - 2.68 / 2.44
+     - 2.13 / 1.94
    * - ``model``, wire 1 / 2
-     - 1.70 / 2.15
-     - 3.19 / 2.05
-     - 1.57 / 2.48
-     - 2.08 / 3.22
-     - 1.97 / 2.60
+     - 3.85 / 3.18
+     - 2.98 / 3.05
+     - 3.73 / 2.98
+     - 4.99 / 4.82
+     - 4.07 / 3.88
+   * - of which the supply sensitivity, wire 1 / 2
+     - 1.71 / 0.97
+     - 1.02 / 0.96
+     - 1.80 / 0.76
+     - 2.51 / 2.03
+     - 1.68 / 1.60
    * - ``lane``
-     - 8.31
-     - 6.92
-     - 9.28
-     - 12.10
-     - 9.22
+     - 8.97
+     - 9.26
+     - 10.00
+     - 12.63
+     - 9.84
+   * - of which the transistor lane
+     - 6.91
+     - 7.33
+     - 7.68
+     - 9.64
+     - 7.45
    * - ``xtalk``
-     - 8.70
+     - 8.23
      -
-     - 9.53
+     - 8.83
      -
      -
    * - ``deskew``, wire 1 / 2
-     - 11.03 / 10.94
-     - 11.57 / 11.77
-     - 11.54 / 11.77
-     - 10.79 / 11.23
-     - 10.54 / 11.12
+     - 11.51 / 11.58
+     - 12.28 / 12.33
+     - 12.26 / 12.27
+     - 11.54 / 11.05
+     - 11.25 / 10.69
    * - ``slicer``
-     - 5.14
-     - 5.32
+     - 5.48
+     - 5.57
+     - 5.59
+     - 6.76
      - 5.39
-     - 6.45
-     - 5.21
    * - ``drift``
      -
      -
-     - 10.40
+     - 9.56
      -
-     - 12.01
+     - 11.02
    * - ``logic`` (no corner)
-     - 5.64
+     - 5.29
      -
      -
      -
      -
    * - ``flow`` (no corner)
-     - 86.02
+     - 94.60
      -
      -
      -
      -
 
-The whole ``.ci/run`` took 71.9 minutes of wall time on eight cores. The
-bench runs took 59.6 minutes and 341 CPU minutes by their own counts, the
-last 14 minutes with the flow bench alone, which the sign-off starts last.
-The four planted faults took 11.8 minutes side by side and 43 CPU minutes.
-Each fault reruns its row or its own test in a patched copy of the slice:
-the zq_replica reference slip read the pull-up at 43.76 to 60.92 ohm
-against 46.8 to 57.2 ohm (51.17 ohm at tt, where the slip has no effect),
-the serialiser capture slip missed the serialiser block bench at ss_cold,
-the FIFO offset slip failed 25 of the logic bench's 29 cases, and the
-hand-off window slip left the block with its clock tree 233.23 ps short of
-setup at the slow corner.
+The whole ``.ci/run`` took 74.4 minutes of wall time on eight cores. The
+bench runs took 58.7 minutes and 371 CPU minutes by their own counts. The
+supply sensitivity adds 0.8 to 2.5 CPU minutes to each model bench run. The
+planted faults took 15.1 minutes side by side and about 49 CPU minutes.
+Each fault reruns its row or its own command in a patched copy of the
+slice. The zq_replica reference slip read the pull-up at 43.76 to
+60.92 ohm against 46.8 to 57.2 ohm (51.17 ohm at tt, where the slip has no
+effect), the serialiser capture slip missed the serialiser block bench at
+ss_cold with 13 bit errors, and the FIFO offset slip failed 25 of the logic
+bench's 29 cases.
+
+The hand-off window slip was not judged. Its command, ``make flow-tree``,
+failed on the unpatched slice, where the block with its clock tree missed
+setup at the slow corner by 8.79 ps (-8.79 ps of worst setup slack, +47.81
+ps of hold, +116.81 and +19.72 ps at the fast corner, 15.13 CPU minutes).
+The routed block of the ``flow`` bench met setup with +30.97 ps at the same
+corner (section 12). The sign-off therefore ended SIGNOFF FAIL on its
+faults check alone.

@@ -73,9 +73,10 @@ The columns headed "Original" in the later tables repeat them.
 
 The figures of this slice name their source in the same way. "Architecture"
 means the architecture of the slice, whose figures are hand estimates and
-budgets. "CI run" means the run of CI on commit 8916444 in a fresh clone,
-which ended SIGNOFF PASS, and every figure taken from it came from
-schematic transistors. "Channel model" means the project's model of the
+budgets. "CI run" means the run of CI on commit 8283970 in a fresh clone,
+which met all 26 specification items and ended SIGNOFF FAIL on one planted
+fault whose command failed without the fault (the datasheet, section 13).
+Every figure taken from it came from schematic transistors. "Channel model" means the project's model of the
 coupled microstrip as ``make channel`` prints it, not transistors. "Hand"
 marks arithmetic on the figures beside it.
 
@@ -135,7 +136,7 @@ The table below sets the levels of this slice against the original.
      - architecture, section 4
    * - Eye over 0.5 UI at the slicer input, slow corners
      -
-     - 88.3 mV (ss_hot), 98.3 mV (ss_cold)
+     - 104.7 mV (ss_hot), 103.9 mV (ss_cold)
      - CI run
 
 A swing of 0.7 V cannot be kept at a 0.70 V supply, and scaling the whole
@@ -205,6 +206,15 @@ The table below compares the two lines.
      -
      - 31.4 mV against 155.0 mV from the victim's own pulse
      - channel model
+   * - Crosstalk compensation
+     - none
+     - 800 fF x cscale between adjacent DQ RX pads
+     - this section
+   * - Far-end crosstalk peak from one neighbour's 125 ps pulse, with the
+       compensation
+     -
+     - 12.8 mV
+     - channel model with the capacitors (``python3 -m model.compensation``)
 
 The paper finds that bus topology, not the I/O circuit, limits the
 bandwidth, and that pattern-dependent skew begins once the bit time falls
@@ -216,11 +226,44 @@ at 4 GHz, close to a short on a 66 ohm line, where a 200 fF pad is 199 ohm
 (hand). Stubs and loads of the original's size would therefore act inside
 the band of the data, and the slice keeps one short stub with a small pad.
 
-The original shields its main-board lines from each other, and this slice
-does not. With both neighbours switching on their own PRBS7 streams the
-eye width about the trained instant is 0.361 UI at tt and 0.329 UI at
-ss_cold (CI run, 140 bits each), against the specification's stretch figure
-of 0.6 UI.
+The original shields its main-board lines from each other and has no
+crosstalk compensation. This slice keeps the paper's cross-section without
+shields, and its bus couples more by inductance than by capacitance, so
+each neighbour's edge reaches the RX pad as an inverted far-end pulse at
+the victim's own bit boundaries. Without compensation, the transistor
+lane's eye width about the trained instant with both neighbours switching
+was 0.329 UI at ss_cold and 0.361 UI at tt (CI run of commit 8916444),
+against the specification's stretch figure of 0.6 UI.
+
+The spacing, length and loss of the bus are the specification's, so the
+slice adds the capacitive coupling that the bus lacks: 800 fF, scaled by
+cscale, between each pair of adjacent DQ RX pads, and none at the TX pads
+or on the strobe pair. The RX pads are the far end, where the crosstalk
+arrives, and they are the slice's own in the read direction. Capacitors at
+both ends of the bus were also run, but in the read direction the TX pads
+belong to the memory device, which cannot carry them. The capacitors need
+no new block and no logic. They cost about 22 mV of eye height at the best
+phase in the model and in the transistor lane, and they delay the pad
+crossing, which the training takes up with deskew codes 8 to 15 higher
+(the note on lane crosstalk and the CTLE's gain above 4 GHz, section 9).
+At the area estimate's assumed density of 2.0 fF/um^2 the seven capacitors
+of a byte would take about 2,800 um^2 (hand), which the area estimate of
+the datasheet does not count. With them the width was 0.649 UI at ss_cold
+and 0.696 UI at tt (CI run).
+
+The other candidate was a capacitor from each neighbour's CTLE pad-branch
+output into the bit's own CTLE reference input, made a local node fed from
+Vref through a resistor. On the model it stayed below 0.58 UI with both
+neighbours switching at ss_cold and tt, and the model reads wider than the
+transistor lane, so it was not kept. The node holds both neighbours'
+capacitors and the gate of its input transistor, so a pickup large enough
+to cancel the crosstalk puts the node's pole near 4 GHz, where the pickup
+lags the crosstalk.
+
+In the write direction the slice transmits, and the same capacitors sit at
+its transmitting pads, the near end of the bus, while the memory's
+receiving pads carry none. That direction was not evaluated, on the model
+or on transistors.
 
 4. Push-pull kept over open-drain
 =================================
@@ -340,7 +383,7 @@ The table below sets the energy of this slice beside the original's.
      - CI run
    * - Lane energy, tt
      -
-     - 1.050 pJ/bit
+     - 1.052 pJ/bit
      - CI run
 
 The line energy a bit falls by a factor of about 56. The rate gives 20 of
@@ -349,7 +392,7 @@ paper, "Signaling characteristics"). The power a line gives the remaining
 2.8, the net of the swing's 12.8 and the 4.6 that the on-die termination
 takes back. In the CI run the supplies of the DQ termination and of the DQ
 serialiser and driver drew 0.70 pJ/bit together, two thirds of the lane's
-1.050 pJ/bit against the specification's 2.5 pJ/bit. The rest is the bit's
+1.052 pJ/bit against the specification's 2.5 pJ/bit. The rest is the bit's
 receive blocks and one eighth of the strobe pair and of the Vref DAC.
 
 6. Rate, strobe, calibration, equalisation and deskew
