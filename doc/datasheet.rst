@@ -24,8 +24,10 @@ below names its run and says whether it came from schematic transistors,
 from the bit-by-bit model or from the kit's standard cells in the flow.
 "CI run" means the ``.ci/run`` of commit 8283970 in a fresh clone. It met
 all 26 specification items and the goal and caught three of the four
-planted faults, and it ended SIGNOFF FAIL, because the command of the
-fourth fault failed on the unpatched slice (section 13). Against the CI run of commit 8916444, the design adds the RX pad
+planted faults. It ended SIGNOFF FAIL, because the command of the fourth
+fault failed on the unpatched slice (section 13).
+
+Against the CI run of commit 8916444, the design adds the RX pad
 compensation, a supply term in the model's timing margin and a new
 centring rule of the eye search, so the figures of the lane, the model and
 the logic have moved. The deskew and slicer benches gave the same figures
@@ -398,8 +400,10 @@ compensation.
      - about 400 um^2 each, 2,800 um^2 a byte, not counted in section 11
      - hand
 
-In the lane benches the capacitors are ``Crx_c01`` and ``Crx_c12`` of both
-lane top files. The model's channel carries the same capacitors on the DQ
+The model figures of the table come from ``python3 -m model.compensation``
+at commit dcae305, which recomputes the channel for each candidate. In the
+lane benches the capacitors are ``Crx_c01`` and ``Crx_c12`` of both lane
+top files. The model's channel carries the same capacitors on the DQ
 bus (``rx_coupling`` in ``model/channel.py``, ``RX_COUPLING_FARAD`` in
 ``model/characterise.py``), so every characterisation and every training on
 the model includes them. The value was chosen on the model at ss_cold and
@@ -599,6 +603,18 @@ rose to 7.7 to 8.2 ps per 10 mV, and at ff_hot, from 0.361 to 0.338 UI. The
 trained deskew code of the lane's bit changes by 12 to 34 codes between the
 two settings, so each pair of figures is taken at its own trained instant.
 
+The eye below was drawn by ``make lane`` at tt on commit 8283970, a run of
+the lane bench outside CI on schematic transistors (5.61 CPU minutes in the
+lane, 7.32 in the bench). It trained the same codes and printed the same
+figures as the ``lane`` bench of the CI run at tt.
+
+.. figure:: plots/eye_tt.png
+   :alt: Eye at the slicer input at tt, neighbours quiet
+
+   Eye at the slicer input at tt with the neighbours quiet, transistor lane,
+   folded on the trained sampling instants, with the window of 0.5 UI about
+   the instant shaded. Drawn by ``make lane`` on commit 8283970.
+
 5.4 Both neighbours switching
 -----------------------------
 
@@ -670,6 +686,22 @@ eye width meets the specification's stretch figure of 0.6 UI at both. The
 model reads 1.5 % wider at tt and 5.2 % wider at ss_cold. The transistor
 lane with both neighbours switching runs at tt and ss_cold only, so the
 fast corners have no transistor figure.
+
+The eye below was drawn by ``python3 benches/lane.py --bench xtalk --corner
+ss_cold --plot doc/plots/eye_xtalk_ss_cold.png`` on commit 8283970, a run of
+the crosstalk bench outside CI on schematic transistors (6.14 CPU minutes
+in the lane, 8.56 in the bench). It trained the same codes and printed the
+same figures as the ``xtalk`` bench of the CI run at ss_cold. The width
+written in the plot, 0.64 UI, is taken about the best phase, and the
+bench's 0.649 UI about the trained instant.
+
+.. figure:: plots/eye_xtalk_ss_cold.png
+   :alt: Eye at the slicer input at ss_cold, both neighbours switching
+
+   Eye at the slicer input at ss_cold with both neighbours switching,
+   transistor lane, folded on the trained sampling instants, with the
+   window of 0.5 UI about the instant shaded. Drawn by the crosstalk bench
+   on commit 8283970.
 
 With both neighbours switching, the model's timing margin is 0.09 to 0.19
 UI smaller than with them quiet. It lies below 0.2 UI at ff_cold and

@@ -76,9 +76,10 @@ means the architecture of the slice, whose figures are hand estimates and
 budgets. "CI run" means the run of CI on commit 8283970 in a fresh clone,
 which met all 26 specification items and ended SIGNOFF FAIL on one planted
 fault whose command failed without the fault (the datasheet, section 13).
-Every figure taken from it came from schematic transistors. "Channel model" means the project's model of the
-coupled microstrip as ``make channel`` prints it, not transistors. "Hand"
-marks arithmetic on the figures beside it.
+Every figure taken from it came from schematic transistors. "Channel
+model" means the project's model of the coupled microstrip as
+``make channel`` prints it, not transistors. "Hand" marks arithmetic on the
+figures beside it.
 
 2. Swing
 ========
@@ -214,7 +215,8 @@ The table below compares the two lines.
        compensation
      -
      - 12.8 mV
-     - channel model with the capacitors (``python3 -m model.compensation``)
+     - channel model with the capacitors (``python3 -m model.compensation``
+       at commit dcae305)
 
 The paper finds that bus topology, not the I/O circuit, limits the
 bandwidth, and that pattern-dependent skew begins once the bit time falls
