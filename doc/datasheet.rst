@@ -1230,7 +1230,8 @@ loads and trains once.
      -
 
 The whole ``.ci/run`` took 74.4 minutes of wall time on eight cores. The
-bench runs took 58.7 minutes and 371 CPU minutes by their own counts. The
+sign-off's specification check, which runs every bench, took 58.7 minutes,
+and the bench runs took 371 CPU minutes by their own counts. The
 supply sensitivity adds 0.8 to 2.5 CPU minutes to each model bench run. The
 planted faults took 15.1 minutes side by side and about 49 CPU minutes.
 Each fault reruns its row or its own command in a patched copy of the
