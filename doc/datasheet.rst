@@ -22,10 +22,12 @@ OpenROAD flow runs as the ``flow`` bench of the sign-off, which routed the
 block with no route violations in the CI run (section 12). Every figure
 below names its run and says whether it came from schematic transistors,
 from the bit-by-bit model or from the kit's standard cells in the flow.
-"CI run" means the ``.ci/run`` of commit 8283970 in a fresh clone. It met
-all 26 specification items and the goal and caught three of the four
-planted faults. It ended SIGNOFF FAIL, because the command of the fourth
-fault failed on the unpatched slice (section 13).
+"CI run" means the ``.ci/run`` of commit 1b8a397 in a fresh clone. It met
+all 26 specification items and the goal, caught the four planted faults
+and ended SIGNOFF PASS. The CI run of commit 8283970 before it printed the
+same figures from every bench but the flow, and ended SIGNOFF FAIL because
+the clean copy of the layout fault missed setup after the clock tree
+(section 12).
 
 Against the CI run of commit 8916444, the design adds the RX pad
 compensation, a supply term in the model's timing margin and a new
@@ -1102,38 +1104,41 @@ The logic (``dq_slice``) is taken through the kit's stock OpenROAD flow by
 the ``flow`` bench of the sign-off (``make flow`` outside it), which
 synthesises at the slow corner, repairs at the slow and fast corners with
 a 5 % derate, and states the serialiser hand-off as output delays of
-``tx_nibble`` against ``clk2``. ``make synth`` maps the logic to 10,981
+``tx_nibble`` against ``clk2``. ``make synth`` maps the logic to 10,977
 generic cells in the CI run. The table gives the figures of the ``flow``
 bench of the CI run, from the kit's standard cells.
 
-.. list-table:: Logic in the flow, CI run of 8283970
+.. list-table:: Logic in the flow, CI run of 1b8a397
    :header-rows: 1
 
    * - Figure
      - Value
    * - Standard cells after the flow's synthesis
-     - 12,674
+     - 12,808
    * - Cells of the routed netlist
-     - 15,960
+     - 15,989
    * - Core area at 45 % utilisation (um^2)
-     - 4,105.1
+     - 4,115.4
    * - Route violations
      - 0
    * - Worst setup / hold slack, slow corner (ps)
-     - +30.97 / +45.99
+     - +15.01 / +51.49
    * - Worst setup / hold slack, fast corner (ps)
-     - +115.46 / +18.17
+     - +115.74 / +20.30
    * - Wall time and CPU time, eight threads (min)
-     - 22.2 and 94.6
+     - 17.2 and 67.3
 
 The bench takes a thread for every core, up to eight, and ran beside the
 other benches of the CI run for part of its time. It costs more than the
 architecture's 60 CPU minutes, most of it in detailed routing (79 % in run B
 of the note on the cost of the flow bench). ``make flow-tree`` stops after
 the clock tree and its repair and times that block at both corners, and it
-is the command of the planted layout fault. In the CI run it took 15.13 CPU
-minutes on the unpatched slice and missed setup at the slow corner by
-8.79 ps, so the fault could not be judged (section 13).
+is the command of the planted layout fault. In the CI run the unpatched
+slice kept +15.57 ps of setup slack at the slow corner there, in 12.67 CPU
+minutes. In the CI run of 8283970 it missed setup by 8.79 ps on the path
+from the transmit toggle into clk2, because the kit's flop with
+asynchronous reset has one drive strength. A copy of the toggle without
+reset now starts that path (note on the transmit toggle's timing).
 
 .. figure:: plots/flow_layout.png
    :alt: Routed logic of the slice
@@ -1153,7 +1158,7 @@ which the lane bench made and counts in this run. The model bench runs again
 at every corner with every wire load doubled, where it characterises its own
 loads and trains once.
 
-.. list-table:: CPU minutes a corner in the CI run of 8283970
+.. list-table:: CPU minutes a corner in the CI run of 1b8a397
    :header-rows: 1
 
    * - Bench
@@ -1163,88 +1168,87 @@ loads and trains once.
      - ff_cold
      - ff_hot
    * - Characterisation, wire 1 / 2
-     - 1.81 / 1.88
-     - 1.70 / 1.78
-     - 2.10 / 1.98
-     - 2.68 / 2.44
-     - 2.13 / 1.94
+     - 1.36 / 1.26
+     - 1.31 / 1.46
+     - 1.59 / 2.02
+     - 2.04 / 2.58
+     - 1.61 / 2.08
    * - ``model``, wire 1 / 2
-     - 3.85 / 3.18
-     - 2.98 / 3.05
-     - 3.73 / 2.98
-     - 4.99 / 4.82
-     - 4.07 / 3.88
+     - 4.31 / 2.50
+     - 2.10 / 2.87
+     - 2.80 / 3.11
+     - 3.51 / 4.52
+     - 2.96 / 3.71
    * - of which the supply sensitivity, wire 1 / 2
-     - 1.71 / 0.97
-     - 1.02 / 0.96
-     - 1.80 / 0.76
-     - 2.51 / 2.03
-     - 1.68 / 1.60
+     - 1.21 / 0.95
+     - 0.62 / 1.12
+     - 1.28 / 0.81
+     - 1.65 / 1.64
+     - 1.19 / 1.35
    * - ``lane``
-     - 8.97
-     - 9.26
-     - 10.00
-     - 12.63
-     - 9.84
+     - 4.74
+     - 6.37
+     - 6.71
+     - 8.90
+     - 6.79
    * - of which the transistor lane
-     - 6.91
-     - 7.33
-     - 7.68
-     - 9.64
-     - 7.45
+     - 4.57
+     - 4.91
+     - 4.92
+     - 6.64
+     - 4.95
    * - ``xtalk``
-     - 8.23
+     - 6.67
      -
-     - 8.83
+     - 7.35
      -
      -
    * - ``deskew``, wire 1 / 2
-     - 11.51 / 11.58
-     - 12.28 / 12.33
-     - 12.26 / 12.27
-     - 11.54 / 11.05
-     - 11.25 / 10.69
+     - 9.69 / 9.21
+     - 10.13 / 9.48
+     - 10.30 / 9.39
+     - 9.57 / 9.11
+     - 9.10 / 8.90
    * - ``slicer``
-     - 5.48
-     - 5.57
-     - 5.59
-     - 6.76
-     - 5.39
+     - 3.88
+     - 4.49
+     - 4.60
+     - 5.64
+     - 4.46
    * - ``drift``
      -
      -
-     - 9.56
+     - 7.77
      -
-     - 11.02
+     - 8.93
    * - ``logic`` (no corner)
-     - 5.29
+     - 5.44
      -
      -
      -
      -
    * - ``flow`` (no corner)
-     - 94.60
+     - 67.27
      -
      -
      -
      -
 
-The whole ``.ci/run`` took 74.4 minutes of wall time on eight cores. The
-sign-off's specification check, which runs every bench, took 58.7 minutes,
-and the bench runs took 371 CPU minutes by their own counts. The
-supply sensitivity adds 0.8 to 2.5 CPU minutes to each model bench run. The
-planted faults took 15.1 minutes side by side and about 49 CPU minutes.
-Each fault reruns its row or its own command in a patched copy of the
-slice. The zq_replica reference slip read the pull-up at 43.76 to
-60.92 ohm against 46.8 to 57.2 ohm (51.17 ohm at tt, where the slip has no
-effect), the serialiser capture slip missed the serialiser block bench at
-ss_cold with 13 bit errors, and the FIFO offset slip failed 25 of the logic
-bench's 29 cases.
+The whole ``.ci/run`` took 55.5 minutes of wall time on eight cores. The
+sign-off's specification check, which runs every bench, took 41.5 minutes,
+and the bench runs took 287 CPU minutes by their own counts. The
+supply sensitivity adds 0.6 to 1.7 CPU minutes to each model bench run. The
+planted faults took 13.6 minutes side by side. Each fault reruns its row or
+its own command in a patched copy of the slice, and the two with commands
+of their own run them on a clean copy first. The zq_replica reference slip
+read the pull-up at 43.76 to 60.92 ohm against 46.8 to 57.2 ohm
+(51.17 ohm at tt, where the slip has no effect), the serialiser capture
+slip missed the serialiser block bench at ss_cold with 13 bit errors, the
+FIFO offset slip failed 25 of the logic bench's 29 cases, and with the
+hand-off window slip the block with its clock tree missed setup by
+228.31 ps at the slow corner and 102.46 ps at the fast one, where the clean
+copy kept +15.57 and +117.15 ps (kit's standard cells).
 
-The hand-off window slip was not judged. Its command, ``make flow-tree``,
-failed on the unpatched slice, where the block with its clock tree missed
-setup at the slow corner by 8.79 ps (-8.79 ps of worst setup slack, +47.81
-ps of hold, +116.81 and +19.72 ps at the fast corner, 15.13 CPU minutes).
-The routed block of the ``flow`` bench met setup with +30.97 ps at the same
-corner (section 12). The sign-off therefore ended SIGNOFF FAIL on its
-faults check alone.
+The CI run of commit 8283970 took 74.4 minutes, and its bench runs 371 CPU
+minutes for the same figures. The cause of that difference was not
+measured.

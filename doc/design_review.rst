@@ -12,7 +12,7 @@ that they changed was read again (rows 27 to 33). The table
 below holds each finding with its failing case, its severity, the fix that
 the design carries or the reason for none, and the test or run that covers
 it. Each figure of a covering run names the run that gave it, most of
-them the CI run of 8283970. An item whose figure is still missed is listed
+them the CI run of 1b8a397. An item whose figure is still missed is listed
 in ``signoff/pending`` with its reason.
 
 .. list-table:: Findings and their covering tests
@@ -118,7 +118,7 @@ in ``signoff/pending`` with its reason.
      - A budget for every bench, and the crosstalk run as its own bench at
        tt and ss_cold.
      - The CI run time and every bench's CPU time in the README, from the
-       CI run of 8283970 (finding 25).
+       CI run of 1b8a397 (finding 25).
    * - 10
      - Pull-down calibration with RZQ still on the zq pin balances only when
        the pull-down conductance is zero, so the search ends at the lowest
@@ -238,7 +238,7 @@ in ``signoff/pending`` with its reason.
        transient runs for the comparator, one stepped transient for the
        deskew codes, at most 3 CPU minutes a corner.
      - The model and lane benches print ``characterisation_cpu_minutes`` at
-       every corner, listed in the README. In the CI run of 8283970 it was at
+       every corner, listed in the README. In the CI run of 1b8a397 it was at
        most 2.68 CPU minutes at wire 1 and 2.44 at wire 2 (ff_cold).
    * - 20
      - Reading the FIFO one word late keeps the latency spread at zero and
@@ -250,7 +250,7 @@ in ``signoff/pending`` with its reason.
        other than 5 word clocks) and the model bench's
        ``latency_word_clocks``. The planted fault ``fifo_read_offset`` is
        caught by the logic bench (25 of 29 cases failed in the CI run of
-       8283970).
+       1b8a397).
    * - 21
      - Yosys maps ``dq_slice`` to 19,010 generic cells, 9,040 of them in
        eight copies of ``deskew_search``, and the kit's flow of that logic
@@ -259,21 +259,23 @@ in ``signoff/pending`` with its reason.
      - fatal
      - One eye-search engine for the byte (``rtl/eye_search.sv``), the
        byte's PRBS errors in one counter, and receive words written into
-       the FIFO unaligned. The logic maps to 10,981 generic cells on commit
-       8283970.
+       the FIFO unaligned. The logic maps to 10,977 generic cells on commit
+       1b8a397.
      - ``make synth`` (cell count, in the README). The logic bench prints
        the word clocks of every training (train_tt 5,917 against the 6,570
-       allowed in the CI run of 8283970, model with the logic in
+       allowed in the CI run of 1b8a397, model with the logic in
        Icarus). One flow run end to end is recorded in the note on the
        cost of the flow bench. The ``flow`` bench of the sign-off holds rows
        ``flow_slack_slow``, ``flow_slack_fast`` and ``flow_violations``,
-       met in the CI run of 8283970 (+30.97 ps of setup slack at the slow
-       corner, +18.17 ps of hold slack at the fast one, kit's standard
-       cells) in 94.6 CPU minutes, pending (``signoff/pending``, row
-       ``flow_cost``). The planted fault ``handoff_window_end`` is aimed
-       at the flow up to the clock tree (``make flow-tree``), whose clean
-       copy missed setup at the slow corner by 8.79 ps in that run, so the
-       fault was not judged and the run ended SIGNOFF FAIL.
+       met in the CI run of 1b8a397 (+15.01 ps of setup slack at the slow
+       corner, +20.30 ps of hold slack at the fast one, kit's standard
+       cells) in 67.3 CPU minutes, pending (``signoff/pending``, row
+       ``flow_cost``). The planted fault ``handoff_window_end`` is caught
+       by the flow up to the clock tree (``make flow-tree``): -228.31 ps
+       of setup slack at the slow corner against +15.57 ps on the clean
+       copy in that run. In the CI run of 8283970 the clean copy had
+       missed setup by 8.79 ps, and the run ended SIGNOFF FAIL (note on
+       the transmit toggle's timing).
    * - 22
      - Both neighbours on their own PRBS7 streams close the ss_cold eye over
        0.5 UI (-64.6 mV, 0.329 UI wide), while every margin holds them
@@ -317,7 +319,7 @@ in ``signoff/pending`` with its reason.
        conditions.
      - ``tests/test_supply_jitter.py`` and ``tests/test_clock_supply.py``,
        and row ``timing_margin`` of the model bench, which holds the term.
-       In the CI run of 8283970 the pins' sensitivities were 4.25 to
+       In the CI run of 1b8a397 the pins' sensitivities were 4.25 to
        7.20 ps per 10 mV at wire 1 and the smallest margin 0.306 UI
        (ss_cold).
    * - 25
@@ -332,9 +334,9 @@ in ``signoff/pending`` with its reason.
        time.
      - The README's CPU table from the CI run, and the note on the deskew
        line bench (agreement with the reference at ss_cold and ff_cold, and
-       three recorded attempts at its CPU time). In the CI run of 8283970
-       the deskew bench took 10.7 to 12.3 CPU minutes a run and the whole
-       CI 74.4 minutes with the flow bench and four faults, both
+       three recorded attempts at its CPU time). In the CI run of 1b8a397
+       the deskew bench took 8.9 to 10.3 CPU minutes a run and the whole
+       CI 55.5 minutes with the flow bench and four faults, both
        pending (``signoff/pending``, row ``bench_cpu``).
    * - 26
      - The transistor eye centre lies 5.37 ps after the trained instant at
@@ -347,7 +349,7 @@ in ``signoff/pending`` with its reason.
        the transistor lane, are recorded in the note on the logic's
        centring residual.
      - The lane bench's ``eye_centre_error_ps``: 3.42 ps at ss_cold in the
-       CI run of 8283970 (schematic transistors), still above 2 ps, so the
+       CI run of 1b8a397 (schematic transistors), still above 2 ps, so the
        item stays pending (``signoff/pending``, row
        ``eye_centre_ss_cold``).
    * - 27
@@ -411,7 +413,7 @@ in ``signoff/pending`` with its reason.
        benches as ``supply_noise_peak_mv``.
      - ``tests/test_supply_jitter.py`` and ``tests/test_clock_supply.py``,
        and the model bench's ``timing_margin``, as for finding 24. In the
-       CI run of 8283970 the term took 0.036 to 0.056 UI from the smallest
+       CI run of 1b8a397 the term took 0.036 to 0.056 UI from the smallest
        margin of each corner.
    * - 33
      - The bench budgets add up to about 47 minutes before the faults, and a
@@ -420,9 +422,9 @@ in ``signoff/pending`` with its reason.
      - minor
      - The sensitivity in the model bench only, the drift bench from its own
        four conditions, and CI within 50 minutes without the flow.
-     - The README's CPU table from the CI run of 8283970: the sensitivity
-       took 0.76 to 2.51 CPU minutes a model bench run, and the
-       characterisation at most 2.68. That run took 74.4 minutes with
-       the flow and four faults, 58.7 of them for the bench runs, against
-       70 with the flow. No run without the flow was made, and the item
-       stays pending (``signoff/pending``, row ``bench_cpu``).
+     - The README's CPU table from the CI run of 1b8a397: the sensitivity
+       took 0.62 to 1.65 CPU minutes a model bench run, and the
+       characterisation at most 2.58. That run took 55.5 minutes with
+       the flow and four faults, 41.5 of them for the bench runs, within
+       the 70 with the flow and above the 50. No run without the flow was
+       made, and the item stays pending (``signoff/pending``, row ``bench_cpu``).

@@ -73,9 +73,9 @@ The columns headed "Original" in the later tables repeat them.
 
 The figures of this slice name their source in the same way. "Architecture"
 means the architecture of the slice, whose figures are hand estimates and
-budgets. "CI run" means the run of CI on commit 8283970 in a fresh clone,
-which met all 26 specification items and ended SIGNOFF FAIL on one planted
-fault whose command failed without the fault (the datasheet, section 13).
+budgets. "CI run" means the run of CI on commit 1b8a397 in a fresh clone,
+which met all 26 specification items, caught its four planted faults and
+ended SIGNOFF PASS (the datasheet, section 13).
 Every figure taken from it came from schematic transistors. "Channel
 model" means the project's model of the coupled microstrip as
 ``make channel`` prints it, not transistors. "Hand" marks arithmetic on the

@@ -87,10 +87,10 @@ find the edges, one group of pins at a time with the other group quiet
 edges with a half code rounded up, and an eye that spans the carry into
 bit 6 by at least six codes on each side is centred one code higher,
 because the line's step above code 63 is about a sixth longer (note on the
-logic's centring residual). `make synth` maps `dq_slice` to 10,981 generic
-Yosys cells on commit 8283970, against 19,010 with a search engine for each
+logic's centring residual). `make synth` maps `dq_slice` to 10,977 generic
+Yosys cells on commit 1b8a397, against 19,010 with a search engine for each
 bit. A training at tt took 5,917 word clocks in the logic bench of the CI
-run of 8283970, against the 6,570 allowed.
+run of 1b8a397, against the 6,570 allowed.
 
 The bit-by-bit model of the eight bits is `model/slice.py`, with its eye
 and timing margin in `model/margin.py`. Its parameters come from block
@@ -114,16 +114,15 @@ crosstalk bench.
 
 ## 2. Results
 
-The figures below come from the CI run of 8283970: one `.ci/run` in a fresh
-clone of commit 8283970, whose `signoff run` ran every bench of
-`signoff/lane.toml` at its corners, 36 bench runs sharing eight cores with
-the flow bench among them, and its four planted faults, and ended SIGNOFF
-FAIL. Its spec check passed all 26 of its items, and three of the four
-planted faults were caught. The check of the fourth, `handoff_window_end`,
-ended in an error, because its command `make flow-tree` failed on the clean
-copy: the block with its clock tree missed setup by 8.79 ps at the slow
-corner (kit's standard cells), where the routed block of the flow bench
-kept +30.97 ps. The lane figures come from schematic transistors of every
+The figures below come from the CI run of 1b8a397: one `.ci/run` in a fresh
+clone of commit 1b8a397 with an empty HOME, whose `signoff run` ran every
+bench of `signoff/lane.toml` at its corners, 36 bench runs sharing eight
+cores with the flow bench among them, and its four planted faults, and
+ended SIGNOFF PASS. Its spec check passed all 26 of its items, and the four
+planted faults were caught. The CI run of 8283970 before it gave the same
+figures from every bench but the flow and ended SIGNOFF FAIL, because the
+clean copy of the layout fault missed setup after the clock tree by 8.79 ps
+(note on the transmit toggle's timing). The lane figures come from schematic transistors of every
 block, with the RX pad compensation in the lane top files. The codes come
 from the RTL trained on the bit-by-bit model at the same corner, and the
 model figures come from the model and the RTL in Icarus.
@@ -181,8 +180,8 @@ height at the best phase fell by 14 to 19 mV, because the capacitors lower
 the eye's peak and flatten its top (note on the lane crosstalk,
 section 9.1). The trained deskew code of the lane's bit rose by 10 to 15
 codes, because the capacitors delay the pad's crossing, and the line's 256
-codes still hold it. The deskew, mismatch and driver figures are those of
-that run.
+codes still hold it. The deskew, mismatch and driver figures equal those
+of that run.
 
 The transistor eye centre lies 3.42 ps after the trained instant at ss_cold
 and 3.91 ps at ss_hot, against the design target of 2 ps at ss_cold, and
@@ -246,7 +245,7 @@ other three supply and temperature extremes of the same process, and then
 runs the tracking step, on the model with the logic in Icarus. Its clock
 path delays and its supply term come from the parameter files of its four
 conditions, characterised on schematic transistors. The figures are those
-of the CI run of 8283970. The clock path of the lane's bit drifts by up to
+of the CI run of 1b8a397. The clock path of the lane's bit drifts by up to
 -5.7 ps per 10 mV and +2.8 ps per 10 C at ss_cold (trained code 57), and by
 up to -5.4 ps per 10 mV and +2.5 ps per 10 C at ff_hot (code 143). With
 the codes held, the slice must be trained again after a supply change of
@@ -273,23 +272,22 @@ that move the clock by 65 to 89 ps (note on the drift after training).
 the routed block at the slow and fast Liberty corners alone, with 5 %
 derate, as the bench `flow` of `signoff/lane.toml`. Its figures come from
 the kit's standard cells, not from the model or from schematic transistors.
-In the CI run of 8283970 the flow's synthesis mapped the logic to 12,674
-cells, and the bench routed 15,960 cells with the flow's buffers in a core
-of 4,105.1 um2 to zero violations, with +30.97 ps of setup slack at the
-slow corner and +18.17 ps of hold slack at the fast corner. It took
-94.60 CPU minutes and 22.19 minutes of wall time with eight threads,
-against the architecture's 60 CPU minutes, 73 % of it in detailed routing
-by the flow's own step logs. The sign-off starts it last, and in this run
-it ran alone for its last 14 minutes. `make flow-tree` stops after the clock
-tree and times that block, and serves as the command of the planted layout
-fault. In the same run its clean copy took 15.13 CPU minutes and 6.76
-minutes of wall time and missed setup at the slow corner by 8.79 ps, so
-the layout fault was not judged (below).
+In the CI run of 1b8a397 the flow's synthesis mapped the logic to 12,808
+cells, and the bench routed 15,989 cells with the flow's buffers in a core
+of 4,115.4 um2 to zero violations, with +15.01 ps of setup slack at the
+slow corner and +20.30 ps of hold slack at the fast corner. It took
+67.27 CPU minutes and 17.16 minutes of wall time with eight threads,
+against the architecture's 60 CPU minutes. The sign-off starts it last,
+about 24 minutes into the bench runs in this run, and it ended them.
+`make flow-tree` stops after the clock tree and times that block, and
+serves as the command of the planted layout fault. In the same run its
+clean copy kept +15.57 ps of setup slack at the slow corner in
+12.67 CPU minutes and 5.85 minutes of wall time.
 
 ### CPU time
 
 The table gives each bench's CPU minutes a corner in the CI run of
-8283970, with 36 bench runs on eight cores. The lane, model and crosstalk
+1b8a397, with 36 bench runs on eight cores. The lane, model and crosstalk
 benches of a corner share one characterisation: the first to reach the
 corner keeps its parameter file under a digest of its inputs, and the
 others copy it (note on the model's characterisation). In this run the
@@ -300,42 +298,44 @@ four conditions side by side.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Characterisation, wire 1 / 2 | 1.81 / 1.88 | 1.70 / 1.78 | 2.10 / 1.98 | 2.68 / 2.44 | 2.13 / 1.94 |
-| Supply sensitivity in `model`, wire 1 / 2 | 1.71 / 0.97 | 1.02 / 0.96 | 1.80 / 0.76 | 2.51 / 2.03 | 1.68 / 1.60 |
-| `model`, wire 1 / 2 | 3.85 / 3.18 | 2.98 / 3.05 | 3.73 / 2.98 | 4.99 / 4.82 | 4.07 / 3.88 |
-| `lane`, transistor lane alone | 6.91 | 7.33 | 7.68 | 9.64 | 7.45 |
-| `lane`, whole | 8.97 | 9.26 | 10.00 | 12.63 | 9.84 |
-| `xtalk` | 8.23 | | 8.83 | | |
-| `deskew`, wire 1 / 2 | 11.51 / 11.58 | 12.28 / 12.33 | 12.26 / 12.27 | 11.54 / 11.05 | 11.25 / 10.69 |
-| `slicer` | 5.48 | 5.57 | 5.59 | 6.76 | 5.39 |
-| `drift` (its characterisation) | | | 9.56 (8.10) | | 11.02 (9.26) |
-| `logic` (no corner) | 5.29 | | | | |
-| `flow` (no corner) | 94.60 | | | | |
+| Characterisation, wire 1 / 2 | 1.36 / 1.26 | 1.31 / 1.46 | 1.59 / 2.02 | 2.04 / 2.58 | 1.61 / 2.08 |
+| Supply sensitivity in `model`, wire 1 / 2 | 1.21 / 0.95 | 0.62 / 1.12 | 1.28 / 0.81 | 1.65 / 1.64 | 1.19 / 1.35 |
+| `model`, wire 1 / 2 | 4.31 / 2.50 | 2.10 / 2.87 | 2.80 / 3.11 | 3.51 / 4.52 | 2.96 / 3.71 |
+| `lane`, transistor lane alone | 4.57 | 4.91 | 4.92 | 6.64 | 4.95 |
+| `lane`, whole | 4.74 | 6.37 | 6.71 | 8.90 | 6.79 |
+| `xtalk` | 6.67 | | 7.35 | | |
+| `deskew`, wire 1 / 2 | 9.69 / 9.21 | 10.13 / 9.48 | 10.30 / 9.39 | 9.57 / 9.11 | 9.10 / 8.90 |
+| `slicer` | 3.88 | 4.49 | 4.60 | 5.64 | 4.46 |
+| `drift` (its characterisation) | | | 7.77 (6.36) | | 8.93 (7.31) |
+| `logic` (no corner) | 5.44 | | | | |
+| `flow` (no corner) | 67.27 | | | | |
 
-The whole `.ci/run` took 74.4 minutes (4,465 s) on the eight cores and
-ended with status 2. The bench runs took 58.7 minutes (3,519 s) and
-371 CPU minutes by their own counts. `signoff run` started the flow bench
-last, about 36 minutes into the bench runs, so its 22.2 minutes on eight
-threads ran alone for the last 14. The planted faults then took
-15.1 minutes (906 s) side by side and 49 CPU minutes, with the clean runs
-of the two that have commands of their own. The aim of 50 minutes and the
-specification's aim of 30 are missed, and so is the architecture's
-70 minutes with the flow and four faults. The deskew bench takes 10.7 to
-12.3 CPU minutes a run against the architecture's 8 after three recorded
-attempts (note on the deskew line bench), and the flow 94.6 against 60
-(note on the cost of the flow bench). Both stand in `signoff/pending`. As a
-benchmark, the transistor lane at tt took 415 CPU s for 160 bit times in
-this run, 2.59 CPU s a bit, against a target of 3.
+The whole `.ci/run` took 55.5 minutes (3,328 s) on the eight cores and
+ended with status 0. The bench runs took 41.5 minutes (2,492 s) and
+287 CPU minutes by their own counts. `signoff run` started the flow bench
+last, about 24 minutes into the bench runs, and its 17.2 minutes on eight
+threads ended them. The planted faults then took 13.6 minutes (815 s) side
+by side, most of it in the two runs of `make flow-tree` (the clean copy,
+then the planted one), one after the other. That meets the architecture's
+70 minutes with the flow and four faults, but not the aim of 50 minutes nor
+the specification's aim of 30. The bench runs of the CI run of 8283970
+before it, whose benches differ only in the transmit toggle, printed the
+same figures in 371 CPU minutes, and that run took 74.4 minutes in all.
+The cause of the difference in CPU time was not measured. The
+deskew bench takes 8.9 to 10.3 CPU minutes a run against the architecture's
+8 after three recorded attempts (note on the deskew line bench), and the
+flow 67.3 against 60 (note on the cost of the flow bench). Both stand in
+`signoff/pending`. As a benchmark, the transistor lane at tt took 274 CPU s
+for 160 bit times in this run, 1.71 CPU s a bit, against a target of 3.
 
-Three of the planted faults were caught as below in this run, and the
-fourth was not judged.
+The four planted faults were caught as below in this run.
 
 | Fault | What its run gave |
 |---|---|
 | `zq_reference_ratio` | pull-up of 44.10, 43.76, 59.66 and 60.92 ohm at ff_cold, ff_hot, ss_cold and ss_hot against 46.8 to 57.2 (51.17 at tt, where the slip has no effect) |
 | `serialiser_capture_phase` | the serialiser block bench MISSED at ss_cold with 13 bit errors, where the clean copy held with a window of 480.5 ps |
 | `fifo_read_offset` | 25 of the logic bench's 29 cases failed |
-| `handoff_window_end` | not judged: the clean copy's block with its clock tree kept -8.79 ps of setup slack at the slow corner and +116.81 ps at the fast one (hold +47.81 and +19.72 ps), so the command failed without the fault, in 15.13 CPU minutes and 6.76 minutes of wall time |
+| `handoff_window_end` | the block with its clock tree missed setup by 228.31 ps at the slow corner and 102.46 ps at the fast one, where the clean copy kept +15.57 and +117.15 ps |
 
 ## 3. Use
 

@@ -242,8 +242,8 @@ The cause in the low nibble of ERROR_CODE is one of the following.
 
 `make lint` runs `verilator --lint-only -Wall` on every module with its
 submodules and reports no warning. `make synth` reads every file with Yosys
-`read_slang` and synthesises `dq_slice` to 10,981 generic cells on commit
-8283970.
+`read_slang` and synthesises `dq_slice` to 10,977 generic cells on commit
+1b8a397 (10,981 on commit 8283970).
 
 The logic bench is the command `python3 benches/logic/bench.py`. It builds
 the RTL and `benches/logic/tb_slice.sv` in Icarus and runs each case in its
@@ -350,7 +350,7 @@ model's eye centres of the eight pins at -2.43 to +0.50 ps (train_tt),
 -0.57 to +3.82 ps (train_ss_cold) and -0.65 to +1.79 ps (train_ff_cold)
 after the trained instant (`doc/notes/logic-centring-residual.md`,
 section 2, which also gives the causes of these errors). The logic bench of
-the CI run of 8283970 printed the same ranges, and -1.14 to +0.82 ps for
+the CI run of 1b8a397 printed the same ranges, and -1.14 to +0.82 ps for
 train_ff_cold_first_eye.
 
 ## 10. Open items

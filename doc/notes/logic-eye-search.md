@@ -85,7 +85,7 @@ train_ff_cold, seeds 1, 2 and 3; the earlier figures come from
 
 | Figure | Before | After |
 |---|---|---|
-| Generic cells of `dq_slice` | 19,010 | 10,966 (10,987 on commit 76ea321, 10,981 on commit 8283970) |
+| Generic cells of `dq_slice` | 19,010 | 10,966 (10,987 on commit 76ea321, 10,981 on commit 8283970, 10,977 on commit 1b8a397) |
 | Search logic (per module, with hierarchy) | 8 x 1,146 in `deskew_search` | 3,701 in `eye_search` |
 | `train` | 2,147 | 1,839 |
 | Training at tt (word clocks) | 4,381 | 5,390 |
