@@ -231,10 +231,10 @@ currents over the compared bits.
 
 ![Eye at the slicer input, tt](doc/plots/eye_tt.png)
 
-The eye above was drawn by `make lane` at tt on commit d6eb052, before the
-RX pad compensation, and gave the figures of the CI run of 8916444 at tt
-(96.3 mV over 0.5 UI, 177.6 mV at the best phase), not those of the table
-above. The waveform is folded on the trained sampling instant (136 bits).
+The eye above was drawn by `make lane` at tt on commit 8283970, with the RX
+pad compensation, on schematic transistors. That run trained the same codes
+and printed the figures of the table at tt (109.1 mV over 0.5 UI). The
+waveform is folded on the trained sampling instants (135 bits).
 The small dips at the sampling instant are the slicers' residual kickback
 onto the CTLE outputs, and are counted in the figures.
 
