@@ -170,20 +170,6 @@ def characterise_condition(process, vdd, temp, workdir):
 # Delay of the clock path
 # ----------------------------------------------------------------------------
 
-def clock_path_ps(params, code):
-    """Launch-to-clock delay (ps) of the slicer clocks at a deskew code,
-    even and odd edges averaged: the strobe path at code 0 and the deskew
-    line above it."""
-    steady = strobe_table(params)[-1]
-    even = np.asarray(params["deskew"]["even_ps"], dtype=float)
-    odd = np.asarray(params["deskew"]["odd_ps"], dtype=float)
-    if not 0 <= code < even.size:
-        raise DriftError(f"deskew code {code} outside 0..{even.size - 1}")
-    strobe = float(np.mean(steady))
-    line = 0.5 * float(even[code] - even[0] + odd[code] - odd[0])
-    return {"strobe_ps": strobe, "line_ps": line, "total_ps": strobe + line}
-
-
 def clock_edges_ps(params, code):
     """Launch-to-clock delays (ps) of the even and the odd slicer clock at
     a deskew code."""
@@ -194,6 +180,15 @@ def clock_edges_ps(params, code):
         raise DriftError(f"deskew code {code} outside 0..{even.size - 1}")
     return (float(steady[0] + even[code] - even[0]),
             float(steady[1] + odd[code] - odd[0]))
+
+
+def clock_path_ps(params, code):
+    """Launch-to-clock delay (ps) of the slicer clocks at a deskew code,
+    even and odd edges averaged: the strobe path at code 0 and the deskew
+    line above it."""
+    strobe = float(np.mean(strobe_table(params)[-1]))
+    total = float(np.mean(clock_edges_ps(params, code)))
+    return {"strobe_ps": strobe, "line_ps": total - strobe, "total_ps": total}
 
 
 def supply_sensitivities(conditions, temp, deskew_codes):
