@@ -403,7 +403,8 @@ compensation.
      - hand
 
 The model figures of the table come from ``python3 -m model.compensation``
-at commit dcae305, which recomputes the channel for each candidate. In the
+in a checkout of commit dcae305, a study script that recomputes the channel
+for each candidate and that the slice no longer carries. In the
 lane benches the capacitors are ``Crx_c01`` and ``Crx_c12`` of both lane
 top files. The model's channel carries the same capacitors on the DQ
 bus (``rx_coupling`` in ``model/channel.py``, ``RX_COUPLING_FARAD`` in

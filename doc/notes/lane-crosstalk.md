@@ -173,7 +173,7 @@ The lane carries 800 fF between adjacent DQ RX pads (`Crx_c01` and `Crx_c12`, ti
 
 ### 9.1 Choice
 
-Two candidates were compared on the model at ss_cold and tt: capacitors between adjacent RX pads, and a capacitor from each neighbour's CTLE pad-branch output (`outn`) into the bit's own CTLE reference input, made a local node fed from vref through a resistor. The figures come from `python3 -m model.compensation --corner CORNER` at commit dcae305, with the parameter files characterised without compensation, of which only the CTLE's response and curve and the calibrated driver are used. The channel is recomputed for each candidate. For the reference-node candidate, a small-signal run of three transistor CTLEs with both slicers on each (victim and two neighbours, each reference node fed through the resistor, the four coupling capacitors in place) gives the victim's reference node per volt on a neighbour's pad and the change of the victim's own response. The victim's input is its pad less its reference node, and the CTLE's two branches are matched, so the pickup is subtracted from the channel's crosstalk before the characterised CTLE.
+Two candidates were compared on the model at ss_cold and tt: capacitors between adjacent RX pads, and a capacitor from each neighbour's CTLE pad-branch output (`outn`) into the bit's own CTLE reference input, made a local node fed from vref through a resistor. The figures come from `python3 -m model.compensation --corner CORNER` in a checkout of commit dcae305 (the study script `model/compensation.py` and its tests were taken out of the product afterwards, because it repeats the eye fold of the benches and carries the reference-node candidate that the slice does not have), with the parameter files characterised without compensation, of which only the CTLE's response and curve and the calibrated driver are used. The channel is recomputed for each candidate. For the reference-node candidate, a small-signal run of three transistor CTLEs with both slicers on each (victim and two neighbours, each reference node fed through the resistor, the four coupling capacitors in place) gives the victim's reference node per volt on a neighbour's pad and the change of the victim's own response. The victim's input is its pad less its reference node, and the CTLE's two branches are matched, so the pickup is subtracted from the channel's crosstalk before the characterised CTLE.
 
 The quiet eye over 0.5 UI is taken at its best window, and the width with both neighbours switching about that window's centre, on the crosstalk bench's streams (PRBS7 with the neighbours 42 and 85 bits ahead, 140 bits). The worst width over the four pairs of advances of section 5 is given beside it. The crosstalk figure is one neighbour's worst-case contribution at the slicer input. The first table gives ss_cold.
 
