@@ -216,7 +216,7 @@ The table below compares the two lines.
      -
      - 12.8 mV
      - channel model with the capacitors (``python3 -m model.compensation``
-       at commit dcae305)
+       in a checkout of commit dcae305)
 
 The paper finds that bus topology, not the I/O circuit, limits the
 bandwidth, and that pattern-dependent skew begins once the bit time falls
