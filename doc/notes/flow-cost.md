@@ -295,3 +295,16 @@ clock pin and the clk2 tree the capture 97.87 ps after it, so the path
 keeps 500 ps less 112.83 ps of skew, and its 370.95 ps of launch, logic
 and buffering plus 25.01 ps of setup time leave -8.79 ps. The routed block
 of the flow bench met setup at the slow corner with +30.97 ps.
+
+## 7. CI run of 1b8a397
+
+With the transmit toggle's copy without reset (note on the transmit
+toggle's timing), the CI run of 1b8a397 started the flow bench about 24
+minutes into the bench runs. It printed `slack_slow_ps` 15.01,
+`slack_fast_ps` 20.30, `route_violations` 0, 15,989 cells and 4,115.4 um²
+(12,808 cells after the flow's synthesis) in 17.16 minutes of wall time and
+67.27 CPU minutes, kit's standard cells. The clean copy of `make flow-tree`
+printed `tree_setup_slack_slow_ps` 15.57 in 12.67 CPU minutes and 5.85
+minutes of wall time, and the planted copy -228.31, so the fault was caught
+and the sign-off ended SIGNOFF PASS. The flow's step logs of this run were
+not tabulated.
