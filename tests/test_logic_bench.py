@@ -226,3 +226,70 @@ def test_a_drift_that_never_ran_fails():
     result["drift"] = None
     assert bench.drift_misses(drift_case(), result, trained) == [
         "not run, the training before it failed"]
+
+
+def prbs_start_record(**changes):
+    record = passing_record(prbs_read_after=32, prbs_bits_at_read=1600, prbs_bits=2112)
+    record.update(changes)
+    return record
+
+
+def test_a_prbs_check_read_without_a_clear_passes_when_clean():
+    assert bench.prbs_start_misses(prbs_start_record()) == []
+
+
+def test_prbs_errors_read_without_a_clear_fail():
+    misses = bench.prbs_start_misses(prbs_start_record(prbs_errors=221))
+    assert misses == ["221 PRBS errors read 32 word clocks after the first PRBS word, "
+                      "with no clear"]
+
+
+@pytest.mark.parametrize("counted, fails", [(1664, False), (1728, True), (2048, True)])
+def test_bits_counted_before_the_first_word_can_arrive_fail(counted, fails):
+    # 32 word clocks less the latency of 5 and the clock of the count: 26 words
+    misses = bench.prbs_start_misses(prbs_start_record(prbs_bits_at_read=counted))
+    assert bool(misses) == fails
+    if fails:
+        assert misses == [f"{counted} PRBS bits counted 32 word clocks after the first "
+                          "PRBS word, where at most 1664 can have reached the checkers"]
+
+
+def test_the_bound_follows_the_stated_latency():
+    assert bench.prbs_start_misses(prbs_start_record(latency_stated=6)) == []
+    assert bench.prbs_start_misses(prbs_start_record(latency_stated=7,
+                                                     prbs_bits_at_read=1600)) == [
+        "1600 PRBS bits counted 32 word clocks after the first PRBS word, "
+        "where at most 1536 can have reached the checkers"]
+
+
+def test_a_prbs_check_that_counted_nothing_fails():
+    assert bench.prbs_start_misses(prbs_start_record(prbs_bits=0, prbs_bits_at_read=0)) == [
+        "no PRBS bit was counted"]
+
+
+def test_a_prbs_check_with_a_counter_not_read_fails():
+    record = prbs_start_record()
+    del record["prbs_bits_at_read"]
+    assert bench.prbs_start_misses(record) == ["not read: prbs_bits_at_read"]
+
+
+def test_a_prbs_check_that_never_started_fails():
+    record = prbs_start_record(prbs_start_error="the slice sent no PRBS word after "
+                                                "prbs_mode was set")
+    assert bench.prbs_start_misses(record) == [
+        "the slice sent no PRBS word after prbs_mode was set"]
+
+
+def test_a_prbs_check_after_a_failed_training_names_the_failure():
+    record = prbs_start_record(done=False, failed=True, error_code=0xB9, error_pins=0x01)
+    assert bench.prbs_start_misses(record) == ["training failed with error code 0xb9, pins 0x01"]
+
+
+def test_a_prbs_start_case_is_judged_by_its_own_rule():
+    case = {"kind": "prbs_start", "when": "mission", "trainings": [{"seed": 14}]}
+    result = {"trainings": [prbs_start_record(prbs_errors=3)]}
+    assert bench.judge("prbs_from_mission", case, result) == [
+        ("prbs_from_mission", ["3 PRBS errors read 32 word clocks after the first PRBS "
+                               "word, with no clear"])]
+    assert bench.judge("prbs_from_mission", case, None, "no result") == [
+        ("prbs_from_mission", ["no result"])]

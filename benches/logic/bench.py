@@ -139,6 +139,10 @@ def case_list(params_dir):
                             "trainings": [{"params": params("tt"), "seed": 9}],
                             "drift": drift_plan(NEXT_EYE_SHIFT_PS,
                                                 expect_error=error_code("TRACK", "ALIGN_LOST"))}),
+        ("prbs_after_training", {"kind": "prbs_start", "when": "training",
+                                 "trainings": [{"params": params("tt"), "seed": 13}]}),
+        ("prbs_from_mission", {"kind": "prbs_start", "when": "mission",
+                               "trainings": [{"params": params("ff_cold"), "seed": 14}]}),
         ("reset", {"kind": "reset"}),
     ]
 
@@ -147,9 +151,8 @@ def case_list(params_dir):
 # Judging
 # ----------------------------------------------------------------------------
 
-def training_misses(record):
-    """Reasons that a successful training case fails; empty when it passes."""
-    misses = []
+def ending_misses(record):
+    """Reasons that a run did not end in done; empty when it did."""
     if record["hung"]:
         return ["training did not end"]
     if record["ignored"]:
@@ -157,6 +160,14 @@ def training_misses(record):
     if not record["done"] or record["failed"]:
         return [f"training failed with error code 0x{record['error_code']:02x}, "
                 f"pins 0x{record['error_pins']:02x}"]
+    return []
+
+
+def training_misses(record):
+    """Reasons that a successful training case fails; empty when it passes."""
+    misses = ending_misses(record)
+    if misses:
+        return misses
     if record["prbs_errors"] != 0:
         misses.append(f"{record['prbs_errors']} PRBS errors")
     if record["prbs_bits"] < MIN_PRBS_BITS:
@@ -173,6 +184,38 @@ def training_misses(record):
     return misses
 
 
+def prbs_start_misses(record):
+    """Reasons that a PRBS check read with no clear fails; empty when it
+    passes.
+
+    The first PRBS word leaves on the clk edge after the slice starts to
+    send it, is on rx_data the stated latency later, and is counted on the
+    edge after that, so by N word clocks at most N - latency - 1 words of
+    64 bits can have been counted.
+    """
+    misses = ending_misses(record)
+    if misses:
+        return misses
+    if "prbs_start_error" in record:
+        return [record["prbs_start_error"]]
+    absent = [key for key in ("prbs_read_after", "prbs_bits_at_read", "prbs_errors",
+                              "prbs_bits", "latency_stated") if key not in record]
+    if absent:
+        return [f"not read: {', '.join(absent)}"]
+    after = record["prbs_read_after"]
+    if record["prbs_errors"] != 0:
+        misses.append(f"{record['prbs_errors']} PRBS errors read {after} word clocks "
+                      "after the first PRBS word, with no clear")
+    if record["prbs_bits"] == 0:
+        misses.append("no PRBS bit was counted")
+    arrived = 64 * max(0, after - record["latency_stated"] - 1)
+    if record["prbs_bits_at_read"] > arrived:
+        misses.append(f"{record['prbs_bits_at_read']} PRBS bits counted {after} word clocks "
+                      f"after the first PRBS word, where at most {arrived} can have "
+                      "reached the checkers")
+    return misses
+
+
 def judge(name, case, result, reason="simulation gave no result"):
     """List of (case name, reasons) for every case inside one simulation."""
     if result is None:
@@ -186,6 +229,9 @@ def judge(name, case, result, reason="simulation gave no result"):
     if case["kind"] == "reset":
         unknown = result["unknown_outputs"]
         return [(name, [f"{unknown} unknown output bits"] if unknown else [])]
+
+    if case["kind"] == "prbs_start":
+        return [(name, prbs_start_misses(result["trainings"][0]))]
 
     verdicts = []
     trainings = result["trainings"]
@@ -355,7 +401,8 @@ def print_figures(results):
             fields = ["clocks", "cpu_s", "error_code", "track_passes", "drv_pu", "drv_pd",
                       "vref_code",
                       "deskew_codes", "slips", "first_eye_skipped", "prbs_errors",
-                      "prbs_bits", "latency_word_clocks", "latency_ns",
+                      "prbs_bits", "prbs_read_after", "prbs_bits_at_read",
+                      "latency_word_clocks", "latency_ns",
                       "fifo_margin_ps"]
             text = ", ".join(f"{f} {record[f]}" for f in fields if f in record)
             log(label, text)

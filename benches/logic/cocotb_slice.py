@@ -26,6 +26,9 @@ SWAP_AFTER = 16             # clocks after START before a new model takes over
 IGNORED_AFTER = 16          # clocks without busy after which a command was ignored
 PRBS_WORDS = 256
 MISSION_WORDS = 192
+PRBS_READ_AFTER = 32        # word clocks from the first PRBS word sent to the counters' read
+MISSION_BEFORE_PRBS = 64    # mission words sent before prbs_mode is set
+PRBS_START_LIMIT = 8        # word clocks within which the PRBS words must start
 RESET_IDLE = 32
 RESET_RUN = 256
 FIFO_SAMPLES = 32           # word clocks over which the FIFO offset is read
@@ -84,6 +87,14 @@ async def run_command(h, command, model, watch=None):
     over once DQS has stopped, and watch, if given, is called at every word
     clock with the word clocks since the command. Returns the record of the
     run."""
+    record = await wait_command(h, command, model, watch)
+    record.update(await read_state(h))
+    return record
+
+
+async def wait_command(h, command, model, watch=None):
+    """run_command up to the word clock at which STATUS shows busy ended,
+    without reading the codes."""
     cpu = time.process_time()
     start_clock = h.clocks
     await h.write_register(CONTROL, command)
@@ -110,7 +121,6 @@ async def run_command(h, command, model, watch=None):
               "done": bool(status & DONE),
               "failed": bool(status & FAILED),
               "timed_out": bool(status & TIMED_OUT)}
-    record.update(await read_state(h))
     return record
 
 
@@ -200,6 +210,88 @@ async def mission_check(h, latency, seed):
         return result
     result.update(measure.worst_cases(pad, margins))
     return result
+
+
+# ----------------------------------------------------------------------------
+# PRBS counters read without a clear
+# ----------------------------------------------------------------------------
+
+def sending_prbs(h):
+    """True when the word that the slice transmits at this word clock is the
+    PRBS of a check after training."""
+    return bool(h.dut.dut.done.value) and bool(h.dut.dut.send_prbs.value)
+
+
+async def prbs_start_case(dut, case):
+    """Reads PRBS_ERRORS and PRBS_BITS as the register map has a user read
+    them: checking begins at the end of a training started with start and
+    prbs_mode, or (when "mission") with a write of prbs_mode after a
+    training that ended in mission mode, and the counters are read
+    PRBS_READ_AFTER word clocks after the first PRBS word left, with no
+    clear. The count held at that word clock is taken beside the register
+    read, because the counter runs on while its four bytes are read."""
+    h = Harness(dut, None)
+    result = {"trainings": [await prbs_start(h, case)]}
+    violations, changes = measure.deskew_step_violations(h.deskew_samples)
+    result.update({"deskew_violations": violations[:20],
+                   "deskew_violation_count": len(violations),
+                   "deskew_changes": changes, "clocks": h.clocks})
+    return result
+
+
+async def prbs_start(h, case):
+    """The steps of prbs_start_case; returns the record of its training
+    with the counters."""
+    spec = case["trainings"][0]
+    h.attach(make_model(spec))
+    await apply_reset(h)
+    mission = case.get("when") == "mission"
+    words = mission_words(MISSION_BEFORE_PRBS + PRBS_START_LIMIT + PRBS_READ_AFTER + 64,
+                          spec.get("seed", 1))
+    first = {"clock": None}
+
+    def watch(_clock):
+        if first["clock"] is None and sending_prbs(h):
+            first["clock"] = h.clocks
+
+    command = START if mission else START | PRBS_MODE
+    record = await wait_command(h, command, None, watch)
+    if not record["done"] or record["hung"]:
+        record.update(await read_state(h))
+        return record
+
+    sent = 0
+    if mission:
+        for word in words[:MISSION_BEFORE_PRBS]:
+            h.dut.tx_data.value = word
+            await h.clock()
+            watch(0)
+        sent = MISSION_BEFORE_PRBS
+        h.dut.tx_data.value = words[sent]
+        sent += 1
+        await h.write_register(CONTROL, PRBS_MODE)
+    for _ in range(PRBS_START_LIMIT):
+        if first["clock"] is not None:
+            break
+        h.dut.tx_data.value = words[sent]
+        sent += 1
+        await h.clock()
+        watch(0)
+    if first["clock"] is None:
+        record["prbs_start_error"] = "the slice sent no PRBS word after prbs_mode was set"
+        record.update(await read_state(h))
+        return record
+    while h.clocks - first["clock"] < PRBS_READ_AFTER:
+        h.dut.tx_data.value = words[sent]
+        sent += 1
+        await h.clock()
+    record["prbs_read_after"] = h.clocks - first["clock"]
+    record["prbs_bits_at_read"] = h.dut.dut.prbs_bits.value.to_unsigned()
+    record["prbs_errors"] = await h.read_wide(PRBS_ERRORS, 2)
+    record["prbs_bits"] = await h.read_wide(PRBS_BITS, 4)
+    h.dut.tx_data.value = 0
+    record.update(await read_state(h))
+    return record
 
 
 # ----------------------------------------------------------------------------
@@ -353,7 +445,7 @@ async def reset_case(dut, case):
             "width": len(samples[0])}
 
 
-CASES = {"training": training_case, "reset": reset_case}
+CASES = {"training": training_case, "prbs_start": prbs_start_case, "reset": reset_case}
 
 
 @cocotb.test()
