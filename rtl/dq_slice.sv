@@ -89,6 +89,7 @@ module dq_slice (
     logic [15:0] prbs_errors;
     logic [31:0] prbs_bits;
     logic        prbs_counting;
+    logic [LATENCY_WORD_CLOCKS+1:0] prbs_in_flight;
     logic [4:0]  error_pair [4];
     logic [6:0]  error_word;
     logic [16:0] error_sum;
@@ -232,7 +233,24 @@ module dq_slice (
     // Receive, one strobe domain a pin
     // ------------------------------------------------------------------------
 
-    assign prbs_counting = done && prbs_mode;
+    // A word counts only when it and the word before it were sent as PRBS
+    // after training, because the checkers, unlocked once training has
+    // centred the pins, predict each word from the seven bits before it.
+    // The flag of the word taken at clk edge T enters prbs_in_flight at T.
+    // The word is on the checkers' input from edge T + LATENCY_WORD_CLOCKS
+    // and counted at the edge after, when its flag is at LATENCY_WORD_CLOCKS
+    // and that of the word before at LATENCY_WORD_CLOCKS + 1. The words
+    // still in flight when checking starts, after training or from mission
+    // mode, are therefore not counted.
+    always_ff @(posedge clk or negedge clk_rst_n) begin
+        if (!clk_rst_n) prbs_in_flight <= '0;
+        else            prbs_in_flight <= {prbs_in_flight[LATENCY_WORD_CLOCKS:0],
+                                           done && send_prbs};
+    end
+
+    assign prbs_counting = done && prbs_mode
+                        && prbs_in_flight[LATENCY_WORD_CLOCKS]
+                        && prbs_in_flight[LATENCY_WORD_CLOCKS+1];
 
     for (genvar pin = 0; pin < 8; pin++) begin : receive
         logic       word_valid;
