@@ -222,7 +222,11 @@ presented. Writes to CONTROL are self-clearing commands, except
    * - 0x0A to 0x0D
      - PRBS_BITS
      - R
-     - PRBS bits checked, 32 bits, low byte first
+     - PRBS bits checked, 32 bits, low byte first; both PRBS counters
+       start with the second PRBS word to reach the checkers after a
+       training ends with ``prbs_mode`` set, or after ``prbs_mode`` is set
+       in mission mode, LATENCY_WORDS + 2 word clocks after the first PRBS
+       word leaves
    * - 0x0E, 0x0F
      - PRBS_ERRORS
      - R
@@ -1144,9 +1148,8 @@ reset now starts that path (note on the transmit toggle's timing).
 .. figure:: plots/flow_layout.png
    :alt: Routed logic of the slice
 
-   The routed block, drawn by ``make flow`` from a run of commit 73d46b8,
-   before the last changes of the eye search and the flow's present
-   global-routing setting. It was not drawn again from the CI run.
+   The routed block, drawn by ``make flow`` on commit 50bce10, whose logic
+   the CI run carries (kit's standard cells).
 
 13. Benches and CPU time
 ========================

@@ -428,3 +428,10 @@ in ``signoff/pending`` with its reason.
        the flow and four faults, 41.5 of them for the bench runs, within
        the 70 with the flow and above the 50. No run without the flow was
        made, and the item stays pending (``signoff/pending``, row ``bench_cpu``).
+   * - 34
+     - PRBS_ERRORS read 32 word clocks after done, with no clear: 221 errors
+       on an error-free link.
+     - serious
+     - A word counts only when it and the word before were sent as PRBS
+       after training.
+     - Logic bench cases ``prbs_after_training`` and ``prbs_from_mission``.

@@ -367,7 +367,7 @@ verdict is SIGNOFF OPEN.
 | `deskew` | `python3 benches/deskew_line.py` | delay of every code on both edges and both outputs with the slicers as load, in one Gray-order sweep under a running clock, then single steps across the bit-7 carry and code jumps with every edge counted |
 | `slicer` | `python3 benches/mismatch.py` | 64 fixed-seed threshold-mismatch samples of the slicer at wire 1 and 2, the CTLE and the strobe receiver: offset sigmas and the strobe's duty-cycle error sigma |
 | `drift` | `python3 benches/drift.py bench` | trains at the corner, holds the codes at the other supply and temperature extremes of its process, then runs the tracking step (ss_cold and ff_hot) |
-| `logic` | `python3 benches/logic/bench.py` | calibration, training, retraining, tracking after drift, deskew-step and reset cases of the RTL against the model at tt, ss_cold and ff_cold parameters |
+| `logic` | `python3 benches/logic/bench.py` | calibration, training, retraining, tracking after drift, PRBS counters read with no clear, deskew-step and reset cases of the RTL against the model at tt, ss_cold and ff_cold parameters |
 
 The codes that the lane runs with come from the RTL trained on the model at
 the same corner. The lane bench chooses no code itself and makes no pilot

@@ -217,8 +217,13 @@ written only between trainings.
 | 0x18 to 0x1F | SLIP | read | bit slip of pins 0 to 7 |
 | 0x20 | TRACK_PASSES | read | passes of the last tracking |
 
-The PRBS counters run while `prbs_mode` is set after training. The checker
-is then self-synchronising, so one wrong bit counts up to three times.
+The PRBS counters run while `prbs_mode` is set after training, from the
+second PRBS word to reach the checkers. The flag of each word sent as PRBS
+after training rides a shift register of `LATENCY_WORD_CLOCKS` + 2 bits
+beside the link, and a word counts when it and the word before it carry the
+flag, so the words still in flight when checking starts do not count. The
+checker is then self-synchronising, so one wrong bit counts up to three
+times.
 
 ## 7. Error codes
 
@@ -255,7 +260,8 @@ a word clock. `python3 benches/logic/train.py` trains once and writes the
 trained codes, latency, FIFO margin and PRBS result as JSON, for other
 benches.
 
-The cases are below. Every training case also sends 192 words of per-pin
+The cases are below. Every training case but the two PRBS counter cases
+(prbs_after_training and prbs_from_mission) also sends 192 words of per-pin
 PRBS7 data through `tx_data` and checks every word on `rx_data` at exactly
 `LATENCY_WORD_CLOCKS`, measures the latency from the first bit at the RX pad
 to the presenting `clk` edge, and measures the FIFO margin from the write
@@ -275,6 +281,8 @@ step in one word clock while DQS ran fails the case `deskew_steps`.
 | drift_edge_below_zero | training at tt with the strobe path 50 ps later, then 45 ps more | as drift_track, and code 0 inside the eye of some pin (its early edge below code 0) |
 | drift_slip | as drift_track at ss_cold with the strobe path 75 ps (0.6 UI) later | tracking fails with error code 0xd6, slips and FIFO offsets unchanged |
 | drift_next_eye | as drift_track with the strobe path 105 ps later, 20 ps before the next eye's centre | as drift_slip |
+| prbs_after_training | training at tt started with start and `prbs_mode`, then PRBS_ERRORS and PRBS_BITS read 32 word clocks after the first PRBS word left, with no clear | done, no PRBS error, some bits counted, and no more than 64 bits a word clock from `LATENCY_WORD_CLOCKS` + 1 word clocks after the first PRBS word left |
+| prbs_from_mission | training at ff_cold in mission mode, 64 mission words, then `prbs_mode` set and the counters read as in prbs_after_training | as prbs_after_training |
 | reset | reset, idle, then a training with no analog side | no output bit X or Z at any word clock |
 | deskew_steps | every code change of all cases | no change larger than one step |
 
